@@ -1,0 +1,34 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/ponrxtia.toml
+
+.PHONY: all rtl sources test check system bench clean
+
+all: rtl sources
+
+rtl: build/rtl/sar_fsm.vvp
+
+build/rtl/sar_fsm.vvp: rtl/sar_fsm.sv scripts/build.tcl
+	tclsh scripts/build.tcl
+
+sources: benches/prbs7_source.spice
+
+benches/prbs7_source.spice: scripts/prbs7_source.tcl measure/eye.tcl
+	tclsh scripts/prbs7_source.tcl
+
+# Own tests, then the whole sign-off
+test: all
+	tclsh tests/measure/run.tcl
+	$(SIGNOFF) run $(CONFIG)
+
+# Main job: power-up, trim and PRBS7 data at typical
+system: all
+	$(SIGNOFF) sim $(CONFIG) system --corner tt
+
+# One bench at one corner: make bench BENCH=ac CORNER=ss_hot
+BENCH ?= ac
+CORNER ?= tt
+bench: all
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

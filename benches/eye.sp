@@ -1,0 +1,40 @@
+ponrxtia eye: 50 uA pp PRBS7 at 5 Gb/s, trim code fixed at mid scale
+.include ../cells/afe.spice
+.include la_input.spice
+.include prbs7_source.spice
+
+* SUPPLY AND BIAS
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+ireference vdd iref 100u
+rreference vdd iref 200k
+
+* FIXED CODE
+vcode_high code_high 0 {vdd}
+vcode_low code_low 0 0
+
+* PHOTODIODE AND LIMITING-AMPLIFIER LOAD
+.param data_start=10n unit_interval=200p
+vphotodiode photodiode_bias 0 {vdd}
+cphotodiode in photodiode_bias 250f
+xphotodiode photodiode_bias in prbs7_source ipp=50u start={data_start} ui={unit_interval} edge=8p
+vlimiter limiter_supply 0 {vdd}
+xlimiter outp outn limiter_supply 0 la_input
+.csparam data_start={data_start}
+.csparam unit_interval={unit_interval}
+.csparam supply={vdd}
+
+xdut in outp outn vdd 0 iref code_low code_low code_low code_low code_low code_high code_low code_low code_low decision afe
+
+.control
+save v(outp) v(outn) i(vsupply)
+tran 5p 62n
+meas tran supply_current avg i(vsupply) from=35.4n to=60.8n
+let power_mw = abs(supply_current) * supply * 1e3
+let diff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata eye.txt diff
+print power_mw data_start unit_interval
+.endc
+.end

@@ -1,0 +1,28 @@
+* SUPPLY RAMP AND REFERENCE CURRENT
+* The reference current follows the supply ramp through its own 200 kohm.
+.param ramp_end=100n reset_release=400n
+vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
+rsupply supply vdd 1
+ireference vdd iref pwl(0 0 {ramp_end} 100u)
+rreference vdd iref 200k
+
+* CLOCK AND RESET
+* 100 MHz with 50 ps edges; rising edges at 5 ns past each 10 ns, so the reset
+* release at 400 ns sits half a cycle from either edge.
+vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+rclock clock_source clock_in 200
+xclock clk clock_in vdd 0 sg13g2_buf_2
+vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+100p} {vdd})
+rreset reset_source rst_n 200
+
+* PHOTODIODE AND LIMITING-AMPLIFIER LOAD
+* The deck adds the photocurrent between photodiode_bias and in.
+cphotodiode in photodiode_bias 250f
+vphotodiode photodiode_bias 0 {vdd}
+vlimiter limiter_supply 0 {vdd}
+xlimiter outp outn limiter_supply 0 la_input
+
+xdut in outp outn vdd 0 iref clk rst_n done receiver
+.csparam ramp_end={ramp_end}
+.csparam reset_release={reset_release}
+.csparam supply={vdd}

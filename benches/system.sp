@@ -1,0 +1,26 @@
+ponrxtia system: power-up, trim, then 50 uA pp PRBS7 at 5 Gb/s
+.include ../cells/afe.spice
+.include ../cells/receiver.spice
+.include la_input.spice
+.include prbs7_source.spice
+.include receiver_stimulus.spice
+
+* DATA
+* The data start after done (near 530 ns), with the trim held.
+.param data_start=600n unit_interval=200p
+xphotodiode photodiode_bias in prbs7_source ipp=50u start={data_start} ui={unit_interval} edge=8p
+.csparam data_start={data_start}
+.csparam unit_interval={unit_interval}
+
+.control
+save v(outp) v(outn) v(done)
+tran 10p 655n
+let half_supply = supply / 2
+meas tran done_at when v(done)=$&half_supply rise=1
+let diff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata system.txt diff
+print data_start unit_interval
+.endc
+.end

@@ -1,0 +1,74 @@
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval eye {}
+
+# PRBS7, x^7 + x^6 + 1, from the all-ones state; one period of 127 bits
+proc eye::prbs7 {} {
+    set state 0x7f
+    set bits {}
+    for {set i 0} {$i < 127} {incr i} {
+        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+        lappend bits $bit
+        set state [expr {(($state << 1) | $bit) & 0x7f}]
+    }
+    return $bits
+}
+
+# Samples of bit k at start + k*ui + delay, for every bit of the list
+proc eye::samples {times values start ui bits delay} {
+    set found {}
+    set k 0
+    foreach bit $bits {
+        lappend found [waveform::at $times $values [expr {$start + $k * $ui + $delay}]]
+        incr k
+    }
+    return $found
+}
+
+proc eye::opening {samples bits} {
+    set ones {}
+    set zeros {}
+    foreach value $samples bit $bits {
+        if {$bit} {
+            lappend ones $value
+        } else {
+            lappend zeros $value
+        }
+    }
+    if {![llength $ones] || ![llength $zeros]} {
+        error "the pattern needs both ones and zeros"
+    }
+    return [expr {[tcl::mathfunc::min {*}$ones] - [tcl::mathfunc::max {*}$zeros]}]
+}
+
+# Vertical eye at the widest phase. The delay is searched over [0, span) in
+# steps of ui/steps, so the receiver's latency needs no guess.
+# Returns a dict: height (V), delay (s).
+proc eye::widest {times values start ui bits {span_ui 3} {steps 64}} {
+    if {$ui <= 0 || $steps < 1} {
+        error "unit interval and steps must be positive"
+    }
+    set best -Inf
+    set best_delay 0.0
+    for {set i 0} {$i < $span_ui * $steps} {incr i} {
+        set delay [expr {$i * $ui / $steps}]
+        set height [eye::opening [eye::samples $times $values $start $ui $bits $delay] $bits]
+        if {$height > $best} {
+            set best $height
+            set best_delay $delay
+        }
+    }
+    return [dict create height $best delay $best_delay]
+}
+
+# Bit errors at one phase, deciding against the mean of the period
+proc eye::errors {times values start ui bits delay} {
+    set threshold [waveform::mean $times $values $start [expr {$start + [llength $bits] * $ui}]]
+    set errors 0
+    foreach value [eye::samples $times $values $start $ui $bits $delay] bit $bits {
+        if {($value > $threshold) != $bit} {
+            incr errors
+        }
+    }
+    return $errors
+}

@@ -1,0 +1,35 @@
+# What a bench's post step reads: the deck's printed settings in run.log and its
+# wrdata table, both in the run folder that signoff names in SIGNOFF_DIR.
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval post {}
+
+proc post::folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR does not name the run folder"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+# The last value printed as "name = number"; a name that was never printed fails
+proc post::printed {log name} {
+    if {![file readable $log]} {
+        error "log $log is missing"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {whole value} [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text] {
+        set found $value
+    }
+    if {$found eq "" || ![string is double -strict $found]} {
+        error "$log prints no number for $name"
+    }
+    return $found
+}
+
+proc post::say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,79 @@
+# An NRZ signal of +/- amplitude with linear edges of 40 ps, delayed by delay
+proc nrz {bits ui amplitude delay} {
+    set times {0.0}
+    set values [list [expr {-$amplitude}]]
+    set level [expr {-$amplitude}]
+    set k 0
+    foreach bit $bits {
+        set target [expr {$bit ? $amplitude : -$amplitude}]
+        set edge [expr {$k * $ui + $delay}]
+        lappend times $edge [expr {$edge + 40e-12}]
+        lappend values $level $target
+        set level $target
+        incr k
+    }
+    lappend times [expr {[llength $bits] * $ui + $delay + 1e-9}]
+    lappend values $level
+    return [list $times $values]
+}
+
+check "prbs7: period, weight and longest runs" {
+    set bits [eye::prbs7]
+    if {[llength $bits] != 127} { error "[llength $bits] bits" }
+    near [tcl::mathop::+ {*}$bits] 64 0
+    set text [join $bits ""]
+    if {[string first 1111111 $text] < 0 || [string first 11111111 $text$text] >= 0} { error "longest run of ones is not 7" }
+    if {[string first 000000 $text$text] < 0 || [string first 0000000 $text$text] >= 0} { error "longest run of zeros is not 6" }
+}
+check "prbs7: first bits from the all-ones state" {
+    if {[join [lrange [eye::prbs7] 0 7] ""] ne "00000010"} { error [lrange [eye::prbs7] 0 7] }
+}
+
+check "eye: full opening of a clean NRZ" {
+    set bits [eye::prbs7]
+    lassign [nrz $bits 200e-12 5e-3 70e-12] times values
+    set eye [eye::widest $times $values 0 200e-12 $bits]
+    near [dict get $eye height] 10e-3 1e-9
+    set delay [dict get $eye delay]
+    if {$delay < 110e-12 || $delay > 270e-12} { error "delay $delay is not inside the flat part" }
+}
+check "eye: a swapped sign gives a closed eye" {
+    set bits [eye::prbs7]
+    lassign [nrz $bits 200e-12 -5e-3 70e-12] times values
+    near [dict get [eye::widest $times $values 0 200e-12 $bits] height] -10e-3 1e-9
+}
+check "eye: latency over one bit is found" {
+    set bits [eye::prbs7]
+    lassign [nrz $bits 200e-12 5e-3 330e-12] times values
+    set eye [eye::widest $times $values 0 200e-12 $bits]
+    near [dict get $eye height] 10e-3 1e-9
+    near [dict get $eye delay] 470e-12 100e-12
+}
+check "eye: a pattern of one level fails" {
+    fails {eye::opening {1 2 3} {1 1 1}} "*both ones and zeros*"
+}
+check "eye: a window past the run fails" {
+    set bits [eye::prbs7]
+    lassign [nrz $bits 200e-12 5e-3 0] times values
+    fails {eye::widest $times $values 1e-9 200e-12 $bits} "*outside*"
+}
+
+check "errors: none on the clean signal, all when inverted" {
+    set bits [eye::prbs7]
+    lassign [nrz $bits 200e-12 5e-3 70e-12] times values
+    near [eye::errors $times $values 0 200e-12 $bits 170e-12] 0 0
+    lassign [nrz $bits 200e-12 -5e-3 70e-12] times values
+    near [eye::errors $times $values 0 200e-12 $bits 170e-12] 127 0
+}
+check "errors: decided against the period mean, not zero" {
+    set bits [eye::prbs7]
+    lassign [nrz $bits 200e-12 5e-3 70e-12] times values
+    set shifted {}
+    foreach v $values { lappend shifted [expr {$v + 20e-3}] }
+    near [eye::errors $times $shifted 0 200e-12 $bits 170e-12] 0 0
+}
+check "errors: a wrong phase is caught" {
+    set bits [eye::prbs7]
+    lassign [nrz $bits 200e-12 5e-3 70e-12] times values
+    if {[eye::errors $times $values 0 200e-12 $bits 370e-12] == 0} { error "a bit late still decided cleanly" }
+}

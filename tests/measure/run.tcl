@@ -1,0 +1,13 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here harness.tcl]
+source [file join $here .. .. measure eye.tcl]
+source [file join $here .. .. measure trim.tcl]
+namespace eval harness { namespace export check near fails }
+namespace import harness::*
+
+foreach test [lsort [glob -directory $here *.test.tcl]] {
+    puts "# [file tail $test]"
+    source $test
+}
+puts "measure: $harness::passed passed, $harness::failed failed"
+exit [expr {$harness::failed > 0}]

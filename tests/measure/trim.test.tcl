@@ -1,0 +1,61 @@
+# A settling exponential from 10 mV with the given time constant, after the ramp at 100 ns
+proc settle {tau amplitude} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        lappend values [expr {$t < 100e-9 ? $amplitude : $amplitude * exp(-($t - 100e-9) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+check "startup: exponential settling time" {
+    lassign [settle 20e-9 10e-3] times values
+    # 10 mV to 0.5 mV takes tau ln 20
+    near [trim::startup $times [list $values] {0.5e-3} 100e-9 400e-9] [expr {20e-9 * log(20)}] 0.2e-9
+}
+check "startup: the slower of two signals counts, in either order" {
+    lassign [settle 10e-9 10e-3] times fast
+    lassign [settle 20e-9 10e-3] times slow
+    set want [expr {20e-9 * log(20)}]
+    near [trim::startup $times [list $fast $slow] {0.5e-3 0.5e-3} 100e-9 400e-9] $want 0.2e-9
+    near [trim::startup $times [list $slow $fast] {0.5e-3 0.5e-3} 100e-9 400e-9] $want 0.2e-9
+}
+check "startup: a drift still under way takes the whole window" {
+    lassign [settle 400e-9 10e-3] times values
+    near [trim::startup $times [list $values] {0.5e-3} 100e-9 400e-9] 300e-9 1e-15
+}
+check "startup: a read too soon after the ramp fails" {
+    fails {trim::startup {0 1e-7} [list {0 0}] {1e-3} 100e-9 120e-9} "*60 ns*"
+}
+
+check "balanced offset: known offset and unit" {
+    # -10 mV offset and 1.025 mV unit, read at code 0 and at code 37 with the half unit on outp
+    set result [trim::balanced_offset [expr {-10e-3 + 1.025e-3 * 63.5}] 0 [expr {-10e-3 + 1.025e-3 * (63.5 - 75)}] 75]
+    near [dict get $result offset] -10e-3 1e-9
+    near [dict get $result unit] 1.025e-3 1e-9
+}
+check "balanced offset: the readings in either order agree" {
+    set a [trim::balanced_offset 55e-3 0 -20e-3 75]
+    set b [trim::balanced_offset -20e-3 75 55e-3 0]
+    near [dict get $a offset] [dict get $b offset] 1e-12
+}
+check "balanced offset: code 0 alone is not the offset" {
+    set result [trim::balanced_offset [expr {4e-3 + 1.025e-3 * 63.5}] 0 [expr {4e-3 - 1.025e-3 * 0.5}] 64]
+    near [dict get $result offset] 4e-3 1e-9
+}
+check "balanced offset: equal settings or a setting out of range fail" {
+    fails {trim::balanced_offset 1e-3 10 2e-3 10} "*same DAC setting*"
+    fails {trim::balanced_offset 1e-3 0 2e-3 128} "*0 to 127*"
+    fails {trim::balanced_offset 1e-3 0 2e-3 3.5} "*0 to 127*"
+}
+
+check "rounding: +10.9 mV keeps code 37" {
+    near [trim::rounded_code 10.9e-3 1.025e-3] 37 0
+}
+check "rounding: sign and clamp" {
+    near [trim::rounded_code -10.9e-3 1.025e-3] 26 0
+    near [trim::rounded_code 1 1.025e-3] 63 0
+    near [trim::rounded_code -1 1.025e-3] 0 0
+}
