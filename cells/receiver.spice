@@ -8,8 +8,10 @@ xstrobe strobe clk strobe_en vdd vss sg13g2_lgcp_1
 xdone done done_d vdd vss sg13g2_buf_1
 
 * TRIM FSM
-* The FSM runs in Icarus through d_cosim. Each bridge has its own edges, because
-* the XSPICE default of 1 ns would eat a tenth of the 100 MHz cycle.
+* The FSM runs in Icarus through d_cosim. Each bridge has its own edges and delays,
+* because the XSPICE default of 1 ns would eat a tenth of the 100 MHz cycle. The
+* input bridges switch at one threshold: an unknown between two thresholds reads
+* as a second posedge in Verilog, and the FSM would step twice a clock.
 atrim_in [clk rst_n decision] [clk_l rst_n_l decision_l] trim_to_logic
 atrim [clk_l rst_n_l decision_l] [c5 c4 c3 c2 c1 c0 half_l sense_l strobe_en_l done_l] sar_fsm_cosim
 atrim_out [c5 c4 c3 c2 c1 c0 half_l sense_l strobe_en_l done_l]
@@ -17,5 +19,5 @@ atrim_out [c5 c4 c3 c2 c1 c0 half_l sense_l strobe_en_l done_l]
 .ends receiver
 
 .model sar_fsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_fsm.vvp"]
-.model trim_to_logic adc_bridge in_low=0.45 in_high=0.65
+.model trim_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model trim_to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p

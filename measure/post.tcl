@@ -12,7 +12,8 @@ proc post::folder {} {
     return $::env(SIGNOFF_DIR)
 }
 
-# The last value printed as "name = number"; a name that was never printed fails
+# The last value printed as "name = number", with or without ngspice's plot
+# prefix (const.name, tran1.name); a name that was never printed fails
 proc post::printed {log name} {
     if {![file readable $log]} {
         error "log $log is missing"
@@ -21,7 +22,7 @@ proc post::printed {log name} {
     set text [read $channel]
     close $channel
     set found {}
-    foreach {whole value} [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text] {
+    foreach {whole value} [regexp -all -inline -line "^\\s*(?:\[a-z\]+\[0-9\]*\\.)?$name\\s*=\\s*(\\S+)" $text] {
         set found $value
     }
     if {$found eq "" || ![string is double -strict $found]} {

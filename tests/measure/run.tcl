@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here harness.tcl]
 source [file join $here .. .. measure eye.tcl]
 source [file join $here .. .. measure trim.tcl]
+source [file join $here .. .. measure post.tcl]
 namespace eval harness { namespace export check near fails }
 namespace import harness::*
 

@@ -1,0 +1,93 @@
+ponrxtia levels: operating point at 300 ns after a supply ramp
+.include ../cells/afe.spice
+.include la_input.spice
+
+* SUPPLY AND BIAS RAMP
+vsupply supply 0 pwl(0 0 100n {vdd})
+rsupply supply vdd 1
+ireference vdd iref pwl(0 0 100n 100u)
+rreference vdd iref 200k
+
+* FIXED CODE
+vcode_high code_high 0 pwl(0 0 100n {vdd})
+vcode_low code_low 0 0
+rbit0 code_low b0 100
+rbit1 code_low b1 100
+rbit2 code_low b2 100
+rbit3 code_low b3 100
+rbit4 code_low b4 100
+rbit5 code_high b5 100
+rhalf code_low half 100
+rsense code_low sense 100
+rstrobe code_low strobe 100
+
+* PHOTODIODE, DARK
+iphotodiode 0 in dc 0
+cphotodiode in 0 250f
+
+* DEVICE UNDER TEST AND ITS LOAD
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense strobe decision afe
+vlimiter limiter_supply 0 pwl(0 0 100n {vdd})
+xlimiter outp outn limiter_supply 0 la_input
+
+.control
+* The device probes name schematic devices, so they read only in a schematic run.
+save @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[vds] @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[vdss] @n.xdut.xfront.xsig.xm2.nsg13_lv_nmos[vds] @n.xdut.xfront.xsig.xm2.nsg13_lv_nmos[vdss] @n.xdut.xfront.xsig.xm5.nsg13_lv_nmos[vds] @n.xdut.xfront.xsig.xm5.nsg13_lv_nmos[vdss] @n.xdut.xpost.xma.nsg13_lv_nmos[vds] @n.xdut.xpost.xma.nsg13_lv_nmos[vdss]
+save @n.xdut.xpost.xtail.nsg13_lv_nmos[vds] @n.xdut.xpost.xtail.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vdss] v(xdut.xfront.xsig.bst) v(in) v(xdut.out1) v(xdut.out1r) v(xdut.xpost.tail) v(xdut.pa_p) v(xdut.pa_n) v(outp) v(outn) v(xdut.xfront.xsig.g2) v(vdd)
+tran 0.5n 300n
+
+* MARGINS ABOVE SATURATION
+meas tran vds_m1 find @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_m1 find @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[vdss] at=300n
+let margin_m1_mv = 1e3 * (vds_m1 - vdsat_m1)
+meas tran vds_m2 find @n.xdut.xfront.xsig.xm2.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_m2 find @n.xdut.xfront.xsig.xm2.nsg13_lv_nmos[vdss] at=300n
+let margin_m2_mv = 1e3 * (vds_m2 - vdsat_m2)
+meas tran vds_m5 find @n.xdut.xfront.xsig.xm5.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_m5 find @n.xdut.xfront.xsig.xm5.nsg13_lv_nmos[vdss] at=300n
+let margin_m5_mv = 1e3 * (vds_m5 - vdsat_m5)
+meas tran vds_pair find @n.xdut.xpost.xma.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_pair find @n.xdut.xpost.xma.nsg13_lv_nmos[vdss] at=300n
+let margin_pair_mv = 1e3 * (vds_pair - vdsat_pair)
+meas tran vds_tail find @n.xdut.xpost.xtail.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_tail find @n.xdut.xpost.xtail.nsg13_lv_nmos[vdss] at=300n
+let margin_tail_mv = 1e3 * (vds_tail - vdsat_tail)
+meas tran vds_follower find @n.xdut.xfollow.xfp.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_follower find @n.xdut.xfollow.xfp.nsg13_lv_nmos[vdss] at=300n
+let margin_follower_mv = 1e3 * (vds_follower - vdsat_follower)
+meas tran vds_sink_p find @n.xdut.xfollow.xsp.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_sink_p find @n.xdut.xfollow.xsp.nsg13_lv_nmos[vdss] at=300n
+let margin_sink_p_mv = 1e3 * (vds_sink_p - vdsat_sink_p)
+meas tran vds_sink_n find @n.xdut.xfollow.xsn.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_sink_n find @n.xdut.xfollow.xsn.nsg13_lv_nmos[vdss] at=300n
+let margin_sink_n_mv = 1e3 * (vds_sink_n - vdsat_sink_n)
+* M4 is an rppd, so its figure is the drop across it rather than a margin.
+meas tran bst_v find v(xdut.xfront.xsig.bst) at=300n
+meas tran vdd_v find v(vdd) at=300n
+let drop_m4_mv = 1e3 * (vdd_v - bst_v)
+print margin_m1_mv margin_m2_mv margin_m5_mv margin_pair_mv margin_tail_mv margin_follower_mv margin_sink_p_mv margin_sink_n_mv drop_m4_mv
+
+* NODE LEVELS
+meas tran level_bst find v(xdut.xfront.xsig.bst) at=300n
+let level_bst_mv = 1e3 * level_bst
+meas tran level_in find v(in) at=300n
+let level_in_mv = 1e3 * level_in
+meas tran level_out1 find v(xdut.out1) at=300n
+let level_out1_mv = 1e3 * level_out1
+meas tran level_out1r find v(xdut.out1r) at=300n
+let level_out1r_mv = 1e3 * level_out1r
+meas tran level_tail find v(xdut.xpost.tail) at=300n
+let level_tail_mv = 1e3 * level_tail
+meas tran level_pa_p find v(xdut.pa_p) at=300n
+let level_pa_p_mv = 1e3 * level_pa_p
+meas tran level_pa_n find v(xdut.pa_n) at=300n
+let level_pa_n_mv = 1e3 * level_pa_n
+meas tran level_outp find v(outp) at=300n
+let level_outp_mv = 1e3 * level_outp
+meas tran level_outn find v(outn) at=300n
+let level_outn_mv = 1e3 * level_outn
+meas tran level_g2 find v(xdut.xfront.xsig.g2) at=300n
+let level_g2_mv = 1e3 * level_g2
+print level_bst_mv level_in_mv level_out1_mv level_out1r_mv level_tail_mv level_pa_p_mv level_pa_n_mv level_outp_mv level_outn_mv level_g2_mv
+.endc
+.end

@@ -1,0 +1,24 @@
+.subckt bias iref nb pb gb vdd vss
+
+* REFERENCE DIODE
+xdiode iref iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2  ; 100 uA at 10 uA/um, 5 um fingers
+* Every mirror hangs its gate on nb behind this filter. Without it the diode's
+* own noise reaches each input sink multiplied by the mirror ratio.
+xrfilter iref nb vss rppd w=0.5u l=38u b=0  ; 20 kohm, carries no DC current
+xcfilter nb vss cap_cmim w=25.8u l=25.8u  ; 1 pF, corner near 8 MHz
+
+* PMOS MIRROR
+* pb is the gate of a diode-connected PMOS carrying 100 uA, for blocks that need
+* a sourced current.
+xsink pb nb vss vss sg13_lv_nmos w=10u l=0.5u ng=2  ; 100 uA into the PMOS diode
+xpdiode pb pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; 5 uA/um
+
+* BOOSTER GATE BIAS
+xpsource gb pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; 100 uA into the gb diode
+xgbdiode gb gb vss vss sg13_lv_nmos w=5u l=0.13u ng=1  ; one M2 finger, so M2 sits near 26 uA/um
+xcgb gb vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF keeps the two boosters from coupling through gb
+
+* WIRE LOADS
+xwire_pb pb vss cparasitic c=5f
+xwire_gb gb vss cparasitic c=10f
+.ends bias

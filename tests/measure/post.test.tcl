@@ -1,0 +1,22 @@
+check "printed: plain and prefixed lines, last one wins" {
+    set log [harness::file_with "ramp_end = 1.0e-07\nconst.unit_interval = 2.0000000000e-10\ntran1.power_mw = 1.06e+01\nramp_end = 2e-07\n"]
+    near [post::printed $log unit_interval] 2e-10 1e-22
+    near [post::printed $log power_mw] 10.6 1e-9
+    near [post::printed $log ramp_end] 2e-7 1e-20
+}
+check "printed: a name that only starts alike is not taken" {
+    set log [harness::file_with "ramp_end_late = 5\n"]
+    fails {post::printed $log ramp_end} "*no number for ramp_end*"
+}
+check "printed: a missing log or a garbled value fails" {
+    fails {post::printed /nonexistent/run.log ramp_end} "*missing*"
+    set log [harness::file_with "ramp_end = failed\n"]
+    fails {post::printed $log ramp_end} "*no number*"
+}
+check "folder: no SIGNOFF_DIR fails" {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set caught [catch {post::folder} message]
+    array set ::env $saved
+    if {!$caught || ![string match "*SIGNOFF_DIR*" $message]} { error "no failure: $message" }
+}
