@@ -4,8 +4,8 @@
 xdiode iref iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2  ; 100 uA at 10 uA/um, 5 um fingers
 * Every mirror hangs its gate on nb behind this filter. Without it the diode's
 * own noise reaches each input sink multiplied by the mirror ratio.
-xrfilter iref nb vss rppd w=0.5u l=38u b=0  ; 20 kohm, carries no DC current
-xcfilter nb vss cap_cmim w=25.8u l=25.8u  ; 1 pF, corner near 8 MHz
+xrfilter iref nb vss rppd w=0.5u l=3.8u b=0  ; 2 kohm, carries no DC current
+xcfilter nb vss cap_cmim w=25.8u l=25.8u  ; 1 pF, with the mirrors' 5 pF of gate the corner is near 13 MHz
 
 * PMOS MIRROR
 * pb is the gate of a diode-connected PMOS carrying 100 uA, for blocks that need
