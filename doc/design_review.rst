@@ -15,7 +15,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R1
      - A saturated booster load M4 makes R_B several kilohms, so the input pair's Q is 2 to 5 and the transimpedance peaks by 5 to 10 dB at tt and ff_cold.
      - blocker
-     - M4 is an rppd of 425 ohm. The sizing from L = (Cgs1/gm1)(R_B - 1/gm1) is written beside M2 and M4 in cells/fwdcg.spice. Q came out near 0.72, below the target of 1 (doc/notes/booster-q-below-target.md).
+     - M4 is an rppd of 425 ohm. The sizing from L = (Cgs1/gm1)(R_B - 1/gm1) is written beside M2 and M4 in cells/fwdcg.spice. The booster bench gives Q of 0.71 to 0.72 over the four corners on the schematic, below the target of 1 (doc/notes/booster-q-below-target.md).
      - booster bench prints booster_q, booster_f0_ghz and booster_gain at every corner. The ac bench's peaking_db row holds the loop's stability at every corner.
    * - R2
      - The CG drain pole is co-dominant at 1.4 to 4.4 GHz, so bandwidth falls to 2.2 to 2.9 GHz at ss_hot.
@@ -35,7 +35,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R5
      - The SAR truncates, so the residual is one-sided and reaches 5.2 mV at ss_hot.
      - major
-     - A half-weight DAC unit sits on the raising side during the search and moves across at done, so the kept code rounds. Comparator pair W·L of 24 um2.
+     - A half-weight DAC unit sits on the raising side during the search and moves across at done, so the kept code rounds. Comparator PMOS pair of 64 um by 0.5 um (32 um2 each).
      - trim_dc bench: 20 uA of DC photocurrent, kept code compared with the rounding rule (code_error). The sweeps in 0.1 mV steps need the model and are on the pending list.
    * - R6
      - Each trim decision samples the full-bandwidth output noise, comparable to half a step.
@@ -45,7 +45,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R7
      - The DAC unit ignored the follower's gain and the pair's ro, so step and range fall short.
      - major
-     - The unit is sized for 1.025 mV at the output from R_L, the pair's ro and the followers' gain.
+     - The unit is sized for 1.025 mV at the output from R_L, the pair's ro and the followers' gain of 0.85, which needs about 6.1 uA rather than 7.1 uA. It is copied from a local diode of nine units (doc/notes/dac-unit-on-nb.md).
      - dac bench prints step_mv, range_mv and follower_gain at tt.
    * - R8
      - The FSM had no strobe or sense output.
