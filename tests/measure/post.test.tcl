@@ -20,3 +20,20 @@ check "folder: no SIGNOFF_DIR fails" {
     array set ::env $saved
     if {!$caught || ![string match "*SIGNOFF_DIR*" $message]} { error "no failure: $message" }
 }
+check "second period: start one PRBS7 period after data_start" {
+    set saved [array get ::env SIGNOFF_DIR]
+    set folder [file dirname [harness::file_with ""]]
+    set ::env(SIGNOFF_DIR) $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel "const.data_start = 1.0e-08\nconst.unit_interval = 2.0e-10"
+    close $channel
+    set channel [open [file join $folder data.txt] w]
+    puts $channel "time diff\n0 1e-3\n1e-7 2e-3"
+    close $channel
+    set data [post::second_period data.txt]
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    near [dict get $data start] [expr {10e-9 + 127 * 200e-12}] 1e-18
+    near [dict get $data ui] 200e-12 1e-22
+    near [lindex [dict get $data diff] 1] 2e-3 1e-12
+}
