@@ -1,5 +1,7 @@
 * SUPPLY RAMP AND REFERENCE CURRENT
-* The reference current follows the supply ramp through its own 200 kohm.
+* The reference current follows the supply ramp through its own 200 kohm. With
+* the supply at 0 V the operating point converges only through ngspice's
+* transient fallback, which signoff notes. Every figure is read after the ramp.
 .param ramp_end=100n reset_release=400n
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
