@@ -20,13 +20,16 @@ set startup [trim::startup $times [list $diff $common] {0.5e-3 5e-3} $ramp_end $
 # Code 0 with the half unit on outn holds from reset; the kept code holds after done.
 set before [waveform::mean $times $diff [expr {$release - 10e-9}] $release]
 set after [waveform::mean $times $diff [expr {$end - 10e-9}] $end]
+set threshold [expr {0.5 * [post::printed $log supply]}]
+proc final_level {table name} {
+    return [expr {[lindex [waveform::column $table $name] end] > $::threshold}]
+}
 set code 0
 foreach bit {5 4 3 2 1 0} {
-    set level [lindex [waveform::column $table code$bit] end]
-    set code [expr {2 * $code + ($level > 0.5 * [post::printed $log supply])}]
+    set code [expr {2 * $code + [final_level $table code$bit]}]
 }
-set half [expr {[lindex [waveform::column $table half] end] > 0.5 * [post::printed $log supply]}]
-set done [expr {[lindex [waveform::column $table done] end] > 0.5 * [post::printed $log supply]}]
+set half [final_level $table half]
+set done [final_level $table done]
 if {!$done} {
     error "the FSM never raised done"
 }
