@@ -52,10 +52,10 @@ op
 
 * OPERATING POINT OF M1 AND THE PAIR
 * These probes name schematic devices, so they read only in a schematic run.
-let m1_gm = @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[gm]
-let m1_gm_id = m1_gm / @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[ids]
-let m1_cgg_ff = 1e15 * (@n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[cgg] + @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[cgsol] + @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[cgdol])
-let m1_cgd_ff = 1e15 * (@n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[cgd] + @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[cgdol])
+let m1_gm = @n.xdut.xfront.xm1.nsg13_lv_nmos[gm]
+let m1_gm_id = m1_gm / @n.xdut.xfront.xm1.nsg13_lv_nmos[ids]
+let m1_cgg_ff = 1e15 * (@n.xdut.xfront.xm1.nsg13_lv_nmos[cgg] + @n.xdut.xfront.xm1.nsg13_lv_nmos[cgsol] + @n.xdut.xfront.xm1.nsg13_lv_nmos[cgdol])
+let m1_cgd_ff = 1e15 * (@n.xdut.xfront.xm1.nsg13_lv_nmos[cgd] + @n.xdut.xfront.xm1.nsg13_lv_nmos[cgdol])
 let pair_gm_id = @n.xdut.xpost.xma.nsg13_lv_nmos[gm] / @n.xdut.xpost.xma.nsg13_lv_nmos[ids]
 let pair_cgg_ff = 1e15 * (@n.xdut.xpost.xma.nsg13_lv_nmos[cgg] + @n.xdut.xpost.xma.nsg13_lv_nmos[cgsol] + @n.xdut.xpost.xma.nsg13_lv_nmos[cgdol])
 let pair_cgd_ff = 1e15 * (@n.xdut.xpost.xma.nsg13_lv_nmos[cgd] + @n.xdut.xpost.xma.nsg13_lv_nmos[cgdol])

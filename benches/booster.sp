@@ -1,5 +1,4 @@
-ponrxtia booster: fwdcg input stage alone, input-pair Q, f0 and loop gain
-.include ../cells/fwdcg.spice
+ponrxtia booster: input stage alone, input-pair Q, f0 and loop gain
 
 * SUPPLY AND BIAS
 vsupply supply 0 {vdd}
@@ -15,7 +14,8 @@ cphotodiode in 0 250f
 * STAGE AND ITS LOAD
 * The post-amplifier's other input is held at out's own DC level through a
 * long RC, so that out sees the pair's input capacitance as in the receiver.
-xdut in out vdd 0 nb gb fwdcg
+* The replica's filtered output is left open.
+xdut in out outr vdd 0 nb gb frontend
 rhold out reference 1meg
 chold reference 0 1u
 xload out reference load_p load_n vdd 0 nb postamp

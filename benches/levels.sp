@@ -32,19 +32,19 @@ xlimiter outp outn limiter_supply 0 la_input
 
 .control
 * The device probes name schematic devices, so they read only in a schematic run.
-save @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[vds] @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[vdss] @n.xdut.xfront.xsig.xm2.nsg13_lv_nmos[vds] @n.xdut.xfront.xsig.xm2.nsg13_lv_nmos[vdss] @n.xdut.xfront.xsig.xm5.nsg13_lv_nmos[vds] @n.xdut.xfront.xsig.xm5.nsg13_lv_nmos[vdss] @n.xdut.xpost.xma.nsg13_lv_nmos[vds] @n.xdut.xpost.xma.nsg13_lv_nmos[vdss]
-save @n.xdut.xpost.xtail.nsg13_lv_nmos[vds] @n.xdut.xpost.xtail.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vdss] v(xdut.xfront.xsig.bst) v(in) v(xdut.out1) v(xdut.out1r) v(xdut.xpost.tail) v(xdut.pa_p) v(xdut.pa_n) v(outp) v(outn) v(xdut.xfront.xsig.g2) v(vdd)
+save @n.xdut.xfront.xm1.nsg13_lv_nmos[vds] @n.xdut.xfront.xm1.nsg13_lv_nmos[vdss] @n.xdut.xfront.xm2.nsg13_lv_nmos[vds] @n.xdut.xfront.xm2.nsg13_lv_nmos[vdss] @n.xdut.xfront.xm5.nsg13_lv_nmos[vds] @n.xdut.xfront.xm5.nsg13_lv_nmos[vdss] @n.xdut.xpost.xma.nsg13_lv_nmos[vds] @n.xdut.xpost.xma.nsg13_lv_nmos[vdss]
+save @n.xdut.xpost.xtail.nsg13_lv_nmos[vds] @n.xdut.xpost.xtail.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vdss] v(xdut.xfront.bst) v(in) v(xdut.out1) v(xdut.out1r) v(xdut.xpost.tail) v(xdut.pa_p) v(xdut.pa_n) v(outp) v(outn) v(xdut.xfront.g2) v(vdd)
 tran 0.5n 300n
 
 * MARGINS ABOVE SATURATION
-meas tran vds_m1 find @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_m1 find @n.xdut.xfront.xsig.xm1.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_m1 find @n.xdut.xfront.xm1.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_m1 find @n.xdut.xfront.xm1.nsg13_lv_nmos[vdss] at=300n
 let margin_m1_mv = 1e3 * (vds_m1 - vdsat_m1)
-meas tran vds_m2 find @n.xdut.xfront.xsig.xm2.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_m2 find @n.xdut.xfront.xsig.xm2.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_m2 find @n.xdut.xfront.xm2.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_m2 find @n.xdut.xfront.xm2.nsg13_lv_nmos[vdss] at=300n
 let margin_m2_mv = 1e3 * (vds_m2 - vdsat_m2)
-meas tran vds_m5 find @n.xdut.xfront.xsig.xm5.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_m5 find @n.xdut.xfront.xsig.xm5.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_m5 find @n.xdut.xfront.xm5.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_m5 find @n.xdut.xfront.xm5.nsg13_lv_nmos[vdss] at=300n
 let margin_m5_mv = 1e3 * (vds_m5 - vdsat_m5)
 meas tran vds_pair find @n.xdut.xpost.xma.nsg13_lv_nmos[vds] at=300n
 meas tran vdsat_pair find @n.xdut.xpost.xma.nsg13_lv_nmos[vdss] at=300n
@@ -62,13 +62,13 @@ meas tran vds_sink_n find @n.xdut.xfollow.xsn.nsg13_lv_nmos[vds] at=300n
 meas tran vdsat_sink_n find @n.xdut.xfollow.xsn.nsg13_lv_nmos[vdss] at=300n
 let margin_sink_n_mv = 1e3 * (vds_sink_n - vdsat_sink_n)
 * M4 is an rppd, so its figure is the drop across it rather than a margin.
-meas tran bst_v find v(xdut.xfront.xsig.bst) at=300n
+meas tran bst_v find v(xdut.xfront.bst) at=300n
 meas tran vdd_v find v(vdd) at=300n
 let drop_m4_mv = 1e3 * (vdd_v - bst_v)
 print margin_m1_mv margin_m2_mv margin_m5_mv margin_pair_mv margin_tail_mv margin_follower_mv margin_sink_p_mv margin_sink_n_mv drop_m4_mv
 
 * NODE LEVELS
-meas tran level_bst find v(xdut.xfront.xsig.bst) at=300n
+meas tran level_bst find v(xdut.xfront.bst) at=300n
 let level_bst_mv = 1e3 * level_bst
 meas tran level_in find v(in) at=300n
 let level_in_mv = 1e3 * level_in
@@ -86,7 +86,7 @@ meas tran level_outp find v(outp) at=300n
 let level_outp_mv = 1e3 * level_outp
 meas tran level_outn find v(outn) at=300n
 let level_outn_mv = 1e3 * level_outn
-meas tran level_g2 find v(xdut.xfront.xsig.g2) at=300n
+meas tran level_g2 find v(xdut.xfront.g2) at=300n
 let level_g2_mv = 1e3 * level_g2
 print level_bst_mv level_in_mv level_out1_mv level_out1r_mv level_tail_mv level_pa_p_mv level_pa_n_mv level_outp_mv level_outn_mv level_g2_mv
 .endc

@@ -40,29 +40,29 @@ print irn_ua
 * Each device's input-referred share over the same band, in uA rms. The rppd
 * lines (R_D, M4, the replica filter, the loads) must be nonzero, which shows
 * that the kit's poly resistors make noise in .noise.
-let noise_sig_m1_ua = "inoise_total_n.xdut.xfront.xsig.xm1.nsg13_lv_nmos "
+let noise_sig_m1_ua = "inoise_total_n.xdut.xfront.xm1.nsg13_lv_nmos "
 let noise_sig_m1_ua = 1e6 * noise_sig_m1_ua
-let noise_sig_m2_ua = "inoise_total_n.xdut.xfront.xsig.xm2.nsg13_lv_nmos "
+let noise_sig_m2_ua = "inoise_total_n.xdut.xfront.xm2.nsg13_lv_nmos "
 let noise_sig_m2_ua = 1e6 * noise_sig_m2_ua
-let noise_sig_m4_ua = "inoise_total_n.xdut.xfront.xsig.xm4.nr1 "
+let noise_sig_m4_ua = "inoise_total_n.xdut.xfront.xm4.nr1 "
 let noise_sig_m4_ua = 1e6 * noise_sig_m4_ua
-let noise_sig_m5_ua = "inoise_total_n.xdut.xfront.xsig.xm5.nsg13_lv_nmos "
+let noise_sig_m5_ua = "inoise_total_n.xdut.xfront.xm5.nsg13_lv_nmos "
 let noise_sig_m5_ua = 1e6 * noise_sig_m5_ua
-let noise_sig_rd_ua = "inoise_total_n.xdut.xfront.xsig.xrd.nr1 "
+let noise_sig_rd_ua = "inoise_total_n.xdut.xfront.xrd.nr1 "
 let noise_sig_rd_ua = 1e6 * noise_sig_rd_ua
-let noise_sig_rgate_ua = "inoise_total_n.xdut.xfront.xsig.xrgate.nr1 "
+let noise_sig_rgate_ua = "inoise_total_n.xdut.xfront.xrgate.nr1 "
 let noise_sig_rgate_ua = 1e6 * noise_sig_rgate_ua
-let noise_rep_m1_ua = "inoise_total_n.xdut.xfront.xrep.xm1.nsg13_lv_nmos "
+let noise_rep_m1_ua = "inoise_total_n.xdut.xfront.xm1_replica.nsg13_lv_nmos "
 let noise_rep_m1_ua = 1e6 * noise_rep_m1_ua
-let noise_rep_m2_ua = "inoise_total_n.xdut.xfront.xrep.xm2.nsg13_lv_nmos "
+let noise_rep_m2_ua = "inoise_total_n.xdut.xfront.xm2_replica.nsg13_lv_nmos "
 let noise_rep_m2_ua = 1e6 * noise_rep_m2_ua
-let noise_rep_m4_ua = "inoise_total_n.xdut.xfront.xrep.xm4.nr1 "
+let noise_rep_m4_ua = "inoise_total_n.xdut.xfront.xm4_replica.nr1 "
 let noise_rep_m4_ua = 1e6 * noise_rep_m4_ua
-let noise_rep_m5_ua = "inoise_total_n.xdut.xfront.xrep.xm5.nsg13_lv_nmos "
+let noise_rep_m5_ua = "inoise_total_n.xdut.xfront.xm5_replica.nsg13_lv_nmos "
 let noise_rep_m5_ua = 1e6 * noise_rep_m5_ua
-let noise_rep_rd_ua = "inoise_total_n.xdut.xfront.xrep.xrd.nr1 "
+let noise_rep_rd_ua = "inoise_total_n.xdut.xfront.xrd_replica.nr1 "
 let noise_rep_rd_ua = 1e6 * noise_rep_rd_ua
-let noise_rep_rgate_ua = "inoise_total_n.xdut.xfront.xrep.xrgate.nr1 "
+let noise_rep_rgate_ua = "inoise_total_n.xdut.xfront.xrgate_replica.nr1 "
 let noise_rep_rgate_ua = 1e6 * noise_rep_rgate_ua
 let noise_rep_rlow_ua = "inoise_total_n.xdut.xfront.xrlow.nr1 "
 let noise_rep_rlow_ua = 1e6 * noise_rep_rlow_ua

@@ -93,7 +93,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` is i
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: fwdcg, frontend, bias, postamp, trim_dac, buffer, comparator, and the hierarchy afe and receiver |
+| cells/ | one SPICE subcircuit a block: frontend (signal and replica input stages), bias, postamp, trim_dac, buffer, comparator, and the hierarchy afe and receiver |
 | rtl/ | sar_fsm.sv, run inside ngspice through d_cosim |
 | benches/ | ngspice decks, one a figure group, and the bench models of the photodiode source and the limiting amplifier's input pair |
 | measure/ | Tcl measurement code for the eye, bit decisions, start-up and offsets |
