@@ -20,7 +20,8 @@ meas tran done_at when v(done)=$&half_supply rise=1
 let diff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata system.txt diff
-print data_start unit_interval
+let done = v(done)
+wrdata system.txt diff done
+print data_start unit_interval supply
 .endc
 .end

@@ -61,9 +61,12 @@ proc eye::widest {times values start ui bits {span_ui 3} {steps 64}} {
     return [dict create height $best delay $best_delay]
 }
 
-# Bit errors at one phase, deciding against the mean of the period
-proc eye::errors {times values start ui bits delay} {
-    set threshold [waveform::mean $times $values $start [expr {$start + [llength $bits] * $ui}]]
+# Bit errors at one phase. The limiting amplifier's own offset loop removes the
+# photocurrent's average (the period mean less the dark level) and nothing else,
+# so an offset left by the trim still moves the threshold.
+proc eye::errors {times values start ui bits delay dark} {
+    set mean [waveform::mean $times $values $start [expr {$start + [llength $bits] * $ui}]]
+    set threshold [expr {$mean - $dark}]
     set errors 0
     foreach value [eye::samples $times $values $start $ui $bits $delay] bit $bits {
         if {($value > $threshold) != $bit} {

@@ -36,12 +36,13 @@ proc post::say {name value} {
 }
 
 # The differential output and the second PRBS7 period of a data bench, whose
-# deck prints data_start and unit_interval and writes the vector diff
+# deck prints data_start and unit_interval and writes the vector diff. The
+# whole table comes along for the bench's other vectors.
 proc post::second_period {file} {
     set folder [post::folder]
     set log [file join $folder run.log]
     set table [waveform::read [file join $folder $file]]
     set ui [post::printed $log unit_interval]
-    return [dict create times [waveform::column $table time] diff [waveform::column $table diff] \
+    return [dict create table $table times [waveform::column $table time] diff [waveform::column $table diff] \
         ui $ui start [expr {[post::printed $log data_start] + 127 * $ui}]]
 }
