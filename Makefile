@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/ponrxtia.toml
 
-.PHONY: all rtl sources test check system bench clean
+.PHONY: all rtl sources test check system bench crossings clean
 
 all: rtl sources
 
@@ -29,6 +29,13 @@ BENCH ?= ac
 CORNER ?= tt
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench once at the crossings, outside CI
+CROSSINGS := ss_fast_passives,ff_slow_passives,ff_hot_low,ss_hot_high,ss_cold_high
+CROSSING_BENCHES := booster ac noise levels dac comparator trim
+crossings: all
+	mkdir -p build
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

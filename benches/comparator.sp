@@ -14,11 +14,12 @@ xclock_buffer clk clock_raw vdd_clock 0 sg13g2_buf_2
 
 * INPUTS
 * The difference ramps by one step a cycle over 40 cycles from 20 ns,
-* centred on the parameter center, about a common mode of 0.35 V. Each side
-* sees 1 kohm into 0.5 pF, as behind a sense gate.
-.param center=0 step=0.4m
-vsource_p source_p 0 pwl(0 {0.35+(center-20*step)/2} 20n {0.35+(center-20*step)/2} 420n {0.35+(center+20*step)/2})
-vsource_n source_n 0 pwl(0 {0.35-(center-20*step)/2} 20n {0.35-(center-20*step)/2} 420n {0.35-(center+20*step)/2})
+* centred on the parameter center, about common_mode. The receiver's outputs sit
+* at 0.27 V (ss_cold) to 0.47 V (ff_cold). Each side sees 1 kohm into 0.5 pF, as
+* behind a sense gate.
+.param center=0 step=0.4m common_mode=0.35
+vsource_p source_p 0 pwl(0 {common_mode+(center-20*step)/2} 20n {common_mode+(center-20*step)/2} 420n {common_mode+(center+20*step)/2})
+vsource_n source_n 0 pwl(0 {common_mode-(center-20*step)/2} 20n {common_mode-(center-20*step)/2} 420n {common_mode-(center+20*step)/2})
 rsource_p source_p inp 1k
 rsource_n source_n inn 1k
 xhold_p inp 0 cap_cmim w=18.2u l=18.2u
@@ -68,7 +69,7 @@ let above = v_mid_p - v_mid_n + 1m
 set above = "$&above"
 
 * DECISION TIME AND IDLE CURRENT
-* The input is held 1 mV past the trip point for one evaluation at 5 ns,
+* The input is held 1 mV (half a DAC step) past the trip point for one evaluation at 5 ns,
 * timed from the clock edge to the latch output crossing 0.5 V. The clock then
 * stays low, and the supply current is averaged over its last 100 ns.
 alterparam center=$above

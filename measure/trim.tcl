@@ -42,8 +42,41 @@ proc trim::balanced_offset {reading1 k1 reading2 k2} {
     return [dict create offset [expr {$reading1 - $unit * (63.5 - $k1)}] unit $unit]
 }
 
-# The code that rounding keeps for an offset and unit, with the half unit moved to outp
+# Where an offset lies on the scale of kept codes: the code that rounding keeps
+# is the nearest whole number, with the half unit moved to outp
+proc trim::position {offset unit} {
+    if {$unit <= 0} {
+        error "the DAC unit $unit is not positive"
+    }
+    return [expr {($offset / $unit + 62.5) / 2.0}]
+}
+
 proc trim::rounded_code {offset unit} {
-    set code [expr {round(($offset / $unit + 62.5) / 2.0)}]
+    set code [expr {round([trim::position $offset $unit])}]
     return [expr {max(0, min(63, $code))}]
+}
+
+# The code and half unit that a trim table holds at time t, each level read
+# against threshold
+proc trim::code_at {table t threshold} {
+    set times [waveform::column $table time]
+    set code 0
+    foreach bit {5 4 3 2 1 0} {
+        set level [waveform::at $times [waveform::column $table code$bit] $t]
+        set code [expr {2 * $code + ($level > $threshold)}]
+    }
+    set half [expr {[waveform::at $times [waveform::column $table half] $t] > $threshold}]
+    return [list $code $half]
+}
+
+# The code that a trim with light must keep, from readings that exclude that
+# trim's own result: the dark reading at code 0 and after the dark trim (at k
+# half units) give the balanced offset and the unit, and the reading at code 0
+# with light adds the photocurrent times the DC transimpedance.
+proc trim::lit_prediction {dark_zero dark_kept k lit_zero} {
+    set dark [trim::balanced_offset $dark_zero 0 $dark_kept $k]
+    set unit [dict get $dark unit]
+    set offset [expr {[dict get $dark offset] + $lit_zero - $dark_zero}]
+    return [dict create unit $unit offset $offset position [trim::position $offset $unit] \
+        code [trim::rounded_code $offset $unit]]
 }

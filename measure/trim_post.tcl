@@ -21,16 +21,8 @@ set startup [trim::startup $times [list $diff $common] {0.5e-3 5e-3} $ramp_end $
 set before [waveform::mean $times $diff [expr {$release - 10e-9}] $release]
 set after [waveform::mean $times $diff [expr {$end - 10e-9}] $end]
 set threshold [expr {0.5 * [post::printed $log supply]}]
-proc final_level {table name} {
-    return [expr {[lindex [waveform::column $table $name] end] > $::threshold}]
-}
-set code 0
-foreach bit {5 4 3 2 1 0} {
-    set code [expr {2 * $code + [final_level $table code$bit]}]
-}
-set half [final_level $table half]
-set done [final_level $table done]
-if {!$done} {
+lassign [trim::code_at $table $end $threshold] code half
+if {[waveform::at $times [waveform::column $table done] $end] < $threshold} {
     error "the FSM never raised done"
 }
 set balance [trim::balanced_offset $before 0 $after [expr {2 * $code + $half}]]
@@ -42,4 +34,3 @@ post::say offset_before_mv [expr {1e3 * $offset}]
 post::say offset_after_mv [expr {1e3 * abs($after)}]
 post::say trim_code $code
 post::say unit_mv [expr {1e3 * $unit}]
-post::say code_error [expr {abs($code - [trim::rounded_code $offset $unit])}]

@@ -59,3 +59,62 @@ check "rounding: sign and clamp" {
     near [trim::rounded_code 1 1.025e-3] 63 0
     near [trim::rounded_code -1 1.025e-3] 0 0
 }
+
+check "position: three quarters between two codes" {
+    # 62.5 + 2 * 36.75 - 125 = 11 half units of 1 mV above balance
+    near [trim::position 11.0e-3 1e-3] 36.75 1e-9
+    near [trim::rounded_code 11.0e-3 1e-3] 37 0
+    near [trim::position -11.0e-3 1e-3] 25.75 1e-9
+}
+check "position: a unit of zero or below fails" {
+    fails {trim::position 1e-3 0} "*not positive*"
+    fails {trim::position 1e-3 -1e-3} "*not positive*"
+}
+
+check "lit prediction: +10.9 mV after light keeps code 37" {
+    # Dark offset +2 mV, unit 1.025 mV, dark trim kept k = 66 half units,
+    # light adds 8.9 mV at code 0
+    set unit 1.025e-3
+    set dark_zero [expr {2e-3 + $unit * 63.5}]
+    set dark_kept [expr {2e-3 + $unit * (63.5 - 66)}]
+    set lit_zero [expr {$dark_zero + 8.9e-3}]
+    set result [trim::lit_prediction $dark_zero $dark_kept 66 $lit_zero]
+    near [dict get $result offset] 10.9e-3 1e-9
+    near [dict get $result unit] $unit 1e-9
+    near [dict get $result code] 37 0
+    near [dict get $result position] 36.567 1e-3
+}
+check "lit prediction: light that lowers the output lowers the code" {
+    set unit 1.025e-3
+    set dark_zero [expr {2e-3 + $unit * 63.5}]
+    set dark_kept [expr {2e-3 + $unit * (63.5 - 66)}]
+    set result [trim::lit_prediction $dark_zero $dark_kept 66 [expr {$dark_zero - 8.9e-3}]]
+    near [dict get $result offset] -6.9e-3 1e-9
+    near [dict get $result code] 28 0
+}
+check "lit prediction: dark readings at one setting fail" {
+    fails {trim::lit_prediction 1e-3 1e-3 0 2e-3} "*same DAC setting*"
+}
+
+# A trim table holding code 37 (100101) with the half unit, levels at 0 and 1.2 V
+proc code_table {} {
+    set levels {code5 1.2 code4 0 code3 0 code2 1.2 code1 0 code0 1.2 half 1.2}
+    set table [dict create time {0 1e-6}]
+    foreach {name level} $levels {
+        dict set table $name [list 0 $level]
+    }
+    return $table
+}
+check "code at: bits read MSB first, half apart" {
+    lassign [trim::code_at [code_table] 1e-6 0.6] code half
+    near $code 37 0
+    near $half 1 0
+    lassign [trim::code_at [code_table] 0 0.6] code half
+    near $code 0 0
+    near $half 0 0
+}
+check "code at: a missing bit fails" {
+    set table [code_table]
+    dict unset table code3
+    fails {trim::code_at $table 1e-6 0.6} "*no vector code3*"
+}
