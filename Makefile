@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/ponrxtia.toml
 
-.PHONY: all rtl sources test check system bench clean
+.PHONY: all rtl sources test check system bench layout pictures clean
 
 all: rtl sources
 
@@ -29,6 +29,14 @@ BENCH ?= ac
 CORNER ?= tt
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Drawn blocks into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/postamp.tcl
+
+# Layout pictures for the datasheet
+pictures: layout
+	$(PYTHON_EXE) scripts/layout_picture.py postamp
 
 clean:
 	rm -rf build

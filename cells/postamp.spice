@@ -8,7 +8,4 @@ xtail tail nb vss vss sg13_lv_nmos w=200u l=0.5u ng=40  ; 2 mA from nb
 * LOADS
 xrp vdd outp vss rppd w=4u l=3.1u b=0  ; 219 ohm, gain near 1.9 with the pair's ro, outputs near 0.95 V with the DAC current
 xrn vdd outn vss rppd w=4u l=3.1u b=0  ; matched to xrp
-
-* WIRE LOADS
-xwire_tail tail vss cparasitic c=10f
 .ends postamp
