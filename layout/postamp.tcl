@@ -3,6 +3,7 @@
 set pair_w 40.0            ;# each of xma and xmb
 set pair_l 0.13
 set pair_nf 8              ;# per side, a multiple of 4 for the ABBA pattern
+set pair_cov 60            ;# percent of the finger width under contacts
 set tail_w 200.0
 set tail_l 0.5
 set tail_nf 40
@@ -15,10 +16,18 @@ set sd_pitch 0.38          ;# finger pitch is l plus this, from the kit's genera
 set pad_y 0.195            ;# gate contact row centre above the diffusion edge
 set pad_shift 0.095        ;# a cell with one contact row is centred with it, off its diffusion
 set gap 1.2                ;# between device groups
-set strap_h 0.6            ;# horizontal Metal3 straps
-set riser_w 0.8            ;# vertical Metal4 risers
+set pair_span [expr {$pair_w / $pair_nf * $pair_cov / 100.0}]
+set strap_h [expr {min(0.6, ($pair_span - 0.5) / 3.0)}]  ;# three straps over the pair's contacts
+set riser_w 0.8            ;# vertical risers
 
 set out_dir build/layout
+
+if {$pair_nf % 4 || ($tail_nf / $tail_rows) % 2 || $tail_nf % $tail_rows} {
+    error "pair_nf must be a multiple of 4, and tail_nf an even number of fingers a row"
+}
+if {$strap_h < 0.4} {
+    error "the pair's contacts are too short for three straps: raise pair_cov"
+}
 
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {
@@ -86,9 +95,9 @@ set x0 [expr {-$pair_fingers * $pair_pitch / 2.0}]
 set pair_half [expr {$pair_wf / 2.0}]
 
 device dummy_left sg13_lv_nmos [expr {$x0 + 0.5 * $pair_pitch}] -$pad_shift \
-    [list w $pair_wf l $pair_l nf 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
+    [list w $pair_wf l $pair_l nf 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 diffcov $pair_cov]
 device dummy_right sg13_lv_nmos [expr {$x0 + ($pair_fingers - 0.5) * $pair_pitch}] -$pad_shift \
-    [list w $pair_wf l $pair_l nf 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
+    [list w $pair_wf l $pair_l nf 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 diffcov $pair_cov]
 
 # Tail terminals at odd places, drains at even ones
 set start 1
@@ -107,7 +116,7 @@ foreach run $runs {
         set shift -$pad_shift
     }
     device pair_$index sg13_lv_nmos $center $shift \
-        [concat [list w $pair_wf l $pair_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0] $contacts]
+        [concat [list w $pair_wf l $pair_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0 diffcov $pair_cov] $contacts]
     for {set t 0} {$t <= $nf} {incr t} {
         set x [expr {$x0 + ($start + $t) * $pair_pitch}]
         if {$t % 2} {
@@ -129,10 +138,8 @@ foreach name [concat dummy_left dummy_right [lmap i [lsort -integer [array names
     flatten -doinplace
 }
 select clear
-box [expr {$x0 - 1}]um -4um [expr {-$x0 + 1}]um 4um
+box [expr {$x0 - 1}]um [expr {-$pair_half - 1}]um [expr {-$x0 + 1}]um [expr {$pair_half + 1}]um
 erase labels
-set pair_left [expr {$x0 + $pair_pitch}]
-set pair_right [expr {$x0 + ($pair_fingers - 1) * $pair_pitch}]
 
 # Gate lines, A on top and B below, on the outer half of the contact rows to
 # keep Metal1 spacing to the drain and source strips
@@ -157,13 +164,15 @@ rect metal1 [lindex $inn_span 0] [expr {-$gate_y - 0.21}] [lindex $inn_span 1] -
 # Dummy gates join their own terminals
 foreach x [list [expr {$x0 + 0.5 * $pair_pitch}] [expr {$x0 + ($pair_fingers - 0.5) * $pair_pitch}]] {
     rect metal1 [expr {$x - 0.5 * $pair_pitch - 0.13}] [expr {-$gate_y - 0.105}] \
-        [expr {$x + 0.5 * $pair_pitch + 0.13}] [expr {-$pair_half + 0.3}]
+        [expr {$x + 0.5 * $pair_pitch + 0.13}] [expr {-$pair_span / 2.0 + 0.3}]
 }
 
 # Straps over the pair: outn, tail, outp from the top
-# The pair's cells have no Metal2 on their strips, which would add near 7 fF
-# from each output to tail. The straps are Metal2 on vias to the Metal1 strips.
-set strap_step [expr {$pair_wf / 3.0}]
+# The pair's strips carry no Metal2 and are cut to pair_cov of the finger,
+# because their side walls are most of each output's load to tail (14 fF with
+# the kit's full Metal1 and Metal2 strips, 4.9 fF as drawn). The straps are
+# Metal2 on vias to the Metal1 strips.
+set strap_step [expr {$pair_span / 2.0 - $strap_h / 2.0}]
 array set strap_y [list A $strap_step tail 0 B [expr {-$strap_step}]]
 set strap_left [expr {$x0 - 0.13}]
 set strap_right [expr {-$x0 + 0.13}]
@@ -188,8 +197,8 @@ set res_x [expr {$load_w / 2.0 + $gap / 2.0}]
 device xrn rppd [expr {-$res_x}] $res_y [list w $load_w l $load_l bar 0 guard 0]
 device xrp rppd $res_x $res_y [list w $load_w l $load_l bar 0 guard 0]
 
-set pad_lo [expr {$res_y - $load_l / 2.0 - 0.32}]
-set pad_hi [expr {$res_y + $load_l / 2.0 + 0.32}]
+set pad_lo [expr {$res_y - $load_l / 2.0 - 0.24}]
+set pad_hi [expr {$res_y + $load_l / 2.0 + 0.24}]
 foreach x [list [expr {-$res_x}] $res_x] {
     stack [expr {$x - $load_w / 2.0 + 0.3}] [expr {$pad_lo - 0.1}] [expr {$x + $load_w / 2.0 - 0.3}] [expr {$pad_lo + 0.1}] metal2 metal3
     stack [expr {$x - $load_w / 2.0 + 0.3}] [expr {$pad_hi - 0.1}] [expr {$x + $load_w / 2.0 - 0.3}] [expr {$pad_hi + 0.1}] metal2 metal3
@@ -198,7 +207,8 @@ rect metal3 [expr {-$res_x - $load_w / 2.0 + 0.2}] [expr {$pad_hi - 0.25}] [expr
 
 # Risers from the straps to the load pads
 # Both start at the lowest strap, so that each output crosses the same straps.
-foreach {net x} [list A [expr {-$res_x}] B $res_x] {
+set riser_x [expr {min($res_x, -$x0 - $riser_w / 2)}]
+foreach {net x} [list A [expr {-$riser_x}] B $riser_x] {
     set y $strap_y($net)
     rect metal3 [expr {$x - $riser_w / 2}] [expr {$strap_y(B) - $strap_h / 2}] [expr {$x + $riser_w / 2}] [expr {$pad_lo + 0.2}]
     rect via2 [expr {$x - $riser_w / 2 + 0.1}] [expr {$y - $strap_h / 2 + 0.1}] [expr {$x + $riser_w / 2 - 0.1}] [expr {$y + $strap_h / 2 - 0.1}]
@@ -254,7 +264,10 @@ for {set row 1} {$row < $tail_rows} {incr row} {
     }
 }
 set nb_x [expr {$tail_x0 + 0.5 * $tail_pitch}]
-set nb_y [expr {($row_y(0) + $row_y(1)) / 2.0}]
+set nb_y [expr {$row_y(0) - $tail_gate_y}]
+rect metal1 [expr {$nb_x - 0.15}] [expr {$nb_y - 0.105}] [expr {$nb_x + 0.15}] [expr {$nb_y + 0.105}]
+rect via1 [expr {$nb_x - 0.1}] [expr {$nb_y - 0.1}] [expr {$nb_x + 0.1}] [expr {$nb_y + 0.1}]
+rect metal2 [expr {$nb_x - 0.1}] [expr {$nb_y - 0.15}] [expr {$nb_x + 0.1}] [expr {$nb_y + 0.15}]
 
 # Risers: tail down the middle, vss at both sides
 set bottom [expr {$tail_rows - 1}]
