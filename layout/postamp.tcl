@@ -267,7 +267,7 @@ set nb_x [expr {$tail_x0 + 0.5 * $tail_pitch}]
 set nb_y [expr {$row_y(0) - $tail_gate_y}]
 rect metal1 [expr {$nb_x - 0.15}] [expr {$nb_y - 0.105}] [expr {$nb_x + 0.15}] [expr {$nb_y + 0.105}]
 rect via1 [expr {$nb_x - 0.1}] [expr {$nb_y - 0.1}] [expr {$nb_x + 0.1}] [expr {$nb_y + 0.1}]
-rect metal2 [expr {$nb_x - 0.1}] [expr {$nb_y - 0.15}] [expr {$nb_x + 0.1}] [expr {$nb_y + 0.15}]
+rect metal2 [expr {$nb_x - 0.1}] [expr {$nb_y - 0.65}] [expr {$nb_x + 0.1}] [expr {$nb_y + 0.15}]
 
 # Risers: tail down the middle, vss at both sides
 set bottom [expr {$tail_rows - 1}]
