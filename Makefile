@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/ponrxtia.toml
 
-.PHONY: all rtl sources test check system bench crossings clean
+.PHONY: all rtl sources test check system bench crossings layout pictures clean
 
 all: rtl sources
 
@@ -36,6 +36,14 @@ CROSSING_BENCHES := booster ac noise levels dac comparator trim
 crossings: all
 	mkdir -p build
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
+
+# Drawn blocks into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/postamp.tcl
+
+# Layout pictures for the datasheet
+pictures: layout
+	$(PYTHON_EXE) scripts/layout_picture.py postamp
 
 clean:
 	rm -rf build
