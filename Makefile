@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/ponrxtia.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl sources test check system bench crossings layout pictures clean
 
@@ -15,10 +16,10 @@ sources: benches/prbs7_source.spice
 benches/prbs7_source.spice: scripts/prbs7_source.tcl measure/eye.tcl
 	tclsh scripts/prbs7_source.tcl
 
-# Own tests, then the whole sign-off
-test: all
+# Own tests, then the whole sign-off of every configuration
+test: all layout
 	tclsh tests/measure/run.tcl
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # Main job: power-up, trim and PRBS7 data at typical
 system: all

@@ -2,7 +2,7 @@
 * The reference current follows the supply ramp through its own 200 kohm. With
 * the supply at 0 V the operating point converges only through ngspice's
 * transient fallback, which signoff notes. Every figure is read after the ramp.
-.param ramp_end=100n reset_release=400n rearm=10u rearm_release=11u
+.param ramp_end=100n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u)
@@ -10,13 +10,15 @@ rreference vdd iref 200k
 
 * CLOCK AND RESET
 * 100 MHz with 50 ps edges; rising edges at 5 ns past each 10 ns, so the reset
-* release at 400 ns sits half a cycle from either edge. A bench that trims twice
-* asserts reset again at rearm and releases it at rearm_release.
+* release at 400 ns sits half a cycle from either edge. A bench that trims more
+* than once asserts reset again at rearm and rearm2, and releases it at
+* rearm_release and rearm2_release.
 vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rclock clock_source clock_in 200
 xclock clk clock_in vdd 0 sg13g2_buf_2
 vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+100p} {vdd} {rearm} {vdd} {rearm+100p} 0
-+ {rearm_release} 0 {rearm_release+100p} {vdd})
++ {rearm_release} 0 {rearm_release+100p} {vdd} {rearm2} {vdd} {rearm2+100p} 0 {rearm2_release} 0
++ {rearm2_release+100p} {vdd})
 rreset reset_source rst_n 200
 
 * PHOTODIODE AND LIMITING-AMPLIFIER LOAD

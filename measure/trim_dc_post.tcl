@@ -5,48 +5,55 @@ set log [file join [post::folder] run.log]
 set release [post::printed $log reset_release]
 set rearm [post::printed $log rearm]
 set rearm_release [post::printed $log rearm_release]
+set rearm2 [post::printed $log rearm2]
+set rearm2_release [post::printed $log rearm2_release]
 set threshold [expr {0.5 * [post::printed $log supply]}]
 
-# Each run: dark trim, reset with light, lit trim. Returns the kept code, the
-# predicted one and the rounding position.
-proc lit_case {file} {
-    global release rearm rearm_release threshold
-    set table [waveform::read [file join [post::folder] $file]]
-    set times [waveform::column $table time]
-    set diff [waveform::column $table diff]
-    set done [waveform::column $table done]
-    set end [lindex $times end]
-    set dark_read [expr {$rearm - 10e-9}]
-    foreach t [list $dark_read $end] {
-        if {[waveform::at $times $done $t] < $threshold} {
-            error "$file: the FSM had not raised done by [expr {1e9 * $t}] ns"
-        }
+set table [waveform::read [file join [post::folder] trim_dc.txt]]
+set times [waveform::column $table time]
+set diff [waveform::column $table diff]
+set done [waveform::column $table done]
+set end [lindex $times end]
+
+# Each trim is read 10 ns before the next reset, and must have raised done.
+proc kept {t} {
+    global times done table threshold
+    if {[waveform::at $times $done $t] < $threshold} {
+        error "the FSM had not raised done by [expr {1e9 * $t}] ns"
     }
-
-    set dark_zero [waveform::mean $times $diff [expr {$release - 10e-9}] $release]
-    set dark_kept [waveform::mean $times $diff [expr {$rearm - 20e-9}] $dark_read]
-    lassign [trim::code_at $table $dark_read $threshold] dark_code dark_half
-    set lit_zero [waveform::mean $times $diff [expr {$rearm_release - 10e-9}] $rearm_release]
-    set prediction [trim::lit_prediction $dark_zero $dark_kept [expr {2 * $dark_code + $dark_half}] $lit_zero]
-    lassign [trim::code_at $table $end $threshold] code half
-    return [dict merge $prediction [dict create kept $code after [waveform::mean $times $diff [expr {$end - 10e-9}] $end]]]
+    return [trim::code_at $table $t $threshold]
 }
 
-set first [lit_case trim_dc_first.txt]
-set second [lit_case trim_dc_second.txt]
+proc reading {from to} {
+    global times diff
+    return [waveform::mean $times $diff $from $to]
+}
 
-# The second current is meant to put the rounding position three quarters of
-# the way to the next code; a case that misses that band tests nothing.
-set fraction [expr {[dict get $second position] - floor([dict get $second position])}]
+# DARK TRIM
+set dark_zero [reading [expr {$release - 10e-9}] $release]
+set dark_kept [reading [expr {$rearm - 20e-9}] [expr {$rearm - 10e-9}]]
+lassign [kept [expr {$rearm - 10e-9}]] dark_code dark_half
+set dark_k [expr {2 * $dark_code + $dark_half}]
+
+# LIT TRIMS
+set cases [list \
+    first [reading [expr {$rearm_release - 10e-9}] $rearm_release] [expr {$rearm2 - 10e-9}] \
+    second [reading [expr {$rearm2_release - 10e-9}] $rearm2_release] $end]
+set worst 0
+foreach {name lit_zero read} $cases {
+    set prediction [trim::lit_prediction $dark_zero $dark_kept $dark_k $lit_zero]
+    set code [lindex [kept $read] 0]
+    set worst [expr {max($worst, abs($code - [dict get $prediction code]))}]
+    post::say ${name}_kept_code $code
+    post::say ${name}_predicted_code [dict get $prediction code]
+    post::say ${name}_position [dict get $prediction position]
+    post::say ${name}_offset_after_mv [expr {1e3 * abs([reading [expr {$read - 10e-9}] $read])}]
+    set position($name) [dict get $prediction position]
+}
+
+# The second case exists to lie above one half; one that no longer does tests nothing.
+set fraction [expr {$position(second) - floor($position(second))}]
 if {$fraction < 0.6 || $fraction > 0.9} {
-    error "the second case lies at [format %.3f $fraction] of a code, not above one half"
+    error "the second case lies at [format %.3f $fraction] of a code, not between 0.6 and 0.9"
 }
-
-foreach name {first second} {
-    set case [set $name]
-    post::say ${name}_kept_code [dict get $case kept]
-    post::say ${name}_predicted_code [dict get $case code]
-    post::say ${name}_position [dict get $case position]
-    post::say ${name}_offset_after_mv [expr {1e3 * abs([dict get $case after])}]
-}
-post::say code_error [expr {max(abs([dict get $first kept] - [dict get $first code]), abs([dict get $second kept] - [dict get $second code]))}]
+post::say code_error $worst
