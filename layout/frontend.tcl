@@ -10,6 +10,9 @@ set m2_w 5.0          ;# booster
 set m2_l 0.13
 set m2_nf 4
 set dummy_nf 2
+# Source and drain contacts over half of each finger halve the Metal1 stripes' side
+# wall, which is most of the capacitance from out to in. Straps need 40 or more.
+set contact_cover 50
 
 set rd_w 2.0          ;# R_D
 set rd_l 2.4
@@ -134,14 +137,15 @@ proc drop {channel net x low high y} {
 # TRANSISTORS
 # Even stripes (the outer ones) go down to the channel below, odd stripes and the gate up.
 proc mos {name w l nf x outer inner gate below above} {
-    global row_y
-    set bbox [place sg13_lv_nmos $name $x $row_y [list w $w l $l nf $nf botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
+    global row_y contact_cover
+    set bbox [place sg13_lv_nmos $name $x $row_y [list w $w l $l nf $nf botc 0 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0 diffcov $contact_cover]]
     lassign $bbox x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     set pitch [expr {$l + 0.38}]
-    set stripe_bottom [expr {$cy - $w / 2.0 - 0.025}]
-    set stripe_top [expr {$cy + $w / 2.0 - 0.165}]
+    set stripe_bottom [expr {$cy - 0.095 - ($w - 0.14) * $contact_cover / 200.0}]
+    set stripe_top [expr {$cy - 0.095 + ($w - 0.14) * $contact_cover / 200.0}]
     set first [expr {$cx - $nf / 2.0 * $pitch}]
     set last [expr {$cx + $nf / 2.0 * $pitch}]
     set evens {}
@@ -152,7 +156,7 @@ proc mos {name w l nf x outer inner gate below above} {
 
     if {$outer eq $inner} {
         # dummy: source, drain and gate in one piece of Metal1
-        rect metal1 [expr {$first - 0.13}] $stripe_bottom [expr {$last + 0.13}] [expr {$cy + $w / 2.0 + 0.23}]
+        rect metal1 [expr {$first - 0.13}] [expr {$cy - $w / 2.0}] [expr {$last + 0.13}] [expr {$cy + $w / 2.0 + 0.23}]
     } else {
         rect metal1 $first [expr {$cy + $w / 2.0 + 0.02}] $last [expr {$cy + $w / 2.0 + 0.23}]
     }
@@ -194,6 +198,10 @@ proc mos_row {prefix x w l chunks below above} {
                     [list [list ${prefix}_dummy_right $dummy_nf vss vss vss]]]
     foreach chunk $row {
         lassign $chunk name nf outer inner gate
+        if {$name eq "gap"} {
+            set x [expr {$x + $nf}]
+            continue
+        }
         set x [expr {[mos $name $w $l $nf $x $outer $inner $gate $below $above] + $mos_gap}]
     }
     return [expr {$x - $mos_gap}]
@@ -272,6 +280,21 @@ proc split_fingers {nf} {
     return [list $big [expr {$nf - $big}]]
 }
 
+# With an odd count the plain A B B A leaves the two centroids apart, so the last
+# chunk moves right by this much, which puts them on one point.
+proc centroid_gap {nf l} {
+    global mos_gap
+    lassign [split_fingers $nf] big small
+    set pitch [expr {$l + 0.38}]
+    set wide [expr {$big * $pitch + 0.3}]
+    set narrow [expr {$small * $pitch + 0.3}]
+    set a1 [expr {$wide / 2.0}]
+    set b1 [expr {$wide + $mos_gap + $narrow / 2.0}]
+    set b2 [expr {$wide + $mos_gap + $narrow + $mos_gap + $wide / 2.0}]
+    set a2 [expr {($small * $b1 + $big * ($b2 - $a1)) / $small}]
+    return [snap [expr {$a2 - ($b2 + $wide / 2.0 + $mos_gap + $narrow / 2.0)}]]
+}
+
 # LAYOUT
 load frontend
 select top cell
@@ -289,6 +312,7 @@ set m5_chunks [list \
     [list m5_a1 $big vss in nb] \
     [list m5_b1 $small vss replica_in nb] \
     [list m5_b2 $big vss replica_in nb] \
+    [list gap [centroid_gap $m5_nf $m5_l]] \
     [list m5_a2 $small vss in nb]]
 set row_a_bottom $row_y
 set row_a_top [expr {$row_y + $m5_w + 0.55}]
@@ -302,12 +326,14 @@ set m1_chunks [list \
     [list m1_a1 $big in out bst] \
     [list m1_b1 $small replica_in replica_out replica_bst] \
     [list m1_b2 $big replica_in replica_out replica_bst] \
+    [list gap [centroid_gap $m1_nf $m1_l]] \
     [list m1_a2 $small in out bst]]
 lassign [split_fingers $m2_nf] big small
 set m2_chunks [list \
     [list m2_a1 $big vss bst g2] \
     [list m2_b1 $small vss replica_bst replica_g2] \
     [list m2_b2 $big vss replica_bst replica_g2] \
+    [list gap [centroid_gap $m2_nf $m2_l]] \
     [list m2_a2 $small vss bst g2]]
 set row_b_top [expr {$row_y + max($m1_w, $m2_w) + 0.55}]
 set top [channel c2 [expr {$row_b_top + 0.4}] {out bst g2 gb replica_g2 replica_bst replica_out}]
