@@ -29,6 +29,6 @@ xcdummy replica_in vss cap_cmim w=12.9u l=12.9u  ; 250 fF
 * REPLICA LOW-PASS
 * Only the replica's DC level is wanted, so its noise is cut above 30 MHz.
 xrlow replica_out outr vss rppd w=0.5u l=4.6u b=0  ; 2.5 kohm
-xclow outr vdd cap_cmim w=36.5u l=36.5u  ; 2 pF, corner near 32 MHz, to vdd as the signal rides on it
+xclow outr vdd cap_cmim w=36.5u l=36.5u  ; 2 pF, corner near 32 MHz, returned to vdd like the loads so that supply ripple cancels
 
 .ends frontend

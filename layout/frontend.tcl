@@ -1,5 +1,5 @@
 # DEVICE SIZES
-# Totals as in cells/frontend.spice. Transistor w is per finger, as the kit's generator takes it.
+# As in the schematic, except that w is per finger, as the kit's generator takes it.
 set m1_w 5.0          ;# input common gate, per finger
 set m1_l 0.13
 set m1_nf 8
@@ -252,6 +252,38 @@ proc pad_join {left right end} {
     rect metal1 [expr {[lindex $left 0] + 0.02}] [expr {$py - 0.145}] [expr {[lindex $right 2] - 0.02}] [expr {$py + 0.145}]
 }
 
+proc res_row {name w l x net} {
+    global row_c_bottom row_c_top res_gap
+    set bbox [res $name $w $l [res_fit $w $x $net] $row_c_bottom]
+    if {$net ne ""} {pad_drop $bbox bottom c2 $net}
+    set row_c_top [expr {max($row_c_top, [lindex $bbox 3])}]
+    return $bbox
+}
+
+# A matched group keeps one pitch, and the whole group moves right until every drop is clear.
+proc res_group {members w l x} {
+    global res_gap row_c_bottom track_y
+    set pitch [expr {$w + $res_gap}]
+    while 1 {
+        set k 0
+        set fits 1
+        foreach {name net} $members {
+            set cx [snap [expr {$x + $k * $pitch + $w / 2.0}]]
+            if {![clear $net $cx [expr {$row_c_bottom + 0.19}] $track_y(c2,$net)]} {set fits 0; break}
+            incr k
+        }
+        if {$fits} break
+        set x [expr {$x + 0.1}]
+    }
+    set bboxes {}
+    set k 0
+    foreach {name net} $members {
+        lappend bboxes [res_row $name $w $l [expr {$x + $k * $pitch}] $net]
+        incr k
+    }
+    return $bboxes
+}
+
 # CAPACITORS
 # The bottom plate is Metal5 and the top plate TopMetal1. A Metal3 riser from a track
 # ends in a stack to Metal5 inside the bottom plate, or on a Metal5 island beside the
@@ -346,38 +378,6 @@ set m2_right [mos_row m2 $m2_left $m2_w $m2_l $m2_chunks c1 c2]
 set row_c_bottom [expr {$top + 0.4}]
 set row_c_top $row_c_bottom
 set vdd_pads {}
-proc res_row {name w l x net} {
-    global row_c_bottom row_c_top res_gap
-    set bbox [res $name $w $l [res_fit $w $x $net] $row_c_bottom]
-    if {$net ne ""} {pad_drop $bbox bottom c2 $net}
-    set row_c_top [expr {max($row_c_top, [lindex $bbox 3])}]
-    return $bbox
-}
-
-# A matched group keeps one pitch; the whole group moves right until every drop is clear.
-proc res_group {members w l x} {
-    global res_gap row_c_bottom track_y
-    set pitch [expr {$w + $res_gap}]
-    while 1 {
-        set k 0
-        set fits 1
-        foreach {name net} $members {
-            set cx [snap [expr {$x + $k * $pitch + $w / 2.0}]]
-            if {![clear $net $cx [expr {$row_c_bottom + 0.19}] $track_y(c2,$net)]} {set fits 0; break}
-            incr k
-        }
-        if {$fits} break
-        set x [expr {$x + 0.1}]
-    }
-    set bboxes {}
-    set k 0
-    foreach {name net} $members {
-        lappend bboxes [res_row $name $w $l [expr {$x + $k * $pitch}] $net]
-        incr k
-    }
-    return $bboxes
-}
-
 set half_rd [snap [expr {$rd_w / 2.0}]]
 set half_rb [snap [expr {$rb_w / 2.0}]]
 set bboxes [res_group {rd_a1 out rd_b1 replica_out rd_b2 replica_out rd_a2 out} $half_rd $rd_l $m1_left]
