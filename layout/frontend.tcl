@@ -261,8 +261,9 @@ proc res_row {name w l x net} {
 }
 
 # A matched group keeps one pitch, and the whole group moves right until every drop is clear.
+# Members on vss are dummies. Only the others are returned.
 proc res_group {members w l x} {
-    global res_gap row_c_bottom track_y
+    global res_gap row_c_bottom track_y group_right
     set pitch [expr {$w + $res_gap}]
     while 1 {
         set k 0
@@ -278,9 +279,17 @@ proc res_group {members w l x} {
     set bboxes {}
     set k 0
     foreach {name net} $members {
-        lappend bboxes [res_row $name $w $l [expr {$x + $k * $pitch}] $net]
+        set bbox [res_row $name $w $l [expr {$x + $k * $pitch}] $net]
+        if {$net eq "vss"} {
+            # dummy: both pads and the body under one piece of Metal1
+            lassign $bbox x1 y1 x2 y2
+            rect metal1 [expr {$x1 + 0.02}] [expr {[pad_y $bbox bottom] - 0.145}] [expr {$x2 - 0.02}] [expr {[pad_y $bbox top] + 0.145}]
+        } else {
+            lappend bboxes $bbox
+        }
         incr k
     }
+    set group_right [expr {$x + $k * $pitch - $res_gap}]
     return $bboxes
 }
 
@@ -368,7 +377,7 @@ set m2_chunks [list \
     [list gap [centroid_gap $m2_nf $m2_l]] \
     [list m2_a2 $small vss bst g2]]
 set row_b_top [expr {$row_y + max($m1_w, $m2_w) + 0.55}]
-set top [channel c2 [expr {$row_b_top + 0.4}] {out bst g2 gb replica_g2 replica_bst replica_out}]
+set top [channel c2 [expr {$row_b_top + 0.4}] {out vss bst g2 gb replica_g2 replica_bst replica_out}]
 set m1_left $band_left
 set m1_right [mos_row m1 $m1_left $m1_w $m1_l $m1_chunks c1 c2]
 set m2_left [expr {$m1_right + 2.0}]
@@ -380,12 +389,14 @@ set row_c_top $row_c_bottom
 set vdd_pads {}
 set half_rd [snap [expr {$rd_w / 2.0}]]
 set half_rb [snap [expr {$rb_w / 2.0}]]
-set bboxes [res_group {rd_a1 out rd_b1 replica_out rd_b2 replica_out rd_a2 out} $half_rd $rd_l $m1_left]
+set bboxes [res_group {rd_dummy_left vss rd_a1 out rd_b1 replica_out rd_b2 replica_out rd_a2 out rd_dummy_right vss} \
+    $half_rd $rd_l $m1_left]
 lappend vdd_pads {*}$bboxes
-set x [expr {max([lindex $bboxes end 2] + $res_gap, $m2_left)}]
-set bboxes [res_group {rb_a1 bst rb_b1 replica_bst rb_b2 replica_bst rb_a2 bst} $half_rb $rb_l $x]
+set x [expr {max($group_right + $res_gap, $m2_left)}]
+set bboxes [res_group {rb_dummy_left vss rb_a1 bst rb_b1 replica_bst rb_b2 replica_bst rb_a2 bst rb_dummy_right vss} \
+    $half_rb $rb_l $x]
 lappend vdd_pads {*}$bboxes
-set x [expr {[lindex $bboxes end 2] + $res_gap}]
+set x [expr {$group_right + $res_gap}]
 
 # Segments alternate their joined ends, so with an even count both ends of the chain are at the bottom.
 set segment_l [snap [expr {$rgate_l / $rgate_segments}]]
@@ -433,8 +444,8 @@ foreach edge [list 0.0 $band_right] {
     set x2 [expr {$edge + $column_width}]
     rect psd $x1 $row_a_bottom $x2 $row_b_top
     rect psc [expr {$x1 + 0.3}] [expr {$row_a_bottom + 0.3}] [expr {$x2 - 0.3}] [expr {$row_b_top - 0.3}]
-    rect metal1 [expr {$x1 + 0.2}] [expr {$track_y(c0,vss) - 0.2}] [expr {$x2 - 0.2}] [expr {$row_b_top - 0.2}]
-    foreach channel {c0 c1} {
+    rect metal1 [expr {$x1 + 0.2}] [expr {$track_y(c0,vss) - 0.2}] [expr {$x2 - 0.2}] [expr {$track_y(c2,vss) + 0.2}]
+    foreach channel {c0 c1 c2} {
         set cx [expr {($x1 + $x2) / 2.0}]
         square via1 $cx $track_y($channel,vss) 0.15
         tap $channel vss $cx
