@@ -11,6 +11,11 @@ xbias iref nb pb gb vdd 0 bias
 iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
+* OUT TEST CURRENT
+* Off during the input sweep. The stage's response to a current at out is out's
+* own impedance, which divides out of the response to the photocurrent.
+iprobe_out 0 out dc 0 ac 0
+
 * STAGE AND ITS LOAD
 * The post-amplifier's other input is held at out's own DC level through a
 * long RC, so that out sees the pair's input capacitance as in the receiver.
@@ -19,7 +24,7 @@ xdut in out outr vdd 0 nb gb frontend
 rhold out reference 1meg
 chold reference 0 1u
 xload out reference load_p load_n vdd 0 nb postamp
-xwire_out out 0 cparasitic c=15f
+xwire_out out 0 cparasitic c=30f  ; as on out1 in afe
 
 .control
 op
@@ -31,11 +36,17 @@ let booster_rin_ohm = abs(mag(v(in)))
 print booster_gain booster_rin_ohm
 
 * INPUT PAIR
-* The stage's transimpedance, normalised to its value at 100 MHz, is fitted as a
-* second-order low-pass: f0 is where it lags by 90 degrees and Q is its
-* magnitude there. The out pole is inside the fit, as it is in the receiver.
+* The current that M1 delivers to out, per ampere of photocurrent, is the ratio of
+* out's response to the photocurrent and to a test current at out itself. Its
+* magnitude normalised at 100 MHz is fitted as a second-order low-pass: f0 is where
+* it lags by 90 degrees and Q is its magnitude there.
 ac dec 200 100meg 50g
-let h = v(out) / v(out)[0]
+set input_plot = $curplot
+alter iphotodiode acmag = 0
+alter iprobe_out acmag = 1
+ac dec 200 100meg 50g
+let h = {$input_plot}.v(out) / v(out)
+let h = h / h[0]
 let h_phase = 180 / pi * cph(h)
 let h_mag = mag(h)
 meas ac f0_hz when h_phase = -90

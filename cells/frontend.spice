@@ -1,41 +1,56 @@
 .subckt frontend in out outr vdd vss nb gb
 
 * SIGNAL STAGE: COMMON GATE
-xm1 out bst in vss sg13_lv_nmos w=40u l=0.13u ng=8  ; 0.75 mA at 19 uA/um, gm1 7.9 mS (gm/ID 10.5), Cgs1 33 fF
-xrd vdd out vss rppd w=2u l=2.4u b=0  ; R_D 347 ohm sets the gain, out near 0.94 V at tt
-xm5 in nb vss vss sg13_lv_nmos w=75u l=0.5u ng=15  ; 0.75 mA from nb, 5 um fingers as in the nb diode
+xm1 out g1 in vss sg13_lv_nmos w=25u l=0.13u ng=5  ; 0.35 mA at 14 uA/um, small so that out carries little drain capacitance
+xrd vdd out vss rppd w=2u l=2.35u b=0  ; R_D 340 ohm sets the gain, out near 1.06 V at tt
+xm5 in nb vss vss sg13_lv_nmos w=35u l=0.5u ng=7  ; 0.35 mA from nb, 5 um fingers as in the nb diode
+* M1's gate is coupled to bst and biased from vdd, so in sits at vdd minus V_GS1
+* whatever the drop on R_B. R_B can then be large without taking M5 out of
+* saturation.
+xcouple1 bst g1 cap_cmim w=25.8u l=25.8u  ; 1 pF against Cgs1 of 30 fF
+xrbias1 vdd g1 vss rppd w=0.5u l=38u b=0  ; 20 kohm, 20 ns settling with the 1 pF
 
 * SIGNAL STAGE: BOOSTER
-* L = (Cgs1/gm1)(R_B - 1/gm1) = (33 fF / 7.9 mS)(425 - 127 ohm) = 1.2 nH. Against
-* C_in = 250 fF + M5 drain 47 fF + Cgs2 17 fF + M1 source 9 fF = 325 fF this gives
-* f0 = 7.9 GHz, and with R_in = 47 ohm, Q = R_in w0 C_in = 0.76. Booster Q stays
-* near 0.7 rather than 1 because Cgs1 also loads the input through (1 + A).
-xm2 bst g2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4  ; 0.52 mA mirrored from gb, gm2 5 mS, A = gm2 (R_B || ro2) = 1.9
-xm4 vdd bst vss rppd w=2u l=3u b=0  ; R_B 425 ohm, a resistor so that R_B cannot rise to kilohms and peak
-xcouple in g2 cap_cmim w=25.8u l=25.8u  ; 1 pF, breaks the DC tie of V_GS1 and V_GS2, booster active above 8 MHz
+* The booster sets the input pair near 5.6 GHz with Q near 1 at tt (booster bench,
+* de-embedded from out), so the pair's rise holds up the response near the out pole.
+xm2 bst g2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4  ; 0.27 mA mirrored from gb, narrow so that Cgs2 adds little to the input through xcouple
+xm4 vdd bst vss rppd w=2u l=17u b=0  ; R_B 2.2 kohm, a resistor so that it moves only with the resistor corner
+xcouple in g2 cap_cmim w=25.8u l=25.8u  ; 1 pF, booster active above 8 MHz
 xrgate gb g2 vss rppd w=0.5u l=38u b=0  ; 20 kohm, 20 ns settling with the 1 pF
 
 * REPLICA STAGE
 * Every device matches its signal twin, and a 250 fF cap_cmim stands in for the photodiode.
-xm1_replica replica_out replica_bst replica_in vss sg13_lv_nmos w=40u l=0.13u ng=8
-xrd_replica vdd replica_out vss rppd w=2u l=2.4u b=0
-xm5_replica replica_in nb vss vss sg13_lv_nmos w=75u l=0.5u ng=15
+xm1_replica replica_out replica_g1 replica_in vss sg13_lv_nmos w=25u l=0.13u ng=5
+xrd_replica vdd replica_out vss rppd w=2u l=2.35u b=0
+xm5_replica replica_in nb vss vss sg13_lv_nmos w=35u l=0.5u ng=7
+xcouple1_replica replica_bst replica_g1 cap_cmim w=25.8u l=25.8u
+xrbias1_replica vdd replica_g1 vss rppd w=0.5u l=38u b=0
 xm2_replica replica_bst replica_g2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-xm4_replica vdd replica_bst vss rppd w=2u l=3u b=0
+xm4_replica vdd replica_bst vss rppd w=2u l=17u b=0
 xcouple_replica replica_in replica_g2 cap_cmim w=25.8u l=25.8u
 xrgate_replica gb replica_g2 vss rppd w=0.5u l=38u b=0
 xcdummy replica_in vss cap_cmim w=12.9u l=12.9u  ; 250 fF
 
 * REPLICA LOW-PASS
-* Only the replica's DC level is wanted, so its noise is cut above 30 MHz.
+* Only the replica's DC level is wanted, so its noise is cut above 30 MHz. Above
+* that corner outr must still carry the supply ripple that out does, which is
+* 0.93 of vdd behind out's own pole near 8 GHz. The capacitor is therefore split
+* 0.93 to 0.07 between a copy of vdd and vss, and the copy lags vdd by the same
+* 20 ps through a low resistance, so outr stays a firm AC ground for the pair.
 xrlow replica_out outr vss rppd w=0.5u l=4.6u b=0  ; 2.5 kohm
-xclow outr vss cap_cmim w=36.5u l=36.5u  ; 2 pF, corner near 32 MHz
+xclow outr ripple cap_cmim w=35.2u l=35.2u  ; 1.86 pF, corner near 32 MHz with xcground
+xcground outr vss cap_cmim w=9.65u l=9.65u  ; 0.14 pF
+xrripple vdd ripple vss rppd w=6u l=0.65u b=0  ; 40 ohm
+xcripple ripple vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, with xrripple a 20 ps lag
 
 * WIRE LOADS
 xwire_bst bst vss cparasitic c=5f
+xwire_g1 g1 vss cparasitic c=3f
 xwire_g2 g2 vss cparasitic c=3f
 xwire_replica_bst replica_bst vss cparasitic c=5f
+xwire_replica_g1 replica_g1 vss cparasitic c=3f
 xwire_replica_g2 replica_g2 vss cparasitic c=3f
 xwire_replica_in replica_in vss cparasitic c=10f
 xwire_replica_out replica_out vss cparasitic c=10f
+xwire_ripple ripple vss cparasitic c=5f
 .ends frontend

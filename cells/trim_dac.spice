@@ -43,10 +43,10 @@ xinvh halfn half vdd vss sg13g2_inv_1
 * nb sits in weak inversion at L = 0.5 um, where a narrow unit would carry well
 * under 10 uA/um and match poorly. The units are therefore mirrored from a local
 * diode built of nine of themselves, fed through a PMOS mirror from one nb sink.
-xref pref nb vss vss sg13_lv_nmos w=4.9u l=0.5u ng=1  ; about 53 uA, one finger near the nb diode's 5 um
-xpdiode pref pref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; pref 0.45 to 0.65 V keeps the nb sink saturated
-xpout ugate pref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; 1:1 copy of the reference
-xdiode8 ugate vss ugate trim_dac_sink8  ; nine units in the diode, so a unit carries 6.1 uA at tt
+xref pref nb vss vss sg13_lv_nmos w=6.5u l=0.5u ng=1  ; about 70 uA, one finger near the nb diode's 5 um
+xpdiode pref pref vdd vdd sg13_lv_pmos w=11u l=0.5u ng=2  ; pref 0.45 to 0.65 V keeps the nb sink saturated
+xpout ugate pref vdd vdd sg13_lv_pmos w=11u l=0.5u ng=2  ; 1:1 copy of the reference
+xdiode8 ugate vss ugate trim_dac_sink8  ; nine units in the diode, so a unit carries 8.1 uA at tt
 xdiode1 ugate vss ugate trim_dac_sink1
 
 * SINKS

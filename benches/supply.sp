@@ -1,0 +1,52 @@
+ponrxtia supply: differential output per volt of supply ripple, photodiode dark
+.include ../cells/afe.spice
+.include la_input.spice
+
+* SUPPLY AND BIAS
+* The ripple is applied at the bench's own source and read at vdd, behind its 1 ohm.
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vdd 1
+ireference vdd iref 100u
+rreference vdd iref 200k
+
+* FIXED CODE
+vcode_high code_high 0 {vdd}
+vcode_low code_low 0 0
+rbit0 code_low b0 100
+rbit1 code_low b1 100
+rbit2 code_low b2 100
+rbit3 code_low b3 100
+rbit4 code_low b4 100
+rbit5 code_high b5 100
+rhalf code_low half 100
+rsense code_low sense 100
+rstrobe code_low strobe 100
+
+* PHOTODIODE, DARK
+iphotodiode 0 in dc 0
+cphotodiode in 0 250f
+
+* DEVICE UNDER TEST AND ITS LOAD
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense strobe decision afe
+vlimiter limiter_supply 0 {vdd}
+xlimiter outp outn limiter_supply 0 la_input
+
+.control
+save v(outp) v(outn) v(vdd)
+ac dec 50 1meg 1g
+let rejection = db(mag((v(outp) - v(outn)) / v(vdd)))
+let supply_rejection_db = vecmax(rejection)
+let index = 0
+let worst_mhz = 0
+while index < length(rejection)
+  if rejection[index] >= supply_rejection_db
+    let worst_mhz = real(frequency[index]) / 1e6
+  end
+  let index = index + 1
+end
+meas ac rejection_10mhz_db find rejection at=10meg
+meas ac rejection_100mhz_db find rejection at=100meg
+meas ac rejection_1ghz_db find rejection at=1g
+print supply_rejection_db worst_mhz rejection_10mhz_db rejection_100mhz_db rejection_1ghz_db
+.endc
+.end
