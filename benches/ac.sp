@@ -38,6 +38,19 @@ iprobe_out1 0 xdut.out1 dc 0 ac 0
 iprobe_pap 0 xdut.pa_p dc 0 ac 0
 iprobe_pan xdut.pa_n 0 dc 0 ac 0
 
+* PROBE TWINS
+* Copies of M1 and of one pair device, each terminal driven from the real node, so
+* that their operating point reads the same on the schematic and on an extracted
+* core, whose devices are renamed. Sizes as in frontend and postamp.
+em1_drain m1_drain 0 xdut.out1 0 1
+em1_gate m1_gate 0 xdut.xfront.g1 0 1
+em1_source m1_source 0 in 0 1
+xm1_twin m1_drain m1_gate m1_source 0 sg13_lv_nmos w=25u l=0.13u ng=5
+epair_drain pair_drain 0 xdut.pa_n 0 1
+epair_gate pair_gate 0 xdut.out1 0 1
+epair_source pair_source 0 xdut.xpost.tail 0 1
+xpair_twin pair_drain pair_gate pair_source 0 sg13_lv_nmos w=40u l=0.13u ng=8
+
 * LIMITING-AMPLIFIER INPUT CHECK
 * A second copy of the load, driven differentially at the outputs' level, to show
 * the capacitance that each of its inputs presents.
@@ -47,18 +60,17 @@ vcheck_n check_n 0 dc 0.35 ac -0.5
 xcheck check_p check_n check_supply 0 la_input
 
 .control
-save v(outp) v(outn) v(xdut.out1) v(xdut.pa_p) v(xdut.pa_n) i(vcheck_p)
+save v(outp) v(outn) v(xdut.out1) v(xdut.pa_p) v(xdut.pa_n) i(vcheck_p) @n.xm1_twin.nsg13_lv_nmos[gm] @n.xm1_twin.nsg13_lv_nmos[ids] @n.xm1_twin.nsg13_lv_nmos[cgg] @n.xm1_twin.nsg13_lv_nmos[cgsol] @n.xm1_twin.nsg13_lv_nmos[cgdol] @n.xm1_twin.nsg13_lv_nmos[cgd] @n.xpair_twin.nsg13_lv_nmos[gm] @n.xpair_twin.nsg13_lv_nmos[ids] @n.xpair_twin.nsg13_lv_nmos[cgg] @n.xpair_twin.nsg13_lv_nmos[cgsol] @n.xpair_twin.nsg13_lv_nmos[cgdol] @n.xpair_twin.nsg13_lv_nmos[cgd]
 op
 
 * OPERATING POINT OF M1 AND THE PAIR
-* These probes name schematic devices, so they read only in a schematic run.
-let m1_gm = @n.xdut.xfront.xm1.nsg13_lv_nmos[gm]
-let m1_gm_id = m1_gm / @n.xdut.xfront.xm1.nsg13_lv_nmos[ids]
-let m1_cgg_ff = 1e15 * (@n.xdut.xfront.xm1.nsg13_lv_nmos[cgg] + @n.xdut.xfront.xm1.nsg13_lv_nmos[cgsol] + @n.xdut.xfront.xm1.nsg13_lv_nmos[cgdol])
-let m1_cgd_ff = 1e15 * (@n.xdut.xfront.xm1.nsg13_lv_nmos[cgd] + @n.xdut.xfront.xm1.nsg13_lv_nmos[cgdol])
-let pair_gm_id = @n.xdut.xpost.xma.nsg13_lv_nmos[gm] / @n.xdut.xpost.xma.nsg13_lv_nmos[ids]
-let pair_cgg_ff = 1e15 * (@n.xdut.xpost.xma.nsg13_lv_nmos[cgg] + @n.xdut.xpost.xma.nsg13_lv_nmos[cgsol] + @n.xdut.xpost.xma.nsg13_lv_nmos[cgdol])
-let pair_cgd_ff = 1e15 * (@n.xdut.xpost.xma.nsg13_lv_nmos[cgd] + @n.xdut.xpost.xma.nsg13_lv_nmos[cgdol])
+let m1_gm = @n.xm1_twin.nsg13_lv_nmos[gm]
+let m1_gm_id = m1_gm / @n.xm1_twin.nsg13_lv_nmos[ids]
+let m1_cgg_ff = 1e15 * (@n.xm1_twin.nsg13_lv_nmos[cgg] + @n.xm1_twin.nsg13_lv_nmos[cgsol] + @n.xm1_twin.nsg13_lv_nmos[cgdol])
+let m1_cgd_ff = 1e15 * (@n.xm1_twin.nsg13_lv_nmos[cgd] + @n.xm1_twin.nsg13_lv_nmos[cgdol])
+let pair_gm_id = @n.xpair_twin.nsg13_lv_nmos[gm] / @n.xpair_twin.nsg13_lv_nmos[ids]
+let pair_cgg_ff = 1e15 * (@n.xpair_twin.nsg13_lv_nmos[cgg] + @n.xpair_twin.nsg13_lv_nmos[cgsol] + @n.xpair_twin.nsg13_lv_nmos[cgdol])
+let pair_cgd_ff = 1e15 * (@n.xpair_twin.nsg13_lv_nmos[cgd] + @n.xpair_twin.nsg13_lv_nmos[cgdol])
 print m1_gm_id m1_cgg_ff m1_cgd_ff pair_gm_id pair_cgg_ff pair_cgd_ff
 
 * TRANSIMPEDANCE
@@ -74,6 +86,37 @@ if peaking_db < 0
   let peaking_db = 0
 end
 print zt_dbohm bw_ghz peaking_db
+
+* SHELF AND HIGH-FREQUENCY PEAK
+* The shelf is the highest point below 200 MHz and the peak the highest above it,
+* each against the midband. The shelf comes from the booster's coupling corner
+* near 8 MHz and from signal on nb and on the replica filter above it.
+let shelf_db = -100
+let shelf_mhz = 0
+let hf_peak_db = -100
+let hf_peak_ghz = 0
+let index = 0
+while index < length(zt)
+  let point_hz = real(frequency[index])
+  let rise = zt[index] - zt_dbohm
+  if point_hz < 200e6
+    if rise > shelf_db
+      let shelf_db = rise
+      let shelf_mhz = point_hz / 1e6
+    end
+  else
+    if rise > hf_peak_db
+      let hf_peak_db = rise
+      let hf_peak_ghz = point_hz / 1e9
+    end
+  end
+  let index = index + 1
+end
+let peak_mhz = shelf_mhz
+if hf_peak_db > shelf_db
+  let peak_mhz = hf_peak_ghz * 1e3
+end
+print peak_mhz shelf_db shelf_mhz hf_peak_db hf_peak_ghz
 
 * LOAD CAPACITANCE
 let la_input_ff = 1e15 * imag(-i(vcheck_p)) / (2 * pi * frequency * 0.5)

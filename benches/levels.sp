@@ -30,27 +30,48 @@ xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense strobe decision afe
 vlimiter limiter_supply 0 pwl(0 0 100n {vdd})
 xlimiter outp outn limiter_supply 0 la_input
 
+* PROBE TWINS
+* Copies of the frontend and post-amplifier devices, each terminal driven from the
+* real node, so that their margins read the same on the schematic and on an
+* extracted core, whose devices are renamed. Sizes as in frontend and postamp.
+em1_drain m1_drain 0 xdut.out1 0 1
+em1_gate m1_gate 0 xdut.xfront.g1 0 1
+em1_source m1_source 0 in 0 1
+xm1_twin m1_drain m1_gate m1_source 0 sg13_lv_nmos w=25u l=0.13u ng=5
+em2_drain m2_drain 0 xdut.xfront.bst 0 1
+em2_gate m2_gate 0 xdut.xfront.g2 0 1
+xm2_twin m2_drain m2_gate 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+em5_drain m5_drain 0 in 0 1
+em5_gate m5_gate 0 xdut.nb 0 1
+xm5_twin m5_drain m5_gate 0 0 sg13_lv_nmos w=35u l=0.5u ng=7
+epair_drain pair_drain 0 xdut.pa_n 0 1
+epair_gate pair_gate 0 xdut.out1 0 1
+epair_source pair_source 0 xdut.xpost.tail 0 1
+xpair_twin pair_drain pair_gate pair_source 0 sg13_lv_nmos w=40u l=0.13u ng=8
+etail_drain tail_drain 0 xdut.xpost.tail 0 1
+etail_gate tail_gate 0 xdut.nb 0 1
+xtail_twin tail_drain tail_gate 0 0 sg13_lv_nmos w=300u l=0.5u ng=60
+
 .control
-* The device probes name schematic devices, so they read only in a schematic run.
-save @n.xdut.xfront.xm1.nsg13_lv_nmos[vds] @n.xdut.xfront.xm1.nsg13_lv_nmos[vdss] @n.xdut.xfront.xm2.nsg13_lv_nmos[vds] @n.xdut.xfront.xm2.nsg13_lv_nmos[vdss] @n.xdut.xfront.xm5.nsg13_lv_nmos[vds] @n.xdut.xfront.xm5.nsg13_lv_nmos[vdss] @n.xdut.xpost.xma.nsg13_lv_nmos[vds] @n.xdut.xpost.xma.nsg13_lv_nmos[vdss]
-save @n.xdut.xpost.xtail.nsg13_lv_nmos[vds] @n.xdut.xpost.xtail.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vdss] v(xdut.xfront.bst) v(in) v(xdut.out1) v(xdut.out1r) v(xdut.xpost.tail) v(xdut.pa_p) v(xdut.pa_n) v(outp) v(outn) v(xdut.xfront.g2) v(vdd)
+save @n.xm1_twin.nsg13_lv_nmos[vds] @n.xm1_twin.nsg13_lv_nmos[vdss] @n.xm2_twin.nsg13_lv_nmos[vds] @n.xm2_twin.nsg13_lv_nmos[vdss] @n.xm5_twin.nsg13_lv_nmos[vds] @n.xm5_twin.nsg13_lv_nmos[vdss] @n.xpair_twin.nsg13_lv_nmos[vds] @n.xpair_twin.nsg13_lv_nmos[vdss]
+save @n.xtail_twin.nsg13_lv_nmos[vds] @n.xtail_twin.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vdss] v(xdut.xfront.bst) v(in) v(xdut.out1) v(xdut.out1r) v(xdut.xpost.tail) v(xdut.pa_p) v(xdut.pa_n) v(outp) v(outn) v(xdut.xfront.g2) v(xdut.xfront.g1) v(vdd)
 tran 0.5n 300n
 
 * MARGINS ABOVE SATURATION
-meas tran vds_m1 find @n.xdut.xfront.xm1.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_m1 find @n.xdut.xfront.xm1.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_m1 find @n.xm1_twin.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_m1 find @n.xm1_twin.nsg13_lv_nmos[vdss] at=300n
 let margin_m1_mv = 1e3 * (vds_m1 - vdsat_m1)
-meas tran vds_m2 find @n.xdut.xfront.xm2.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_m2 find @n.xdut.xfront.xm2.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_m2 find @n.xm2_twin.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_m2 find @n.xm2_twin.nsg13_lv_nmos[vdss] at=300n
 let margin_m2_mv = 1e3 * (vds_m2 - vdsat_m2)
-meas tran vds_m5 find @n.xdut.xfront.xm5.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_m5 find @n.xdut.xfront.xm5.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_m5 find @n.xm5_twin.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_m5 find @n.xm5_twin.nsg13_lv_nmos[vdss] at=300n
 let margin_m5_mv = 1e3 * (vds_m5 - vdsat_m5)
-meas tran vds_pair find @n.xdut.xpost.xma.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_pair find @n.xdut.xpost.xma.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_pair find @n.xpair_twin.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_pair find @n.xpair_twin.nsg13_lv_nmos[vdss] at=300n
 let margin_pair_mv = 1e3 * (vds_pair - vdsat_pair)
-meas tran vds_tail find @n.xdut.xpost.xtail.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_tail find @n.xdut.xpost.xtail.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_tail find @n.xtail_twin.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_tail find @n.xtail_twin.nsg13_lv_nmos[vdss] at=300n
 let margin_tail_mv = 1e3 * (vds_tail - vdsat_tail)
 meas tran vds_follower find @n.xdut.xfollow.xfp.nsg13_lv_nmos[vds] at=300n
 meas tran vdsat_follower find @n.xdut.xfollow.xfp.nsg13_lv_nmos[vdss] at=300n
@@ -88,6 +109,9 @@ meas tran level_outn find v(outn) at=300n
 let level_outn_mv = 1e3 * level_outn
 meas tran level_g2 find v(xdut.xfront.g2) at=300n
 let level_g2_mv = 1e3 * level_g2
+meas tran level_g1 find v(xdut.xfront.g1) at=300n
+let level_g1_mv = 1e3 * level_g1
+print level_g1_mv
 print level_bst_mv level_in_mv level_out1_mv level_out1r_mv level_tail_mv level_pa_p_mv level_pa_n_mv level_outp_mv level_outn_mv level_g2_mv
 .endc
 .end

@@ -31,51 +31,50 @@ vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 
 .control
-noise v(outp,outn) iphotodiode dec 20 1meg 3g 1
-setplot noise2
+* REPLICA
+* The photocurrent has almost no gain to out1r, so the replica's noise there is
+* referred to the input through the gain to out1, frequency by frequency. This
+* runs first because a run's first noise analysis writes its spectra to noise1.
+noise v(xdut.out1r) iphotodiode dec 20 1meg 3g
+ac dec 20 1meg 3g
+let replica_density = noise1.onoise_spectrum / mag(v(xdut.out1))
+let replica_power = 0
+let index = 1
+while index < length(replica_density)
+  let step_hz = real(frequency[index]) - real(frequency[index - 1])
+  let replica_power = replica_power + 0.5 * step_hz * (replica_density[index]^2 + replica_density[index - 1]^2)
+  let index = index + 1
+end
+let replica_ua = 1e6 * sqrt(replica_power)
+print replica_ua
+
 * INTEGRATED INPUT NOISE
+noise v(outp,outn) iphotodiode dec 20 1meg 3g 1
+set output_plot = $curplot
 let irn_ua = 1e6 * inoise_total
 print irn_ua
-* PER-DEVICE SUMMARY
-* Each device's input-referred share over the same band, in uA rms. The rppd
-* lines (R_D, M4, the replica filter, the loads) must be nonzero, which shows
-* that the kit's poly resistors make noise in .noise.
-let noise_sig_m1_ua = "inoise_total_n.xdut.xfront.xm1.nsg13_lv_nmos "
-let noise_sig_m1_ua = 1e6 * noise_sig_m1_ua
-let noise_sig_m2_ua = "inoise_total_n.xdut.xfront.xm2.nsg13_lv_nmos "
-let noise_sig_m2_ua = 1e6 * noise_sig_m2_ua
-let noise_sig_m4_ua = "inoise_total_n.xdut.xfront.xm4.nr1 "
-let noise_sig_m4_ua = 1e6 * noise_sig_m4_ua
-let noise_sig_m5_ua = "inoise_total_n.xdut.xfront.xm5.nsg13_lv_nmos "
-let noise_sig_m5_ua = 1e6 * noise_sig_m5_ua
-let noise_sig_rd_ua = "inoise_total_n.xdut.xfront.xrd.nr1 "
-let noise_sig_rd_ua = 1e6 * noise_sig_rd_ua
-let noise_sig_rgate_ua = "inoise_total_n.xdut.xfront.xrgate.nr1 "
-let noise_sig_rgate_ua = 1e6 * noise_sig_rgate_ua
-let noise_rep_m1_ua = "inoise_total_n.xdut.xfront.xm1_replica.nsg13_lv_nmos "
-let noise_rep_m1_ua = 1e6 * noise_rep_m1_ua
-let noise_rep_m2_ua = "inoise_total_n.xdut.xfront.xm2_replica.nsg13_lv_nmos "
-let noise_rep_m2_ua = 1e6 * noise_rep_m2_ua
-let noise_rep_m4_ua = "inoise_total_n.xdut.xfront.xm4_replica.nr1 "
-let noise_rep_m4_ua = 1e6 * noise_rep_m4_ua
-let noise_rep_m5_ua = "inoise_total_n.xdut.xfront.xm5_replica.nsg13_lv_nmos "
-let noise_rep_m5_ua = 1e6 * noise_rep_m5_ua
-let noise_rep_rd_ua = "inoise_total_n.xdut.xfront.xrd_replica.nr1 "
-let noise_rep_rd_ua = 1e6 * noise_rep_rd_ua
-let noise_rep_rgate_ua = "inoise_total_n.xdut.xfront.xrgate_replica.nr1 "
-let noise_rep_rgate_ua = 1e6 * noise_rep_rgate_ua
-let noise_rep_rlow_ua = "inoise_total_n.xdut.xfront.xrlow.nr1 "
-let noise_rep_rlow_ua = 1e6 * noise_rep_rlow_ua
-let noise_post_ma_ua = "inoise_total_n.xdut.xpost.xma.nsg13_lv_nmos "
-let noise_post_ma_ua = 1e6 * noise_post_ma_ua
-let noise_post_mb_ua = "inoise_total_n.xdut.xpost.xmb.nsg13_lv_nmos "
-let noise_post_mb_ua = 1e6 * noise_post_mb_ua
-let noise_post_rp_ua = "inoise_total_n.xdut.xpost.xrp.nr1 "
-let noise_post_rp_ua = 1e6 * noise_post_rp_ua
-let noise_post_rn_ua = "inoise_total_n.xdut.xpost.xrn.nr1 "
-let noise_post_rn_ua = 1e6 * noise_post_rn_ua
-let noise_post_tail_ua = "inoise_total_n.xdut.xpost.xtail.nsg13_lv_nmos "
-let noise_post_tail_ua = 1e6 * noise_post_tail_ua
+
+* BLOCK SHARES
+* frontend and postamp are read as blocks at their own outputs, so that the
+* figures hold on an extracted core whose devices are renamed. Each is the noise
+* at that node referred to the input through the photocurrent's own gain to it.
+noise v(xdut.out1) iphotodiode dec 20 1meg 3g
+let signal_stage_ua = 1e6 * inoise_total
+print signal_stage_ua
+noise v(xdut.out1,xdut.out1r) iphotodiode dec 20 1meg 3g
+set frontend_plot = $curplot
+let frontend_ua = 1e6 * inoise_total
+print frontend_ua
+noise v(xdut.pa_p,xdut.pa_n) iphotodiode dec 20 1meg 3g
+let through_postamp_ua = 1e6 * inoise_total
+let postamp_dac_ua = sqrt(abs(through_postamp_ua^2 - {$frontend_plot}.frontend_ua^2))
+let follower_ua = sqrt(abs({$output_plot}.irn_ua^2 - through_postamp_ua^2))
+print postamp_dac_ua follower_ua
+
+* SCHEMATIC BLOCKS
+* Followers and bias stay schematic, so their devices keep their names. The rppd
+* line must be nonzero, which shows that poly resistors make noise in .noise.
+setplot $output_plot
 let noise_follow_fp_ua = "inoise_total_n.xdut.xfollow.xfp.nsg13_lv_nmos "
 let noise_follow_fp_ua = 1e6 * noise_follow_fp_ua
 let noise_follow_fn_ua = "inoise_total_n.xdut.xfollow.xfn.nsg13_lv_nmos "
@@ -86,14 +85,6 @@ let noise_follow_sn_ua = "inoise_total_n.xdut.xfollow.xsn.nsg13_lv_nmos "
 let noise_follow_sn_ua = 1e6 * noise_follow_sn_ua
 let noise_bias_filter_ua = "inoise_total_n.xdut.xbias.xrfilter.nr1 "
 let noise_bias_filter_ua = 1e6 * noise_bias_filter_ua
-print noise_sig_m1_ua noise_sig_m2_ua noise_sig_m4_ua noise_sig_m5_ua noise_sig_rd_ua noise_sig_rgate_ua noise_rep_m1_ua
-print noise_rep_m2_ua noise_rep_m4_ua noise_rep_m5_ua noise_rep_rd_ua noise_rep_rgate_ua noise_rep_rlow_ua noise_post_ma_ua noise_post_mb_ua
-print noise_post_rp_ua noise_post_rn_ua noise_post_tail_ua noise_follow_fp_ua noise_follow_fn_ua noise_follow_sp_ua noise_follow_sn_ua noise_bias_filter_ua
-
-* STAGE SHARES
-let replica_ua = sqrt(noise_rep_m1_ua^2 + noise_rep_m2_ua^2 + noise_rep_m4_ua^2 + noise_rep_m5_ua^2 + noise_rep_rd_ua^2 + noise_rep_rgate_ua^2 + noise_rep_rlow_ua^2)
-let signal_stage_ua = sqrt(noise_sig_m1_ua^2 + noise_sig_m2_ua^2 + noise_sig_m4_ua^2 + noise_sig_m5_ua^2 + noise_sig_rd_ua^2 + noise_sig_rgate_ua^2)
-let rest_ua = sqrt(irn_ua^2 - replica_ua^2 - signal_stage_ua^2)
-print signal_stage_ua replica_ua rest_ua
+print noise_follow_fp_ua noise_follow_fn_ua noise_follow_sp_ua noise_follow_sn_ua noise_bias_filter_ua
 .endc
 .end
