@@ -7,28 +7,32 @@ xm5 in nb vss vss sg13_lv_nmos w=35u l=0.5u ng=7  ; 0.35 mA from nb, 5 um finger
 * M1's gate is coupled to bst and biased from vdd, so in sits at vdd minus V_GS1
 * whatever the drop on R_B. R_B can then be large without taking M5 out of
 * saturation.
-xcouple1 bst g1 cap_cmim w=25.8u l=25.8u  ; 1 pF against Cgs1 of 30 fF
-xrbias1 vdd g1 vss rppd w=0.5u l=38u b=0  ; 20 kohm, 20 ns settling with the 1 pF
+xcouple1 bst g1 cap_cmim w=20u l=20u  ; 0.6 pF against Cgs1 of 32 fF
+xrbias1 vdd g1 vss rppd w=0.5u l=38u b=0  ; 20 kohm
 
 * SIGNAL STAGE: BOOSTER
 * The booster sets the input pair near 5.6 GHz with Q near 1 at tt (booster bench,
 * de-embedded from out), so the pair's rise holds up the response near the out pole.
 xm2 bst g2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4  ; 0.27 mA mirrored from gb, narrow so that Cgs2 adds little to the input through xcouple
-xm4 vdd bst vss rppd w=2u l=17u b=0  ; R_B 2.2 kohm, a resistor so that it moves only with the resistor corner
-xcouple in g2 cap_cmim w=25.8u l=25.8u  ; 1 pF, booster active above 8 MHz
-xrgate gb g2 vss rppd w=0.5u l=38u b=0  ; 20 kohm, 20 ns settling with the 1 pF
+xm4 vdd bst vss rppd w=2u l=21u b=0  ; R_B 2.8 kohm, a resistor so that it moves only with the resistor corner
+xcouple in g2 cap_cmim w=25.8u l=25.8u  ; 1 pF
+xrgate gb g2 vss rppd w=0.5u l=9.5u b=0  ; 5 kohm
+* Both gates are AC coupled inside the booster loop, which stretches their settling
+* by about 1 + A. With 1 pF and 20 kohm on each the slowest mode was near 120 ns and
+* start-up took 215 ns at ss_cold. The couplings are now 12 ns (M1's gate, whose
+* bias resistor must stay large because it loads R_B) and 5 ns (M2's gate).
 
 * REPLICA STAGE
 * Every device matches its signal twin, and a 250 fF cap_cmim stands in for the photodiode.
 xm1_replica replica_out replica_g1 replica_in vss sg13_lv_nmos w=25u l=0.13u ng=5
 xrd_replica vdd replica_out vss rppd w=2u l=2.35u b=0
 xm5_replica replica_in nb vss vss sg13_lv_nmos w=35u l=0.5u ng=7
-xcouple1_replica replica_bst replica_g1 cap_cmim w=25.8u l=25.8u
+xcouple1_replica replica_bst replica_g1 cap_cmim w=20u l=20u
 xrbias1_replica vdd replica_g1 vss rppd w=0.5u l=38u b=0
 xm2_replica replica_bst replica_g2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-xm4_replica vdd replica_bst vss rppd w=2u l=17u b=0
+xm4_replica vdd replica_bst vss rppd w=2u l=21u b=0
 xcouple_replica replica_in replica_g2 cap_cmim w=25.8u l=25.8u
-xrgate_replica gb replica_g2 vss rppd w=0.5u l=38u b=0
+xrgate_replica gb replica_g2 vss rppd w=0.5u l=9.5u b=0
 xcdummy replica_in vss cap_cmim w=12.9u l=12.9u  ; 250 fF
 
 * REPLICA LOW-PASS
