@@ -11,7 +11,7 @@ xcouple1 bst g1 cap_cmim w=20u l=20u  ; 0.6 pF against Cgs1 of 32 fF
 xrbias1 vdd g1 vss rppd w=0.5u l=38u b=0  ; 20 kohm
 
 * SIGNAL STAGE: BOOSTER
-* The booster sets the input pair near 5.6 GHz with Q near 1 at tt (booster bench,
+* The booster sets the input pair near 5.5 GHz with Q near 1 at tt (booster bench,
 * de-embedded from out), so the pair's rise holds up the response near the out pole.
 xm2 bst g2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4  ; 0.27 mA mirrored from gb, narrow so that Cgs2 adds little to the input through xcouple
 xm4 vdd bst vss rppd w=2u l=21u b=0  ; R_B 2.8 kohm, a resistor so that it moves only with the resistor corner
