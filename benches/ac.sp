@@ -89,8 +89,8 @@ print zt_dbohm bw_ghz peaking_db
 
 * SHELF AND HIGH-FREQUENCY PEAK
 * The shelf is the highest point below 200 MHz and the peak the highest above it,
-* each against the midband. The shelf comes from the booster's coupling corner
-* near 8 MHz and from signal on nb and on the replica filter above it.
+* each against the midband. The shelf is signal on nb, whose filter corner is near
+* 13 MHz, and the replica filter's feedthrough near its 32 MHz corner.
 let shelf_db = -100
 let shelf_mhz = 0
 let hf_peak_db = -100
