@@ -47,6 +47,15 @@ end
 meas ac rejection_10mhz_db find rejection at=10meg
 meas ac rejection_100mhz_db find rejection at=100meg
 meas ac rejection_1ghz_db find rejection at=1g
-print supply_rejection_db worst_mhz rejection_10mhz_db rejection_100mhz_db rejection_1ghz_db
+
+* RIPPLE CHECK
+* A low figure also comes from a supply that never reached the outputs, so the
+* row's figure is printed only if the common mode at the outputs carries the ripple.
+let common_mode = mag((v(outp) + v(outn)) / 2 / v(vdd))
+meas ac common_mode_10mhz find common_mode at=10meg
+print common_mode_10mhz worst_mhz rejection_10mhz_db rejection_100mhz_db rejection_1ghz_db
+if common_mode_10mhz > 0.1
+  print supply_rejection_db
+end
 .endc
 .end
