@@ -4,12 +4,12 @@ set pair_w 40.0            ;# each of xma and xmb
 set pair_l 0.13
 set pair_nf 8              ;# per side, a multiple of 4 for the ABBA pattern
 set pair_cov 60            ;# percent of the finger width under contacts
-set tail_w 200.0
+set tail_w 300.0
 set tail_l 0.5
-set tail_nf 40
-set tail_rows 2            ;# the tail is folded into this many rows
+set tail_nf 60
+set tail_rows 3            ;# the tail is folded into this many rows
 set load_w 4.0
-set load_l 3.1
+set load_l 2.2
 
 # KIT AND SPACING
 set sd_pitch 0.38          ;# finger pitch is l plus this, from the kit's generator
