@@ -45,4 +45,5 @@ xrlow replica_out outr vss rppd w=0.5u l=4.6u b=0  ; 2.5 kohm
 xclow outr ripple cap_cmim w=35.2u l=35.2u  ; 1.86 pF, corner near 32 MHz with xcground
 xcground outr vss cap_cmim w=9.65u l=9.65u  ; 0.14 pF
 xrripple vdd ripple vss rppd w=6u l=0.65u b=0  ; 40 ohm
-xcripple ripple vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, with xrripple a 20 ps lag.ends frontend
+xcripple ripple vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, with xrripple a 20 ps lag
+.ends frontend

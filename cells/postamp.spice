@@ -7,4 +7,5 @@ xtail tail nb vss vss sg13_lv_nmos w=300u l=0.5u ng=60  ; 3 mA from nb
 
 * LOADS
 xrp vdd outp vss rppd w=4u l=2.2u b=0  ; 160 ohm, gain near 1.9 at 1.5 mA a side, outputs near 0.95 V with the DAC current
-xrn vdd outn vss rppd w=4u l=2.2u b=0  ; matched to xrp.ends postamp
+xrn vdd outn vss rppd w=4u l=2.2u b=0  ; matched to xrp
+.ends postamp
