@@ -50,10 +50,10 @@ bench: all layout
 
 # Each block's shortest bench once at the crossings, outside CI
 CROSSINGS := ss_fast_passives,ff_slow_passives,ff_hot_low,ss_hot_high,ss_cold_high
-CROSSING_BENCHES := booster ac noise levels dac comparator trim
+CROSSING_BENCHES := booster ac noise supply levels dac comparator trim
 crossings: all layout
 	mkdir -p build
-	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build
