@@ -2,10 +2,10 @@
 # As in the schematic, except that w is per finger, as the kit's generator takes it.
 set m1_w 5.0          ;# input common gate, per finger
 set m1_l 0.13
-set m1_nf 8
+set m1_nf 5
 set m5_w 5.0          ;# input sink
 set m5_l 0.5
-set m5_nf 15
+set m5_nf 7
 set m2_w 5.0          ;# booster
 set m2_l 0.13
 set m2_nf 4
@@ -15,20 +15,28 @@ set dummy_nf 2
 set contact_cover 50
 
 set rd_w 2.0          ;# R_D
-set rd_l 2.4
+set rd_l 2.35
 set rb_w 2.0          ;# M4, the booster load
-set rb_l 3.0
-set rgate_w 0.5
-set rgate_l 38.0
-set rgate_segments 4  ;# in series, so the row stays short
+set rb_l 21.0
+set rbias_w 0.5       ;# M1's gate bias
+set rbias_l 38.0
+set rbias_segments 3  ;# in series, so the row stays short, with one end in each channel
+set rgate_w 0.5       ;# M2's gate bias
+set rgate_l 9.5
+set rgate_segments 2  ;# both ends at the bottom
 set rlow_w 0.5
 set rlow_l 4.6
+set rripple_w 6.0
+set rripple_l 0.65
 
+set couple1_side 20.0
 set couple_side 25.8
 set cdummy_side 12.9
-set clow_side 36.5
+set clow_side 35.2
 set clow_parts 4      ;# the generator stops at 30 um a side
 set clow_columns 2
+set cground_side 9.65
+set cripple_side 18.2
 
 # PLACEMENT RULES
 set mos_gap 0.6       ;# between transistor instances of a row
@@ -73,14 +81,22 @@ array set taps {}
 set verticals {}
 
 proc channel {name bottom nets} {
-    global channel_margin track_pitch track_y channel_top
-    set k 0
+    global channel_margin track_pitch track_width track_y channel_top wide_track
+    set space [expr {$track_pitch - $track_width}]
+    set edge [expr {$bottom + $channel_margin - $track_width / 2.0}]
     foreach net $nets {
-        set track_y($name,$net) [expr {$bottom + $channel_margin + $k * $track_pitch}]
-        incr k
+        set width [track_of $name $net]
+        if {$net ne "-"} {set track_y($name,$net) [expr {$edge + $width / 2.0}]}
+        set edge [expr {$edge + $width + $space}]
     }
-    set channel_top($name) [expr {$bottom + 2 * $channel_margin + ($k - 1) * $track_pitch}]
+    set channel_top($name) [expr {$edge - $space + $channel_margin - $track_width / 2.0}]
     return $channel_top($name)
+}
+
+proc track_of {channel net} {
+    global track_width wide_track
+    if {[info exists wide_track($channel,$net)]} {return $wide_track($channel,$net)}
+    return $track_width
 }
 
 proc tap {channel net x} {
@@ -114,7 +130,8 @@ proc vertical {net x low high y1 y2} {
             return $try
         }
     }
-    puts stderr "no room for a vertical of $net near x $x"
+    puts stderr "no room for a vertical of $net near x $x ($y1 to $y2)"
+    foreach other $verticals {if {abs([lindex $other 1] - $x) < 2} {puts stderr "  $other"}}
     exit 1
 }
 
@@ -229,12 +246,20 @@ proc pad_y {bbox end} {
 
 proc pad_drop {bbox end channel net} {
     lassign $bbox x1 y1 x2 y2
-    set cx [expr {($x1 + $x2) / 2.0}]
+    pad_drops $bbox $end $channel $net [list [expr {($x1 + $x2) / 2.0}]]
+}
+
+# Several drops along one wide pad
+proc pad_drops {bbox end channel net xs} {
     set py [pad_y $bbox $end]
-    square via1 $cx $py 0.13
-    rect metal1 [expr {$cx - 0.17}] [expr {$py - 0.15}] [expr {$cx + 0.17}] [expr {$py + 0.15}]
-    square metal2 $cx $py 0.25
-    drop $channel $net $cx $cx $cx $py
+    foreach x $xs {
+        square via1 $x $py 0.13
+        rect metal1 [expr {$x - 0.17}] [expr {$py - 0.15}] [expr {$x + 0.17}] [expr {$py + 0.15}]
+    }
+    rect metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$py - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$py + 0.25}]
+    foreach x $xs {
+        drop $channel $net $x $x $x $py
+    }
 }
 
 # Moves a resistor right until the vertical from its bottom pad is clear.
@@ -336,11 +361,30 @@ proc centroid_gap {nf l} {
     return [snap [expr {$a2 - ($b2 + $wide / 2.0 + $mos_gap + $narrow / 2.0)}]]
 }
 
+# A resistor cut into segments in series, joined at alternate ends. The first end drops
+# to the channel below, the last too with an even count, or else rises to the one above.
+proc res_chain {prefix w l segments first last x} {
+    global res_gap top_drops
+    set segment_l [snap [expr {$l / $segments}]]
+    for {set k 1} {$k <= $segments} {incr k} {
+        set net ""
+        if {$k == 1} {set net $first}
+        if {$k == $segments && $segments % 2 == 0} {set net $last}
+        set bbox [res_row ${prefix}$k $w $segment_l $x $net]
+        if {$k > 1} {pad_join $previous $bbox [expr {$k % 2 == 0 ? "top" : "bottom"}]}
+        set previous $bbox
+        set x [expr {[lindex $bbox 2] + $res_gap}]
+    }
+    if {$segments % 2} {lappend top_drops [list $bbox $last]}
+    return $x
+}
+
 # LAYOUT
 load frontend
 select top cell
 
 set band_left [expr {$column_width + 0.8}]
+set wide_track(c3,vdd) 1.0
 
 # bottom channel
 set y 0.0
@@ -364,11 +408,11 @@ set row_a_right [mos_row m5 $band_left $m5_w $m5_l $m5_chunks c0 c1]
 set row_y [expr {$top + 0.4}]
 lassign [split_fingers $m1_nf] big small
 set m1_chunks [list \
-    [list m1_a1 $big in out bst] \
-    [list m1_b1 $small replica_in replica_out replica_bst] \
-    [list m1_b2 $big replica_in replica_out replica_bst] \
+    [list m1_a1 $big in out g1] \
+    [list m1_b1 $small replica_in replica_out replica_g1] \
+    [list m1_b2 $big replica_in replica_out replica_g1] \
     [list gap [centroid_gap $m1_nf $m1_l]] \
-    [list m1_a2 $small in out bst]]
+    [list m1_a2 $small in out g1]]
 lassign [split_fingers $m2_nf] big small
 set m2_chunks [list \
     [list m2_a1 $big vss bst g2] \
@@ -377,75 +421,155 @@ set m2_chunks [list \
     [list gap [centroid_gap $m2_nf $m2_l]] \
     [list m2_a2 $small vss bst g2]]
 set row_b_top [expr {$row_y + max($m1_w, $m2_w) + 0.55}]
-set top [channel c2 [expr {$row_b_top + 0.4}] {out vss bst g2 gb replica_g2 replica_bst replica_out}]
+set top [channel c2 [expr {$row_b_top + 0.4}] \
+    {out vss - g1 bst - g2 gb replica_g2 - replica_bst replica_g1 - replica_out}]
 set m1_left $band_left
 set m1_right [mos_row m1 $m1_left $m1_w $m1_l $m1_chunks c1 c2]
 set m2_left [expr {$m1_right + 2.0}]
 set m2_right [mos_row m2 $m2_left $m2_w $m2_l $m2_chunks c1 c2]
 
-# loads R_D and M4 above their transistors, then the gate resistors and the low-pass
+# loads R_D and M4 above their transistors
 set row_c_bottom [expr {$top + 0.4}]
 set row_c_top $row_c_bottom
-set vdd_pads {}
+set top_drops {}
 set half_rd [snap [expr {$rd_w / 2.0}]]
 set half_rb [snap [expr {$rb_w / 2.0}]]
 set bboxes [res_group {rd_dummy_left vss rd_a1 out rd_b1 replica_out rd_b2 replica_out rd_a2 out rd_dummy_right vss} \
     $half_rd $rd_l $m1_left]
-lappend vdd_pads {*}$bboxes
-set x [expr {max($group_right + $res_gap, $m2_left)}]
+foreach bbox $bboxes {lappend top_drops [list $bbox vdd]}
+set rlow_bbox [res_row rlow $rlow_w $rlow_l [expr {$group_right + $res_gap}] replica_out]
+lappend top_drops [list $rlow_bbox outr]
+set x [expr {max([lindex $rlow_bbox 2] + $res_gap, $m2_left)}]
 set bboxes [res_group {rb_dummy_left vss rb_a1 bst rb_b1 replica_bst rb_b2 replica_bst rb_a2 bst rb_dummy_right vss} \
     $half_rb $rb_l $x]
-lappend vdd_pads {*}$bboxes
+foreach bbox $bboxes {lappend top_drops [list $bbox vdd]}
 set x [expr {$group_right + $res_gap}]
 
-# Segments alternate their joined ends, so with an even count both ends of the chain are at the bottom.
-set segment_l [snap [expr {$rgate_l / $rgate_segments}]]
-foreach {side end} {a g2 b replica_g2} {
-    for {set k 1} {$k <= $rgate_segments} {incr k} {
-        set net [expr {$k == 1 ? "gb" : $k == $rgate_segments ? $end : ""}]
-        set bbox [res_row rgate_${side}$k $rgate_w $segment_l $x $net]
-        if {$k > 1} {pad_join $previous $bbox [expr {$k % 2 == 0 ? "top" : "bottom"}]}
-        set previous $bbox
-        set x [expr {[lindex $bbox 2] + $res_gap}]
-    }
-}
-set rlow_bbox [res_row rlow $rlow_w $rlow_l $x replica_out]
-set row_c_right [lindex $rlow_bbox 2]
-
-set top [channel c3 [expr {$row_c_top + 0.4}] {vdd outr}]
-foreach bbox $vdd_pads {pad_drop $bbox top c3 vdd}
-pad_drop $rlow_bbox top c3 outr
-
-# low-pass capacitor above the top channel, bottom plates to vdd
-# Upper parts take their risers under the lower ones, further right.
-set clow_part [snap [expr {$clow_side / sqrt($clow_parts)}]]
-set clow_pitch [expr {$clow_part + 1.2 + $cap_gap + 1.0}]
-set clow_right 0.0
-for {set k 0} {$k < $clow_parts} {incr k} {
-    set column [expr {$k % $clow_columns}]
-    set level [expr {$k / $clow_columns}]
-    lassign [cap clow[expr {$k + 1}] $clow_part [expr {$band_left + $column * $clow_pitch}] \
-        [expr {$top + 3.0 + $level * $clow_pitch}]] x1 y1 x2 y2
-    set offset [expr {$level * 8.0}]
-    set land_x [riser c3 vdd [expr {$x1 + 2.0 + $offset}] [expr {$x1 + 1.0 + $offset}] [expr {$x1 + 4.0 + $offset}] [expr {$y1 + 1.5}]]
-    square via3 $land_x [expr {$y1 + 1.5}] 0.15
-    to_metal5 $land_x [expr {$y1 + 1.5}]
-    set land_x [riser c3 outr [expr {$x1 + 6.0 + $offset}] [expr {$x1 + 5.0 + $offset}] [expr {$x1 + 8.0 + $offset}] [expr {$y1 - 1.5}]]
+# M2's gate resistors, then M1's gate couplings between their bias resistors, in the
+# row so that bst and g1 rise only a few um. The top plate lands on an island below
+# the plate, the bottom plate from inside.
+set x [res_chain rgate_a $rgate_w $rgate_l $rgate_segments gb g2 $x]
+set x [res_chain rgate_b $rgate_w $rgate_l $rgate_segments gb replica_g2 $x]
+set x [res_chain rbias_a $rbias_w $rbias_l $rbias_segments g1 vdd $x]
+set x [expr {$x - $res_gap + 2.0}]
+foreach {side top_net bottom_net} {a bst g1 b replica_bst replica_g1} {
+    lassign [cap couple1_$side $couple1_side $x [expr {$row_c_bottom + 3.0}]] x1 y1 x2 y2
+    set land_x [riser c2 $top_net [expr {$x1 + 2.0}] [expr {$x1 + 1.0}] [expr {$x1 + 4.0}] [expr {$y1 - 1.5}]]
     square via3 $land_x [expr {$y1 - 1.5}] 0.15
     island $land_x [expr {$y1 - 1.5}]
     rect metal6 [expr {$land_x - 0.9}] [expr {$y1 - 1.5}] [expr {$land_x + 0.9}] [expr {$y1 + 4.0}]
-    set clow_right [expr {max($clow_right, $x2)}]
+    set land_x [riser c2 $bottom_net [expr {$x1 + 6.0}] [expr {$x1 + 5.0}] [expr {$x1 + 9.0}] [expr {$y1 + 1.5}]]
+    square via3 $land_x [expr {$y1 + 1.5}] 0.15
+    to_metal5 $land_x [expr {$y1 + 1.5}]
+    set row_c_top [expr {max($row_c_top, $y2)}]
+    set x [expr {$x2 + $cap_gap}]
+}
+set x [res_chain rbias_b $rbias_w $rbias_l $rbias_segments replica_g1 vdd [expr {$x - $cap_gap + 2.0}]]
+set row_c_right [expr {$x - $res_gap}]
+
+# top channel
+set top [channel c3 [expr {$row_c_top + 0.4}] {outr vss vdd}]
+foreach drop $top_drops {
+    lassign $drop bbox net
+    pad_drop $bbox top c3 $net
 }
 
+# LOW-PASS AND RIPPLE CAPACITORS
+# Above the top channel. The low-pass parts share one bottom plate (ripple) through
+# Metal5 and one top plate (outr) through TopMetal1, so each net lands once.
+set cap_y [expr {$top + 3.0}]
+set clow_part [snap [expr {$clow_side / sqrt($clow_parts)}]]
+set cap_pitch_x [expr {$clow_part + 1.2 + $cap_gap}]
+for {set k 0} {$k < $clow_parts} {incr k} {
+    set column [expr {$k % $clow_columns}]
+    set level [expr {$k / $clow_columns}]
+    set clow($column,$level) [cap clow[expr {$k + 1}] $clow_part \
+        [expr {$band_left + $column * $cap_pitch_x}] [expr {$cap_y + $level * $cap_pitch_x}]]
+}
+set levels [expr {$clow_parts / $clow_columns}]
+set side_x [expr {$band_left + $clow_columns * $cap_pitch_x}]
+set cripple [cap cripple $cripple_side $side_x $cap_y]
+set cground [cap cground $cground_side $side_x [expr {$cap_y + $cap_pitch_x}]]
+
+# plate bridges
+for {set level 0} {$level < $levels} {incr level} {
+    for {set column 0} {$column < $clow_columns} {incr column} {
+        lassign $clow($column,$level) x1 y1 x2 y2
+        if {$column + 1 < $clow_columns} {
+            set right_x1 [lindex $clow([expr {$column + 1}],$level) 0]
+            rect metal5 [expr {$x2 - 1.0}] [expr {$y1 + 2.0}] [expr {$right_x1 + 1.0}] [expr {$y1 + 6.0}]
+            rect metal6 [expr {$x2 - 4.0}] [expr {$y1 + 8.0}] [expr {$right_x1 + 4.0}] [expr {$y1 + 10.0}]
+        }
+        if {$level + 1 < $levels} {
+            set upper_y1 [lindex $clow($column,[expr {$level + 1}]) 1]
+            rect metal5 [expr {$x1 + 2.0}] [expr {$y2 - 1.0}] [expr {$x1 + 6.0}] [expr {$upper_y1 + 1.0}]
+            if {$column == 0} {
+                rect metal6 [expr {$x1 + 8.0}] [expr {$y2 - 4.0}] [expr {$x1 + 10.0}] [expr {$upper_y1 + 4.0}]
+            }
+        }
+    }
+}
+lassign $cground x1 y1 x2 y2
+set last_x2 [lindex $clow([expr {$clow_columns - 1}],1) 2]
+rect metal6 [expr {$last_x2 - 4.0}] [expr {$y1 + 4.0}] [expr {$x1 + 4.0}] [expr {$y1 + 6.0}]
+set cripple_x1 [lindex $cripple 0]
+rect metal5 [expr {$cripple_x1 + 8.0}] [expr {[lindex $cripple 3] - 1.0}] [expr {$cripple_x1 + 10.0}] [expr {$y1 + 1.0}]
+
+# landings from the top channel
+lassign $clow(0,0) x1 y1 x2 y2
+set land_x [riser c3 outr [expr {$x1 + 6.0}] [expr {$x1 + 5.0}] [expr {$x1 + 8.0}] [expr {$y1 - 1.5}]]
+square via3 $land_x [expr {$y1 - 1.5}] 0.15
+island $land_x [expr {$y1 - 1.5}]
+rect metal6 [expr {$land_x - 0.9}] [expr {$y1 - 1.5}] [expr {$land_x + 0.9}] [expr {$y1 + 4.0}]
+
+# RIPPLE RESISTOR
+# Between the top channel and the low-pass capacitor's last column, so that vdd drops
+# about 1 um to it and its other pad stacks straight up to the bottom plate. A Metal5
+# band carries ripple on to the ripple capacitor's top plate.
+lassign $clow([expr {$clow_columns - 1}],0) x1 y1 x2 y2
+set ripple_bbox [res rripple $rripple_w $rripple_l [expr {$x2 - 1.0 - $rripple_w}] [expr {$channel_top(c3) + 0.4}]]
+lassign $ripple_bbox rx1 ry1 rx2 ry2
+set xs {}
+foreach offset {0.5 1.35 2.2} {lappend xs [expr {$rx1 + $offset}]}
+pad_drops $ripple_bbox bottom c3 vdd $xs
+set py [pad_y $ripple_bbox top]
+set xs {}
+foreach offset {2.2 1.35 0.5} {lappend xs [expr {$rx2 - $offset}]}
+foreach sx $xs {
+    square via1 $sx $py 0.13
+    rect metal1 [expr {$sx - 0.17}] [expr {$py - 0.15}] [expr {$sx + 0.17}] [expr {$py + 0.15}]
+    square metal2 $sx $py 0.3
+    square via2 $sx $py 0.15
+    square metal3 $sx $py 0.3
+    square via3 $sx $py 0.15
+    to_metal5 $sx $py
+}
+lassign $cripple cx1 cy1 cx2 cy2
+set island_x [expr {$cx1 + 2.0}]
+island $island_x [expr {$cy1 - 1.5}]
+rect metal6 [expr {$island_x - 0.9}] [expr {$cy1 - 1.5}] [expr {$island_x + 0.9}] [expr {$cy1 + 4.0}]
+rect metal5 [expr {[lindex $xs 0] - 0.5}] [expr {$py - 0.5}] [expr {[lindex $xs end] + 0.5}] [expr {$y1 + 2.0}]
+rect metal5 [expr {[lindex $xs 0] - 0.5}] [expr {$cy1 - 2.0}] [expr {$island_x + 0.5}] [expr {$cy1 - 1.0}]
+box [snap $island_x] [snap [expr {$cy1 - 1.6}]] [snap [expr {$island_x + 0.2}]] [snap [expr {$cy1 - 1.4}]]
+label ripple c metal5
+
+lassign $cripple x1 y1 x2 y2
+set land_x [riser c3 vss [expr {$x1 + 7.0}] [expr {$x1 + 6.0}] [expr {$x1 + 12.0}] [expr {$y1 + 1.5}]]
+square via3 $land_x [expr {$y1 + 1.5}] 0.15
+to_metal5 $land_x [expr {$y1 + 1.5}]
+set cap_right [expr {max([lindex $cripple 2], [lindex $cground 2])}]
+
 # SUBSTRATE TIES
+# The left column's Metal1 also reaches the top channel's vss.
 set band_right [expr {max($row_a_right, $m2_right) + 0.8}]
-foreach edge [list 0.0 $band_right] {
+foreach edge [list 0.0 $band_right] channels {{c0 c1 c2 c3} {c0 c1 c2}} {
     set x1 $edge
     set x2 [expr {$edge + $column_width}]
     rect psd $x1 $row_a_bottom $x2 $row_b_top
     rect psc [expr {$x1 + 0.3}] [expr {$row_a_bottom + 0.3}] [expr {$x2 - 0.3}] [expr {$row_b_top - 0.3}]
-    rect metal1 [expr {$x1 + 0.2}] [expr {$track_y(c0,vss) - 0.2}] [expr {$x2 - 0.2}] [expr {$track_y(c2,vss) + 0.2}]
-    foreach channel {c0 c1 c2} {
+    set last [lindex $channels end]
+    rect metal1 [expr {$x1 + 0.2}] [expr {$track_y(c0,vss) - 0.2}] [expr {$x2 - 0.2}] [expr {$track_y($last,vss) + 0.2}]
+    foreach channel $channels {
         set cx [expr {($x1 + $x2) / 2.0}]
         square via1 $cx $track_y($channel,vss) 0.15
         tap $channel vss $cx
@@ -453,40 +577,71 @@ foreach edge [list 0.0 $band_right] {
 }
 
 # COUPLING AND DUMMY CAPACITORS
-# Right of everything else. Each connection rises on its own Metal3 column and runs
-# across to its capacitor on Metal4.
-set riser_x [expr {max($band_right + $column_width, $row_c_right, $clow_right) + 1.5}]
-set cap_x [expr {$riser_x + 6 * $riser_pitch + 2.0}]
-set plate_y 0.0
-set connections {}
-foreach {name side top_net top_channel bottom_net bottom_channel} [list \
-    couple_a $couple_side in c1 g2 c2 \
-    couple_b $couple_side replica_in c1 replica_g2 c2 \
-    cdummy $cdummy_side replica_in c1 vss c0] {
-    lassign [cap $name $side $cap_x $plate_y] x1 y1 x2 y2
-    set plates($name,top) [list $top_channel $top_net top [expr {($y1 + $y2) / 2.0}] $x1]
-    set plates($name,bottom) [list $bottom_channel $bottom_net bottom [expr {$y1 + 1.5}] $x1]
-    set plate_y [expr {$y2 + $cap_gap}]
+# Below the transistor rows, signal (A) left and replica (B) right of a column of Metal3
+# risers that stands just right of the rows, so that the tracks of the booster nets
+# stay short. Each pair sits at one height, and each connection runs across to its
+# capacitor on Metal4. A riser moves right past the drops of the resistor row.
+set riser_left [expr {$band_right + $column_width + 1.0}]
+set a_right [expr {$riser_left - $cap_gap - 1.5}]
+set plate_top [expr {-$cap_gap}]
+set a_links {}
+set b_caps {}
+foreach {name side top_a bottom_a top_b bottom_b} [list \
+    couple $couple_side {in c1} {g2 c2} {replica_in c1} {replica_g2 c2}] {
+    set bbox_side [expr {$side + 1.2}]
+    set plate_y [expr {$plate_top - $bbox_side}]
+    lassign [cap ${name}_a $side [expr {$a_right - $bbox_side}] $plate_y] x1 y1 x2 y2
+    lappend a_links [list {*}$top_a top [expr {($y1 + $y2) / 2.0}] $x2 -1]
+    lappend a_links [list {*}$bottom_a bottom [expr {$y2 - 1.5}] $x2 -1]
+    lappend b_caps [list ${name}_b $side $plate_y $top_b $bottom_b]
+    set plate_top [expr {$plate_y - $cap_gap}]
 }
-# vss between the signal's and the replica's risers
-foreach key {couple_a,top couple_a,bottom cdummy,bottom couple_b,top couple_b,bottom cdummy,top} {
-    lappend connections $plates($key)
+lappend b_caps [list cdummy $cdummy_side [expr {$plate_top - $cdummy_side - 1.2}] {replica_in c1} {vss c0}]
+
+# risers, vss between the signal's and the replica's
+set b_links {}
+set vss_link {}
+foreach spec $b_caps {
+    lassign $spec name side plate_y top_b bottom_b
+    set y2 [expr {$plate_y + $side + 1.2}]
+    set top_link [list {*}$top_b top [expr {$plate_y + ($side + 1.2) / 2.0}] b 1]
+    set bottom_link [list {*}$bottom_b bottom [expr {$y2 - 1.5}] b 1]
+    if {[lindex $bottom_b 0] eq "vss"} {
+        set vss_link [list $bottom_link]
+        lappend b_links $top_link
+    } else {
+        lappend b_links $top_link $bottom_link
+    }
 }
-foreach connection $connections {
-    lassign $connection channel net plate land_y plate_x
-    set x [riser $channel $net $riser_x $riser_x $riser_x $land_y]
+set riser_x $riser_left
+set placed {}
+foreach link [concat $a_links $vss_link $b_links] {
+    lassign $link net channel plate land_y
+    set x [riser $channel $net $riser_x $riser_x [expr {$riser_x + 10.0}] $land_y]
     square via3 $x $land_y 0.15
+    lappend placed [list $x {*}$link]
+    set riser_x [expr {$x + $riser_pitch}]
+}
+set b_left [expr {$riser_x - $riser_pitch + $cap_gap + 1.5}]
+foreach spec $b_caps {
+    lassign $spec name side plate_y
+    cap $name $side $b_left $plate_y
+}
+
+foreach link $placed {
+    lassign $link x net channel plate land_y edge direction
+    if {$edge eq "b"} {set edge $b_left}
     if {$plate eq "bottom"} {
-        set end [expr {$plate_x + 1.5}]
-        rect metal4 [expr {$x - 0.3}] [expr {$land_y - 0.3}] [expr {$end + 0.3}] [expr {$land_y + 0.3}]
+        set end [expr {$edge + 1.5 * $direction}]
+        rect metal4 [expr {min($x, $end) - 0.3}] [expr {$land_y - 0.3}] [expr {max($x, $end) + 0.3}] [expr {$land_y + 0.3}]
         to_metal5 $end $land_y
     } else {
-        set end [expr {$plate_x - 1.5}]
-        rect metal4 [expr {$x - 0.3}] [expr {$land_y - 0.3}] [expr {$end + 0.3}] [expr {$land_y + 0.3}]
+        set end [expr {$edge - 1.5 * $direction}]
+        rect metal4 [expr {min($x, $end) - 0.3}] [expr {$land_y - 0.3}] [expr {max($x, $end) + 0.3}] [expr {$land_y + 0.3}]
         island $end $land_y
-        rect metal6 [expr {$end - 0.9}] [expr {$land_y - 0.9}] [expr {$plate_x + 4.0}] [expr {$land_y + 0.9}]
+        set inside [expr {$edge + 4.0 * $direction}]
+        rect metal6 [expr {min($end, $inside) - 0.9}] [expr {$land_y - 0.9}] [expr {max($end, $inside) + 0.9}] [expr {$land_y + 0.9}]
     }
-    set riser_x [expr {$riser_x + $riser_pitch}]
 }
 
 # TRACKS
@@ -494,13 +649,14 @@ foreach key [array names taps] {
     lassign [split $key ,] channel net
     set xs [lsort -real $taps($key)]
     set y $track_y($channel,$net)
-    set half [expr {$track_width / 2.0}]
+    set half [expr {[track_of $channel $net] / 2.0}]
     rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $half}]
 }
 
 # PORTS AND PROBED NETS
 set index 1
-foreach {net channel} {in c1 out c2 outr c3 vdd c3 vss c0 nb c1 gb c2 bst c2 g2 c2 replica_in c1 replica_bst c2 replica_g2 c2 replica_out c2} {
+foreach {net channel} {in c1 out c2 outr c3 vdd c3 vss c0 nb c1 gb c2 \
+        bst c2 g1 c2 g2 c2 replica_in c1 replica_bst c2 replica_g1 c2 replica_g2 c2 replica_out c2} {
     set x [expr {[lindex [lsort -real $taps($channel,$net)] 0] - 0.1}]
     set y $track_y($channel,$net)
     box [snap $x] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.2}]] [snap [expr {$y + 0.1}]]
