@@ -42,7 +42,7 @@ set cripple_side 18.2
 set mos_gap 0.6       ;# between transistor instances of a row
 set res_gap 0.8
 set cap_gap 3.0
-set track_pitch 0.9
+set track_pitch 0.75
 set track_width 0.4
 set channel_margin 0.8
 set column_width 1.2  ;# substrate tie at each end of the transistor rows
@@ -591,7 +591,7 @@ foreach {name side top_a bottom_a top_b bottom_b} [list \
     set bbox_side [expr {$side + 1.2}]
     set plate_y [expr {$plate_top - $bbox_side}]
     lassign [cap ${name}_a $side [expr {$a_right - $bbox_side}] $plate_y] x1 y1 x2 y2
-    lappend a_links [list {*}$top_a top [expr {($y1 + $y2) / 2.0}] $x2 -1]
+    lappend a_links [list {*}$top_a top [expr {$y2 - 4.5}] $x2 -1]
     lappend a_links [list {*}$bottom_a bottom [expr {$y2 - 1.5}] $x2 -1]
     lappend b_caps [list ${name}_b $side $plate_y $top_b $bottom_b]
     set plate_top [expr {$plate_y - $cap_gap}]
@@ -604,7 +604,7 @@ set vss_link {}
 foreach spec $b_caps {
     lassign $spec name side plate_y top_b bottom_b
     set y2 [expr {$plate_y + $side + 1.2}]
-    set top_link [list {*}$top_b top [expr {$plate_y + ($side + 1.2) / 2.0}] b 1]
+    set top_link [list {*}$top_b top [expr {$y2 - 4.5}] b 1]
     set bottom_link [list {*}$bottom_b bottom [expr {$y2 - 1.5}] b 1]
     if {[lindex $bottom_b 0] eq "vss"} {
         set vss_link [list $bottom_link]
