@@ -81,7 +81,7 @@ array set taps {}
 set verticals {}
 
 proc channel {name bottom nets} {
-    global channel_margin track_pitch track_width track_y channel_top wide_track
+    global channel_margin track_pitch track_width track_y channel_top
     set space [expr {$track_pitch - $track_width}]
     set edge [expr {$bottom + $channel_margin - $track_width / 2.0}]
     foreach net $nets {
@@ -130,8 +130,7 @@ proc vertical {net x low high y1 y2} {
             return $try
         }
     }
-    puts stderr "no room for a vertical of $net near x $x ($y1 to $y2)"
-    foreach other $verticals {if {abs([lindex $other 1] - $x) < 2} {puts stderr "  $other"}}
+    puts stderr "no room for a vertical of $net near x $x"
     exit 1
 }
 
@@ -421,6 +420,8 @@ set m2_chunks [list \
     [list gap [centroid_gap $m2_nf $m2_l]] \
     [list m2_a2 $small vss bst g2]]
 set row_b_top [expr {$row_y + max($m1_w, $m2_w) + 0.55}]
+# Each "-" leaves one pitch empty, so that g1 and bst neighbour only each other,
+# and their capacitance to vss and to g2 stays low.
 set top [channel c2 [expr {$row_b_top + 0.4}] \
     {out vss - g1 bst - g2 gb replica_g2 - replica_bst replica_g1 - replica_out}]
 set m1_left $band_left
@@ -465,7 +466,6 @@ foreach {side top_net bottom_net} {a bst g1 b replica_bst replica_g1} {
     set x [expr {$x2 + $cap_gap}]
 }
 set x [res_chain rbias_b $rbias_w $rbias_l $rbias_segments replica_g1 vdd [expr {$x - $cap_gap + 2.0}]]
-set row_c_right [expr {$x - $res_gap}]
 
 # top channel
 set top [channel c3 [expr {$row_c_top + 0.4}] {outr vss vdd}]
@@ -557,7 +557,6 @@ lassign $cripple x1 y1 x2 y2
 set land_x [riser c3 vss [expr {$x1 + 7.0}] [expr {$x1 + 6.0}] [expr {$x1 + 12.0}] [expr {$y1 + 1.5}]]
 square via3 $land_x [expr {$y1 + 1.5}] 0.15
 to_metal5 $land_x [expr {$y1 + 1.5}]
-set cap_right [expr {max([lindex $cripple 2], [lindex $cground 2])}]
 
 # SUBSTRATE TIES
 # The left column's Metal1 also reaches the top channel's vss.
