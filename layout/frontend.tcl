@@ -446,12 +446,13 @@ set bboxes [res_group {rb_dummy_left vss rb_a1 bst rb_b1 replica_bst rb_b2 repli
 foreach bbox $bboxes {lappend top_drops [list $bbox vdd]}
 set x [expr {$group_right + $res_gap}]
 
-# M2's gate resistors, then M1's gate couplings between their bias resistors, in the
-# row so that bst and g1 rise only a few um. The top plate lands on an island below
-# the plate, the bottom plate from inside.
+# M2's gate resistors, M1's bias resistors, then M1's gate couplings, in the row so
+# that bst and g1 rise only a few um. The top plate lands on an island below the
+# plate, the bottom plate from inside.
 set x [res_chain rgate_a $rgate_w $rgate_l $rgate_segments gb g2 $x]
 set x [res_chain rgate_b $rgate_w $rgate_l $rgate_segments gb replica_g2 $x]
 set x [res_chain rbias_a $rbias_w $rbias_l $rbias_segments g1 vdd $x]
+set x [res_chain rbias_b $rbias_w $rbias_l $rbias_segments replica_g1 vdd $x]
 set x [expr {$x - $res_gap + 2.0}]
 foreach {side top_net bottom_net} {a bst g1 b replica_bst replica_g1} {
     lassign [cap couple1_$side $couple1_side $x [expr {$row_c_bottom + 3.0}]] x1 y1 x2 y2
@@ -465,7 +466,6 @@ foreach {side top_net bottom_net} {a bst g1 b replica_bst replica_g1} {
     set row_c_top [expr {max($row_c_top, $y2)}]
     set x [expr {$x2 + $cap_gap}]
 }
-set x [res_chain rbias_b $rbias_w $rbias_l $rbias_segments replica_g1 vdd [expr {$x - $cap_gap + 2.0}]]
 
 # top channel
 set top [channel c3 [expr {$row_c_top + 0.4}] {outr vss vdd}]

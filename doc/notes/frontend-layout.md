@@ -4,46 +4,68 @@ The frontend block (signal input stage and its replica) is drawn by layout/front
 
 ## Floorplan
 
-The transistors sit in two rows of 5 um fingers, with Metal2 channels between the rows:
+The transistors sit in two rows of 5 um fingers, with Metal2 channels between the rows. From the bottom:
 
-- a bottom channel with vss
+- the coupling capacitors of M2's gate (xcouple, both sides) and the 250 fF dummy, below the rows
+- a channel with vss
 - the input sinks M5
 - a channel with in, nb, replica_in and vss
 - the common gates M1, then the boosters M2
-- a channel with out, vss, bst, g2, gb, replica_g2, replica_bst and replica_out
-- the resistors R_D and M4 above their transistors, the two 20 kohm gate resistors (four 9.5 um segments in series each) and the 2.5 kohm low-pass resistor
-- a top channel with vdd and outr, and above it the 2 pF low-pass capacitor in four equal parts
+- a channel with out, vss, g1, bst, g2, gb, replica_g2, replica_bst, replica_g1 and replica_out
+- a resistor row: R_D above M1, the low-pass resistor, M4 above M2, M2's gate resistors, M1's bias resistors and the two 0.6 pF couplings of M1's gate
+- a top channel with outr, vss and vdd (vdd 1 um wide)
+- the ripple resistor, then the 1.86 pF low-pass capacitor in four 17.6 um parts, the 0.5 pF ripple capacitor and the 0.14 pF capacitor to vss
 
-The coupling capacitors and the 250 fF dummy sit in a column on the right. Each of their connections rises on its own Metal3 column, and the vss riser stands between the signal's and the replica's. Substrate ties run along both ends of the transistor rows, and their Metal1 joins the three vss tracks.
+Devices reach their channel through Metal2 straps and Metal3 verticals, and gates through Metal1 stubs. The bias resistor of M1 (38 um) is three segments in series, so that one end drops to g1 and the other rises to vdd. M2's gate resistor is two segments with both ends on the channel below.
 
-Devices reach their channel through Metal2 straps and Metal3 verticals, and gates through Metal1 stubs. Out1 (net out) is only the two inner straps of M1, one track between them and the two R_D halves above.
+M1's couplings stand in the resistor row, just above the channel that carries g1 and bst, because every fF on those two nets costs about 21 MHz of bandwidth (see the note on booster-node capacitance). Their top plates (bst) land on an island below each plate, their bottom plates (g1) from inside. g1 and bst have empty pitches on their outer sides in the channel, so they neighbour only each other.
+
+The couplings of M2's gate sit below the rows, signal left and replica right of a column of Metal3 risers that stands just right of the transistor rows, with the vss riser between the two sides. The 250 fF dummy is below the replica's coupling.
+
+The four low-pass parts share one bottom plate (ripple), joined in Metal5, and one top plate (outr), joined in TopMetal1. The ripple resistor (6 um by 0.65 um) lies between the top channel and the last low-pass column. Its vdd pad drops about 1 um to the vdd track through three vias, and its other pad stacks straight up to the low-pass bottom plate through three via stacks. A Metal5 band carries ripple on to the ripple capacitor's top plate. The ripple capacitor's bottom plate is joined in Metal5 to that of the 0.14 pF capacitor, whose top plate is joined in TopMetal1 to the low-pass top plate.
+
+Substrate ties run along both ends of the transistor rows. The left one's Metal1 joins the vss tracks of all four channels.
+
+## Ports and labels
+
+Every port and every probed inner net is labelled in the top cell:
+
+| Net | Layer | Where |
+|---|---|---|
+| in, nb, replica_in | Metal2 | channel above M5 |
+| out, gb, bst, g1, g2, replica_bst, replica_g1, replica_g2, replica_out | Metal2 | channel above M1 and M2 |
+| outr, vdd | Metal2 | top channel |
+| vss | Metal2 | bottom channel |
+| ripple | Metal5 | band between the ripple resistor and the ripple capacitor |
 
 ## Matching
 
 Each matched pair is split into four chunks in the order A B B A (A the signal, B the replica), at one pitch:
 
-| Pair | Chunks (fingers or width) | Centroids |
+| Pair | Chunks (fingers or size) | Centroids |
 |---|---|---|
-| M1 | 4, 4, 4, 4 fingers | equal |
+| M1 | 3, 2, 3, 2 fingers | equal, with a gap before the last chunk |
 | M2 | 2, 2, 2, 2 fingers | equal |
-| M5 | 8, 7, 8, 7 fingers | equal, with a 2.1 um gap before the last chunk |
-| R_D | four rppd of 1 um by 2.4 um | equal |
-| M4 | four rppd of 1 um by 3 um | equal |
+| M5 | 4, 3, 4, 3 fingers | equal, with a gap before the last chunk |
+| R_D | four rppd of 1 um by 2.35 um | equal |
+| M4 | four rppd of 1 um by 21 um | equal |
 
-With 15 fingers a side, M5 cannot be split symmetrically, so the last chunk is moved right until both centroids coincide (checked from the chunk positions that the script places: 19.831 and 19.830 um). Each transistor row ends in a 2-finger dummy on each side, and each resistor group in a dummy of its own size, all tied to vss. The gate resistors, the coupling capacitors, the dummy capacitor and the low-pass are not interdigitated.
+With an odd finger count a side, the last chunk is moved right until both centroids coincide. From the chunk positions that the script places, the finger-weighted centroids are 8.315 um for both sides of M1 and 12.825 and 12.824 um for M5. Each transistor row ends in a 2-finger dummy on each side, and each resistor group in a dummy of its own size, all tied to vss.
+
+The couplings of M1's gate, its bias resistors and M2's gate resistors are placed as pairs side by side, signal on the left, each pair at one height and in one orientation. M2's couplings stand at one height on either side of the riser column. None of these is interdigitated.
 
 Source and drain contacts cover half of each finger (diffcov 50). This halves the Metal1 side wall between the stripes of in and out.
 
 ## Results
 
-`signoff run signoff/frontend.toml` ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, and the block row met on the extracted netlist. The block is 85 um by 85 um (7318 um2 by the sign-off's count). The extraction gives 193.3 fF of wiring capacitance in all (frontend.wiring_fF). Out has 8.4 fF, of which 3.3 fF goes to in, 2.9 fF to vss, 1.3 fF to replica_out and 0.5 fF to bst. In has 22.9 fF.
+`signoff run signoff/frontend.toml` gives zero DRC errors in the kit's KLayout deck and an LVS match, but it ends in SIGNOFF FAIL: the block row misses its 4.0 GHz limit at ss_hot on the extracted netlist. The block is 91.7 um by 148.9 um (13659 um2 by the sign-off's count). The extraction gives 245.9 fF of wiring capacitance in all (frontend.wiring_fF). Out has 8.2 fF, of which 3.5 fF goes to vss, 2.05 fF to in, 1.64 fF to replica_out and 0.41 fF to g1. Replica_out has 8.1 fF.
 
 The row is the input stage's -3 dB bandwidth to out1 from the block bench (benches/frontend_block.sp), where the bias block feeds the stage, the post-amplifier loads out and outr, and a 250 fF photodiode drives in:
 
-| Corner | Schematic (GHz) | Extracted (GHz) |
-|---|---|---|
-| tt | 5.22 | 4.69 |
-| ss_hot | 4.79 | 4.28 |
-| ff_cold | 5.75 | 5.19 |
+| Corner | Schematic (GHz) | Extracted (GHz) | Schematic (dBohm) | Extracted (dBohm) |
+|---|---|---|---|---|
+| tt | 5.32 | 4.34 | 50.25 | 50.20 |
+| ss_hot | 4.86 | 3.94 | 51.05 | 51.00 |
+| ff_cold | 5.87 | 4.84 | 49.40 | 49.36 |
 
-The limit is 4.0 GHz. The transimpedance to out1 at 100 MHz is 50.2 dBohm at tt, both on the schematic and extracted. No mismatch run was made on the extracted block.
+The transimpedance is taken at 100 MHz. Out sits at 1.066 V at tt on both netlists. No mismatch run and no supply bench were run on the extracted block.
