@@ -30,4 +30,4 @@ We moved the couplings next to the transistors and shortened the booster tracks,
 
 A track pitch of 1.3 um (4.29 GHz at tt), a wider gap between the two couplings of M1's gate, a gate stub moved off M1's drain drop and M1's bias resistor between R_D and M4 gave nothing and were dropped.
 
-The row still fails at ss_hot, by 1.5 %. The limit was left at 4.0 GHz. Of g1 and bst, 17.6 fF to vss remains at 21 MHz per fF, and 6.5 fF of it is the plates of M1's couplings.
+The row still fails at ss_hot, by 1.5 %. The limit was left at 4.0 GHz. g1 and bst still carry 17.6 fF to vss between them, at 21 MHz per fF, and 6.5 fF of it is the plates of M1's couplings.
