@@ -16,6 +16,8 @@ SHOWN = {
     (10, 0),   # Metal2
     (30, 0),   # Metal3
     (50, 0),   # Metal4
+    (67, 0),   # Metal5
+    (36, 0),   # MIM
     (128, 0),  # PolyRes
 }
 
