@@ -1,5 +1,7 @@
 # Level plan at ss_cold
 
+This is the first cut's plan. The stage was later resized and M1's gate coupled from bst and biased from vdd (doc/notes/bandwidth-with-wiring-estimates.md), so in now sits near vdd minus V_GS1 and the figures below are history. The levels bench prints the current margins at every corner.
+
 The booster is AC coupled. M2's gate is driven from the input through a 1 pF cap_cmim and biased from gb through 20 kohm, so the booster's current comes from the gb mirror and bst sits at vdd minus the drop on M4. M4 is an rppd of 425 ohm rather than a PMOS, because its value then moves only with the resistor corner and the booster's Q stays near 0.7 at every corner. With both V_GS in series (DC coupled), bst would have to carry V_GS2 plus V_GS1 plus M5's saturation voltage under 1.14 V, which leaves no room at ss_cold.
 
 The table is from the levels bench at ss_cold (1.14 V, -40 C), read at 300 ns after a 100 ns supply ramp, with iref following the ramp, the code at mid scale and the photodiode dark (run folder build/corners_a/spec/levels, schematic, with the 2 kohm nb filter of doc/notes/nb-filter-startup.md). Margins are Vds minus the model's saturation voltage.
