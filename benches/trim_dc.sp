@@ -1,9 +1,9 @@
 ponrxtia trim_dc: kept code against the rounding rule, two known DC photocurrents
-* One run trims three times: dark, then with 20 uA, then with 22 uA, with reset
+* One run trims three times: dark, then with 20 uA, then with 23 uA, with reset
 * asserted and the light switched on before each lit trim. The dark trim gives
 * the balanced offset and the DAC unit, and each reading at code 0 with light adds
 * that current times the DC transimpedance, so the code a lit trim must keep is
-* predicted without its own result. At tt, 22 uA puts the rounding position near
+* predicted without its own result. At tt, 23 uA puts the rounding position near
 * three quarters of the way between two codes, where a truncating search keeps
 * the code below; measure/trim_dc_post.tcl fails if it no longer lies there.
 * d_cosim does not survive an ngspice reset, so every case is in one transient.
@@ -12,7 +12,7 @@ ponrxtia trim_dc: kept code against the rounding rule, two known DC photocurrent
 .include la_input.spice
 .include receiver_stimulus.spice
 
-.param light=20u light2=22u rearm=580n rearm_release=700n rearm2=860n rearm2_release=980n
+.param light=20u light2=23u rearm=580n rearm_release=700n rearm2=860n rearm2_release=980n
 iphotodiode photodiode_bias in pwl(0 0 {rearm} 0 {rearm+100p} {light} {rearm2} {light} {rearm2+100p} {light2})
 .csparam rearm={rearm}
 .csparam rearm_release={rearm_release}
