@@ -62,3 +62,68 @@ The plan was reviewed before design work by readers who had only the specificati
      - major
      - The output common mode is an interface figure that needs a PMOS input pair in the limiting amplifier. The benches load the outputs with such a pair (benches/la_input.spice) sized for about 100 fF a side.
      - ac, noise, eye, system and trim benches use the PMOS pair. The ac bench prints its input capacitance.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once by running its benches, and benches written for that review, at the corners and at crossings, and once by reading its netlists, benches and measurement code. Each finding and its fix follow. Unless a row says otherwise, figures come from the sign-off run on the drawn core: frontend and postamp simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads, at tt, ss_hot, ss_cold and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R10
+     - The replica filter's capacitor returned to vss, so above its 32 MHz corner out1 followed supply ripple and out1r did not. The differential output moved by +2.2 dB per volt of vdd at tt (supply bench, first cut).
+     - major
+     - A capacitor to vdd alone left -6.6 dB, because out1 carries only 0.93 of the ripple and lags it behind its own pole. The filter capacitor is split 1.86 pF to ripple, a copy of vdd through 40 ohm and 0.5 pF (a 20 ps lag), and 0.14 pF to vss. The attempts and their figures are in doc/notes/supply-rejection-replica-filter.md. What remains near 1 GHz is the difference between that fixed split and out1's share, which moves with gm1 and M5's output resistance.
+     - Project row supply_rejection, at most -20 dB from 1 MHz to 1 GHz: -28.0 dB worst (ss_hot), -30.6 dB best. The planted fault tests/faults/replica_lowpass_return.patch (the capacitor to vss in both views) fails it.
+   * - R11
+     - 3.29 GHz at ss_hot with out1 near 4 GHz left too little margin for extraction.
+     - major
+     - Wire loads in afe raised to 30 fF on out1 and out1r and 25 fF on pa_p and pa_n. M1's gate is coupled from bst and biased from vdd, so R_B could rise to 2.8 kohm and set the input pair near 5 GHz with Q near 1, whose rise holds up the response near the out1 pole. M1 and M5 run at 0.35 mA, the post-amplifier at 3 mA into 160 ohm (doc/notes/bandwidth-with-wiring-estimates.md). Schematic: 3.62 GHz at ss_hot. The drawn core lost 11 %, most of it to capacitance on g1 and bst (doc/notes/frontend-layout-booster-node-capacitance.md). The 4 GHz stretch row is missed.
+     - Row bandwidth: 3.21 GHz worst (ss_hot), 4.01 GHz best, transimpedance at least 53.07 dBohm (ff_cold). Power 8.35 mW at tt.
+   * - R12
+     - The peaking figure was a shelf near 11 MHz, not the booster.
+     - minor
+     - The shelf is signal on nb (filter corner near 13 MHz) together with the replica filter's feedthrough near 32 MHz; the gb line plays no part (doc/notes/low-frequency-shelf.md). At 0.2 dB it is left as it is.
+     - The ac bench prints shelf_db, shelf_mhz, hf_peak_db and hf_peak_ghz apart. Row peaking: 0.26 dB worst (ss_cold).
+   * - R13
+     - The post-amplifier tail sat 10 mV above saturation at ss_hot.
+     - minor
+     - out1 now sits near 1.0 V at ss_hot, since M1's current through R_D was halved (doc/notes/postamp-tail-margin.md).
+     - Project row margin_tail, tightened to at least 50 mV: 78.6 mV worst (ss_hot). At the crossings, 98 mV worst (doc/notes/crossings.md).
+   * - R14
+     - The ac, levels and noise benches read frontend and postamp devices by schematic name, which fails once those blocks are extracted.
+     - major
+     - frontend holds both stages flat, so that its inner nets keep their names, and the layouts label them. The benches read node voltages, probe twins (copies of M1, M2, M5, the pair and the tail driven from the real nodes) and noise per block.
+     - Every bench of the sign-off runs with frontend and postamp extracted.
+   * - R15
+     - system_post decided against the period mean and never read done or the dark level, so an FSM stuck in reset still gave 0 bit errors.
+     - major
+     - The post step fails when done is low at the start of the dark window, prints the dark difference over the 20 ns before the data, and decides each bit against the period mean less that dark level (measure/eye.tcl, with tests of a dark offset of either sign).
+     - Rows function_tt and function, and project row function_dark_offset (at most 5 mV): 0.55 mV worst. Two scratch copies, system bench at tt on the first-cut schematic: with reset held past the run the post step failed ("the FSM had not raised done by 580.0 ns") and function_tt was not measured; with the comparator's decision inverted in sar_fsm, 64 bit errors and a dark offset of 64.9 mV.
+   * - R16
+     - booster_q was read where the whole stage lagged 90 degrees, so the out1 pole sat inside it.
+     - major
+     - The booster bench injects a test current at out as well as at in and fits f0 and Q on the ratio of the two responses. De-embedded, the first cut's pair sat at 9.2 GHz with Q 0.74 at tt (doc/notes/booster-q-below-target.md).
+     - Project row booster_q: 0.96 worst (ss_cold).
+   * - R17
+     - trim_rounding took the offset and unit from the kept code's own reading, so it passed whenever the residual was under one unit.
+     - major
+     - trim_dc trims dark, then with 20 uA and with 23 uA in one transient. The kept code of each lit trim is predicted from the dark readings and the reading at code 0 with light, never from its own result. 23 uA puts the rounding position near three quarters between two codes at tt, and the post step fails if it leaves 0.6 to 0.9 (measure/trim.tcl, with tests).
+     - Project row trim_rounding. A scratch copy with the half unit held on the lowering side during the search (a truncating search), trim_dc at tt on the first-cut schematic: the first case kept the predicted code and the second kept 36 against 37, code_error 1.
+   * - R18
+     - The comparator was characterised at 0.35 V only.
+     - minor
+     - The comparator bench takes the common mode as a parameter. At ss_hot (1.14 V, 85 C) the PMOS pair does not resolve at 0.5 V, which the outputs never reach there (0.31 V).
+     - Project rows comparator_offset_common_mode (0.25 and 0.5 V at ss_cold and ff_cold, 20 samples): 1.19 mV worst (ff_cold, 0.25 V). comparator_decision_low_supply (0.25 and 0.45 V at ss_hot and ss_cold) and comparator_decision (0.25 and 0.5 V at tt and ff_cold): 4.13 ns worst (ss_hot, 0.25 V), within the strobe's 5 ns high phase.
+
+Margins
+~~~~~~~
+
+On the drawn core the binding row with the least margin is bandwidth, 3.21 GHz at ss_hot against 3.0 GHz (7 %). The frontend and post-amplifier are already extracted there, and the wire loads that remain estimated (30 fF on out1 and out1r, 25 fF on pa_p and pa_n) include the pair's gate straps, which the post-amplifier's extraction now holds too, so they err on the high side. Bandwidth barely moves with mismatch. The next smallest margins are start-up (169 ns against 200 ns at ss_cold, sample 7) and the comparator's offset at 0.25 V common mode at ff_cold (1.19 mV sigma against 1.3 mV), which is a project row beyond the specification's own comparator row (0.97 mV at 0.35 V).

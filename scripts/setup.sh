@@ -8,7 +8,7 @@ apt-get install -y -qq tcl make >/dev/null
 
 # MACHINE TOOLS
 # ngspice with d_cosim, Icarus, the IHP PDK and signoff come with the machine image.
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp magic signoff; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 bridge="$(dirname "$(command -v ngspice)")/../lib/ngspice/ivlng.so"
