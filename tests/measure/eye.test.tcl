@@ -58,6 +58,10 @@ check "eye: a window past the run fails" {
     fails {eye::widest $times $values 1e-9 200e-12 $bits} "*outside*"
 }
 
+proc shifted {values offset} {
+    return [lmap v $values {expr {$v + $offset}}]
+}
+
 check "errors: none on the clean signal, all when inverted" {
     set bits [eye::prbs7]
     lassign [nrz $bits 200e-12 5e-3 70e-12] times values
@@ -68,26 +72,18 @@ check "errors: none on the clean signal, all when inverted" {
 check "errors: decided against the period mean, not zero" {
     set bits [eye::prbs7]
     lassign [nrz $bits 200e-12 5e-3 70e-12] times values
-    set shifted {}
-    foreach v $values { lappend shifted [expr {$v + 20e-3}] }
-    near [eye::errors $times $shifted 0 200e-12 $bits 170e-12 0] 0 0
+    near [eye::errors $times [shifted $values 20e-3] 0 200e-12 $bits 170e-12 0] 0 0
 }
 check "errors: a dark offset left by the trim moves the threshold" {
     set bits [eye::prbs7]
     lassign [nrz $bits 200e-12 5e-3 70e-12] times values
-    set shifted {}
-    foreach v $values { lappend shifted [expr {$v + 7e-3}] }
-    near [eye::errors $times $shifted 0 200e-12 $bits 170e-12 7e-3] 63 0
-    set shifted {}
-    foreach v $values { lappend shifted [expr {$v - 7e-3}] }
-    near [eye::errors $times $shifted 0 200e-12 $bits 170e-12 -7e-3] 64 0
+    near [eye::errors $times [shifted $values 7e-3] 0 200e-12 $bits 170e-12 7e-3] 63 0
+    near [eye::errors $times [shifted $values -7e-3] 0 200e-12 $bits 170e-12 -7e-3] 64 0
 }
 check "errors: a dark offset under half the eye costs no bit" {
     set bits [eye::prbs7]
     lassign [nrz $bits 200e-12 5e-3 70e-12] times values
-    set shifted {}
-    foreach v $values { lappend shifted [expr {$v + 3e-3}] }
-    near [eye::errors $times $shifted 0 200e-12 $bits 170e-12 3e-3] 0 0
+    near [eye::errors $times [shifted $values 3e-3] 0 200e-12 $bits 170e-12 3e-3] 0 0
 }
 check "errors: a wrong phase is caught" {
     set bits [eye::prbs7]
