@@ -56,7 +56,7 @@ The table is spec/table.md of the sign-off run that .ci/run made on 2026-12-23 (
 | Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 78.641 | mV | ss_hot | 78.641 | 296.23 | met on the schematic |
 | Follower sink drain-source voltage above saturation, from power-up | at least 0 | 88.965 | mV | ss_hot | 88.965 | 298.51 | met on the schematic |
 | Differential output offset held by the trim, dark, just before the data | at most 5 | 0.553 | mV | ff_cold | 0.52765 | 0.553 | met on the schematic |
-| Kept code against the rounding rule predicted from dark readings, 20 uA and a case three quarters between codes | at most 0 |  |  |  |  |  | not measured |
+| Kept code against the rounding rule predicted from dark readings, 20 uA and a case three quarters between codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.1896 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.42251 | 1.1896 | met on the schematic |
 | Comparator decision time for 1 mV (half a DAC step) past its trip point, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.1322 | ns | ss_hot common_mode=0.25 | 3.4318 | 4.1322 | met on the schematic |
 | Comparator decision time for 1 mV (half a DAC step) past its trip point, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 3.1409 | ns | tt common_mode=0.25 | 2.1866 | 3.1409 | met on the schematic |
