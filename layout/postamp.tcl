@@ -49,8 +49,11 @@ proc stack {x1 y1 x2 y2 from to} {
     }
 }
 
-# The generator's cell, placed with its origin at x y
+# The generator's cell, placed with its origin at x y. Magic writes no EXTBlock
+# for rppd, so each resistor's outline gets a mask hint.
+set extblock {}
 proc device {name type x y params} {
+    global extblock
     box 0 0 0 0
     magic::gencell sg13g2::$type $name {*}[dict merge [sg13g2::${type}_defaults] $params]
     set def [instance list celldef $name]
@@ -59,6 +62,11 @@ proc device {name type x y params} {
     box 0 0 0 0
     getcell $def child 0 0 parent ${x}um ${y}um
     identify $name
+    if {$type eq "rppd"} {
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        lappend extblock [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+    }
     select clear
 }
 
@@ -299,8 +307,8 @@ box [expr {$x0 + 0.3}]um [expr {$strap_y(tail) - 0.1}]um [expr {$x0 + 0.5}]um [e
 label tail c metal2
 
 # GDS
-# Magic writes rppd without EXTBlock, which the kit's decks need to see the device.
+select top cell
+property MASKHINTS_EXTBLOCK $extblock
 file mkdir $out_dir
 gds write $out_dir/postamp.gds
-puts [exec $::env(PYTHON_EXE) scripts/add_extblock.py $out_dir/postamp.gds]
 quit -noprompt

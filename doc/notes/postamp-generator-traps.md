@@ -6,4 +6,4 @@ The pair is drawn as runs of the kit's sg13_lv_nmos cell that share their end te
 - With conn_gates and the default gate vias, the Metal2 of the gate row lies within 0.21 um of the Metal2 on the drain and source strips (M2.b, several hundred errors in Magic's rules). The pair and the tail are drawn with viagate 0 and join their gates in Metal1, on the outer half of the contact row, because the inner half is 0.16 um from the strips (M1.b).
 - Magic's rules do not let device layers of two cells overlap, as the shared terminals of adjacent runs do. The runs are flattened into the top cell, and the generator's labels are erased before the block's own labels are placed.
 
-Magic also writes rppd without EXTBlock, and LVS then finds no resistor. scripts/add_extblock.py adds EXTBlock over each resistor's pSD, as the kit's own cell draws it, after Magic writes the GDS. With these, the kit's DRC deck reports no errors and LVS matches.
+Magic also writes rppd without EXTBlock, and LVS then finds no resistor. The script gives the top cell a MASKHINTS_EXTBLOCK property over each resistor's outline (0.18 um around it, as in the frontend), so Magic writes EXTBlock itself. With these, the kit's DRC deck reports no errors and LVS matches.
