@@ -17,6 +17,7 @@ benches/prbs7_source.spice: scripts/prbs7_source.tcl measure/eye.tcl
 	tclsh scripts/prbs7_source.tcl
 
 # Drawn blocks: one Magic script each, layout/CELL.tcl writing build/layout/CELL.gds
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := frontend postamp
 
