@@ -35,7 +35,7 @@ Every row that the specification holds at every corner is met at every crossing,
 
 ## Cases outside the rows
 
-- The DAC's step and range follow the post-amplifier's rppd loads, so at ss_fast_passives the step is 1.73 mV and the range 54.5 mV, and at ff_slow_passives 2.48 mV and 78.0 mV. The specification gives both as nominal values, and the locked rows judge them at tt alone. What they serve still holds at every crossing, since the trim ends 0.45 to 0.65 mV from zero. A range of 54.5 mV covers the untrimmed offsets seen over the mismatch run (-7.8 to 12.7 mV at tt) more than four times over. No mend was made.
+- The DAC's step and range follow the post-amplifier's rppd loads, so at ss_fast_passives the step is 1.73 mV and the range 54.5 mV, and at ff_slow_passives 2.48 mV and 78.0 mV. The specification gives both as nominal values, and the locked rows judge them at tt alone. What they serve still holds at every crossing, since the trim ends 0.45 to 0.65 mV from zero. A range of 54.5 mV covers the untrimmed offsets of the sign-off's mismatch samples (-7.8 to 12.7 mV over the four corners) more than four times over. No mend was made.
 - At ss_fast_passives (ss, 1.14 V, 85 C) the comparator does not resolve at a common mode of 0.5 V, as at ss_hot: its PMOS pair has too little headroom there. The outputs sit at 0.35 V at that crossing and at 0.31 V at ss_hot, so 0.5 V is never reached at 1.14 V. The row comparator_decision_low_supply holds 0.25 to 0.45 V at 1.14 V, and the comparator decides within 4.12 ns over that range at every crossing.
 
 The run's own printout flags comparator_decision as not measured at ss_fast_passives for that reason, and dac_step and dac_range as missed at the crossings.
