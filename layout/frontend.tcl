@@ -360,6 +360,18 @@ proc centroid_gap {nf l} {
     return [snap [expr {$a2 - ($b2 + $wide / 2.0 + $mos_gap + $narrow / 2.0)}]]
 }
 
+# Signal (a) and replica (b) chunks of one device in the order a b b a, each
+# given as source, drain and gate
+proc abba {name nf l a_nets b_nets} {
+    lassign [split_fingers $nf] big small
+    return [list \
+        [list ${name}_a1 $big {*}$a_nets] \
+        [list ${name}_b1 $small {*}$b_nets] \
+        [list ${name}_b2 $big {*}$b_nets] \
+        [list gap [centroid_gap $nf $l]] \
+        [list ${name}_a2 $small {*}$a_nets]]
+}
+
 # A resistor cut into segments in series, joined at alternate ends. The first end drops
 # to the channel below, the last too with an even count, or else rises to the one above.
 proc res_chain {prefix w l segments first last x} {
@@ -391,13 +403,7 @@ set top [channel c0 $y {vss}]
 
 # input sinks M5
 set row_y [expr {$top + 0.4}]
-lassign [split_fingers $m5_nf] big small
-set m5_chunks [list \
-    [list m5_a1 $big vss in nb] \
-    [list m5_b1 $small vss replica_in nb] \
-    [list m5_b2 $big vss replica_in nb] \
-    [list gap [centroid_gap $m5_nf $m5_l]] \
-    [list m5_a2 $small vss in nb]]
+set m5_chunks [abba m5 $m5_nf $m5_l {vss in nb} {vss replica_in nb}]
 set row_a_bottom $row_y
 set row_a_top [expr {$row_y + $m5_w + 0.55}]
 set top [channel c1 [expr {$row_a_top + 0.4}] {in nb replica_in vss}]
@@ -405,20 +411,8 @@ set row_a_right [mos_row m5 $band_left $m5_w $m5_l $m5_chunks c0 c1]
 
 # common gates M1, then boosters M2
 set row_y [expr {$top + 0.4}]
-lassign [split_fingers $m1_nf] big small
-set m1_chunks [list \
-    [list m1_a1 $big in out g1] \
-    [list m1_b1 $small replica_in replica_out replica_g1] \
-    [list m1_b2 $big replica_in replica_out replica_g1] \
-    [list gap [centroid_gap $m1_nf $m1_l]] \
-    [list m1_a2 $small in out g1]]
-lassign [split_fingers $m2_nf] big small
-set m2_chunks [list \
-    [list m2_a1 $big vss bst g2] \
-    [list m2_b1 $small vss replica_bst replica_g2] \
-    [list m2_b2 $big vss replica_bst replica_g2] \
-    [list gap [centroid_gap $m2_nf $m2_l]] \
-    [list m2_a2 $small vss bst g2]]
+set m1_chunks [abba m1 $m1_nf $m1_l {in out g1} {replica_in replica_out replica_g1}]
+set m2_chunks [abba m2 $m2_nf $m2_l {vss bst g2} {vss replica_bst replica_g2}]
 set row_b_top [expr {$row_y + max($m1_w, $m2_w) + 0.55}]
 # Each "-" leaves one pitch empty, so that g1 and bst neighbour only each other,
 # and their capacitance to vss and to g2 stays low.
