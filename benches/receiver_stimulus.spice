@@ -2,7 +2,7 @@
 * The reference current follows the supply ramp through its own 200 kohm. With
 * the supply at 0 V the operating point converges only through ngspice's
 * transient fallback, which signoff notes. Every figure is read after the ramp.
-.param ramp_end=100n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
+.param ramp_end=100n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u trim_stop=600n
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u)
@@ -12,7 +12,7 @@ rreference vdd iref 200k
 * 100 MHz with 50 ps edges; rising edges at 5 ns past each 10 ns, so the reset
 * release at 400 ns sits half a cycle from either edge. A bench that trims more
 * than once asserts reset again at rearm and rearm2, and releases it at
-* rearm_release and rearm2_release.
+* rearm_release and rearm2_release. benches/trim_control.spice runs to trim_stop.
 vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rclock clock_source clock_in 200
 xclock clk clock_in vdd 0 sg13g2_buf_2
@@ -31,4 +31,9 @@ xlimiter outp outn limiter_supply 0 la_input
 xdut in outp outn vdd 0 iref clk rst_n done receiver
 .csparam ramp_end={ramp_end}
 .csparam reset_release={reset_release}
+.csparam rearm={rearm}
+.csparam rearm_release={rearm_release}
+.csparam rearm2={rearm2}
+.csparam rearm2_release={rearm2_release}
+.csparam trim_stop={trim_stop}
 .csparam supply={vdd}

@@ -1,6 +1,6 @@
 .control
 save v(outp) v(outn) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.half) v(done)
-tran 50p 600n
+tran 50p $&trim_stop
 let diff = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 let code5 = v(xdut.code5)
@@ -14,5 +14,5 @@ let done = v(done)
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt diff common code5 code4 code3 code2 code1 code0 half done
-print ramp_end reset_release supply
+print ramp_end reset_release rearm rearm_release rearm2 rearm2_release supply
 .endc

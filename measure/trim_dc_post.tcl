@@ -9,18 +9,15 @@ set rearm2 [post::printed $log rearm2]
 set rearm2_release [post::printed $log rearm2_release]
 set threshold [expr {0.5 * [post::printed $log supply]}]
 
-set table [waveform::read [file join [post::folder] trim_dc.txt]]
+set table [waveform::read [file join [post::folder] trim.txt]]
 set times [waveform::column $table time]
 set diff [waveform::column $table diff]
-set done [waveform::column $table done]
 set end [lindex $times end]
 
 # Each trim is read 10 ns before the next reset, and must have raised done.
 proc kept {t} {
-    global times done table threshold
-    if {[waveform::at $times $done $t] < $threshold} {
-        error "the FSM had not raised done by [expr {1e9 * $t}] ns"
-    }
+    global table threshold
+    post::done_by $table $t $threshold
     return [trim::code_at $table $t $threshold]
 }
 
