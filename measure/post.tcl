@@ -46,3 +46,10 @@ proc post::second_period {file} {
     return [dict create table $table times [waveform::column $table time] diff [waveform::column $table diff] \
         ui $ui start [expr {[post::printed $log data_start] + 127 * $ui}]]
 }
+
+# A trim bench's vector done must be above threshold at time t
+proc post::done_by {table t threshold} {
+    if {[waveform::at [waveform::column $table time] [waveform::column $table done] $t] < $threshold} {
+        error "the FSM had not raised done by [format %.1f [expr {1e9 * $t}]] ns"
+    }
+}

@@ -10,10 +10,7 @@ set threshold [expr {0.5 * [post::printed $log supply]}]
 # done must be high over the dark window, which ends where the data begin.
 set dark_from [expr {$data_start - 20e-9}]
 dict with data {
-    set done [waveform::column $table done]
-    if {[waveform::at $times $done $dark_from] < $threshold} {
-        error "the FSM had not raised done by [expr {1e9 * $dark_from}] ns"
-    }
+    post::done_by $table $dark_from $threshold
     set dark [waveform::mean $times $diff $dark_from $data_start]
 }
 

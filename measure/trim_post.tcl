@@ -21,10 +21,8 @@ set startup [trim::startup $times [list $diff $common] {0.5e-3 5e-3} $ramp_end $
 set before [waveform::mean $times $diff [expr {$release - 10e-9}] $release]
 set after [waveform::mean $times $diff [expr {$end - 10e-9}] $end]
 set threshold [expr {0.5 * [post::printed $log supply]}]
+post::done_by $table $end $threshold
 lassign [trim::code_at $table $end $threshold] code half
-if {[waveform::at $times [waveform::column $table done] $end] < $threshold} {
-    error "the FSM never raised done"
-}
 set balance [trim::balanced_offset $before 0 $after [expr {2 * $code + $half}]]
 set offset [dict get $balance offset]
 set unit [dict get $balance unit]

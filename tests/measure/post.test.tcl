@@ -37,3 +37,11 @@ check "second period: start one PRBS7 period after data_start" {
     near [dict get $data ui] 200e-12 1e-22
     near [lindex [dict get $data diff] 1] 2e-3 1e-12
 }
+check "done by: low before the rise fails, high after passes" {
+    set table [dict create time {0 1e-7 2e-7} done {0 0 1.2}]
+    post::done_by $table 2e-7 0.6
+    fails {post::done_by $table 1e-7 0.6} "*not raised done by 100.0 ns*"
+}
+check "done by: a table without done fails" {
+    fails {post::done_by [dict create time {0 1e-7} diff {0 0}] 1e-7 0.6} "*no vector done*"
+}
