@@ -1,0 +1,70 @@
+// Real-number model of the receiver from the photodiode current to the comparator's decision.
+`timescale 1ps / 1fs
+
+module ponrxtia_model #(
+    parameter real    ZT_OHM       = 450.0,    // midband differential transimpedance
+    parameter real    F0_HZ        = 5.0e9,    // pole pair
+    parameter real    Q            = 0.7,
+    parameter real    NOISE_A_RTHZ = 15e-12,   // input-referred noise density, white
+    parameter real    OFFSET_V     = 0.0,      // output offset with the DAC balanced
+    parameter real    DAC_UNIT_V   = 1.025e-3, // half unit at the output, so the step is two
+    parameter real    CMP_OFFSET_V = 0.0,      // comparator, input-referred
+    parameter real    CMP_NOISE_V  = 0.0,      // comparator and sense path, rms a decision
+    parameter real    SENSE_TAU_S  = 0.5e-9,   // sense gate against its hold capacitor
+    parameter real    STEP_S       = 1e-12,
+    parameter integer SEED         = 1
+) (
+    input  real        photocurrent,  // A, into in
+    input  logic [5:0] code,
+    input  logic       half,
+    input  logic       sense,
+    input  logic       strobe,
+    output real        out,           // outp - outn, V
+    output logic       decision       // outp above outn at the last strobe
+);
+
+    localparam real PI    = 3.14159265358979;
+    localparam real OMEGA = 2.0 * PI * F0_HZ;
+
+    integer seed = SEED;
+    real    noise_current;
+    real    position;   // pole pair state, V
+    real    velocity;   // its derivative, V/s
+    real    trim;       // DAC at the output
+    real    held;       // comparator input behind the sense gates
+
+    // Zero-mean Gaussian sample of unit variance
+    function automatic real gaussian();
+        return $dist_normal(seed, 0, 1_000_000) * 1e-6;
+    endfunction
+
+    initial begin
+        position = 0.0;
+        velocity = 0.0;
+        held     = 0.0;
+        decision = 1'b0;
+    end
+
+    // SIGNAL PATH
+    // The pair is integrated by semi-implicit Euler, which keeps Q at these steps
+    // (omega times the step near 0.03). White noise sampled every step has a
+    // bandwidth of half the step rate, hence the square root.
+    always #(STEP_S * 1e12) begin
+        noise_current = NOISE_A_RTHZ * $sqrt(0.5 / STEP_S) * gaussian();
+        velocity += STEP_S * (OMEGA * OMEGA * (ZT_OHM * (photocurrent + noise_current) - position)
+                              - OMEGA / Q * velocity);
+        position += STEP_S * velocity;
+
+        // k half units sit on the outp side, and each lowers outp - outn
+        trim = DAC_UNIT_V * (63.5 - (2 * code + half));
+        out  = position + OFFSET_V + trim;
+
+        if (sense)
+            held += STEP_S / SENSE_TAU_S * (out - held);
+    end
+
+    // COMPARATOR
+    always @(posedge strobe)
+        decision <= held + CMP_OFFSET_V + CMP_NOISE_V * gaussian() > 0.0;
+
+endmodule
