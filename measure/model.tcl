@@ -2,13 +2,18 @@ source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval model {}
 
+# A finite number, as ngspice and the testbench write it; nan and inf are not
+proc model::number {value} {
+    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
+}
+
 proc model::check_sweep {freqs values} {
     if {[llength $freqs] < 2 || [llength $freqs] != [llength $values]} {
         error "a sweep needs two or more frequencies, each with one value"
     }
     set previous 0.0
     foreach f $freqs value $values {
-        if {![string is double -strict $f] || ![string is double -strict $value]} {
+        if {![model::number $f] || ![model::number $value]} {
             error "'$f $value' is not a pair of numbers"
         }
         if {$f <= $previous} {
@@ -197,7 +202,7 @@ proc model::tone_amplitude {times values frequency_hz} {
 
 # White input-referred current density that gives the same integral over the band
 proc model::white_density {total_a from_hz to_hz} {
-    if {![string is double -strict $total_a] || $total_a <= 0} {
+    if {![model::number $total_a] || $total_a <= 0} {
         error "integrated noise '$total_a' is not a positive number"
     }
     if {$to_hz <= $from_hz} {
