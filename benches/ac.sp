@@ -86,6 +86,10 @@ if peaking_db < 0
   let peaking_db = 0
 end
 print zt_dbohm bw_ghz peaking_db
+let zt_ohm = mag(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt zt_ohm
 
 * SHELF AND HIGH-FREQUENCY PEAK
 * The shelf is the highest point below 200 MHz and the peak the highest above it,

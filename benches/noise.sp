@@ -54,6 +54,13 @@ set output_plot = $curplot
 let irn_ua = 1e6 * inoise_total
 print irn_ua
 
+* INPUT NOISE DENSITY
+* The spectra sit in the plot before the totals.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
+
 * BLOCK SHARES
 * frontend and postamp are read as blocks at their own outputs, so that the
 * figures hold on an extracted core whose devices are renamed. Each is the noise
