@@ -1,0 +1,164 @@
+# Data behind the datasheet's curves: two-column eye records, the sampling phase
+# of an eye whose pattern is not known, and traces folded over two unit intervals.
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval curves {}
+
+# Time in s and one value a line. A first line of two names is taken as a header.
+# Returns a dict: times values.
+proc curves::read_pairs {path} {
+    if {![file readable $path]} {
+        error "record $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set first [lindex $lines 0]
+    if {[llength $first] == 2 && ![regexp $number [lindex $first 0]] && ![regexp $number [lindex $first 1]]} {
+        set lines [lrange $lines 1 end]
+        set row 1
+    } else {
+        set row 0
+    }
+    if {[llength $lines] < 2} {
+        error "record $path holds fewer than two points"
+    }
+
+    set times {}
+    set values {}
+    set previous -Inf
+    foreach line $lines {
+        incr row
+        if {[llength $line] != 2} {
+            error "$path line $row: [llength $line] fields where time and value are due"
+        }
+        lassign $line t v
+        if {![regexp $number $t] || ![regexp $number $v]} {
+            error "$path line $row: '$line' is not two numbers"
+        }
+        if {$t < $previous} {
+            error "$path: time runs backwards at $t"
+        }
+        set previous $t
+        lappend times [expr {double($t)}]
+        lappend values [expr {double($v)}]
+    }
+    return [dict create times $times values $values]
+}
+
+# The last whole unit intervals of a record, at most a PRBS7 period of them, with
+# one interval left at each end for the folded traces. Returns a dict: start count.
+proc curves::last_period {times ui} {
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set count [expr {min(127, int(floor($span / $ui)) - 2)}]
+    if {$count < 8} {
+        error "the record spans [format %.3g [expr {$span / $ui}]] unit intervals, too few for an eye"
+    }
+    return [dict create start [expr {[lindex $times end] - ($count + 1) * $ui}] count $count]
+}
+
+# Sampling phase of the widest vertical eye when the bit pattern is not known.
+# Each phase's samples are split at their own mean, and the opening is the lowest
+# sample above it less the highest below. A clean record is equally open over the
+# whole flat part of a bit, so the phase returned is the middle of the longest run
+# of phases within 5 % of the widest. Returns a dict: phase opening.
+proc curves::phase {times values ui start count {steps 64}} {
+    if {$ui <= 0 || $count < 2 || $steps < 1} {
+        error "unit interval, count and steps must be positive"
+    }
+    set openings {}
+    for {set i 0} {$i < $steps} {incr i} {
+        set phase [expr {$i * $ui / $steps}]
+        set samples {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend samples [waveform::at $times $values [expr {$start + $k * $ui + $phase}]]
+        }
+        set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+        set above {}
+        set below {}
+        foreach sample $samples {
+            if {$sample > $mean} {
+                lappend above $sample
+            } else {
+                lappend below $sample
+            }
+        }
+        if {[llength $above] && [llength $below]} {
+            lappend openings [expr {[tcl::mathfunc::min {*}$above] - [tcl::mathfunc::max {*}$below]}]
+        } else {
+            lappend openings -Inf
+        }
+    }
+    set best [tcl::mathfunc::max {*}$openings]
+    if {$best == -Inf} {
+        error "the record holds one level only, so it has no eye"
+    }
+
+    # LONGEST RUN NEAR THE WIDEST, ROUND THE UNIT INTERVAL
+    # Runs are counted from their first phase only. When every phase is near the
+    # widest there is no first phase, and phase 0 is as good as any.
+    set floor [expr {$best - 0.05 * abs($best)}]
+    set longest 0
+    set middle 0
+    for {set first 0} {$first < $steps} {incr first} {
+        set before [expr {($first + $steps - 1) % $steps}]
+        if {[lindex $openings $first] < $floor || [lindex $openings $before] >= $floor} {
+            continue
+        }
+        set length 0
+        while {$length < $steps && [lindex $openings [expr {($first + $length) % $steps}]] >= $floor} {
+            incr length
+        }
+        if {$length > $longest} {
+            set longest $length
+            set middle [expr {($first + ($length - 1) / 2.0)}]
+        }
+    }
+    set phase [expr {fmod($middle, $steps) * $ui / $steps}]
+    return [dict create phase $phase opening $best]
+}
+
+# Traces of two unit intervals, each centred on the sampling instant of bit k
+# (start + k*ui + phase), as lists of {time-from-centre value}. Bits whose window
+# leaves the record are dropped.
+proc curves::fold {times values ui start count phase} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set traces {}
+    for {set k 0} {$k < $count} {incr k} {
+        set centre [expr {$start + $k * $ui + $phase}]
+        set from [expr {$centre - $ui}]
+        set to [expr {$centre + $ui}]
+        if {$from < $first || $to > $last} {
+            continue
+        }
+        set trace [list [list [expr {-$ui}] [waveform::at $times $values $from]]]
+        foreach t $times v $values {
+            if {$t > $from && $t < $to} {
+                lappend trace [list [expr {$t - $centre}] $v]
+            }
+        }
+        lappend trace [list $ui [waveform::at $times $values $to]]
+        lappend traces $trace
+    }
+    if {![llength $traces]} {
+        error "no bit of the record has a whole window of two unit intervals"
+    }
+    return $traces
+}
+
+# Traces for gnuplot, one block each, time and value scaled
+proc curves::write_traces {path traces time_scale value_scale} {
+    set channel [open $path w]
+    foreach trace $traces {
+        foreach point $trace {
+            lassign $point t v
+            puts $channel [format "%.6g %.6g" [expr {$t * $time_scale}] [expr {$v * $value_scale}]]
+        }
+        puts $channel ""
+    }
+    close $channel
+}
