@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ponrxtia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sources layout pictures test check system bench crossings clean
+.PHONY: all rtl sources layout pictures test check system bench crossings datasheet clean
 
 all: rtl sources
 
@@ -55,6 +55,25 @@ CROSSING_BENCHES := booster ac noise supply levels dac comparator trim
 crossings: all layout
 	mkdir -p build
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings | tee build/crossings.log
+
+# Datasheet, outside CI: fresh curve runs, plots under doc/, and doc/datasheet.md
+# with the results of the run whose values.csv is VALUES. RUN names that run. A run
+# that left no report.json is taken to be of the installed signoff.
+VALUES ?= build/signoff/ponrxtia/spec/values.csv
+RUN ?= signoff run $(CONFIG)
+RUN_VERSION ?= $(lastword $(shell $(SIGNOFF) --version))
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+datasheet: all layout pictures
+	rm -rf build/datasheet
+	$(SIGNOFF) sim $(CONFIG) ac --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/ac
+	$(SIGNOFF) sim $(CONFIG) noise --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/noise
+	$(SIGNOFF) sim $(CONFIG) levels --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/levels
+	$(SIGNOFF) sim $(CONFIG) booster --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/booster
+	$(SIGNOFF) sim $(CONFIG) eye --corner tt --out build/datasheet/eye
+	if grep -qx 'name = "model"' $(CONFIG); then $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model; fi
+	tclsh scripts/curves.tcl -runs build/datasheet -values $(VALUES) -run "$(RUN)" \
+		-version "$(lastword $(shell $(SIGNOFF) --version))" -commit "$$(git describe --always --dirty)"
+	tclsh scripts/datasheet.tcl -values $(VALUES) -run "$(RUN)" -version "$(RUN_VERSION)"
 
 clean:
 	rm -rf build

@@ -270,13 +270,13 @@ proc results::collect {rows records} {
     return $found
 }
 
-# Four significant digits, no exponent for the figures a datasheet prints
+# Three significant digits, no exponent, for the figures a datasheet prints
 proc results::number {value} {
     set value [expr {double($value)}]
     if {$value == 0} {
         return 0
     }
-    set digits [expr {3 - int(floor(log10(abs($value))))}]
+    set digits [expr {2 - int(floor(log10(abs($value))))}]
     if {$digits < 0} {
         set digits 0
     }

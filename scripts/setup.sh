@@ -4,7 +4,7 @@ set -euo pipefail
 # DEBIAN PACKAGES
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
-apt-get install -y -qq tcl make >/dev/null
+apt-get install -y -qq tcl make gnuplot-nox >/dev/null
 
 # MACHINE TOOLS
 # ngspice with d_cosim, Icarus, the IHP PDK and signoff come with the machine image.

@@ -118,8 +118,8 @@ check "collect: a value of a row the configuration lacks fails" {
 }
 
 # NUMBERS
-check "number: four significant digits, sign kept" {
-    foreach {value text} {53.071 53.07 3.20661 3.207 0.25794 0.2579 -7.767 -7.767 169 169 0.050363 0.05036 8.3526 8.353 2.0 2 0 0} {
+check "number: three significant digits, sign kept" {
+    foreach {value text} {53.071 53.1 3.2066 3.21 0.25794 0.258 -7.767 -7.77 169 169 1234.4 1234 0.050363 0.0504 8.3526 8.35 2.0 2 0 0} {
         if {[results::number $value] ne $text} { error "$value printed as [results::number $value], not $text" }
     }
 }

@@ -1,0 +1,132 @@
+# ponrxtia datasheet
+
+*@GENERATED@*
+
+ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It converts the current of a 250 fF photodiode into a differential voltage for the chip's limiting amplifier, with a transimpedance of at least 50 dBohm, and trims its own output offset at start-up.
+
+The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind two sense gates. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
+
+The input stage with its replica (frontend) and the post-amplifier (postamp) are drawn in Magic from the PDK's device generators, input and replica in common centroid. Every bench that holds them simulates their extracted netlists (capacitance only). The bias, DAC, followers, comparator and sense gates are simulated from their schematics with estimated wire loads, and so are the wires between blocks.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in | input | @FACT:level_in_mv@ mV, set by the IP | photodiode anode. The photocurrent flows into the pin, so outp rises against outn with light |
+| outp, outn | output | common mode @FACT:level_outp_mv@ mV | differential output, DC coupled to the limiting amplifier, whose input pair must be PMOS |
+| vdd, vss | supply | 1.14 to 1.26 V | from the on-chip regulator |
+| iref | input | 100 uA into the pin | reference current for every mirror |
+| clk | input | 0 to vdd, 100 MHz | trim clock. The comparator is strobed from it only during the trim |
+| rst_n | input | 0 to vdd | asserted low. Its rising edge starts the trim, which needs the input dark |
+| done | output | 0 to vdd | asserted once the trim code is held |
+
+The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (@FACT:levels_run@).
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.14 to 1.26 V |
+| Temperature | -40 to 85 C |
+| Reference current | 100 uA into iref, which may follow the supply ramp |
+| Trim clock | 100 MHz, rising edges clock the FSM |
+| Photodiode | 250 fF. The benches drive it with 8 ps edges |
+| Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, and the model gives 10 and 100 uA pp |
+| Load | the limiting amplifier's PMOS input pair, about 100 fF on each output |
+
+The figures are held at the following corners. Mismatch rows take 8 fixed-seed samples at each corner (20 for the comparator).
+
+@CORNERS@
+
+## Start-up and trim
+
+The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. The FSM then closes the sense gates, searches the six bits from the MSB with the half unit on the side that raises outp minus outn, moves the half unit across, holds the code and asserts done. At 100 MHz this takes about 130 ns (13 clock cycles, trim bench at tt). The kept code rounds, so the residual offset is within half a step plus the comparator's offset and noise.
+
+One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt. The offset that the average photocurrent causes is left to the limiting amplifier's own offset loop.
+
+## Results
+
+@RUN@
+
+In the last column, "extracted core" means that frontend and postamp are simulated from their extracted layouts and every other block from its schematic with estimated wire loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
+
+@RESULTS@
+
+## Curves
+
+The curves come from bench runs that `make datasheet` starts afresh, at the corners that each caption names. They are not the run of the results table, and each caption says which run made it.
+
+### Transimpedance
+
+@FIGURE:transimpedance@
+
+### Input-referred noise
+
+@FIGURE:input_noise@
+
+The noise is from .noise. ngspice's devices are silent in a transient, so the eyes below carry no noise.
+
+### Eye from the transistors
+
+@FIGURE:eye_tt@
+
+### Eyes from the model
+
+@FIGURE:eye_model_10ua@
+
+@FIGURE:eye_model_100ua@
+
+### Offset over the mismatch samples
+
+@FIGURE:offsets@
+
+### Layout
+
+@FIGURE:frontend_layout@
+
+@FIGURE:postamp_layout@
+
+## What changed from the published 90 nm design, and why
+
+The input stage follows M. Dolatshahi, S. M. Mirsanei, M. Amirkhan Dehkordi and S. Zohoori, "Investigation of the Effect of Adding an Active Feedforward Network with an Inductive Behavior to a Common-Gate Topology as a Transimpedance Amplifier for Wide-Band and Low-Power Communication Applications", Journal of Nonlinear Systems in Electrical Engineering, vol. 6, no. 2, 2019 (the paper's own English title; its body is in Persian, and its section titles are given here in translation). Section 2, "Proposed circuit", derives the booster's inductance L = (Cgs1/gm1)[(ro2||ro4) - 1/gm1], where ro2||ro4 is the booster's load R_B. Section 3, "Simulation results", gives the 90 nm figures quoted below.
+
+The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (@FACT:booster_run@).
+
+| Figure | Published, 90 nm (Section 3) | ponrxtia |
+|---|---|---|
+| Process | 90 nm CMOS, BSIM4 models in HSPICE | IHP SG13G2, sg13_lv devices |
+| Supply | 1 V | 1.14 to 1.26 V (1.2 V at tt) |
+| Photodiode | 250 fF | 250 fF |
+| Transimpedance | 41 dBohm, one stage | @VALUE:transimpedance:tt@ dBohm differential at tt |
+| Bandwidth | 8.75 GHz | @RANGE:bandwidth@ GHz |
+| Power | 5.8 mW | @VALUE:power:tt@ mW at tt, whole receiver |
+| Input-referred noise | 1.44 uA rms up to 10 GHz | @VALUE:noise:tt@ uA rms from 1 MHz to 3 GHz at tt |
+| Input resistance | 39.8 ohm | @FACT:booster_rin_ohm@ ohm at 100 MHz |
+| Peaking | a peak near 3.5 GHz, from the booster's inductance | @RANGE:peaking@ dB, a low-frequency shelf (see below) |
+| Poles of the input pair | -4.637 ± j6.727 GHz, which is Q of about 0.88 | Q of @FACT:booster_q@, f0 of @FACT:booster_f0_ghz@ GHz |
+
+The Q of the published pair is our reading of its poles (the magnitude over twice the real part). The paper gives no peaking figure in its text, only the frequency of the peak.
+
+### Sizing
+
+| Device | Published, W/L (Section 3, table of transistor sizes) | ponrxtia |
+|---|---|---|
+| M1, common gate | 222 | 25 um by 0.13 um (W/L 192), 0.35 mA |
+| M2, booster | 222 | 20 um by 0.13 um (W/L 154), 0.27 mA |
+| M3, drain load | 66, a transistor | R_D, an rppd of 340 ohm |
+| M4, booster load | 22, a transistor | R_B, an rppd of 2.8 kohm |
+| M5, input bias sink | 277 | 35 um by 0.5 um (W/L 70) in 5 um fingers, 0.35 mA |
+
+- M1 is kept small. Its drain shares the out1 node with the post-amplifier's gates and their Miller capacitance, and that node, not the input, sets the bandwidth here (design review, R2 and R11). The published stage drives only its own load.
+- Both loads are resistors. R_D sets the first stage's gain and the output level that the post-amplifier's tail needs, and R_B moves only with the resistor corner, which holds the booster's Q over process and temperature.
+- M5 is long and drawn in 5 um fingers like the nb diode, so that it mirrors nb at the intended density and leaves the input node a high resistance.
+
+### Supply
+
+The published stage runs from 1 V. ponrxtia takes 1.14 to 1.26 V from the chip's regulator. With sg13_lv devices, a DC-coupled booster needs V_GS2 plus V_GS1 plus the saturation voltage of M5 below the supply, which leaves M4 30 to 60 mV at 1.14 V and -40 C (design review, R4). We therefore broke both DC ties. M2's gate is driven from in through 1 pF and biased from gb through 5 kohm, and M1's gate is driven from bst through 0.6 pF and biased from vdd through 20 kohm, so in sits at vdd minus V_GS1 whatever the drop on R_B. The couplings' corners are near 13 and 32 MHz, below the lowest spectral line of 5 Gb/s PRBS7 (39 MHz). Below them the stage works as a plain common gate, whose current gain is the same, so the transimpedance holds down to 1 MHz (see the transimpedance curve). Both couplings sit inside the booster loop, which stretches their settling by about 1 + A, so they were sized for start-up within 200 ns.
+
+### Peaking and the booster's Q
+
+In the published design R_B is ro2||ro4 of two saturated transistors. The design review worked out that in this kit such a load makes R_B several kilohms, the pair's Q 2 to 5 and the peaking 5 to 10 dB (design review, R1). Here R_B is a 2.8 kohm rppd and M2 carries 0.27 mA, so the booster's gain A is @FACT:booster_gain@ and the input pair sits at @FACT:booster_f0_ghz@ GHz with Q of @FACT:booster_q@. The booster bench reads the pair de-embedded from the out1 pole, as the note "Booster Q below its target" describes. The pair's rise holds the response up near the out1 pole (design review, R11), rather than extending a single stage to 8.75 GHz.
+
+The peaking row reads @RANGE:peaking@ dB. That figure is a shelf at @FACT:shelf_mhz@ MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz the response rises at most @FACT:hf_peak_db@ dB above midband at any corner (ac bench, curve runs), so the booster loop is well damped with the photodiode and the post-amplifier's load.
