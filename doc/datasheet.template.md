@@ -103,9 +103,9 @@ The published design is a single common-gate stage with a transistor load, which
 | Input-referred noise | 1.44 uA rms up to 10 GHz | @VALUE:noise:tt@ uA rms from 1 MHz to 3 GHz at tt |
 | Input resistance | 39.8 ohm | @FACT:booster_rin_ohm@ ohm at 100 MHz |
 | Peaking | a peak near 3.5 GHz, from the booster's inductance | @RANGE:peaking@ dB, a low-frequency shelf (see below) |
-| Poles of the input pair | -4.637 ± j6.727 GHz, which is Q of about 0.88 | Q of @FACT:booster_q@, f0 of @FACT:booster_f0_ghz@ GHz |
+| Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of @FACT:booster_q@, f0 of @FACT:booster_f0_ghz@ GHz |
 
-The Q of the published pair is our reading of its poles (the magnitude over twice the real part). The paper gives no peaking figure in its text, only the frequency of the peak.
+The Q of the published pair is our reading of those poles (the magnitude over twice the real part), as the paper gives them. The paper gives no peaking figure in its text, only the frequency of the peak.
 
 ### Sizing
 
