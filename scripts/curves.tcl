@@ -216,17 +216,15 @@ foreach current {10 100} {
 # the trim bench's folders is read from their post logs.
 proc sample_offsets {values} {
     set found {}
-    if {[file readable $values]} {
-        foreach record [results::read_values $values] {
-            set row [dict get $record row]
-            if {$row ni {offset_trimmed offset_untrimmed}} {
-                continue
-            }
-            if {![regexp {^(\w+) sample ([0-9]+)$} [dict get $record where] -> corner sample]} {
-                error "$values: $row at '[dict get $record where]' names no sample"
-            }
-            dict set found $corner $sample [expr {$row eq "offset_trimmed" ? "after" : "before"}] [dict get $record value]
+    foreach record [results::read_values $values] {
+        set row [dict get $record row]
+        if {$row ni {offset_trimmed offset_untrimmed}} {
+            continue
         }
+        if {![regexp {^(\w+) sample ([0-9]+)$} [dict get $record where] -> corner sample]} {
+            error "$values: $row at '[dict get $record where]' names no sample"
+        }
+        dict set found $corner $sample [expr {$row eq "offset_trimmed" ? "after" : "before"}] [dict get $record value]
     }
     if {![dict size $found]} {
         set folders [glob -nocomplain -type d [file join [file dirname $values] trim *_sample_*]]
