@@ -20,7 +20,7 @@ The input stage with its replica (frontend) and the post-amplifier (postamp) are
 | rst_n | input | 0 to vdd | asserted low. Its rising edge starts the trim, which needs the input dark |
 | done | output | 0 to vdd | asserted once the trim code is held |
 
-The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-23, signoff 1.6c, commit 58ef2c0; frontend and postamp extracted, other blocks schematic).
+The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-23, signoff 1.6c, commit b75d255; frontend and postamp extracted, other blocks schematic).
 
 ## Operating conditions
 
@@ -103,13 +103,13 @@ The curves come from bench runs that `make datasheet` starts afresh, at the corn
 
 ![transimpedance](transimpedance.png)
 
-Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml ac, 2026-12-23, signoff 1.6c, commit 58ef2c0).
+Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml ac, 2026-12-23, signoff 1.6c, commit b75d255).
 
 ### Input-referred noise
 
 ![input_noise](input_noise.png)
 
-Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml noise, 2026-12-23, signoff 1.6c, commit 58ef2c0).
+Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml noise, 2026-12-23, signoff 1.6c, commit b75d255).
 
 The noise is from .noise. ngspice's devices are silent in a transient, so the eyes below carry no noise.
 
@@ -117,7 +117,7 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 
 ![eye_tt](eye_tt.png)
 
-Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.3 mV (eye bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml eye, 2026-12-23, signoff 1.6c, commit 58ef2c0).
+Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.3 mV (eye bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml eye, 2026-12-23, signoff 1.6c, commit b75d255).
 
 ### Eyes from the model
 
@@ -135,17 +135,17 @@ Differential output offset of each mismatch sample before trim (signed) and afte
 
 ![frontend_layout](frontend_layout.png)
 
-Drawn layout of frontend, as extracted for every bench (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-23, commit 58ef2c0).
+Drawn layout of frontend, as extracted for every bench (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-23, commit b75d255).
 
 ![postamp_layout](postamp_layout.png)
 
-Drawn layout of postamp, as extracted for every bench (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-23, commit 58ef2c0).
+Drawn layout of postamp, as extracted for every bench (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-23, commit b75d255).
 
 ## What changed from the published 90 nm design, and why
 
 The input stage follows M. Dolatshahi, S. M. Mirsanei, M. Amirkhan Dehkordi and S. Zohoori, "Investigation of the Effect of Adding an Active Feedforward Network with an Inductive Behavior to a Common-Gate Topology as a Transimpedance Amplifier for Wide-Band and Low-Power Communication Applications", Journal of Nonlinear Systems in Electrical Engineering, vol. 6, no. 2, 2019 (the paper's own English title; its body is in Persian, and its section titles are given here in translation). Section 2, "Proposed circuit", derives the booster's inductance L = (Cgs1/gm1)[(ro2||ro4) - 1/gm1], where ro2||ro4 is the booster's load R_B. Section 3, "Simulation results", gives the 90 nm figures quoted below.
 
-The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-23, signoff 1.6c, commit 58ef2c0; frontend and postamp extracted, other blocks schematic).
+The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-23, signoff 1.6c, commit b75d255; frontend and postamp extracted, other blocks schematic).
 
 | Figure | Published, 90 nm (Section 3) | ponrxtia |
 |---|---|---|
