@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ponrxtia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sources layout pictures test check system bench crossings clean
+.PHONY: all rtl sources layout pictures test check system bench crossings logic flow clean
 
 all: rtl sources
 
@@ -15,6 +15,13 @@ sources: benches/prbs7_source.spice
 
 benches/prbs7_source.spice: scripts/prbs7_source.tcl measure/eye.tcl
 	tclsh scripts/prbs7_source.tcl
+
+# FSM benches in Icarus around the model, and the FSM through the stock flow into build/flow
+logic:
+	tclsh scripts/logic_bench.tcl
+
+flow:
+	tclsh flow/run.tcl
 
 # Drawn blocks: one Magic script each, layout/CELL.tcl writing build/layout/CELL.gds
 PDK_ROOT ?= /opt/pdk

@@ -3,6 +3,8 @@ source [file join $here harness.tcl]
 source [file join $here .. .. measure eye.tcl]
 source [file join $here .. .. measure trim.tcl]
 source [file join $here .. .. measure post.tcl]
+source [file join $here .. .. measure logic.tcl]
+source [file join $here .. .. measure flow.tcl]
 namespace eval harness { namespace export check near fails }
 namespace import harness::*
 

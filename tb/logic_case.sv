@@ -1,0 +1,320 @@
+// One start-up trim of sar_fsm against the receiver model, with its own reset and checks.
+`timescale 1ns / 1ps
+
+module logic_case #(
+    parameter string  LABEL          = "case",
+    parameter real    OFFSET_V       = 0.0,     // outp - outn with the DAC balanced
+    parameter real    PHOTOCURRENT_A = 0.0,     // held through the trim
+    parameter real    OUTPUT_NOISE_V = 0.0,     // rms at out, from the model's input noise
+    parameter real    CMP_OFFSET_V   = 0.0,
+    parameter real    CMP_NOISE_V    = 0.0,     // rms a decision
+    parameter real    STEP_S         = 10e-12,
+    parameter integer SEED           = 1,
+    parameter integer RESET_CYCLE    = 0,       // reset asserted again this many cycles after release
+    parameter integer KNOWN_CODE     = -1       // a code the trim must keep, or -1
+) (
+    input  logic   clk,
+    output logic   finished,
+    output integer failures,
+    output real    residual,        // outp - outn after the trim, V
+    output logic   in_range,        // offset within the DAC's reach
+    output real    noise_squares,   // of out about its mean after the trim, V^2
+    output integer noise_samples
+);
+
+    // MODEL SETTINGS
+    localparam real PI           = 3.14159265358979;
+    localparam real ZT_OHM       = 450.0;
+    localparam real F0_HZ        = 5.0e9;
+    localparam real Q            = 0.7;
+    localparam real UNIT_V       = 1.025e-3;
+    localparam real SENSE_TAU_S  = 0.5e-9;
+    localparam real NOISE_A_RTHZ = OUTPUT_NOISE_V / (ZT_OHM * $sqrt(PI * F0_HZ * Q / 2.0));
+
+    // Residual read as the mean of out over this window after done
+    localparam integer WINDOW_SAMPLES = 200;
+    localparam real    SAMPLE_NS      = 0.1;
+
+    // CHECKS
+    localparam integer CODE = 0, KNOWN = 1, HALF = 2, DONE_ONCE = 3, DONE_AFTER = 4,
+                       DONE_STAYS = 5, SENSE_SEARCH = 6, SENSE_AFTER = 7, STROBES = 8,
+                       STROBES_AFTER = 9, HELD = 10, RESET_VALUES = 11, STROBE_IN_RESET = 12,
+                       RESIDUAL = 13, CHECK_COUNT = 14;
+
+    function automatic string check_name(input integer check);
+        case (check)
+            CODE:            return "kept code against the rounding rule";
+            KNOWN:           return "kept code against its known answer";
+            HALF:            return "half unit moved across at done";
+            DONE_ONCE:       return "done rises once";
+            DONE_AFTER:      return "done after the sixth decision";
+            DONE_STAYS:      return "done stays high";
+            SENSE_SEARCH:    return "sense high through the search";
+            SENSE_AFTER:     return "sense low after done";
+            STROBES:         return "six strobes a trim";
+            STROBES_AFTER:   return "no strobe after done";
+            HELD:            return "code held after done";
+            RESET_VALUES:    return "outputs at their reset values";
+            STROBE_IN_RESET: return "no strobe in reset";
+            RESIDUAL:        return "residual within half a step and the allowance";
+            default:         return "unknown check";
+        endcase
+    endfunction
+
+    // ROUNDING RULE
+    function automatic real position(input real offset_v);
+        return (offset_v / UNIT_V + 62.5) / 2.0;
+    endfunction
+
+    function automatic integer rounded_code(input real offset_v);
+        real nearest;
+        nearest = $floor(position(offset_v) + 0.5);
+        if (nearest < 0.0)
+            return 0;
+        if (nearest > 63.0)
+            return 63;
+        return $rtoi(nearest);
+    endfunction
+
+    function automatic logic inside_range(input real offset_v);
+        real nearest;
+        nearest = $floor(position(offset_v) + 0.5);
+        return nearest >= 0.0 && nearest <= 63.0;
+    endfunction
+
+    // Input noise at the comparator: the pole pair, then the sense gate's first-order
+    // low-pass, integrated on a log scale from 1 kHz to 10 THz
+    function automatic real sense_noise_rms();
+        integer i;
+        real low, high, frequency, x, pair, gate, weight, total;
+        low   = $ln(1e3);
+        high  = $ln(1e13);
+        total = 0.0;
+        for (i = 0; i <= 4000; i++) begin
+            frequency = $exp(low + (high - low) * i / 4000.0);
+            x         = frequency / F0_HZ;
+            pair      = 1.0 / ((1.0 - x * x) ** 2 + (x / Q) ** 2);
+            gate      = 1.0 / (1.0 + (2.0 * PI * frequency * SENSE_TAU_S) ** 2);
+            weight    = (i == 0 || i == 4000) ? 0.5 : 1.0;
+            total    += weight * pair * gate * frequency;
+        end
+        return ZT_OHM * NOISE_A_RTHZ * $sqrt(total * (high - low) / 4000.0);
+    endfunction
+
+    // DEVICES
+    logic       rst_n;
+    logic [5:0] code;
+    logic       half, sense, strobe_en, done, strobe, decision;
+    real        out;
+    real        photocurrent;
+
+    sar_fsm fsm (
+        .clk, .rst_n, .decision, .code, .half, .sense, .strobe_en, .done
+    );
+
+    strobe_gate gate (.clk, .enable(strobe_en), .strobe);
+
+    ponrxtia_model #(
+        .ZT_OHM(ZT_OHM), .F0_HZ(F0_HZ), .Q(Q), .NOISE_A_RTHZ(NOISE_A_RTHZ),
+        .OFFSET_V(OFFSET_V), .DAC_UNIT_V(UNIT_V), .CMP_OFFSET_V(CMP_OFFSET_V),
+        .CMP_NOISE_V(CMP_NOISE_V), .SENSE_TAU_S(SENSE_TAU_S), .STEP_S(STEP_S), .SEED(SEED)
+    ) model (
+        .photocurrent, .code, .half, .sense, .strobe, .out, .decision
+    );
+
+    // STATE OF THE CASE
+    string      name;
+    real        offset;            // outp - outn with the DAC balanced, light included
+    real        decision_noise;    // rms at each decision
+    real        allowance;         // on the offset, from the comparator's offset and noise
+    real        residual_margin;   // for the noise left in the window's mean
+    logic       watching;
+    logic       holding;
+    integer     strobes, strobes_after_done, strobes_at_done, done_rises, search_edges;
+    realtime    sixth_strobe_time, done_time;
+    logic [5:0] kept_code;
+    logic       kept_half;
+    logic [CHECK_COUNT-1:0] reported;
+
+    // One line and one count for each failed check of the case
+    task automatic fail(input integer check, input string detail);
+        if (!reported[check]) begin
+            reported[check] = 1'b1;
+            failures++;
+            $display("FAIL %s: %s (%s)", name, check_name(check), detail);
+        end
+    endtask
+
+    task automatic check_reset_values(input string moment);
+        if (code !== 6'd0 || half !== 1'b0 || sense !== 1'b0 || strobe_en !== 1'b0 || done !== 1'b0)
+            fail(RESET_VALUES, $sformatf("%s: code %b, half %b, sense %b, strobe_en %b, done %b",
+                                         moment, code, half, sense, strobe_en, done));
+    endtask
+
+    task automatic clear_counts();
+        strobes            = 0;
+        strobes_after_done = 0;
+        strobes_at_done    = 0;
+        done_rises         = 0;
+        search_edges       = 0;
+        holding            = 1'b0;
+    endtask
+
+    // MONITORS
+    always @(posedge strobe)
+        if (watching) begin
+            if (!rst_n)
+                fail(STROBE_IN_RESET, $sformatf("at %0.1f ns", $realtime));
+            else if (done === 1'b1)
+                strobes_after_done++;
+            else begin
+                strobes++;
+                if (strobes == 6)
+                    sixth_strobe_time = $realtime;
+                if (sense !== 1'b1)
+                    fail(SENSE_SEARCH, $sformatf("sense %b at strobe %0d", sense, strobes));
+            end
+        end
+
+    always @(posedge done)
+        if (watching && rst_n) begin
+            done_rises++;
+            strobes_at_done = strobes;
+            done_time       = $realtime;
+        end
+
+    always @(negedge done)
+        if (watching && rst_n)
+            fail(DONE_STAYS, $sformatf("fell at %0.1f ns", $realtime));
+
+    always @(posedge clk)
+        if (watching && rst_n)
+            search_edges++;
+
+    // Outputs are read at the falling edge, half a cycle clear of the FSM's updates
+    always @(negedge clk)
+        if (watching && rst_n) begin
+            if (done !== 1'b1) begin
+                if (search_edges >= 1 && sense !== 1'b1)
+                    fail(SENSE_SEARCH, $sformatf("sense %b at %0.1f ns", sense, $realtime));
+            end else begin
+                if (!holding) begin
+                    holding   = 1'b1;
+                    kept_code = code;
+                    kept_half = half;
+                end else if (code !== kept_code || half !== kept_half)
+                    fail(HELD, $sformatf("code %0d half %b became code %0d half %b",
+                                         kept_code, kept_half, code, half));
+                if (sense !== 1'b0)
+                    fail(SENSE_AFTER, $sformatf("sense %b at %0.1f ns", sense, $realtime));
+                if (strobe_en !== 1'b0)
+                    fail(STROBES_AFTER, $sformatf("strobe_en %b at %0.1f ns", strobe_en, $realtime));
+            end
+        end
+
+    // RUN
+    integer cycles, i, lowest, highest;
+    real    sum, squares, mean;
+
+    initial begin
+        name = $sformatf("%s offset %0.1f mV", LABEL, OFFSET_V * 1e3);
+        if (PHOTOCURRENT_A != 0.0)
+            name = {name, $sformatf(" light %0.0f uA", PHOTOCURRENT_A * 1e6)};
+        if (CMP_OFFSET_V != 0.0)
+            name = {name, $sformatf(" comparator offset %0.1f mV", CMP_OFFSET_V * 1e3)};
+        if (OUTPUT_NOISE_V != 0.0 || CMP_NOISE_V != 0.0)
+            name = {name, $sformatf(" seed %0d", SEED)};
+        if (RESET_CYCLE > 0)
+            name = {name, $sformatf(" reset at cycle %0d", RESET_CYCLE)};
+
+        offset          = OFFSET_V + ZT_OHM * PHOTOCURRENT_A;
+        in_range        = inside_range(offset);
+        decision_noise  = $sqrt(sense_noise_rms() ** 2 + CMP_NOISE_V ** 2);
+        allowance       = (CMP_OFFSET_V < 0.0 ? -CMP_OFFSET_V : CMP_OFFSET_V) + 5.0 * decision_noise;
+        // The mean over the window keeps the output noise below the pole pair's
+        // noise bandwidth, so 5 sigma of it is allowed on the residual.
+        residual_margin = 5.0 * OUTPUT_NOISE_V
+                          / $sqrt(PI * F0_HZ * Q * WINDOW_SAMPLES * SAMPLE_NS * 1e-9);
+
+        photocurrent  = PHOTOCURRENT_A;
+        finished      = 1'b0;
+        failures      = 0;
+        reported      = '0;
+        watching      = 1'b0;
+        residual      = 0.0;
+        noise_squares = 0.0;
+        noise_samples = 0;
+        clear_counts();
+        rst_n = 1'b0;
+
+        // Release between edges, then an optional second reset in the search
+        #12 rst_n = 1'b1;
+        watching = 1'b1;
+        if (RESET_CYCLE > 0) begin
+            repeat (RESET_CYCLE) @(posedge clk);
+            #2 rst_n = 1'b0;
+            #0.1 check_reset_values("as reset is asserted");
+            repeat (2) @(posedge clk);
+            #0.1 check_reset_values("two cycles into reset");
+            @(negedge clk);
+            #2 clear_counts();
+            rst_n = 1'b1;
+        end
+
+        cycles = 0;
+        while (done !== 1'b1 && cycles < 20) begin
+            @(negedge clk);
+            cycles++;
+        end
+
+        // RESIDUAL
+        if (done === 1'b1) begin
+            @(posedge clk);
+            sum     = 0.0;
+            squares = 0.0;
+            for (i = 0; i < WINDOW_SAMPLES; i++) begin
+                #(SAMPLE_NS);
+                sum     += out;
+                squares += out * out;
+            end
+            mean          = sum / WINDOW_SAMPLES;
+            residual      = mean;
+            noise_squares = squares - WINDOW_SAMPLES * mean * mean;
+            if (noise_squares < 0.0)
+                noise_squares = 0.0;
+            noise_samples = WINDOW_SAMPLES;
+            repeat (2) @(negedge clk);
+        end
+
+        // VERDICT
+        if (done_rises == 0)
+            fail(DONE_ONCE, "never rose within 20 cycles");
+        else if (done_rises > 1)
+            fail(DONE_ONCE, $sformatf("rose %0d times", done_rises));
+        if (strobes != 6)
+            fail(STROBES, $sformatf("%0d strobes before done", strobes));
+        if (done_rises > 0 && (strobes_at_done != 6 || done_time - sixth_strobe_time < 9.9))
+            fail(DONE_AFTER, $sformatf("done at %0.1f ns after %0d strobes, the sixth at %0.1f ns",
+                                       done_time, strobes_at_done, sixth_strobe_time));
+        if (strobes_after_done != 0)
+            fail(STROBES_AFTER, $sformatf("%0d strobes", strobes_after_done));
+
+        lowest  = rounded_code(offset - allowance);
+        highest = rounded_code(offset + allowance);
+        if ($isunknown(code) || code < lowest || code > highest)
+            fail(CODE, $sformatf("code %0d, rule %0d to %0d for %0.4f mV within %0.3f mV",
+                                 code, lowest, highest, offset * 1e3, allowance * 1e3));
+        if (KNOWN_CODE >= 0 && code !== KNOWN_CODE)
+            fail(KNOWN, $sformatf("code %0d, known %0d", code, KNOWN_CODE));
+        if (half !== 1'b1)
+            fail(HALF, $sformatf("half %b", half));
+        if (noise_samples > 0 && inside_range(offset - allowance) && inside_range(offset + allowance)
+            && (residual < 0.0 ? -residual : residual) > UNIT_V + allowance + residual_margin)
+            fail(RESIDUAL, $sformatf("%0.3f mV against %0.3f mV", residual * 1e3,
+                                     (UNIT_V + allowance + residual_margin) * 1e3));
+
+        watching = 1'b0;
+        finished = 1'b1;
+    end
+
+endmodule
