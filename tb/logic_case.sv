@@ -29,6 +29,9 @@ module logic_case #(
     localparam real Q            = 0.7;
     localparam real UNIT_V       = 1.025e-3;
     localparam real SENSE_TAU_S  = 0.5e-9;
+
+    // The pole pair's noise bandwidth is pi f0 Q / 2, which gives the input density
+    // for the stated rms at the output.
     localparam real NOISE_A_RTHZ = OUTPUT_NOISE_V / (ZT_OHM * $sqrt(PI * F0_HZ * Q / 2.0));
 
     // Residual read as the mean of out over this window after done
@@ -230,9 +233,13 @@ module logic_case #(
         offset          = OFFSET_V + ZT_OHM * PHOTOCURRENT_A;
         in_range        = inside_range(offset);
         decision_noise  = $sqrt(sense_noise_rms() ** 2 + CMP_NOISE_V ** 2);
+
+        // A decision can only go wrong within the comparator's offset and noise of its
+        // threshold, so the kept code must lie between the rule's codes for the offset
+        // less and plus this allowance. It is zero without offset and noise.
         allowance       = (CMP_OFFSET_V < 0.0 ? -CMP_OFFSET_V : CMP_OFFSET_V) + 5.0 * decision_noise;
-        // The mean over the window keeps the output noise below the pole pair's
-        // noise bandwidth, so 5 sigma of it is allowed on the residual.
+        // The window's mean keeps 1 / (pi f0 Q T) of the output noise's variance, and
+        // 5 sigma of what is left is allowed on the residual.
         residual_margin = 5.0 * OUTPUT_NOISE_V
                           / $sqrt(PI * F0_HZ * Q * WINDOW_SAMPLES * SAMPLE_NS * 1e-9);
 

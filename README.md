@@ -92,9 +92,11 @@ The tests run the measurement code's own tests and then the whole sign-off; this
 
 One bench at one corner while designing: `make bench BENCH=ac CORNER=ss_hot`.
 
+The FSM has benches of its own. `make logic` runs the self-checking bench around the real-number model and the reset test in Icarus, and `make flow` takes sar_fsm through the stock OpenROAD flow into build/flow and times it at the slow and fast corners.
+
 ## Tools
 
-The project needs `signoff`, the machine's sign-off command (`signoff help` is its manual), together with ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Magic (the layouts), KLayout's Python module in `$PYTHON_EXE` (the layout pictures), and the IHP SG13G2 PDK under `$PDK_ROOT`. These come with the machine image. scripts/setup.sh installs the Debian packages (Tcl and make) and stops if any of the others is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
+The project needs `signoff`, the machine's sign-off command (`signoff help` is its manual), together with ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the FSM's flow), Magic (the layouts), KLayout's Python module in `$PYTHON_EXE` (the layout pictures), and the IHP SG13G2 PDK under `$PDK_ROOT`. These come with the machine image. scripts/setup.sh installs the Debian packages (Tcl and make) and stops if any of the others is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
 ## Layout of the repository
 
@@ -103,6 +105,8 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` is i
 | cells/ | one SPICE subcircuit a block: frontend (signal and replica input stages), bias, postamp, trim_dac, buffer, comparator, and the hierarchy afe and receiver |
 | layout/ | one Magic Tcl script a drawn block (frontend, postamp), run by `make layout` into build/layout |
 | rtl/ | sar_fsm.sv, run inside ngspice through d_cosim |
+| tb/ | the FSM's SystemVerilog benches: the self-checking bench around the model and the reset test |
+| flow/ | the FSM's configuration, constraints and timing script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one a figure group, and the bench models of the photodiode source and the limiting amplifier's input pair |
 | measure/ | Tcl measurement code for the eye, bit decisions, start-up and offsets |
 | signoff/ | the receiver's configuration, the locked limits, one configuration a drawn block, and the pending list |
