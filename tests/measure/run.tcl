@@ -6,6 +6,8 @@ source [file join $here .. .. measure post.tcl]
 source [file join $here .. .. measure model.tcl]
 source [file join $here .. .. measure results.tcl]
 source [file join $here .. .. measure curves.tcl]
+source [file join $here .. .. measure logic.tcl]
+source [file join $here .. .. measure flow.tcl]
 namespace eval harness { namespace export check near fails }
 namespace import harness::*
 
