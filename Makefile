@@ -77,7 +77,7 @@ datasheet: all layout pictures
 	$(SIGNOFF) sim $(CONFIG) levels --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/levels
 	$(SIGNOFF) sim $(CONFIG) booster --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/booster
 	$(SIGNOFF) sim $(CONFIG) eye --corner tt --out build/datasheet/eye
-	if grep -qx 'name = "model"' $(CONFIG); then $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model; fi
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model
 	tclsh scripts/curves.tcl -runs build/datasheet -values $(VALUES) -run "$(RUN)" \
 		-version "$(lastword $(shell $(SIGNOFF) --version))" -commit "$$(git describe --always --dirty)"
 	tclsh scripts/datasheet.tcl -values $(VALUES) -run "$(RUN)" -version "$(RUN_VERSION)"
