@@ -24,7 +24,7 @@ xlimiter outp outn limiter_supply 0 la_input
 .csparam unit_interval={unit_interval}
 .csparam supply={vdd}
 
-xdut in outp outn vdd 0 iref code_low code_low code_low code_low code_low code_high code_low code_low code_low decision afe
+xdut in outp outn vdd 0 iref code_low code_low code_low code_low code_low code_high code_low code_low code_low code_low decision afe
 
 .control
 save v(outp) v(outn) i(vsupply)

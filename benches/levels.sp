@@ -19,6 +19,7 @@ rbit4 code_low b4 100
 rbit5 code_high b5 100
 rhalf code_low half 100
 rsense code_low sense 100
+rswap code_low swap 100
 rstrobe code_low strobe 100
 
 * PHOTODIODE, DARK
@@ -26,7 +27,7 @@ iphotodiode 0 in dc 0
 cphotodiode in 0 250f
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense strobe decision afe
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense swap strobe decision afe
 vlimiter limiter_supply 0 pwl(0 0 100n {vdd})
 xlimiter outp outn limiter_supply 0 la_input
 

@@ -2,7 +2,7 @@
 * The reference current follows the supply ramp through its own 200 kohm. With
 * the supply at 0 V the operating point converges only through ngspice's
 * transient fallback, which signoff notes. Every figure is read after the ramp.
-.param ramp_end=100n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u trim_stop=600n
+.param ramp_end=100n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u trim_stop=760n
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u)

@@ -56,6 +56,27 @@ proc trim::rounded_code {offset unit} {
     return [expr {max(0, min(63, $code))}]
 }
 
+# The DAC setting k = 2 code + half at which outp - outn would be zero
+proc trim::null {offset unit} {
+    return [expr {2.0 * [trim::position $offset $unit] + 1.0}]
+}
+
+# Half units by which a kept setting lies outside (null - 1, null + 1], the
+# settings that the two crossed searches can keep whatever the comparator's
+# offset; 0 inside
+proc trim::setting_error {k null} {
+    if {![string is integer -strict $k] || $k < 0 || $k > 127} {
+        error "DAC setting $k is not a count of half units from 0 to 127"
+    }
+    if {$k <= $null - 1.0} {
+        return [expr {int(floor($null - 1.0 - $k)) + 1}]
+    }
+    if {$k > $null + 1.0} {
+        return [expr {int(ceil($k - $null - 1.0))}]
+    }
+    return 0
+}
+
 # The code and half unit that a trim table holds at time t, each level read
 # against threshold
 proc trim::code_at {table t threshold} {
@@ -78,5 +99,5 @@ proc trim::lit_prediction {dark_zero dark_kept k lit_zero} {
     set unit [dict get $dark unit]
     set offset [expr {[dict get $dark offset] + $lit_zero - $dark_zero}]
     return [dict create unit $unit offset $offset position [trim::position $offset $unit] \
-        code [trim::rounded_code $offset $unit]]
+        code [trim::rounded_code $offset $unit] null [trim::null $offset $unit]]
 }

@@ -39,10 +39,13 @@ set cases [list \
 set worst 0
 foreach {name lit_zero read} $cases {
     set prediction [trim::lit_prediction $dark_zero $dark_kept $dark_k $lit_zero]
-    set code [lindex [kept $read] 0]
-    set worst [expr {max($worst, abs($code - [dict get $prediction code]))}]
+    lassign [kept $read] code half
+    set k [expr {2 * $code + $half}]
+    set worst [expr {max($worst, [trim::setting_error $k [dict get $prediction null]])}]
     post::say ${name}_kept_code $code
+    post::say ${name}_kept_setting $k
     post::say ${name}_predicted_code [dict get $prediction code]
+    post::say ${name}_null_setting [dict get $prediction null]
     post::say ${name}_position [dict get $prediction position]
     post::say ${name}_offset_after_mv [expr {1e3 * abs([reading [expr {$read - 10e-9}] $read])}]
     set position($name) [dict get $prediction position]
@@ -53,4 +56,4 @@ set fraction [expr {$position(second) - floor($position(second))}]
 if {$fraction < 0.6 || $fraction > 0.9} {
     error "the second case lies at [format %.3f $fraction] of a code, not between 0.6 and 0.9"
 }
-post::say code_error $worst
+post::say setting_error $worst

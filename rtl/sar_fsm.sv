@@ -4,10 +4,11 @@
 module sar_fsm (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       decision,   // comparator: outp above outn
+    input  logic       decision,   // comparator: its p input above its n input
     output logic [5:0] code,
     output logic       half,
     output logic       sense,
+    output logic       swap,       // comparator inputs crossed
     output logic       strobe_en,
     output logic       done
 );
@@ -16,6 +17,17 @@ module sar_fsm (
 
     state_t     state;
     logic [2:0] bit_index;
+    logic [5:0] first;      // code kept by the straight search
+    logic       keep;
+    logic [5:0] second;
+    logic [6:0] total;
+
+    // The straight search ends where the output equals minus the comparator's
+    // offset, the crossed one where it equals plus it. Their sum, in half units,
+    // lands within one half unit of the true null, so it is kept with the half unit.
+    assign keep   = decision ^ swap;
+    assign second = {code[5:1], code[0] & (bit_index != 3'd0 || keep)};
+    assign total  = first + second + 7'd1;
 
     // SEARCH
     // A trial bit and strobe_en rise together. The clock gate passes the strobe on
@@ -25,18 +37,20 @@ module sar_fsm (
         if (!rst_n) begin
             state     <= START;
             bit_index <= 3'd5;
+            first     <= 6'd0;
             code      <= 6'd0;
             half      <= 1'b0;
             sense     <= 1'b0;
+            swap      <= 1'b0;
             strobe_en <= 1'b0;
             done      <= 1'b0;
         end else begin
             case (state)
                 START: begin
-                    sense           <= 1'b1;
-                    code[bit_index] <= 1'b1;
-                    strobe_en       <= 1'b1;
-                    state           <= TRIAL;
+                    sense     <= 1'b1;
+                    code      <= 6'b100000;
+                    strobe_en <= 1'b1;
+                    state     <= TRIAL;
                 end
 
                 TRIAL: begin
@@ -45,18 +59,25 @@ module sar_fsm (
                 end
 
                 DECIDE: begin
-                    if (!decision)
+                    if (!keep)
                         code[bit_index] <= 1'b0;
-                    if (bit_index == 3'd0) begin
-                        half  <= 1'b1;
-                        sense <= 1'b0;
-                        done  <= 1'b1;
-                        state <= HOLD;
-                    end else begin
+                    if (bit_index != 3'd0) begin
                         code[bit_index - 3'd1] <= 1'b1;
                         bit_index              <= bit_index - 3'd1;
                         strobe_en              <= 1'b1;
                         state                  <= TRIAL;
+                    end else if (!swap) begin
+                        first     <= {code[5:1], code[0] & keep};
+                        swap      <= 1'b1;
+                        bit_index <= 3'd5;
+                        state     <= START;
+                    end else begin
+                        code  <= total[6:1];
+                        half  <= total[0];
+                        sense <= 1'b0;
+                        swap  <= 1'b0;
+                        done  <= 1'b1;
+                        state <= HOLD;
                     end
                 end
 

@@ -118,3 +118,23 @@ check "code at: a missing bit fails" {
     dict unset table code3
     fails {trim::code_at $table 1e-6 0.6} "*no vector code3*"
 }
+
+check "setting error: both settings beside the null are kept" {
+    near [trim::setting_error 74 74.13] 0 0
+    near [trim::setting_error 75 74.13] 0 0
+}
+check "setting error: half units beyond the window on either side" {
+    near [trim::setting_error 73 74.13] 1 0
+    near [trim::setting_error 72 74.13] 2 0
+    near [trim::setting_error 76 74.13] 1 0
+    near [trim::setting_error 78 74.13] 3 0
+}
+check "setting error: null of +10.9 mV lies between settings 74 and 75" {
+    near [trim::null 10.9e-3 1.025e-3] 74.134 0.001
+    near [trim::null -10.9e-3 1.025e-3] 52.866 0.001
+}
+check "setting error: a setting out of range or not whole fails" {
+    fails {trim::setting_error 128 74.13} "*not a count of half units*"
+    fails {trim::setting_error 74.5 74.13} "*not a count of half units*"
+    fails {trim::setting_error x 74.13} "*not a count of half units*"
+}
