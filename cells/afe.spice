@@ -23,10 +23,10 @@ xdrvh dhalf half vdd vss sg13g2_buf_1
 * offset enters the second search with the opposite sign.
 xdrvs sense_buffered sense vdd vss sg13g2_buf_1
 xswapn swap_n swap vdd vss sg13g2_inv_1
-xstraight straight_on sense_buffered swap_n vdd vss sg13g2_and2_1
-xcross cross_on sense_buffered swap vdd vss sg13g2_and2_1
-xstraightn straight_off straight_on vdd vss sg13g2_inv_1
-xcrossn cross_off cross_on vdd vss sg13g2_inv_1
+xstraightn straight_off sense_buffered swap_n vdd vss sg13g2_nand2_1
+xcrossn cross_off sense_buffered swap vdd vss sg13g2_nand2_1
+xstraight straight_on straight_off vdd vss sg13g2_inv_1
+xcross cross_on cross_off vdd vss sg13g2_inv_1
 xgate_pn outp straight_on cmp_p vss sg13_lv_nmos w=1u l=0.13u ng=1
 xgate_pp outp straight_off cmp_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xgate_nn outn straight_on cmp_n vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -35,13 +35,13 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R5
      - The SAR truncates, so the residual is one-sided and reaches 5.2 mV at ss_hot.
      - major
-     - A half-weight DAC unit sits on the raising side during the search and moves across at done, so the kept code rounds. Comparator PMOS pair of 64 um by 0.5 um (32 um2 each).
-     - trim_dc bench: 20 uA of DC photocurrent, kept code compared with the rounding rule (code_error). The logic bench around the model sweeps the offset from -66 to +66 mV in 0.1 mV steps, with +10.9 mV keeping code 37, and holds every kept code to the rounding rule. Row logic_bench.
+     - A half-weight DAC unit sits on the raising side during the search and moves across at done, so the kept code rounds. Comparator PMOS pair of 64 um by 0.5 um (32 um2 each). Later, a second search through crossed sense gates cancels the comparator's offset, and the kept setting is the sum of both searches plus one half unit (doc/notes/trim-residual-at-comparator-limit.md).
+     - trim_dc bench: 20 uA and 23 uA of DC photocurrent, the kept setting compared with the null predicted from dark readings (setting_error, row trim_rounding). The logic bench around the model sweeps the offset from -66 to +66 mV in 0.1 mV steps, with +10.9 mV keeping code 37, and holds every kept setting within one half unit of the null. Row logic_bench.
    * - R6
      - Each trim decision samples the full-bandwidth output noise, comparable to half a step.
      - major
      - A 0.5 pF cap_cmim behind each sense gate limits the comparator's input to about 300 MHz.
-     - sense_noise bench: .noise at the comparator's inputs with the gates closed (an estimate, since the transient is noiseless). The logic bench runs 1 mV rms of output noise, and 1 mV rms in every decision, each with a comparator offset of plus and minus 3.9 mV, and counts the residuals above 5 mV (see the note Trim residual at the comparator's offset limit).
+     - sense_noise bench: .noise at the comparator's inputs with the gates closed (an estimate, since the transient is noiseless). The logic bench runs 1 mV rms of output noise, and 1 mV rms in every decision, each with a comparator offset of plus and minus 3.9 mV, holds each kept setting to the null within an allowance of 5 sigma of the decision noise, and counts the residuals above 5 mV (none since the crossed search). Row logic_bench.
    * - R7
      - The DAC unit ignored the follower's gain and the pair's ro, so step and range fall short.
      - major
@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - The FSM had no strobe or sense output.
      - minor
      - sar_fsm drives code, half, sense, strobe_en and done, and the strobe is clk through sg13g2_lgcp_1.
-     - system and trim benches run the FSM through d_cosim. The logic bench counts exactly six strobes in each trim and none after done, with the strobe made by a behavioural copy of the latch clock gate. Row logic_bench.
+     - system and trim benches run the FSM through d_cosim. The logic bench counts exactly twelve strobes in each trim (six straight, six crossed) and none after done, with the strobe made by a behavioural copy of the latch clock gate. Row logic_bench.
    * - R9
      - The offset read at code 0 includes the DAC's full scale.
      - minor

@@ -43,6 +43,7 @@ vbit4 drive4 0 0
 vbit5 drive5 0 {vdd}
 vhalf drive_half 0 0
 vsense drive_sense 0 0
+vswap drive_swap 0 0
 vstrobe drive_strobe 0 0
 rbit0 drive0 b0 100
 rbit1 drive1 b1 100
@@ -52,6 +53,7 @@ rbit4 drive4 b4 100
 rbit5 drive5 b5 100
 rhalf drive_half half 100
 rsense drive_sense sense 100
+rswap drive_swap swap 100
 rstrobe drive_strobe strobe 100
 
 * PHOTODIODE
@@ -59,7 +61,7 @@ iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense strobe decision afe
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense swap strobe decision afe
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 

@@ -18,9 +18,10 @@ module ponrxtia_model #(
     input  logic [5:0] code,
     input  logic       half,
     input  logic       sense,
+    input  logic       swap,          // sense gates crossed
     input  logic       strobe,
     output real        out,           // outp - outn, V
-    output logic       decision       // outp above outn at the last strobe
+    output logic       decision       // comparator's p input above its n input at the last strobe
 );
 
     localparam real PI    = 3.14159265358979;
@@ -31,7 +32,7 @@ module ponrxtia_model #(
     real    position;   // pole pair state, V
     real    velocity;   // its derivative, V/s
     real    trim;       // DAC at the output
-    real    held;       // comparator input behind the sense gates
+    real    held;       // comparator input behind the sense gates, p less n
 
     // Zero-mean Gaussian sample of unit variance
     function automatic real gaussian();
@@ -50,7 +51,7 @@ module ponrxtia_model #(
     // (omega times the step near 0.03). White noise sampled every step has a
     // bandwidth of half the step rate, hence the square root.
     always #(STEP_S * 1e12) begin
-        noise_current = NOISE_A_RTHZ * $sqrt(0.5 / STEP_S) * gaussian();
+        noise_current = NOISE_A_RTHZ == 0.0 ? 0.0 : NOISE_A_RTHZ * $sqrt(0.5 / STEP_S) * gaussian();
         velocity += STEP_S * (OMEGA * OMEGA * (ZT_OHM * (photocurrent + noise_current) - position)
                               - OMEGA / Q * velocity);
         position += STEP_S * velocity;
@@ -60,11 +61,11 @@ module ponrxtia_model #(
         out  = position + OFFSET_V + trim;
 
         if (sense)
-            held += STEP_S / SENSE_TAU_S * (out - held);
+            held += STEP_S / SENSE_TAU_S * ((swap ? -out : out) - held);
     end
 
     // COMPARATOR
     always @(posedge strobe)
-        decision <= held + CMP_OFFSET_V + CMP_NOISE_V * gaussian() > 0.0;
+        decision <= held + CMP_OFFSET_V + (CMP_NOISE_V == 0.0 ? 0.0 : CMP_NOISE_V * gaussian()) > 0.0;
 
 endmodule

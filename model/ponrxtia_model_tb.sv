@@ -22,6 +22,7 @@ module ponrxtia_model_tb #(
     logic [5:0] code   = 6'd32;
     logic       half   = 1'b0;
     logic       sense  = 1'b0;
+    logic       swap   = 1'b0;
     logic       strobe = 1'b0;
     logic       decision;
 
@@ -30,7 +31,7 @@ module ponrxtia_model_tb #(
         .OFFSET_V(OFFSET_V), .DAC_UNIT_V(DAC_UNIT_V), .CMP_OFFSET_V(CMP_OFFSET_V),
         .CMP_NOISE_V(CMP_NOISE_V), .SENSE_TAU_S(SENSE_TAU_S), .STEP_S(STEP_S), .SEED(SEED)
     ) dut (
-        .photocurrent(photocurrent), .code(code), .half(half), .sense(sense),
+        .photocurrent(photocurrent), .code(code), .half(half), .sense(sense), .swap(swap),
         .strobe(strobe), .out(out), .decision(decision)
     );
 

@@ -39,44 +39,50 @@ module logic_case #(
     localparam real    SAMPLE_NS      = 0.1;
 
     // CHECKS
-    localparam integer CODE = 0, KNOWN = 1, HALF = 2, DONE_ONCE = 3, DONE_AFTER = 4,
+    localparam integer CODE = 0, KNOWN = 1, SWAP = 2, DONE_ONCE = 3, DONE_AFTER = 4,
                        DONE_STAYS = 5, SENSE_SEARCH = 6, SENSE_AFTER = 7, STROBES = 8,
                        STROBES_AFTER = 9, HELD = 10, RESET_VALUES = 11, STROBE_IN_RESET = 12,
                        RESIDUAL = 13, CHECK_COUNT = 14;
 
     function automatic string check_name(input integer check);
         case (check)
-            CODE:            return "kept code against the rounding rule";
+            CODE:            return "kept setting against the null";
             KNOWN:           return "kept code against its known answer";
-            HALF:            return "half unit moved across at done";
+            SWAP:            return "straight search, then crossed";
             DONE_ONCE:       return "done rises once";
-            DONE_AFTER:      return "done after the sixth decision";
+            DONE_AFTER:      return "done after the twelfth decision";
             DONE_STAYS:      return "done stays high";
             SENSE_SEARCH:    return "sense high through the search";
             SENSE_AFTER:     return "sense low after done";
-            STROBES:         return "six strobes a trim";
+            STROBES:         return "twelve strobes a trim";
             STROBES_AFTER:   return "no strobe after done";
             HELD:            return "code held after done";
             RESET_VALUES:    return "outputs at their reset values";
             STROBE_IN_RESET: return "no strobe in reset";
-            RESIDUAL:        return "residual within half a step and the allowance";
+            RESIDUAL:        return "residual within half a step and the noise allowance";
             default:         return "unknown check";
         endcase
     endfunction
 
-    // ROUNDING RULE
-    function automatic real position(input real offset_v);
-        return (offset_v / UNIT_V + 62.5) / 2.0;
+    // SEARCH RULE
+    // The straight search stops where outp - outn equals minus the comparator's
+    // offset and the crossed one where it equals plus it, each truncating to a code.
+    // Their sum plus one, in half units, lies within one half unit of the null
+    // whatever the comparator's offset, while neither search reaches an end code.
+    function automatic real null_setting(input real offset_v);
+        return 63.5 + offset_v / UNIT_V;
     endfunction
 
-    function automatic integer rounded_code(input real offset_v);
-        real nearest;
-        nearest = $floor(position(offset_v) + 0.5);
-        if (nearest < 0.0)
-            return 0;
-        if (nearest > 63.0)
-            return 63;
-        return $rtoi(nearest);
+    function automatic integer clamp_setting(input real setting);
+        if (setting < 1.0)
+            return 1;
+        if (setting > 127.0)
+            return 127;
+        return $rtoi(setting);
+    endfunction
+
+    function automatic real position(input real offset_v);
+        return (offset_v / UNIT_V + 62.5) / 2.0;
     endfunction
 
     function automatic logic inside_range(input real offset_v);
@@ -107,12 +113,12 @@ module logic_case #(
     // DEVICES
     logic       rst_n;
     logic [5:0] code;
-    logic       half, sense, strobe_en, done, strobe, decision;
+    logic       half, sense, swap, strobe_en, done, strobe, decision;
     real        out;
     real        photocurrent;
 
     sar_fsm fsm (
-        .clk, .rst_n, .decision, .code, .half, .sense, .strobe_en, .done
+        .clk, .rst_n, .decision, .code, .half, .sense, .swap, .strobe_en, .done
     );
 
     strobe_gate gate (.clk, .enable(strobe_en), .strobe);
@@ -122,19 +128,20 @@ module logic_case #(
         .OFFSET_V(OFFSET_V), .DAC_UNIT_V(UNIT_V), .CMP_OFFSET_V(CMP_OFFSET_V),
         .CMP_NOISE_V(CMP_NOISE_V), .SENSE_TAU_S(SENSE_TAU_S), .STEP_S(STEP_S), .SEED(SEED)
     ) model (
-        .photocurrent, .code, .half, .sense, .strobe, .out, .decision
+        .photocurrent, .code, .half, .sense, .swap, .strobe, .out, .decision
     );
 
     // STATE OF THE CASE
     string      name;
     real        offset;            // outp - outn with the DAC balanced, light included
     real        decision_noise;    // rms at each decision
-    real        allowance;         // on the offset, from the comparator's offset and noise
+    real        allowance;         // on the offset, from the comparator's noise
+    real        reach;             // on the offset, the comparator's offset and noise
     real        residual_margin;   // for the noise left in the window's mean
     logic       watching;
     logic       holding;
     integer     strobes, strobes_after_done, strobes_at_done, done_rises, search_edges;
-    realtime    sixth_strobe_time, done_time;
+    realtime    last_strobe_time, done_time;
     logic [5:0] kept_code;
     logic       kept_half;
     logic [CHECK_COUNT-1:0] reported;
@@ -149,9 +156,10 @@ module logic_case #(
     endtask
 
     task automatic check_reset_values(input string moment);
-        if (code !== 6'd0 || half !== 1'b0 || sense !== 1'b0 || strobe_en !== 1'b0 || done !== 1'b0)
-            fail(RESET_VALUES, $sformatf("%s: code %b, half %b, sense %b, strobe_en %b, done %b",
-                                         moment, code, half, sense, strobe_en, done));
+        if (code !== 6'd0 || half !== 1'b0 || sense !== 1'b0 || swap !== 1'b0 || strobe_en !== 1'b0
+            || done !== 1'b0)
+            fail(RESET_VALUES, $sformatf("%s: code %b, half %b, sense %b, swap %b, strobe_en %b, done %b",
+                                         moment, code, half, sense, swap, strobe_en, done));
     endtask
 
     task automatic clear_counts();
@@ -172,10 +180,12 @@ module logic_case #(
                 strobes_after_done++;
             else begin
                 strobes++;
-                if (strobes == 6)
-                    sixth_strobe_time = $realtime;
+                if (strobes == 12)
+                    last_strobe_time = $realtime;
                 if (sense !== 1'b1)
                     fail(SENSE_SEARCH, $sformatf("sense %b at strobe %0d", sense, strobes));
+                if (swap !== (strobes > 6))
+                    fail(SWAP, $sformatf("swap %b at strobe %0d", swap, strobes));
             end
         end
 
@@ -210,13 +220,15 @@ module logic_case #(
                                          kept_code, kept_half, code, half));
                 if (sense !== 1'b0)
                     fail(SENSE_AFTER, $sformatf("sense %b at %0.1f ns", sense, $realtime));
+                if (swap !== 1'b0)
+                    fail(SWAP, $sformatf("swap %b after done at %0.1f ns", swap, $realtime));
                 if (strobe_en !== 1'b0)
                     fail(STROBES_AFTER, $sformatf("strobe_en %b at %0.1f ns", strobe_en, $realtime));
             end
         end
 
     // RUN
-    integer cycles, i, lowest, highest;
+    integer cycles, i, lowest, highest, setting;
     real    sum, squares, mean;
 
     initial begin
@@ -234,10 +246,12 @@ module logic_case #(
         in_range        = inside_range(offset);
         decision_noise  = $sqrt(sense_noise_rms() ** 2 + CMP_NOISE_V ** 2);
 
-        // A decision can only go wrong within the comparator's offset and noise of its
-        // threshold, so the kept code must lie between the rule's codes for the offset
-        // less and plus this allowance. It is zero without offset and noise.
-        allowance       = (CMP_OFFSET_V < 0.0 ? -CMP_OFFSET_V : CMP_OFFSET_V) + 5.0 * decision_noise;
+        // A decision can only go wrong within the comparator's noise of its threshold,
+        // so the kept setting may lie this much further from the null. It is zero
+        // without noise. The comparator's offset cancels, but it shifts each search,
+        // so the window holds only where neither search meets an end code.
+        allowance       = 5.0 * decision_noise;
+        reach           = (CMP_OFFSET_V < 0.0 ? -CMP_OFFSET_V : CMP_OFFSET_V) + allowance;
         // The window's mean keeps 1 / (pi f0 Q T) of the output noise's variance, and
         // 5 sigma of what is left is allowed on the residual.
         residual_margin = 5.0 * OUTPUT_NOISE_V
@@ -269,7 +283,7 @@ module logic_case #(
         end
 
         cycles = 0;
-        while (done !== 1'b1 && cycles < 20) begin
+        while (done !== 1'b1 && cycles < 40) begin
             @(negedge clk);
             cycles++;
         end
@@ -295,27 +309,33 @@ module logic_case #(
 
         // VERDICT
         if (done_rises == 0)
-            fail(DONE_ONCE, "never rose within 20 cycles");
+            fail(DONE_ONCE, "never rose within 40 cycles");
         else if (done_rises > 1)
             fail(DONE_ONCE, $sformatf("rose %0d times", done_rises));
-        if (strobes != 6)
+        if (strobes != 12)
             fail(STROBES, $sformatf("%0d strobes before done", strobes));
-        if (done_rises > 0 && (strobes_at_done != 6 || done_time - sixth_strobe_time < 9.9))
-            fail(DONE_AFTER, $sformatf("done at %0.1f ns after %0d strobes, the sixth at %0.1f ns",
-                                       done_time, strobes_at_done, sixth_strobe_time));
+        if (done_rises > 0 && (strobes_at_done != 12 || done_time - last_strobe_time < 9.9))
+            fail(DONE_AFTER, $sformatf("done at %0.1f ns after %0d strobes, the twelfth at %0.1f ns",
+                                       done_time, strobes_at_done, last_strobe_time));
         if (strobes_after_done != 0)
             fail(STROBES_AFTER, $sformatf("%0d strobes", strobes_after_done));
 
-        lowest  = rounded_code(offset - allowance);
-        highest = rounded_code(offset + allowance);
-        if ($isunknown(code) || code < lowest || code > highest)
-            fail(CODE, $sformatf("code %0d, rule %0d to %0d for %0.4f mV within %0.3f mV",
-                                 code, lowest, highest, offset * 1e3, allowance * 1e3));
+        // Settings k = 2 code + half in (null - 1, null + 1], widened by the allowance,
+        // or by the comparator's offset too where a search may meet an end code
+        if (inside_range(offset - reach) && inside_range(offset + reach)) begin
+            lowest  = clamp_setting($floor(null_setting(offset - allowance) - 1.0) + 1.0);
+            highest = clamp_setting($floor(null_setting(offset + allowance) + 1.0));
+        end else begin
+            lowest  = clamp_setting($floor(null_setting(offset - reach) - 1.0) + 1.0);
+            highest = clamp_setting($floor(null_setting(offset + reach) + 1.0));
+        end
+        setting = 2 * code + half;
+        if ($isunknown(code) || $isunknown(half) || setting < lowest || setting > highest)
+            fail(CODE, $sformatf("code %0d half %b, settings %0d to %0d for %0.4f mV within %0.3f mV",
+                                 code, half, lowest, highest, offset * 1e3, allowance * 1e3));
         if (KNOWN_CODE >= 0 && code !== KNOWN_CODE)
             fail(KNOWN, $sformatf("code %0d, known %0d", code, KNOWN_CODE));
-        if (half !== 1'b1)
-            fail(HALF, $sformatf("half %b", half));
-        if (noise_samples > 0 && inside_range(offset - allowance) && inside_range(offset + allowance)
+        if (noise_samples > 0 && inside_range(offset - reach) && inside_range(offset + reach)
             && (residual < 0.0 ? -residual : residual) > UNIT_V + allowance + residual_margin)
             fail(RESIDUAL, $sformatf("%0.3f mV against %0.3f mV", residual * 1e3,
                                      (UNIT_V + allowance + residual_margin) * 1e3));

@@ -15,7 +15,7 @@ module logic_tb #(
 
     localparam integer SWEEP_CASES = 1321;   // -66.0 to +66.0 mV in 0.1 mV
     localparam integer NOISE_CASES = 121;    // -60 to +60 mV in 1 mV, for each sign of offset
-    localparam integer RESET_CASES = 14;
+    localparam integer RESET_CASES = 28;
     localparam integer CASES = GROUP == 0 ? SWEEP_CASES + 4 + 5 + 4 * NOISE_CASES + 9 : RESET_CASES;
 
     localparam real CMP_SIGMA_V = 1.3e-3;   // the specification's limit
@@ -190,8 +190,8 @@ module logic_tb #(
 
     end else begin : resets
         // RESET IN THE SEARCH
-        // Reset is asserted again 1 to 14 cycles after release: in every state of the
-        // search, at the cycle that raises done, and after it.
+        // Reset is asserted again 1 to 28 cycles after release: in every state of both
+        // searches, at the cycle that raises done, and after it.
         for (genvar i = 0; i < RESET_CASES; i++) begin : reset
             logic   finished, in_range;
             integer case_failures, samples;

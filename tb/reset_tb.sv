@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-    localparam integer OUTPUTS = 10;
+    localparam integer OUTPUTS = 11;
 
     logic clk = 1'b0;
     always #5 clk = ~clk;
@@ -11,10 +11,10 @@ module reset_tb;
     logic       rst_n    = 1'b1;
     logic       decision = 1'bx;
     logic [5:0] code;
-    logic       half, sense, strobe_en, done, strobe;
+    logic       half, sense, swap, strobe_en, done, strobe;
 
     sar_fsm fsm (
-        .clk, .rst_n, .decision, .code, .half, .sense, .strobe_en, .done
+        .clk, .rst_n, .decision, .code, .half, .sense, .swap, .strobe_en, .done
     );
 
     strobe_gate gate (.clk, .enable(strobe_en), .strobe);
@@ -27,14 +27,15 @@ module reset_tb;
         #2 decision = $random(seed) & 1;
 
     // SAMPLING
-    wire [OUTPUTS-1:0] outputs = {code, half, sense, strobe_en, done};
+    wire [OUTPUTS-1:0] outputs = {code, half, sense, swap, strobe_en, done};
 
     function automatic string output_name(input integer index);
-        if (index >= 4)
-            return $sformatf("code[%0d]", index - 4);
+        if (index >= 5)
+            return $sformatf("code[%0d]", index - 5);
         case (index)
-            3:       return "half";
-            2:       return "sense";
+            4:       return "half";
+            3:       return "sense";
+            2:       return "swap";
             1:       return "strobe_en";
             default: return "done";
         endcase

@@ -4,7 +4,7 @@
 
 ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It converts the current of a 250 fF photodiode into a differential voltage for the chip's limiting amplifier, with a transimpedance of at least 50 dBohm, and trims its own output offset at start-up.
 
-The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind two sense gates. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
+The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind a pair of sense gates that can cross its inputs. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
 
 The input stage with its replica (frontend) and the post-amplifier (postamp) are drawn in Magic from the PDK's device generators, input and replica in common centroid. Every bench that holds them simulates their extracted netlists (capacitance only). The bias, DAC, followers, comparator and sense gates are simulated from their schematics with estimated wire loads, and so are the wires between blocks.
 
@@ -40,7 +40,7 @@ The figures are held at the following corners. Mismatch rows take 8 fixed-seed s
 
 ## Start-up and trim
 
-The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. The FSM then closes the sense gates, searches the six bits from the MSB with the half unit on the side that raises outp minus outn, moves the half unit across, holds the code and asserts done. At 100 MHz this takes about 130 ns (13 clock cycles, trim bench at tt). The kept code rounds, so the residual offset is within half a step plus the comparator's offset and noise.
+The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. The FSM then closes the sense gates and searches the six bits from the MSB, with the half unit on the side that raises outp minus outn. It searches a second time with the comparator's inputs crossed, so that the comparator's offset enters with the opposite sign. It keeps the sum of the two codes plus one as a setting in half units, opens the gates, holds the setting and asserts done. At 100 MHz this takes about 265 ns (26 clock cycles, system bench at tt). The comparator's offset cancels, so the residual offset is within half a step (one DAC unit) plus the effect of noise and of the DAC's mismatch.
 
 One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt. The offset that the average photocurrent causes is left to the limiting amplifier's own offset loop.
 
