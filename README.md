@@ -1,6 +1,8 @@
 # ponrxtia
 
-ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It takes a 250 fF photodiode and drives the chip's limiting amplifier differentially with at least 50 dBohm of transimpedance. The input is an active-feedforward common-gate stage (a regulated cascode whose booster gives inductive peaking against the photodiode), with a matched replica as the pseudo-differential reference. A resistively loaded post-amplifier with a 6-bit current-steering trim DAC at its loads drives source followers. At start-up a SystemVerilog successive-approximation FSM nulls the output offset through the DAC, reading a StrongARM comparator on the outputs. The two common-gate stages, the replica's 250 fF and its low-pass form one drawn block, frontend.
+ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It takes a 250 fF photodiode and drives the chip's limiting amplifier differentially with at least 50 dBohm of transimpedance. The input is an active-feedforward common-gate stage (a regulated cascode whose booster gives inductive peaking against the photodiode), with a matched replica as the pseudo-differential reference. A resistively loaded post-amplifier with a 6-bit current-steering trim DAC at its loads drives source followers. At start-up a SystemVerilog successive-approximation FSM nulls the output offset through the DAC, reading a StrongARM comparator on the outputs. It searches twice, the second time with the comparator's inputs crossed by the sense gates, and keeps the sum of the two codes in half units, so the comparator's own offset cancels. The two common-gate stages, the replica's 250 fF and its low-pass form one drawn block, frontend.
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operating conditions, the results of the last sign-off run, the main curves, the layouts, and what changed from the published 90 nm design. A real-number SystemVerilog model of the receiver (model/) is fitted at every corner from that corner's transistor runs and gives the eyes at 10 and 100 uA.
 
 ```
             vdd (1.14 to 1.26 V)
@@ -9,7 +11,7 @@ ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive pa
             └───────────┘                   │         │ pa_n │        │  │  outn ──► LA
   250 fF ──►┌───────────┐ out1r   low-pass  │         ├─────►│        ├──┼──►
   (MIM)     │ CG stage  ├───/\/\───┬───────►│         │      └────────┘  │
-            │ (replica) │          ═ ripple └────▲────┘                  │ sense gates, 0.5 pF
+            │ (replica) │          ═ ripple └────▲────┘                  │ sense gates (straight or crossed), 0.5 pF
             └───────────┘                 trim_dac (6 bits + half)        ▼
                                                  ▲                  comparator ◄── strobe
   iref ──► bias (nb, pb, gb)                     │ code, half            │ decision
@@ -92,11 +94,11 @@ The tests run the measurement code's own tests and then the whole sign-off; this
 
 One bench at one corner while designing: `make bench BENCH=ac CORNER=ss_hot`.
 
-The FSM has benches of its own. `make logic` runs the self-checking bench around the real-number model and the reset test in Icarus, and `make flow` takes sar_fsm through the stock OpenROAD flow into build/flow and times it at the slow and fast corners.
+The FSM has benches of its own. `make logic` runs the self-checking bench around the real-number model and the reset test in Icarus, and `make flow` takes sar_fsm through the stock OpenROAD flow into build/flow and times it at the slow and fast corners. `make datasheet` runs the curve benches and rebuilds doc/datasheet.md and its plots from the values.csv of a sign-off run (VALUES=path, RUN=name).
 
 ## Tools
 
-The project needs `signoff`, the machine's sign-off command (`signoff help` is its manual), together with ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the FSM's flow), Magic (the layouts), KLayout's Python module in `$PYTHON_EXE` (the layout pictures), and the IHP SG13G2 PDK under `$PDK_ROOT`. These come with the machine image. scripts/setup.sh installs the Debian packages (Tcl and make) and stops if any of the others is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
+The project needs `signoff`, the machine's sign-off command (`signoff help` is its manual), together with ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the FSM's flow), Magic (the layouts), KLayout's Python module in `$PYTHON_EXE` (the layout pictures), and the IHP SG13G2 PDK under `$PDK_ROOT`. These come with the machine image. scripts/setup.sh installs the Debian packages (Tcl, make and gnuplot for the datasheet's plots) and stops if any of the others is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
 ## Layout of the repository
 
@@ -105,12 +107,13 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` is i
 | cells/ | one SPICE subcircuit a block: frontend (signal and replica input stages), bias, postamp, trim_dac, buffer, comparator, and the hierarchy afe and receiver |
 | layout/ | one Magic Tcl script a drawn block (frontend, postamp), run by `make layout` into build/layout |
 | rtl/ | sar_fsm.sv, run inside ngspice through d_cosim |
+| model/ | the real-number model of the receiver, its testbench, and the model bench that fits it |
 | tb/ | the FSM's SystemVerilog benches: the self-checking bench around the model and the reset test |
 | flow/ | the FSM's configuration, constraints and timing script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one a figure group, and the bench models of the photodiode source and the limiting amplifier's input pair |
-| measure/ | Tcl measurement code for the eye, bit decisions, start-up and offsets |
+| measure/ | Tcl measurement code for the eye, bit decisions, start-up and offsets, the model's fit, the logic bench's and the flow's reports, and the datasheet's readings |
 | signoff/ | the receiver's configuration, the locked limits, one configuration a drawn block, and the pending list |
 | crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
-| scripts/ | set-up, the FSM build, the PRBS7 source and the layout pictures (`make pictures`) |
+| scripts/ | set-up, the FSM build, the PRBS7 source, the logic and flow benches, the layout pictures (`make pictures`) and the datasheet's generator and plots (`make datasheet`) |
 | tests/ | the measurement code's tests, and tests/faults with the planted faults |
-| doc/ | the design review table, one note a design failure, and the layout pictures |
+| doc/ | the datasheet and its plots, the design review table, one note a design failure, and the layout pictures |
