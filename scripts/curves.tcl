@@ -1,28 +1,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure curves.tcl]
 source [file join $root measure results.tcl]
+source [file join $root scripts options.tcl]
 source [file join $root measure post.tcl]
 
 # ARGUMENTS
 set usage "usage: tclsh scripts/curves.tcl -runs DIR -values CSV -run NAME -version VERSION -commit COMMIT \[-config TOML\] \[-corners LIST\] \[-out DIR\]"
 set options [dict create -config signoff/ponrxtia.toml -corners {tt ss_hot ss_cold ff_cold} -out doc]
-if {[llength $argv] % 2} {
-    puts stderr $usage
-    exit 2
-}
-dict for {key value} $argv {
-    if {$key ni {-runs -values -run -version -commit -config -corners -out}} {
-        puts stderr "unknown option $key\n$usage"
-        exit 2
-    }
-    dict set options $key $value
-}
-foreach key {-runs -values -run -version -commit} {
-    if {![dict exists $options $key] || [string trim [dict get $options $key]] eq ""} {
-        puts stderr "missing $key\n$usage"
-        exit 2
-    }
-}
+set options [options::parse $argv $usage $options {-runs -values -run -version -commit}]
 set runs [dict get $options -runs]
 set out [dict get $options -out]
 set corners [dict get $options -corners]

@@ -1,27 +1,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure results.tcl]
+source [file join $root scripts options.tcl]
 
 # ARGUMENTS
 set usage "usage: tclsh scripts/datasheet.tcl -values CSV -run NAME \[-version VERSION\] \[-date YYYY-MM-DD\] \[-config TOML\] \[-figures LIST\] \[-template MD\] \[-out MD\]"
 set options [dict create -config signoff/ponrxtia.toml -figures build/datasheet/figures.txt \
     -template doc/datasheet.template.md -out doc/datasheet.md]
-if {[llength $argv] % 2} {
-    puts stderr $usage
-    exit 2
-}
-dict for {key value} $argv {
-    if {$key ni {-values -run -version -date -config -figures -template -out}} {
-        puts stderr "unknown option $key\n$usage"
-        exit 2
-    }
-    dict set options $key $value
-}
-foreach key {-values -run} {
-    if {![dict exists $options $key] || [string trim [dict get $options $key]] eq ""} {
-        puts stderr "missing $key\n$usage"
-        exit 2
-    }
-}
+set options [options::parse $argv $usage $options {-values -run} {-version -date}]
 set values [dict get $options -values]
 set config [dict get $options -config]
 
