@@ -12,8 +12,8 @@ set config [dict get $options -config]
 
 # THE RUN
 # values.csv carries no name, date or version. A sign-off run leaves report.json
-# beside its spec folder, and that gives the version, name and verdict, but only
-# if it was written after values.csv: an older report would name another run.
+# beside its spec folder, and that gives the version and verdict, but only if it
+# was written after values.csv: an older report would belong to another run.
 set records [results::read_values $values]
 set rows [results::read_rows $config]
 set found [results::collect $rows $records]
@@ -24,7 +24,7 @@ if {[file readable $report] && [file mtime $report] >= [file mtime $values]} {
     set channel [open $report r]
     set text [read $channel]
     close $channel
-    foreach key {version name verdict} {
+    foreach key {version verdict} {
         if {[regexp "\"$key\": \"(\[^\"\]*)\"" $text -> value]} {
             dict set run $key $value
         }

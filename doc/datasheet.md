@@ -4,7 +4,7 @@
 
 ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It converts the current of a 250 fF photodiode into a differential voltage for the chip's limiting amplifier, with a transimpedance of at least 50 dBohm, and trims its own output offset at start-up.
 
-The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind two sense gates. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
+The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind a pair of sense gates that can cross its inputs. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
 
 The input stage with its replica (frontend) and the post-amplifier (postamp) are drawn in Magic from the PDK's device generators, input and replica in common centroid. Every bench that holds them simulates their extracted netlists (capacitance only). The bias, DAC, followers, comparator and sense gates are simulated from their schematics with estimated wire loads, and so are the wires between blocks.
 
@@ -20,7 +20,7 @@ The input stage with its replica (frontend) and the post-amplifier (postamp) are
 | rst_n | input | 0 to vdd | asserted low. Its rising edge starts the trim, which needs the input dark |
 | done | output | 0 to vdd | asserted once the trim code is held |
 
-The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-23, signoff 1.6c, commit b75d255; frontend and postamp extracted, other blocks schematic).
+The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-23, signoff 1.6c, commit ef455d9; frontend and postamp extracted, other blocks schematic).
 
 ## Operating conditions
 
@@ -45,55 +45,56 @@ The figures are held at the following corners. Mismatch rows take 8 fixed-seed s
 
 ## Start-up and trim
 
-The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. The FSM then closes the sense gates, searches the six bits from the MSB with the half unit on the side that raises outp minus outn, moves the half unit across, holds the code and asserts done. At 100 MHz this takes about 130 ns (13 clock cycles, trim bench at tt). The kept code rounds, so the residual offset is within half a step plus the comparator's offset and noise.
+The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. The FSM then closes the sense gates and searches the six bits from the MSB, with the half unit on the side that raises outp minus outn. It searches a second time with the comparator's inputs crossed, so that the comparator's offset enters with the opposite sign. It keeps the sum of the two codes plus one as a setting in half units, opens the gates, holds the setting and asserts done. At 100 MHz this takes about 265 ns (26 clock cycles, system bench at tt). The comparator's offset cancels, so the residual offset is within half a step (one DAC unit) plus the effect of noise and of the DAC's mismatch.
 
 One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt. The offset that the average photocurrent causes is left to the limiting amplifier's own offset loop.
 
 ## Results
 
-The figures below are those of the run "signoff sim signoff/ponrxtia.toml ac noise eye booster trim --corner tt,ss_hot, a working run at two corners and not a sign-off" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-23, signoff 1.6c). That run left no verdict, so it is not a sign-off.
+The figures below are those of the run ".ci/run on a fresh clone of commit ef455d9, signoff run signoff/ponrxtia.toml" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-23, signoff 1.6c). Its verdict was SIGNOFF PASS.
 
 In the last column, "extracted core" means that frontend and postamp are simulated from their extracted layouts and every other block from its schematic with estimated wire loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
 
 | Figure | Limit | Worst | Unit | Where | Range over the run | Status | Simulated from |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance, midband | at least 50 | 53.7 | dBohm | tt | 53.7 to 54.3 | met | extracted core |
-| Differential -3 dB bandwidth | at least 3 | 3.21 | GHz | ss_hot | 3.21 to 3.57 | met | extracted core |
-| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.204 | dB | tt | 0.188 to 0.204 | met | extracted core |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.808 | uA | ss_hot | 0.761 to 0.808 | met | extracted core |
-| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 23.3 | mV | tt | 23.3 to 25.2 | met | extracted core |
-| Supply power while receiving | at most 18 | 8.35 | mW | tt | 7.45 to 8.35 | met | extracted core |
-| Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 |  |  |  |  | not measured | extracted core |
-| Bit errors in a PRBS7 period after start-up and trim | at most 0 |  |  |  |  | not measured | extracted core |
-| Settling after the supply ramp, before reset is released | at most 200 | 137 | ns | ss_hot sample 7 | 73.1 to 137 | met | extracted core |
-| Differential output offset after trim, magnitude | at most 5 | 2.01 | mV | ss_hot sample 1 | 0.101 to 2.01 | met | extracted core |
-| Differential output offset before trim, signed | no limit | 12.5 | mV | ss_hot sample 8 | -6.12 to 12.5 | measured (stretch) | extracted core |
-| Comparator input-referred offset, sigma | at most 1.3 |  | mV |  |  | not measured | schematic |
-| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 |  | mV |  |  | not measured | extracted core |
-| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 |  | mV |  |  | not measured | extracted core |
-| Model bandwidth against the transistors, magnitude of the error | at most 10 |  | % |  |  | not measured | model |
-| Failed checks of the FSM's self-checking bench around the model | at most 0 |  |  |  |  | not measured | RTL in Icarus |
-| Unknown FSM outputs after reset, in Icarus | at most 0 |  |  |  |  | not measured | RTL in Icarus |
-| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured | routed FSM |
-| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured | routed FSM |
-| Routing and DRC violations of the routed FSM | at most 0 |  |  |  |  | not measured | routed FSM |
-| Differential output offset after trim, magnitude (stretch) | at most 2 | 2.01 | mV | ss_hot sample 1 | 0.101 to 2.01 | missed (stretch) | extracted core |
-| Differential -3 dB bandwidth (stretch) | at least 4 | 3.21 | GHz | ss_hot | 3.21 to 3.57 | missed (stretch) | extracted core |
-| Model eye height, 10 uA pp PRBS7 | no limit |  | mV |  |  | not measured (stretch) | model |
-| Model eye height, 100 uA pp PRBS7 | no limit |  | mV |  |  | not measured (stretch) | model |
-| Q of the input pair set by the booster loop | at most 1.3 | 0.896 |  | tt | 0.871 to 0.896 | met | extracted core |
-| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 |  | dB |  |  | not measured | extracted core |
-| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 |  | mV |  |  | not measured | extracted core |
-| M1 drain-source voltage above saturation, from power-up | at least 0 |  | mV |  |  | not measured | extracted core |
-| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 |  | mV |  |  | not measured | extracted core |
-| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 |  | mV |  |  | not measured | extracted core |
-| Follower sink drain-source voltage above saturation, from power-up | at least 0 |  | mV |  |  | not measured | extracted core |
-| Differential output offset held by the trim, dark, just before the data | at most 5 |  | mV |  |  | not measured | extracted core |
-| Kept code against the rounding rule predicted from dark readings, 20 uA and a case three quarters between codes | at most 0 |  |  |  |  | not measured | extracted core |
-| Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 |  | mV |  |  | not measured | schematic |
-| Comparator decision time for 1 mV (half a DAC step) past its trip point, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 |  | ns |  |  | not measured | schematic |
-| Comparator decision time for 1 mV (half a DAC step) past its trip point, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 |  | ns |  |  | not measured | schematic |
-| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 |  | mV |  |  | not measured | extracted core |
+| Differential transimpedance, midband | at least 50 | 53.1 | dBohm | ff_cold | 53.1 to 55.4 | met | extracted core |
+| Differential -3 dB bandwidth | at least 3 | 3.2 | GHz | ss_hot | 3.2 to 4.01 | met | extracted core |
+| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.258 | dB | ss_cold | 0.188 to 0.258 | met | extracted core |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.808 | uA | ss_hot | 0.648 to 0.808 | met | extracted core |
+| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.8 | mV | ff_cold | 21.8 to 28.2 | met | extracted core |
+| Supply power while receiving | at most 18 | 8.35 | mW | tt | 8.35 | met | extracted core |
+| Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | met | extracted core |
+| Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | met | extracted core |
+| Settling after the supply ramp, before reset is released | at most 200 | 169 | ns | ss_cold sample 7 | 73.1 to 169 | met | extracted core |
+| Differential output offset after trim, magnitude | at most 5 | 1.08 | mV | ff_cold sample 2 | 0.0342 to 1.08 | met | extracted core |
+| Differential output offset before trim, signed | no limit | 12.6 | mV | ss_cold sample 8 | -7.78 to 12.6 | measured (stretch) | extracted core |
+| Comparator input-referred offset, sigma | at most 1.3 | 0.974 | mV | ff_cold, sigma of 20 samples | 0.58 to 0.974 | met | schematic |
+| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.05 | mV | tt | 2.05 | met | extracted core |
+| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.7 | mV | tt | 64.7 | met | extracted core |
+| Model bandwidth against the transistors, magnitude of the error | at most 10 | 5 | % | ss_cold | 4.12 to 5 | met | model |
+| Failed checks of the FSM's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
+| Unknown FSM outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
+| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.8 | ns | tt | 2.8 | met | routed FSM |
+| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.0668 | ns | tt | 0.0668 | met | routed FSM |
+| Routing and DRC violations of the routed FSM | at most 0 | 0 |  | tt | 0 | met | routed FSM |
+| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.08 | mV | ff_cold sample 2 | 0.0342 to 1.08 | met (stretch) | extracted core |
+| Differential -3 dB bandwidth (stretch) | at least 4 | 3.2 | GHz | ss_hot | 3.2 to 4.01 | missed (stretch) | extracted core |
+| Model eye height, 10 uA pp PRBS7 | no limit | 4.03 | mV | ss_cold | 2.83 to 4.03 | measured (stretch) | model |
+| Model eye height, 100 uA pp PRBS7 | no limit | 56.8 | mV | ss_cold | 42.9 to 56.8 | measured (stretch) | model |
+| Q of the input pair set by the booster loop | at most 1.3 | 0.961 |  | ss_cold | 0.871 to 0.961 | met | extracted core |
+| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28 | dB | ss_hot | -30.6 to -28 | met | extracted core |
+| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 260 | mV | ss_cold | 260 to 456 | met | extracted core |
+| M1 drain-source voltage above saturation, from power-up | at least 0 | 313 | mV | tt | 313 to 408 | met | extracted core |
+| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 282 | mV | ss_hot | 282 to 491 | met | extracted core |
+| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 78.6 | mV | ss_hot | 78.6 to 296 | met | extracted core |
+| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 89 | mV | ss_hot | 89 to 299 | met | extracted core |
+| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.553 | mV | ff_cold | 0.527 to 0.553 | met | extracted core |
+| Kept DAC setting against the null predicted from dark readings, half units beyond one, 20 uA and a case three quarters between codes | at most 0 | 0 |  | tt | 0 | met | extracted core |
+| Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.19 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.423 to 1.19 | met | schematic |
+| Comparator decision time for 1 mV (half a DAC step) past its trip point, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.13 | ns | ss_hot common_mode=0.25 | 3.43 to 4.13 | met | schematic |
+| Comparator decision time for 1 mV (half a DAC step) past its trip point, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 3.14 | ns | tt common_mode=0.25 | 2.19 to 3.14 | met | schematic |
+| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.169 | mV | ss_hot | 0.153 to 0.169 | met | extracted core |
+| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.821 |  | ss_cold | 0.821 to 0.829 | met | model |
 
 ## Curves
 
@@ -103,13 +104,13 @@ The curves come from bench runs that `make datasheet` starts afresh, at the corn
 
 ![transimpedance](transimpedance.png)
 
-Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml ac, 2026-12-23, signoff 1.6c, commit b75d255).
+Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml ac, 2026-12-23, signoff 1.6c, commit ef455d9).
 
 ### Input-referred noise
 
 ![input_noise](input_noise.png)
 
-Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml noise, 2026-12-23, signoff 1.6c, commit b75d255).
+Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml noise, 2026-12-23, signoff 1.6c, commit ef455d9).
 
 The noise is from .noise. ngspice's devices are silent in a transient, so the eyes below carry no noise.
 
@@ -117,35 +118,39 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 
 ![eye_tt](eye_tt.png)
 
-Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.3 mV (eye bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml eye, 2026-12-23, signoff 1.6c, commit b75d255).
+Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.3 mV (eye bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml eye, 2026-12-23, signoff 1.6c, commit ef455d9).
 
 ### Eyes from the model
 
-**Not shown.** There is no run of the model bench, so the model's eye at 10 uA is not shown.
+![eye_model_10ua](eye_model_10ua.png)
 
-**Not shown.** There is no run of the model bench, so the model's eye at 100 uA is not shown.
+Eye of the real-number model at tt for 10 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 3.11 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit ef455d9).
+
+![eye_model_100ua](eye_model_100ua.png)
+
+Eye of the real-number model at tt for 100 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 46.60 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit ef455d9).
 
 ### Offset over the mismatch samples
 
 ![offsets](offsets.png)
 
-Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml ac noise eye booster trim --corner tt,ss_hot, a working run at two corners and not a sign-off).
+Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, frontend and postamp extracted, other blocks schematic; .ci/run on a fresh clone of commit ef455d9, signoff run signoff/ponrxtia.toml).
 
 ### Layout
 
 ![frontend_layout](frontend_layout.png)
 
-Drawn layout of frontend, as extracted for every bench (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-23, commit b75d255).
+Drawn layout of frontend, as extracted for every bench (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-23, commit ef455d9).
 
 ![postamp_layout](postamp_layout.png)
 
-Drawn layout of postamp, as extracted for every bench (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-23, commit b75d255).
+Drawn layout of postamp, as extracted for every bench (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-23, commit ef455d9).
 
 ## What changed from the published 90 nm design, and why
 
 The input stage follows M. Dolatshahi, S. M. Mirsanei, M. Amirkhan Dehkordi and S. Zohoori, "Investigation of the Effect of Adding an Active Feedforward Network with an Inductive Behavior to a Common-Gate Topology as a Transimpedance Amplifier for Wide-Band and Low-Power Communication Applications", Journal of Nonlinear Systems in Electrical Engineering, vol. 6, no. 2, 2019 (the paper's own English title; its body is in Persian, and its section titles are given here in translation). Section 2, "Proposed circuit", derives the booster's inductance L = (Cgs1/gm1)[(ro2||ro4) - 1/gm1], where ro2||ro4 is the booster's load R_B. Section 3, "Simulation results", gives the 90 nm figures quoted below.
 
-The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-23, signoff 1.6c, commit b75d255; frontend and postamp extracted, other blocks schematic).
+The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-23, signoff 1.6c, commit ef455d9; frontend and postamp extracted, other blocks schematic).
 
 | Figure | Published, 90 nm (Section 3) | ponrxtia |
 |---|---|---|
@@ -153,11 +158,11 @@ The published design is a single common-gate stage with a transistor load, which
 | Supply | 1 V | 1.14 to 1.26 V (1.2 V at tt) |
 | Photodiode | 250 fF | 250 fF |
 | Transimpedance | 41 dBohm, one stage | 53.7 dBohm differential at tt |
-| Bandwidth | 8.75 GHz | 3.21 to 3.57 GHz |
+| Bandwidth | 8.75 GHz | 3.2 to 4.01 GHz |
 | Power | 5.8 mW | 8.35 mW at tt, whole receiver |
 | Input-referred noise | 1.44 uA rms up to 10 GHz | 0.761 uA rms from 1 MHz to 3 GHz at tt |
 | Input resistance | 39.8 ohm | 40.5 to 53.6 ohm at 100 MHz |
-| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.188 to 0.204 dB, a low-frequency shelf (see below) |
+| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.188 to 0.258 dB, a low-frequency shelf (see below) |
 | Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of 0.871 to 0.961, f0 of 4.54 to 5.38 GHz |
 
 The Q of the published pair is our reading of those poles (the magnitude over twice the real part), as the paper gives them. The paper gives no peaking figure in its text, only the frequency of the peak.
@@ -184,4 +189,4 @@ The published stage runs from 1 V. ponrxtia takes 1.14 to 1.26 V from the chip's
 
 In the published design R_B is ro2||ro4 of two saturated transistors. The design review worked out that in this kit such a load makes R_B several kilohms, the pair's Q 2 to 5 and the peaking 5 to 10 dB (design review, R1). Here R_B is a 2.8 kohm rppd and M2 carries 0.27 mA, so the booster's gain A is 4.94 to 5.96 and the input pair sits at 4.54 to 5.38 GHz with Q of 0.871 to 0.961. The booster bench reads the pair de-embedded from the out1 pole, as the note "Booster Q below its target" describes. The pair's rise holds the response up near the out1 pole (design review, R11), rather than extending a single stage to 8.75 GHz.
 
-The peaking row reads 0.188 to 0.204 dB. That figure is a shelf at 13.8 to 20 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz the response rises at most 0.0294 dB above midband at any corner (ac bench, curve runs), so the booster loop is well damped with the photodiode and the post-amplifier's load.
+The peaking row reads 0.188 to 0.258 dB. That figure is a shelf at 13.8 to 20 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz the response rises at most 0.0283 dB above midband at any corner (ac bench, curve runs), so the booster loop is well damped with the photodiode and the post-amplifier's load.
