@@ -1,5 +1,3 @@
-# Takes sar_fsm through the stock OpenROAD flow on ihp-sg13g2 in build/flow, then
-# times the routed block at the slow and fast corners.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build flow]
 file delete -force $work

@@ -1,6 +1,3 @@
-# Data behind the datasheet's curves: two-column eye records, the sampling phase
-# of an eye whose pattern is not known, and traces folded over two unit intervals.
-
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval curves {}

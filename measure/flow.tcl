@@ -1,6 +1,3 @@
-# What the routed sar_fsm's reports give: the worst slack over the corners and
-# the violations that routing left.
-
 namespace eval flow {}
 
 proc flow::read_file {path} {

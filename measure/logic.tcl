@@ -1,6 +1,3 @@
-# What the Icarus benches of sar_fsm print: logic_tb's failed checks and
-# reset_tb's unknown outputs.
-
 namespace eval logic {}
 
 proc logic::lines_matching {text pattern} {

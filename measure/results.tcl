@@ -1,6 +1,3 @@
-# What the datasheet reads from a sign-off run: spec/values.csv, and the rows of
-# the configuration that say what each figure is held to.
-
 namespace eval results {}
 
 # One CSV record, with Python's quoting ("a, b" and doubled quotes inside)

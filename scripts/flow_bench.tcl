@@ -1,4 +1,3 @@
-# Runs the flow on sar_fsm and prints the figures setup_slack_ns, hold_slack_ns and violations.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure flow.tcl]
 

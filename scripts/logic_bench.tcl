@@ -1,4 +1,3 @@
-# Runs the Icarus benches of sar_fsm and prints the figures failures and unknown_outputs.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure logic.tcl]
 
