@@ -65,7 +65,7 @@ The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/r
 | Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.16873 | mV | ss_hot | 0.15324 | 0.16873 | met on the schematic |
 | Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.82149 |  | ss_cold | 0.82149 | 0.82917 | met on the schematic |
 
-Each drawn block has a configuration of its own (signoff/frontend.toml, signoff/postamp.toml) with zero DRC errors, an LVS match and one row on the block alone at tt, ss_hot and ff_cold. The frontend's row (out1 bandwidth of at least 4.0 GHz with the post-amplifier as load) is missed at ss_hot on the extracted block, 3.94 GHz, and stands on signoff/pending. The crossings of corner and passives were run once outside CI (`make crossings`), and doc/notes/crossings.md has the results. They were run before the FSM gained its crossed second search, so their trim figures are those of the single search, and they have not been run again since.
+Each drawn block has a configuration of its own (signoff/frontend.toml, signoff/postamp.toml) with zero DRC errors, an LVS match and one row on the block alone at tt, ss_hot and ff_cold. The frontend's row (out1 bandwidth of at least 4.0 GHz with the post-amplifier as load) is missed at ss_hot on the extracted block, 3.94 GHz, and stands on signoff/pending. The crossings of corner and passives were run once outside CI (`make crossings`), and doc/notes/crossings.md has the results. They were run before the FSM gained its crossed second search, after which the trim bench alone was run again at the crossings, with the same start-up and trimmed offsets.
 
 Four planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), and a missing strap via in the post-amplifier (lvs, signoff/postamp.toml). That .ci/run took 27 min 4 s on 8 cores, of which the receiver's spec check took 1265 s and its fault runs 340 s.
 

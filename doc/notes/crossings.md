@@ -39,3 +39,5 @@ Every row that the specification holds at every corner is met at every crossing,
 - At ss_fast_passives (ss, 1.14 V, 85 C) the comparator does not resolve at a common mode of 0.5 V, as at ss_hot: its PMOS pair has too little headroom there. The outputs sit at 0.35 V at that crossing and at 0.31 V at ss_hot, so 0.5 V is never reached at 1.14 V. The row comparator_decision_low_supply holds 0.25 to 0.45 V at 1.14 V, and the comparator decides within 4.12 ns over that range at every crossing.
 
 The run's own printout flags comparator_decision as not measured at ss_fast_passives for that reason, and dac_step and dac_range as missed at the crossings.
+
+After the FSM gained its crossed second search, the trim bench alone was run again at the five crossings (`signoff sim crossings/crossings.toml trim --samples 0` on commit ef455d9). Start-up and the offset after trim came out as in the table above, to the figures shown (39, 142, 60, 131 and 161 ns; 0.45, 0.65, 0.49, 0.57 and 0.59 mV), because without mismatch both searches keep code 31. The other benches were not run again.
