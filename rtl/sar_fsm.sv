@@ -19,15 +19,15 @@ module sar_fsm (
     logic [2:0] bit_index;
     logic [5:0] first;      // code kept by the straight search
     logic       keep;
-    logic [5:0] second;
+    logic [5:0] searched;   // code the running search keeps, once its LSB is decided
     logic [6:0] total;
 
     // The straight search ends where the output equals minus the comparator's
     // offset, the crossed one where it equals plus it. Their sum, in half units,
     // lands within one half unit of the true null, so it is kept with the half unit.
-    assign keep   = decision ^ swap;
-    assign second = {code[5:1], code[0] & (bit_index != 3'd0 || keep)};
-    assign total  = first + second + 7'd1;
+    assign keep     = decision ^ swap;
+    assign searched = {code[5:1], keep};
+    assign total    = first + searched + 7'd1;
 
     // SEARCH
     // A trial bit and strobe_en rise together. The clock gate passes the strobe on
@@ -67,7 +67,7 @@ module sar_fsm (
                         strobe_en              <= 1'b1;
                         state                  <= TRIAL;
                     end else if (!swap) begin
-                        first     <= {code[5:1], code[0] & keep};
+                        first     <= searched;
                         swap      <= 1'b1;
                         bit_index <= 3'd5;
                         state     <= START;
