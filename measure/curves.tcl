@@ -2,50 +2,6 @@ source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval curves {}
 
-# Time in s and one value a line. A first line of two names is taken as a header.
-# Returns a dict: times values.
-proc curves::read_pairs {path} {
-    if {![file readable $path]} {
-        error "record $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set first [lindex $lines 0]
-    if {[llength $first] == 2 && ![regexp $number [lindex $first 0]] && ![regexp $number [lindex $first 1]]} {
-        set lines [lrange $lines 1 end]
-        set row 1
-    } else {
-        set row 0
-    }
-    if {[llength $lines] < 2} {
-        error "record $path holds fewer than two points"
-    }
-
-    set times {}
-    set values {}
-    set previous -Inf
-    foreach line $lines {
-        incr row
-        if {[llength $line] != 2} {
-            error "$path line $row: [llength $line] fields where time and value are due"
-        }
-        lassign $line t v
-        if {![regexp $number $t] || ![regexp $number $v]} {
-            error "$path line $row: '$line' is not two numbers"
-        }
-        if {$t < $previous} {
-            error "$path: time runs backwards at $t"
-        }
-        set previous $t
-        lappend times [expr {double($t)}]
-        lappend values [expr {double($v)}]
-    }
-    return [dict create times $times values $values]
-}
-
 # The last whole unit intervals of a record, at most a PRBS7 period of them, with
 # one interval left at each end for the folded traces. Returns a dict: start count.
 proc curves::last_period {times ui} {

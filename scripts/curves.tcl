@@ -178,9 +178,9 @@ foreach current {10 100} {
         lappend manifest [list figure $name - "There is no run of the model bench, so the model's eye at $current uA is not shown."]
         continue
     }
-    set record [curves::read_pairs [file join $model eye_${current}ua.txt]]
-    set times [dict get $record times]
-    set values [dict get $record values]
+    set record [waveform::read [file join $model eye_${current}ua.txt]]
+    set times [waveform::column $record time]
+    set values [waveform::column $record diff]
     set window [curves::last_period $times 200e-12]
     set eye [curves::phase $times $values 200e-12 [dict get $window start] [dict get $window count]]
     set traces [curves::fold $times $values 200e-12 [dict get $window start] [dict get $window count] [dict get $eye phase]]

@@ -21,27 +21,26 @@ proc square_record {bits ui amplitude offset delay} {
 }
 
 # RECORDS
-check "pairs: made-up model record" {
-    set record [curves::read_pairs [file join $cases model_eye_small.txt]]
-    near [llength [dict get $record times]] 82 0
-    near [lindex [dict get $record times] end] 8.05e-9 1e-15
-    near [lindex [dict get $record values] 0] -1e-3 1e-12
+# The model bench writes its eyes as wrdata tables, read by waveform::read, whose
+# own tests hold its reading of numbers and times.
+check "model record: made-up record of time and diff" {
+    set record [waveform::read [file join $cases model_eye_small.txt]]
+    near [llength [waveform::column $record time]] 82 0
+    near [lindex [waveform::column $record time] end] 8.05e-9 1e-15
+    near [lindex [waveform::column $record diff] 0] -1e-3 1e-12
 }
-check "pairs: a header of two names is allowed" {
-    set record [curves::read_pairs [harness::file_with "time diff\n0 1e-3\n1e-10 -2e-3\n"]]
-    near [lindex [dict get $record values] 1] -2e-3 1e-15
+check "model record: missing record fails" {
+    fails {waveform::read /nonexistent/eye_10ua.txt} "*missing*"
 }
-check "pairs: missing record fails" {
-    fails {curves::read_pairs /nonexistent/eye_10ua.txt} "*missing*"
+check "model record: a record without its header has no diff and fails" {
+    set record [waveform::read [harness::file_with "0 1e-3\n1e-10 -2e-3\n2e-10 1e-3\n"]]
+    fails {waveform::column $record diff} "*no vector diff*"
 }
-check "pairs: three columns fail" {
-    fails {curves::read_pairs [harness::file_with "0 1 2\n1e-10 1 2\n"]} "*3 fields*"
+check "model record: garbled value fails" {
+    fails {waveform::read [harness::file_with "time diff\n0 1e-3\n1e-10 1e-3x\n2e-10 0\n"]} "*not a number*"
 }
-check "pairs: garbled value fails" {
-    fails {curves::read_pairs [harness::file_with "0 1e-3\n1e-10 1e-3x\n2e-10 0\n"]} "*not two numbers*"
-}
-check "pairs: time running backwards fails" {
-    fails {curves::read_pairs [harness::file_with "0 1\n2e-10 1\n1e-10 1\n"]} "*backwards*"
+check "model record: time running backwards fails" {
+    fails {waveform::read [harness::file_with "time diff\n0 1\n2e-10 1\n1e-10 1\n"]} "*backwards*"
 }
 
 # WINDOW AND PHASE
@@ -80,9 +79,9 @@ check "fold: centre of each trace is its own bit, sign kept" {
     }
 }
 check "fold: made-up model record at its widest phase" {
-    set record [curves::read_pairs [file join $cases model_eye_small.txt]]
-    set times [dict get $record times]
-    set values [dict get $record values]
+    set record [waveform::read [file join $cases model_eye_small.txt]]
+    set times [waveform::column $record time]
+    set values [waveform::column $record diff]
     set window [curves::last_period $times 200e-12]
     set eye [curves::phase $times $values 200e-12 [dict get $window start] [dict get $window count]]
     near [dict get $eye opening] 4e-3 1e-9
