@@ -26,7 +26,7 @@ proc logic::bench_failures {text} {
     return $count
 }
 
-# Outputs of sar_fsm that reset_tb saw unknown after reset was asserted. The same
+# Outputs of sar_fsm that reset_tb saw unknown after reset was asserted. Some
 # outputs must have been unknown before reset, or the test could not see one.
 proc logic::unknown_outputs {text} {
     set summaries [regexp -all -inline -line \
