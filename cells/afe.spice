@@ -17,26 +17,14 @@ xdrv5 d5 b5 vdd vss sg13g2_buf_1
 xdrvh dhalf half vdd vss sg13g2_buf_1
 
 * SENSE GATES
-* The pass NMOS sets about 1 kohm against 0.5 pF, so the comparator sees the
-* outputs through a 300 MHz low-pass that cuts the noise each decision samples.
-* With swap high the crossed pair conducts instead, and the comparator's own
-* offset enters the second search with the opposite sign.
+* sense closes the straight pair of pass gates, or the crossed pair while swap is high.
 xdrvs sense_buffered sense vdd vss sg13g2_buf_1
 xswapn swap_n swap vdd vss sg13g2_inv_1
 xstraightn straight_off sense_buffered swap_n vdd vss sg13g2_nand2_1
 xcrossn cross_off sense_buffered swap vdd vss sg13g2_nand2_1
 xstraight straight_on straight_off vdd vss sg13g2_inv_1
 xcross cross_on cross_off vdd vss sg13g2_inv_1
-xgate_pn outp straight_on cmp_p vss sg13_lv_nmos w=1u l=0.13u ng=1
-xgate_pp outp straight_off cmp_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xgate_nn outn straight_on cmp_n vss sg13_lv_nmos w=1u l=0.13u ng=1
-xgate_np outn straight_off cmp_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xcross_pn outp cross_on cmp_n vss sg13_lv_nmos w=1u l=0.13u ng=1
-xcross_pp outp cross_off cmp_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xcross_nn outn cross_on cmp_p vss sg13_lv_nmos w=1u l=0.13u ng=1
-xcross_np outn cross_off cmp_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xhold_p cmp_p vss cap_cmim w=18.2u l=18.2u
-xhold_n cmp_n vss cap_cmim w=18.2u l=18.2u
+xsense outp outn straight_on straight_off cross_on cross_off cmp_p cmp_n vdd vss sense
 
 * COMPARATOR
 xcomp cmp_p cmp_n strobe decision vdd vss comparator
