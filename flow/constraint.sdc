@@ -23,9 +23,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 5.5 [get_ports decision]
 set_input_delay -clock clk -min 0.3 [get_ports decision]
 
-# rst_n is taken as released by the chip's start-up logic on the clk domain.
-set_input_delay -clock clk -max 2.0 [get_ports rst_n]
-set_input_delay -clock clk -min 0.0 [get_ports rst_n]
+# rst_n is asynchronous. It reaches only the synchroniser's two flops, whose own
+# release is timed as recovery and removal against clk at the state flops.
+set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
 # The code, half and sense drive buffers into the DAC switches and the sense gates.

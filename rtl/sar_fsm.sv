@@ -21,6 +21,8 @@ module sar_fsm (
     logic       keep;
     logic [5:0] searched;   // code the running search keeps, once its LSB is decided
     logic [6:0] total;
+    logic [1:0] release_sync;
+    logic       reset_n;    // rst_n, released on clk
 
     // The straight search ends where the output equals minus the comparator's
     // offset, the crossed one where it equals plus it. Their sum, in half units,
@@ -29,12 +31,25 @@ module sar_fsm (
     assign searched = {code[5:1], keep};
     assign total    = first + searched + 7'd1;
 
+    // RESET SYNCHRONISER
+    // rst_n comes from the chip's power-on logic, untimed to clk. It clears every
+    // flop at once, but its release reaches the state through two flops, so that the
+    // whole FSM leaves reset on one edge and the flow can time that release.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign reset_n = release_sync[1];
+
     // SEARCH
     // A trial bit and strobe_en rise together. The clock gate passes the strobe on
     // the next edge, so the DAC has a whole cycle to settle, and the decision is
     // read one cycle after that.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state     <= START;
             bit_index <= 3'd5;
             first     <= 6'd0;

@@ -11,6 +11,7 @@ module logic_case #(
     parameter real    STEP_S         = 10e-12,
     parameter integer SEED           = 1,
     parameter integer RESET_CYCLE    = 0,       // reset asserted again this many cycles after release
+    parameter real    RELEASE_NS     = 12.0,    // first release of rst_n; clk rises at 5 ns + n * 10 ns
     parameter integer KNOWN_CODE     = -1       // a code the trim must keep, or -1
 ) (
     input  logic   clk,
@@ -42,7 +43,7 @@ module logic_case #(
     localparam integer CODE = 0, KNOWN = 1, SWAP = 2, DONE_ONCE = 3, DONE_AFTER = 4,
                        DONE_STAYS = 5, SENSE_SEARCH = 6, SENSE_AFTER = 7, STROBES = 8,
                        STROBES_AFTER = 9, HELD = 10, RESET_VALUES = 11, STROBE_IN_RESET = 12,
-                       RESIDUAL = 13, CHECK_COUNT = 14;
+                       RESIDUAL = 13, RELEASE = 14, CHECK_COUNT = 15;
 
     function automatic string check_name(input integer check);
         case (check)
@@ -60,6 +61,7 @@ module logic_case #(
             RESET_VALUES:    return "outputs at their reset values";
             STROBE_IN_RESET: return "no strobe in reset";
             RESIDUAL:        return "residual within half a step and the noise allowance";
+            RELEASE:         return "every output leaves reset on the third edge after release";
             default:         return "unknown check";
         endcase
     endfunction
@@ -140,7 +142,11 @@ module logic_case #(
     real        residual_margin;   // for the noise left in the window's mean
     logic       watching;
     logic       holding;
-    integer     strobes, strobes_after_done, strobes_at_done, done_rises, search_edges;
+    integer     strobes, strobes_after_done, strobes_at_done, done_rises;
+    integer     release_edges;     // clk edges after the release of rst_n
+    logic       started;           // the FSM has left reset
+    logic       release_on_edge;   // released exactly at an edge, where RTL order decides
+    realtime    release_time;
     realtime    last_strobe_time, done_time;
     logic [5:0] kept_code;
     logic       kept_half;
@@ -167,8 +173,17 @@ module logic_case #(
         strobes_after_done = 0;
         strobes_at_done    = 0;
         done_rises         = 0;
-        search_edges       = 0;
+        release_edges      = 0;
+        started            = 1'b0;
         holding            = 1'b0;
+    endtask
+
+    task automatic release_reset();
+        real cycles;
+        rst_n           = 1'b1;
+        release_time    = $realtime;
+        cycles          = (release_time - 5.0) / 10.0;
+        release_on_edge = cycles == $floor(cycles);
     endtask
 
     // MONITORS
@@ -200,15 +215,32 @@ module logic_case #(
         if (watching && rst_n)
             fail(DONE_STAYS, $sformatf("fell at %0.1f ns", $realtime));
 
+    // The synchroniser takes the release on the first edge after it and passes it to
+    // the state on the second, so START's outputs all change on the third. An edge at
+    // the very time of the release may count as the first.
     always @(posedge clk)
-        if (watching && rst_n)
-            search_edges++;
+        if (watching && rst_n && !started) begin
+            if ($realtime > release_time)
+                release_edges++;
+            #0.1;
+            if (code !== 6'd0 || half !== 1'b0 || sense !== 1'b0 || swap !== 1'b0 || strobe_en !== 1'b0
+                || done !== 1'b0) begin
+                started = 1'b1;
+                if (code !== 6'b100000 || half !== 1'b0 || sense !== 1'b1 || swap !== 1'b0
+                    || strobe_en !== 1'b1 || done !== 1'b0)
+                    fail(RELEASE, $sformatf("at %0.2f ns: code %b, half %b, sense %b, swap %b, strobe_en %b, done %b",
+                                            $realtime, code, half, sense, swap, strobe_en, done));
+                if (release_edges != 3 && !(release_on_edge && release_edges == 2))
+                    fail(RELEASE, $sformatf("left reset on edge %0d after the release at %0.2f ns",
+                                            release_edges, release_time));
+            end
+        end
 
     // Outputs are read at the falling edge, half a cycle clear of the FSM's updates
     always @(negedge clk)
         if (watching && rst_n) begin
             if (done !== 1'b1) begin
-                if (search_edges >= 1 && sense !== 1'b1)
+                if (started && sense !== 1'b1)
                     fail(SENSE_SEARCH, $sformatf("sense %b at %0.1f ns", sense, $realtime));
             end else begin
                 if (!holding) begin
@@ -241,6 +273,8 @@ module logic_case #(
             name = {name, $sformatf(" seed %0d", SEED)};
         if (RESET_CYCLE > 0)
             name = {name, $sformatf(" reset at cycle %0d", RESET_CYCLE)};
+        if (RELEASE_NS != 12.0)
+            name = {name, $sformatf(" released at %0.2f ns", RELEASE_NS)};
 
         offset          = OFFSET_V + ZT_OHM * PHOTOCURRENT_A;
         in_range        = inside_range(offset);
@@ -269,7 +303,7 @@ module logic_case #(
         rst_n = 1'b0;
 
         // Release between edges, then an optional second reset in the search
-        #12 rst_n = 1'b1;
+        #(RELEASE_NS) release_reset();
         watching = 1'b1;
         if (RESET_CYCLE > 0) begin
             repeat (RESET_CYCLE) @(posedge clk);
@@ -279,7 +313,7 @@ module logic_case #(
             #0.1 check_reset_values("two cycles into reset");
             @(negedge clk);
             #2 clear_counts();
-            rst_n = 1'b1;
+            release_reset();
         end
 
         cycles = 0;

@@ -11,12 +11,15 @@ module logic_tb #(
 
     // SETS
     localparam integer SWEEP = 0, ENDS = 1, FINE_STEP = 2, OUTPUT_NOISE = 3, DECISION_NOISE = 4,
-                       LIGHT = 5, RESET = 6, SET_COUNT = 7;
+                       LIGHT = 5, RESET = 6, RELEASE = 7, SET_COUNT = 8;
 
     localparam integer SWEEP_CASES = 1321;   // -66.0 to +66.0 mV in 0.1 mV
     localparam integer NOISE_CASES = 121;    // -60 to +60 mV in 1 mV, for each sign of offset
-    localparam integer RESET_CASES = 28;
-    localparam integer CASES = GROUP == 0 ? SWEEP_CASES + 4 + 5 + 4 * NOISE_CASES + 9 : RESET_CASES;
+    localparam integer RESET_CASES = 30;
+    localparam integer NEAR_EDGE_CASES = 7;  // within 0.1 ns of an edge
+    localparam integer PHASE_CASES = 20;     // across the period
+    localparam integer CASES = GROUP == 0 ? SWEEP_CASES + 4 + 5 + 4 * NOISE_CASES + 9
+                                          : RESET_CASES + NEAR_EDGE_CASES + PHASE_CASES;
 
     localparam real CMP_SIGMA_V = 1.3e-3;   // the specification's limit
     localparam real TIMEOUT_NS  = 1000.0;
@@ -53,7 +56,7 @@ module logic_tb #(
 
     initial begin
         set_names = '{"r5 sweep", "ends", "1 ps step", "r6 output noise", "r6 decision noise",
-                      "light", "reset"};
+                      "light", "reset", "release"};
         for (int set = 0; set < SET_COUNT; set++) begin
             set_cases[set]    = 0;
             set_failures[set] = 0;
@@ -92,6 +95,19 @@ module logic_tb #(
             2:       return 31;
             3:       return 63;
             default: return 0;
+        endcase
+    endfunction
+
+    // Releases about the edge at 15 ns, then every 0.5 ns across a period
+    function automatic real near_edge_release(input integer i);
+        case (i)
+            0:       return 14.9;
+            1:       return 14.95;
+            2:       return 14.99;
+            3:       return 15.0;
+            4:       return 15.01;
+            5:       return 15.05;
+            default: return 15.1;
         endcase
     endfunction
 
@@ -190,8 +206,8 @@ module logic_tb #(
 
     end else begin : resets
         // RESET IN THE SEARCH
-        // Reset is asserted again 1 to 28 cycles after release: in every state of both
-        // searches, at the cycle that raises done, and after it.
+        // Reset is asserted again 1 to 30 cycles after release: in the synchroniser, in
+        // every state of both searches, at the cycle that raises done, and after it.
         for (genvar i = 0; i < RESET_CASES; i++) begin : reset
             logic   finished, in_range;
             integer case_failures, samples;
@@ -200,6 +216,22 @@ module logic_tb #(
                 .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
                 .noise_samples(samples));
             always @(posedge finished) tally(RESET, case_failures, residual, in_range, squares, samples);
+        end
+
+        // RELEASE PHASE
+        // rst_n is released at any phase of clk. In RTL a release at the edge itself
+        // is a race that the simulator's order settles; only a gate-level or timing
+        // view shows a recovery violation, which the flow's recovery check covers.
+        for (genvar i = 0; i < NEAR_EDGE_CASES + PHASE_CASES; i++) begin : release_phase
+            logic   finished, in_range;
+            integer case_failures, samples;
+            real    residual, squares;
+            logic_case #(.LABEL("release"), .OFFSET_V(10.9e-3), .KNOWN_CODE(37),
+                         .RELEASE_NS(i < NEAR_EDGE_CASES ? near_edge_release(i)
+                                                         : 5.25 + 0.5 * (i - NEAR_EDGE_CASES))) trim (
+                .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
+                .noise_samples(samples));
+            always @(posedge finished) tally(RELEASE, case_failures, residual, in_range, squares, samples);
         end
 
     end
