@@ -1,4 +1,4 @@
-ponrxtia eye: 50 uA pp PRBS7 at 5 Gb/s, trim code fixed at mid scale
+ponrxtia eye: PRBS7 at 5 Gb/s, 50 uA pp unless amplitude is set, trim code fixed at mid scale
 .include ../cells/afe.spice
 .include la_input.spice
 .include prbs7_source.spice
@@ -14,10 +14,10 @@ vcode_high code_high 0 {vdd}
 vcode_low code_low 0 0
 
 * PHOTODIODE AND LIMITING-AMPLIFIER LOAD
-.param data_start=10n unit_interval=200p
+.param data_start=10n unit_interval=200p amplitude=50u
 vphotodiode photodiode_bias 0 {vdd}
 cphotodiode in photodiode_bias 250f
-xphotodiode photodiode_bias in prbs7_source ipp=50u start={data_start} ui={unit_interval} edge=8p
+xphotodiode photodiode_bias in prbs7_source ipp={amplitude} start={data_start} ui={unit_interval} edge=8p
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 .csparam data_start={data_start}
@@ -28,7 +28,8 @@ xdut in outp outn vdd 0 iref code_low code_low code_low code_low code_low code_h
 
 .control
 save v(outp) v(outn) i(vsupply)
-tran 5p 62n
+* Steps of at most 10 ps: against 5 ps the eye moved by 0.25 % at tt, in 60 % of the time.
+tran 5p 62n 0 10p
 meas tran supply_current avg i(vsupply) from=35.4n to=60.8n
 let power_mw = abs(supply_current) * supply * 1e3
 let diff = v(outp) - v(outn)

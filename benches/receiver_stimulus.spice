@@ -2,7 +2,8 @@
 * The reference current follows the supply ramp through its own 200 kohm. With
 * the supply at 0 V the operating point converges only through ngspice's
 * transient fallback, which signoff notes. Every figure is read after the ramp.
-.param ramp_end=100n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u trim_stop=760n
+.param ramp_end=100n clock_start=365n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
++ trim_stop=700n
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u)
@@ -10,10 +11,12 @@ rreference vdd iref 200k
 
 * CLOCK AND RESET
 * 100 MHz with 50 ps edges; rising edges at 5 ns past each 10 ns, so the reset
-* release at 400 ns sits half a cycle from either edge. A bench that trims more
-* than once asserts reset again at rearm and rearm2, and releases it at
-* rearm_release and rearm2_release. benches/trim_control.spice runs to trim_stop.
-vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+* release at 400 ns sits half a cycle from either edge. The clock starts a few
+* cycles before the release: every edge costs the transient small steps, and the
+* FSM waits in reset until then. A bench that trims more than once asserts reset
+* again at rearm and rearm2, and releases it at rearm_release and rearm2_release.
+* benches/trim_control.spice runs to trim_stop.
+vclock clock_source 0 pulse(0 {vdd} {clock_start} 50p 50p 4.95n 10n)
 rclock clock_source clock_in 200
 xclock clk clock_in vdd 0 sg13g2_buf_2
 vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+100p} {vdd} {rearm} {vdd} {rearm+100p} 0
@@ -37,3 +40,8 @@ xdut in outp outn vdd 0 iref clk rst_n done receiver
 .csparam rearm2_release={rearm2_release}
 .csparam trim_stop={trim_stop}
 .csparam supply={vdd}
+
+* TOLERANCE
+* Ten times the project's relative tolerance: at tt the trim's readings moved by
+* under 1 uV and its start-up by 0.4 ns, and the run took half the time.
+.options reltol=1e-3

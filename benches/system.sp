@@ -6,15 +6,15 @@ ponrxtia system: power-up, trim, then 50 uA pp PRBS7 at 5 Gb/s
 .include receiver_stimulus.spice
 
 * DATA
-* The data start after done (near 665 ns), with the trim held.
-.param data_start=740n unit_interval=200p
+* The data start after done (near 676 ns), with the trim held.
+.param data_start=720n unit_interval=200p
 xphotodiode photodiode_bias in prbs7_source ipp=50u start={data_start} ui={unit_interval} edge=8p
 .csparam data_start={data_start}
 .csparam unit_interval={unit_interval}
 
 .control
 save v(outp) v(outn) v(done)
-tran 10p 795n
+tran 50p 775n
 let half_supply = supply / 2
 meas tran done_at when v(done)=$&half_supply rise=1
 let diff = v(outp) - v(outn)

@@ -1,6 +1,6 @@
 .control
 save v(outp) v(outn) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.half) v(done)
-tran 50p $&trim_stop
+tran 50p $&trim_stop 0 0.5n
 let diff = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 let code5 = v(xdut.code5)
