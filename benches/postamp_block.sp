@@ -2,6 +2,7 @@ postamp block: differential gain and bandwidth between its real neighbours
 .include ../cells/postamp.spice
 .include ../cells/bias.spice
 .include ../cells/buffer.spice
+.include la_input.spice
 
 * SUPPLY AND BIAS
 vsupply supply 0 {vdd}
@@ -11,28 +12,32 @@ rreference vdd iref 200k
 xbias iref nb pb gb vdd 0 bias
 
 * INPUTS
-* Each input is driven through the frontend's 347 ohm drain resistor at the
-* level of out1.
-vin_p source_p 0 dc 0.9 ac 0.5
-vin_n source_n 0 dc 0.9 ac -0.5
-xrsource_p source_p inp 0 rppd w=2u l=2.4u b=0
-xrsource_n source_n inn 0 rppd w=2u l=2.4u b=0
+* Each input sits where out1 does: R_D from vdd carrying M1's 0.35 mA, drawn here
+* by a copy of M5 from nb, so the pair is biased at the built level at every
+* corner. The test signal is a current into each drain node.
+xrd_p vdd inp 0 rppd w=2u l=2.35u b=0
+xrd_n vdd inn 0 rppd w=2u l=2.35u b=0
+xsink_p inp nb 0 0 sg13_lv_nmos w=35u l=0.5u ng=7
+xsink_n inn nb 0 0 sg13_lv_nmos w=35u l=0.5u ng=7
+iin_p 0 inp dc 0 ac 0.5m
+iin_n 0 inn dc 0 ac -0.5m
 
 * DEVICE UNDER TEST AND ITS LOAD
 xdut inp inn pa_p pa_n vdd 0 nb postamp
 xfollow pa_p pa_n outp outn vdd 0 nb buffer
-cload_p outp 0 100f
-cload_n outn 0 100f
+vlimiter limiter_supply 0 {vdd}
+xlimiter outp outn limiter_supply 0 la_input
 
 .control
-save v(pa_p) v(pa_n) v(xdut.tail)
+save v(pa_p) v(pa_n) v(inp) v(inn) v(xdut.tail)
 op
 let tail_v = v(xdut.tail)
+let input_v = v(inp)
 let outp_v = v(pa_p)
-print tail_v outp_v
+print tail_v input_v outp_v
 
 ac dec 50 10meg 50g
-let gain = mag(v(pa_p) - v(pa_n))
+let gain = mag(v(pa_p) - v(pa_n)) / mag(v(inp) - v(inn))
 meas ac postamp_gain find gain at=100meg
 let threshold = postamp_gain / sqrt(2)
 meas ac bw_hz when gain = threshold fall=1 from=100meg
