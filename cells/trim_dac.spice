@@ -81,15 +81,4 @@ xoff5 in b5n tail5 vss sg13_lv_nmos w=9.6u l=0.13u ng=8  ; 32 units
 xonh ip half tailh vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; half unit at minimum width
 xoffh in halfn tailh vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; mirror of xonh
 
-* WIRE LOADS
-xwire0 tail0 vss cparasitic c=1f
-xwire1 tail1 vss cparasitic c=1f
-xwire2 tail2 vss cparasitic c=2f
-xwire3 tail3 vss cparasitic c=3f
-xwire4 tail4 vss cparasitic c=5f
-xwire5 tail5 vss cparasitic c=8f
-xwireh tailh vss cparasitic c=1f
-xwire_pref pref vss cparasitic c=3f
-xwire_ugate ugate vss cparasitic c=10f
-
 .ends trim_dac
