@@ -69,6 +69,8 @@ Each drawn block has a configuration of its own (signoff/frontend.toml, signoff/
 
 Four planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), and a missing strap via in the post-amplifier (lvs, signoff/postamp.toml). That .ci/run took 27 min 4 s on 8 cores, of which the receiver's spec check took 1265 s and its fault runs 340 s.
 
+The trim DAC has been drawn since that run (layout/trim_dac.tcl), so the receiver's benches now simulate its extracted netlist, and the table above still shows it on the schematic. Its unit sinks form a common-centroid array with the local diode in the middle and dummy units around it, and doc/trim_dac_layout.png shows the block. Its configuration, signoff/trim_dac.toml, has one row on the block alone: the worst of the 63 single steps against their mean step (row dac_dnl, at most 0.5 of a step), read at the post-amplifier's outputs with the bias cell, the post-amplifier and the followers around the DAC, over 8 fixed-seed mismatch samples. It ends in SIGNOFF PASS, and the worst sample gives 0.19. Its planted fault removes the drain via of one of bit 5's units, and row dac_dnl catches it (0.87 to 1.19 of a step). LVS also reports that fault.
+
 ## Interface
 
 The receiver (cells/receiver.spice) has these ports.
@@ -108,7 +110,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` is i
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: frontend (signal and replica input stages), bias, postamp, trim_dac, buffer, comparator, and the hierarchy afe and receiver |
-| layout/ | one Magic Tcl script a drawn block (frontend, postamp), run by `make layout` into build/layout |
+| layout/ | one Magic Tcl script a drawn block (frontend, postamp, trim_dac), run by `make layout` into build/layout |
 | rtl/ | sar_fsm.sv, run inside ngspice through d_cosim |
 | model/ | the real-number model of the receiver, its testbench, and the model bench that fits it |
 | tb/ | the FSM's SystemVerilog benches: the self-checking bench around the model and the reset test |

@@ -48,7 +48,7 @@ One DAC unit moves the differential output by about 1 mV, so the step is about 2
 
 @RUN@
 
-In the last column, "extracted core" means that frontend and postamp are simulated from their extracted layouts and every other block from its schematic with estimated wire loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
+In the last column, "extracted core" means that frontend, postamp and trim_dac are simulated from their extracted layouts and every other block from its schematic with estimated wire loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
 
 @RESULTS@
 
@@ -85,6 +85,8 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 @FIGURE:frontend_layout@
 
 @FIGURE:postamp_layout@
+
+@FIGURE:trim_dac_layout@
 
 ## What changed from the published 90 nm design, and why
 
