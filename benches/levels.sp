@@ -32,9 +32,10 @@ vlimiter limiter_supply 0 pwl(0 0 100n {vdd})
 xlimiter outp outn limiter_supply 0 la_input
 
 * PROBE TWINS
-* Copies of the frontend and post-amplifier devices, each terminal driven from the
-* real node, so that their margins read the same on the schematic and on an
-* extracted core, whose devices are renamed. Sizes as in frontend and postamp.
+* Copies of the frontend, post-amplifier and follower devices, each terminal
+* driven from the real node, so that their margins read the same on the schematic
+* and on an extracted core, whose devices are renamed. Sizes as in frontend,
+* postamp and buffer.
 em1_drain m1_drain 0 xdut.out1 0 1
 em1_gate m1_gate 0 xdut.xfront.g1 0 1
 em1_source m1_source 0 in 0 1
@@ -52,10 +53,19 @@ xpair_twin pair_drain pair_gate pair_source 0 sg13_lv_nmos w=40u l=0.13u ng=8
 etail_drain tail_drain 0 xdut.xpost.tail 0 1
 etail_gate tail_gate 0 xdut.nb 0 1
 xtail_twin tail_drain tail_gate 0 0 sg13_lv_nmos w=300u l=0.5u ng=60
+efollower_drain follower_drain 0 vdd 0 1
+efollower_gate follower_gate 0 xdut.pa_p 0 1
+efollower_source follower_source 0 outp 0 1
+xfollower_twin follower_drain follower_gate follower_source 0 sg13_lv_nmos w=80u l=0.13u ng=8
+esink_p_drain sink_p_drain 0 outp 0 1
+esink_n_drain sink_n_drain 0 outn 0 1
+esink_gate sink_gate 0 xdut.nb 0 1
+xsink_p_twin sink_p_drain sink_gate 0 0 sg13_lv_nmos w=80u l=0.5u ng=16
+xsink_n_twin sink_n_drain sink_gate 0 0 sg13_lv_nmos w=80u l=0.5u ng=16
 
 .control
 save @n.xm1_twin.nsg13_lv_nmos[vds] @n.xm1_twin.nsg13_lv_nmos[vdss] @n.xm2_twin.nsg13_lv_nmos[vds] @n.xm2_twin.nsg13_lv_nmos[vdss] @n.xm5_twin.nsg13_lv_nmos[vds] @n.xm5_twin.nsg13_lv_nmos[vdss] @n.xpair_twin.nsg13_lv_nmos[vds] @n.xpair_twin.nsg13_lv_nmos[vdss]
-save @n.xtail_twin.nsg13_lv_nmos[vds] @n.xtail_twin.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xfp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsp.nsg13_lv_nmos[vdss] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vds] @n.xdut.xfollow.xsn.nsg13_lv_nmos[vdss] v(xdut.xfront.bst) v(in) v(xdut.out1) v(xdut.out1r) v(xdut.xpost.tail) v(xdut.pa_p) v(xdut.pa_n) v(outp) v(outn) v(xdut.xfront.g2) v(xdut.xfront.g1) v(vdd)
+save @n.xtail_twin.nsg13_lv_nmos[vds] @n.xtail_twin.nsg13_lv_nmos[vdss] @n.xfollower_twin.nsg13_lv_nmos[vds] @n.xfollower_twin.nsg13_lv_nmos[vdss] @n.xsink_p_twin.nsg13_lv_nmos[vds] @n.xsink_p_twin.nsg13_lv_nmos[vdss] @n.xsink_n_twin.nsg13_lv_nmos[vds] @n.xsink_n_twin.nsg13_lv_nmos[vdss] v(xdut.xfront.bst) v(in) v(xdut.out1) v(xdut.out1r) v(xdut.xpost.tail) v(xdut.pa_p) v(xdut.pa_n) v(outp) v(outn) v(xdut.xfront.g2) v(xdut.xfront.g1) v(vdd)
 tran 0.5n 300n
 
 * MARGINS ABOVE SATURATION
@@ -74,14 +84,14 @@ let margin_pair_mv = 1e3 * (vds_pair - vdsat_pair)
 meas tran vds_tail find @n.xtail_twin.nsg13_lv_nmos[vds] at=300n
 meas tran vdsat_tail find @n.xtail_twin.nsg13_lv_nmos[vdss] at=300n
 let margin_tail_mv = 1e3 * (vds_tail - vdsat_tail)
-meas tran vds_follower find @n.xdut.xfollow.xfp.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_follower find @n.xdut.xfollow.xfp.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_follower find @n.xfollower_twin.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_follower find @n.xfollower_twin.nsg13_lv_nmos[vdss] at=300n
 let margin_follower_mv = 1e3 * (vds_follower - vdsat_follower)
-meas tran vds_sink_p find @n.xdut.xfollow.xsp.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_sink_p find @n.xdut.xfollow.xsp.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_sink_p find @n.xsink_p_twin.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_sink_p find @n.xsink_p_twin.nsg13_lv_nmos[vdss] at=300n
 let margin_sink_p_mv = 1e3 * (vds_sink_p - vdsat_sink_p)
-meas tran vds_sink_n find @n.xdut.xfollow.xsn.nsg13_lv_nmos[vds] at=300n
-meas tran vdsat_sink_n find @n.xdut.xfollow.xsn.nsg13_lv_nmos[vdss] at=300n
+meas tran vds_sink_n find @n.xsink_n_twin.nsg13_lv_nmos[vds] at=300n
+meas tran vdsat_sink_n find @n.xsink_n_twin.nsg13_lv_nmos[vdss] at=300n
 let margin_sink_n_mv = 1e3 * (vds_sink_n - vdsat_sink_n)
 * M4 is an rppd, so its figure is the drop across it rather than a margin.
 meas tran bst_v find v(xdut.xfront.bst) at=300n

@@ -31,6 +31,10 @@ xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense swap strobe decision a
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 
+* RESISTOR CHECK
+xresistor_check resistor_check 0 0 rppd w=0.5u l=3.8u b=0
+icheck 0 resistor_check dc 0 ac 1
+
 .control
 * REPLICA
 * The photocurrent has almost no gain to out1r, so the replica's noise there is
@@ -79,20 +83,12 @@ let postamp_dac_ua = sqrt(abs(through_postamp_ua^2 - {$frontend_plot}.frontend_u
 let follower_ua = sqrt(abs({$output_plot}.irn_ua^2 - through_postamp_ua^2))
 print postamp_dac_ua follower_ua
 
-* SCHEMATIC BLOCKS
-* Followers and bias stay schematic, so their devices keep their names. The rppd
-* line must be nonzero, which shows that poly resistors make noise in .noise.
-setplot $output_plot
-let noise_follow_fp_ua = "inoise_total_n.xdut.xfollow.xfp.nsg13_lv_nmos "
-let noise_follow_fp_ua = 1e6 * noise_follow_fp_ua
-let noise_follow_fn_ua = "inoise_total_n.xdut.xfollow.xfn.nsg13_lv_nmos "
-let noise_follow_fn_ua = 1e6 * noise_follow_fn_ua
-let noise_follow_sp_ua = "inoise_total_n.xdut.xfollow.xsp.nsg13_lv_nmos "
-let noise_follow_sp_ua = 1e6 * noise_follow_sp_ua
-let noise_follow_sn_ua = "inoise_total_n.xdut.xfollow.xsn.nsg13_lv_nmos "
-let noise_follow_sn_ua = 1e6 * noise_follow_sn_ua
-let noise_bias_filter_ua = "inoise_total_n.xdut.xbias.xrfilter.nr1 "
-let noise_bias_filter_ua = 1e6 * noise_bias_filter_ua
-print noise_follow_fp_ua noise_follow_fn_ua noise_follow_sp_ua noise_follow_sn_ua noise_bias_filter_ua
+* POLY RESISTOR NOISE
+* No device of the drawn blocks keeps its name, so a bench copy of the nb filter
+* resistor shows on its own that rppd makes noise in .noise. It must read near
+* the 5.8 nV/rtHz of 4kTR at 2 kohm, not zero.
+noise v(resistor_check) icheck lin 2 10meg 20meg
+let rppd_noise_nv = 1e9 * onoise_total / sqrt(10e6)
+print rppd_noise_nv
 .endc
 .end

@@ -17,8 +17,4 @@ xpdiode pb pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; 5 uA/um
 xpsource gb pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; 100 uA into the gb diode
 xgbdiode gb gb vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2  ; M2 is 2.7 times wider, so it carries 0.27 mA
 xcgb gb vss cap_cmim w=36.5u l=36.5u  ; 2 pF keeps the two boosters from coupling through gb and their 5 kohm gate resistors
-
-* WIRE LOADS
-xwire_pb pb vss cparasitic c=5f
-xwire_gb gb vss cparasitic c=10f
 .ends bias
