@@ -1,4 +1,4 @@
-comparator offset from a coarse and a fine differential ramp
+comparator offset by a halving search, decision time on q
 
 * SUPPLIES
 vsupply supply 0 {vdd}
@@ -7,19 +7,20 @@ vclock_supply clock_supply 0 {vdd}
 rclock_supply clock_supply vdd_clock 1
 
 * CLOCK
-* 100 MHz with rising edges at 5 ns + n * 10 ns, squared up by a kit buffer
-.param period=10n
-vclock clock_raw 0 pulse(0 {vdd} 5n 50p 50p 4.95n {period})
+* One rising edge at 1 ns, squared up by a kit buffer. The decision run
+* replaces it by five cycles at 100 MHz.
+vclock clock_raw 0 pwl(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0)
 xclock_buffer clk clock_raw vdd_clock 0 sg13g2_buf_2
 
 * INPUTS
-* The difference ramps by one step a cycle over 40 cycles from 20 ns,
-* centred on the parameter center, about common_mode. The receiver's outputs sit
-* at 0.27 V (ss_cold) to 0.47 V (ff_cold). Each side sees 1 kohm into 0.5 pF, as
-* behind a sense gate.
-.param center=0 step=0.4m common_mode=0.35
-vsource_p source_p 0 pwl(0 {common_mode+(center-20*step)/2} 20n {common_mode+(center-20*step)/2} 420n {common_mode+(center+20*step)/2})
-vsource_n source_n 0 pwl(0 {common_mode-(center-20*step)/2} 20n {common_mode-(center-20*step)/2} 420n {common_mode-(center+20*step)/2})
+* The common mode from one source, and the difference from two PWL sources that
+* the control section sets for each run. The receiver's outputs sit at 0.27 V
+* (ss_cold) to 0.47 V (ff_cold). Each side sees 1 kohm into 0.5 pF, as behind a
+* sense gate.
+.param common_mode=0.35
+vcommon common 0 {common_mode}
+vdiff_p source_p common pwl(0 0 1u 0)
+vdiff_n source_n common pwl(0 0 1u 0)
 rsource_p source_p inp 1k
 rsource_n source_n inn 1k
 xhold_p inp 0 cap_cmim w=18.2u l=18.2u
@@ -29,60 +30,119 @@ xhold_n inn 0 cap_cmim w=18.2u l=18.2u
 xdut inp inn clk q vdd 0 comparator
 xdecision_load decision q vdd_clock 0 sg13g2_buf_1
 
-.tran 0.2n 430n
-.save v(q) v(source_p) v(source_n) v(clk) v(xdut.ln) i(vsupply)
+.save v(q) v(clk) v(vdd) i(vsupply)
 
 .control
 
-* COARSE RAMP
-* -8 mV to +8 mV in 0.4 mV steps. q first rises after the decision at edge n,
-* so the trip point lies midway between the inputs sampled at edges n-1 and n.
-run
-meas tran t_flip when v(q)=0.5 rise=1 td=25n
-let edge = floor((t_flip - 5n) / 10n)
-let t_mid = 5n + (edge - 0.5) * 10n
-meas tran v_mid_p find v(source_p) at=$&t_mid
-meas tran v_mid_n find v(source_n) at=$&t_mid
-let coarse = v_mid_p - v_mid_n
-set coarse = "$&coarse"
-if edge < 3
-  echo "Error: the trip point lies below the coarse ramp"
+* OFFSET
+* Each step starts from the operating point with clk low and decides once at
+* 1 ns. q above vdd/2 at the end of the high phase means the difference lies
+* above the trip point.
+* Ten halvings of -8 mV to +8 mV leave 16 uV, finer than the 25 uV steps of a
+* ramp. alter keeps the circuit and its mismatch, so no step reloads the models.
+* Values that outlive a run are kept in variables, because each run starts a
+* plot of its own.
+set low = -8m
+set high = 8m
+repeat 10
+  let middle = ($low + $high) / 2
+  let side = middle / 2
+  set side_p = "$&side"
+  let side = -middle / 2
+  set side_n = "$&side"
+  alter @vdiff_p[pwl] = [ 0 $side_p 1u $side_p ]
+  alter @vdiff_n[pwl] = [ 0 $side_n 1u $side_n ]
+  tran 10p 6n 0 0.1n
+  meas tran q_end find v(q) at=6n
+  meas tran vdd_end find v(vdd) at=6n
+  if q_end gt vdd_end / 2
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
 end
-
-* FINE RAMP
-* 25 uV steps over +/-0.5 mV about the coarse trip point
-alterparam center=$coarse
-alterparam step=25u
-reset
-run
-meas tran t_flip when v(q)=0.5 rise=1 td=25n
-let edge = floor((t_flip - 5n) / 10n)
-let t_mid = 5n + (edge - 0.5) * 10n
-meas tran v_mid_p find v(source_p) at=$&t_mid
-meas tran v_mid_n find v(source_n) at=$&t_mid
-let offset_mv = (v_mid_p - v_mid_n) * 1000
+if $low lt -7.9m | $high gt 7.9m
+  echo "Error: the trip point lies outside the search's -8 mV to +8 mV"
+end
+let trip = ($low + $high) / 2
+let offset_mv = trip * 1000
 print offset_mv
-if edge < 3 | edge > 42
-  echo "Error: the trip point lies outside the fine ramp"
-end
-let above = v_mid_p - v_mid_n + 1m
-set above = "$&above"
+set trip = "$&trip"
+set supply = "$&vdd_end"
 
-* DECISION TIME AND IDLE CURRENT
-* The input is held 1 mV (half a DAC step) past the trip point for one evaluation at 5 ns,
-* timed from the clock edge to the latch output crossing 0.5 V. The clock then
-* stays low, and the supply current is averaged over its last 100 ns.
-alterparam center=$above
-alterparam step=0
-alterparam period=1u
-reset
-tran 0.2n 400n
-meas tran t_clock when v(clk)=0.5 rise=1
-meas tran t_decide when v(xdut.ln)=0.5 rise=1
-let decision_ns = (t_decide - t_clock) * 1e9
-print decision_ns
+* IDLE CURRENT
+* One decision 1 mV above the trip point, then the clock stays low and the
+* supply current is averaged over 300 ns to 400 ns.
+let side = ($trip + 1m) / 2
+set p2 = "$&side"
+let side = -side
+set n2 = "$&side"
+alter @vdiff_p[pwl] = [ 0 $p2 1u $p2 ]
+alter @vdiff_n[pwl] = [ 0 $n2 1u $n2 ]
+tran 10p 400n 0 2n
 meas tran idle_current avg i(vsupply) from=300n to=400n
 let idle_na = abs(idle_current) * 1e9
 print idle_na
+
+* DECISION TIME
+* Five cycles at 100 MHz, the difference changing at each falling clock edge:
+* 1 mV (half a DAC step) below the trip point, above, below, then 0.25 mV above
+* and below. The last four decisions each flip q. Each is timed on q at vdd/2
+* from clk at vdd/2, and the later of rise and fall is printed. A decision that
+* leaves q on the wrong side fails the run. The step limit of 50 ps keeps the
+* times within 0.02 ns of a 10 ps limit.
+let side = ($trip - 1m) / 2
+set p1 = "$&side"
+let side = -side
+set n1 = "$&side"
+let side = ($trip + 0.25m) / 2
+set p4 = "$&side"
+let side = -side
+set n4 = "$&side"
+let side = ($trip - 0.25m) / 2
+set p5 = "$&side"
+let side = -side
+set n5 = "$&side"
+alter @vclock[pwl] = [ 0 0 1n 0 1.05n $supply 6n $supply 6.05n 0 11n 0 11.05n $supply 16n $supply 16.05n 0 21n 0 21.05n $supply 26n $supply 26.05n 0 31n 0 31.05n $supply 36n $supply 36.05n 0 41n 0 41.05n $supply 46n $supply 46.05n 0 ]
+alter @vdiff_p[pwl] = [ 0 $p1 6n $p1 6.1n $p2 16n $p2 16.1n $p1 26n $p1 26.1n $p4 36n $p4 36.1n $p5 ]
+alter @vdiff_n[pwl] = [ 0 $n1 6n $n1 6.1n $n2 16n $n2 16.1n $n1 26n $n1 26.1n $n4 36n $n4 36.1n $n5 ]
+tran 10p 51n 0 50p
+meas tran vdd_level find v(vdd) at=10n
+let half = vdd_level / 2
+set half = "$&half"
+meas tran t_clock_1 when v(clk)=$half rise=2
+meas tran t_clock_2 when v(clk)=$half rise=3
+meas tran t_clock_3 when v(clk)=$half rise=4
+meas tran t_clock_4 when v(clk)=$half rise=5
+meas tran q_1 find v(q) at=20n
+meas tran q_2 find v(q) at=30n
+meas tran q_3 find v(q) at=40n
+meas tran q_4 find v(q) at=50n
+if q_1 lt $half | q_2 gt $half | q_3 lt $half | q_4 gt $half
+  echo "Error: a decision 1 mV or 0.25 mV from the trip point left q on the wrong side"
+else
+  meas tran t_q_1 when v(q)=$half rise=1 td=11n
+  meas tran t_q_2 when v(q)=$half fall=1 td=21n
+  meas tran t_q_3 when v(q)=$half rise=1 td=31n
+  meas tran t_q_4 when v(q)=$half fall=1 td=41n
+  let decision_rise_ns = (t_q_1 - t_clock_1) * 1e9
+  let decision_fall_ns = (t_q_2 - t_clock_2) * 1e9
+  let quarter_rise_ns = (t_q_3 - t_clock_3) * 1e9
+  let quarter_fall_ns = (t_q_4 - t_clock_4) * 1e9
+  let decision_ns = decision_rise_ns
+  if decision_fall_ns gt decision_ns
+    let decision_ns = decision_fall_ns
+  end
+  let decision_quarter_ns = quarter_rise_ns
+  if quarter_fall_ns gt decision_quarter_ns
+    let decision_quarter_ns = quarter_fall_ns
+  end
+  print decision_rise_ns
+  print decision_fall_ns
+  print decision_ns
+  print quarter_rise_ns
+  print quarter_fall_ns
+  print decision_quarter_ns
+end
 .endc
 .end
