@@ -26,7 +26,7 @@ flow:
 # Drawn blocks: one Magic script each, layout/CELL.tcl writing build/layout/CELL.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := frontend postamp
+LAYOUTS := frontend postamp comparator sense
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

@@ -32,13 +32,4 @@ xbuffer_n lnb ln vdd vss sg13g2_inv_1
 * Both inverter outputs sit high through reset, which holds the NAND pair.
 xnand_q q lnb qb vdd vss sg13g2_nand2_1
 xnand_qb qb lpb q vdd vss sg13g2_nand2_1
-
-* WIRE LOADS
-xwire_tail tail vss cparasitic c=5f
-xwire_fp fp vss cparasitic c=3f
-xwire_fn fn vss cparasitic c=3f
-xwire_lp lp vss cparasitic c=3f
-xwire_ln ln vss cparasitic c=3f
-xwire_clkb clkb vss cparasitic c=5f
-xwire_tail_gate tail_gate vss cparasitic c=2f
 .ends comparator
