@@ -30,6 +30,10 @@ xhold_n inn 0 cap_cmim w=18.2u l=18.2u
 xdut inp inn clk q vdd 0 comparator
 xdecision_load decision q vdd_clock 0 sg13g2_buf_1
 
+* Every run starts with q low, as after a decision below the trip point, so a
+* decision that has not resolved by the end of the high phase reads as below.
+.ic v(q)=0 v(xdut.qb)={vdd}
+
 .save v(q) v(clk) v(vdd) i(vsupply)
 
 .control
