@@ -17,4 +17,4 @@ Figures on the extracted comparator (receiver configuration, before q was held l
 
 At ss_hot the comparator does not resolve small inputs within the 5 ns high phase. With the trip point taken as zero at 0.25 V, a 1 mV decision took 4.85 ns to rise and 4.99 ns to fall on q, and the 0.25 mV decision had not moved q at the next edge. The search then puts the trip point where decisions start to finish in time (+1.4 mV with no mismatch), and the decisions 1 mV either side of that point come out wrong, so every ss_hot run is voided, including the offset samples. At ss_cold and 0.45 V the runs are voided the same way.
 
-This is the failure that the old bench hid by timing ln at 0.5 V. It is not mended yet. Faster regeneration is needed at 1.14 V and 85 C, for example a stronger tail or latch NMOS, or output inverters with a lower threshold so that q moves earlier in the regeneration. Each changes the offset budget of doc/notes/comparator-latch-nmos-offset.md and must be rerun over 20 samples.
+This is the failure that the old bench hid by timing ln at 0.5 V. It is not mended yet. Faster regeneration is needed at 1.14 V and 85 C, for example a stronger tail or latch NMOS, or output inverters with a lower threshold so that q moves earlier in the regeneration. Each changes the offset budget described in the note "Comparator offset from the latch NMOS" and must be rerun over 20 samples.
