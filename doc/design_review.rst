@@ -15,22 +15,22 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R1
      - A saturated booster load M4 makes R_B several kilohms, so the input pair's Q is 2 to 5 and the transimpedance peaks by 5 to 10 dB at tt and ff_cold.
      - blocker
-     - M4 is an rppd of 425 ohm. The sizing from L = (Cgs1/gm1)(R_B - 1/gm1) is written beside M2 and M4 in cells/fwdcg.spice. The booster bench gives Q of 0.71 to 0.72 over the four corners on the schematic, below the target of 1 (doc/notes/booster-q-below-target.md).
+     - M4 is a resistor. The first cut used an rppd of 425 ohm and reached Q of only 0.71 to 0.72 (doc/notes/booster-q-below-target.md). As built, M4 is an rppd of 2.8 kohm in cells/frontend.spice, which became possible once M1's gate was AC coupled from bst (R4, R11), and the input pair sits near 5 GHz with a de-embedded Q of 0.87 to 0.96 over the four corners on the drawn core.
      - booster bench prints booster_q, booster_f0_ghz and booster_gain at every corner. The ac bench's peaking_db row holds the loop's stability at every corner.
    * - R2
      - The CG drain pole is co-dominant at 1.4 to 4.4 GHz, so bandwidth falls to 2.2 to 2.9 GHz at ss_hot.
      - blocker
-     - Post-amplifier near gm/ID 9.7 with gain near 1.8, R_D of 347 ohm, every pole derived from device capacitance. The Miller load of the pair puts out1 near 4 GHz rather than the planned 6.5 GHz, which costs the 4.2 GHz target but keeps the 3.0 GHz limit.
+     - Every pole is derived from device capacitance. The first cut had the post-amplifier near gm/ID 9.7 and R_D of 347 ohm. As built, the pair runs at gm/ID 8.3 (1.5 mA a side into 160 ohm, gain near 1.8 on the postamp block bench) and R_D is 340 ohm. The pair's Miller load puts out1 near 4 GHz rather than the planned 6.5 GHz, which costs the 4 GHz stretch row but keeps the 3.0 GHz limit.
      - ac bench prints the out1 and post-amplifier output poles, and gm/ID, Cgg and Cgd of M1 and the pair, at every corner. Row bandwidth.
    * - R3
      - The replica's noise equals the signal stage's, which gives 1.58 uA at ss_hot against 1.5 uA.
      - blocker
-     - The replica's output is low-passed by 2.5 kohm and 2 pF before the post-amplifier (doc/notes/replica-filter-feedthrough.md gives why not 5 kohm and 1 pF).
+     - The replica's output is low-passed by 2.5 kohm and 2 pF before the post-amplifier (doc/notes/replica-filter-feedthrough.md gives why not 5 kohm and 1 pF). As built, the 2 pF is split 1.86 pF to a lagged copy of vdd and 0.14 pF to vss for supply rejection (R10).
      - noise bench prints each device's share and the totals signal_stage_ua, replica_ua and rest_ua at every corner. Row noise.
    * - R4
      - Two stacked V_GS leave M4 30 to 60 mV at ss_cold, so the booster collapses.
      - major
-     - The booster is AC coupled through 1 pF at M2's gate, with gb through 20 kohm. doc/notes/level-plan-ss-cold.md has every margin.
+     - The booster is AC coupled through 1 pF at M2's gate. The first cut biased that gate from gb through 20 kohm. As built, gb feeds it through 5 kohm, and M1's gate is AC coupled too, from bst through 0.6 pF with 20 kohm from vdd, so that the couplings settle within start-up (doc/notes/startup-booster-couplings.md). doc/notes/level-plan-ss-cold.md has the first cut's margins.
      - levels bench, a transient from the supply ramp read at 300 ns, prints the margin above saturation of M1, M2, M5, the follower sinks and the post-amplifier tail, and the drop on M4.
    * - R5
      - The SAR truncates, so the residual is one-sided and reaches 5.2 mV at ss_hot.
@@ -45,12 +45,12 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R7
      - The DAC unit ignored the follower's gain and the pair's ro, so step and range fall short.
      - major
-     - The unit is sized for 1.025 mV at the output from R_L, the pair's ro and the followers' gain of 0.85, which needs about 6.1 uA rather than 7.1 uA. It is copied from a local diode of nine units (doc/notes/dac-unit-on-nb.md).
+     - The unit is sized for 1.025 mV at the output from R_L, the pair's ro and the followers' gain of 0.85. The first cut needed about 6.1 uA a unit. As built, with the post-amplifier's loads at 160 ohm, a unit carries 8.1 uA, copied from a local diode of nine units (doc/notes/dac-unit-on-nb.md, doc/notes/dac-step-after-load-change.md).
      - dac bench prints step_mv, range_mv and follower_gain at tt.
    * - R8
      - The FSM had no strobe or sense output.
      - minor
-     - sar_fsm drives code, half, sense, strobe_en and done, and the strobe is clk through sg13g2_lgcp_1.
+     - sar_fsm drives code, half, sense, swap, strobe_en and done, and the strobe is clk through sg13g2_lgcp_1.
      - system and trim benches run the FSM through d_cosim. The logic bench counts exactly twelve strobes in each trim (six straight, six crossed) and none after done, with the strobe made by a behavioural copy of the latch clock gate. Row logic_bench.
    * - R9
      - The offset read at code 0 includes the DAC's full scale.
