@@ -39,8 +39,8 @@ set ring_gap 0.75
 set ring_w 1.0
 set trunk_pitch 0.8
 set trunk_nets {ugate tail0 tail1 tail2 tail3 tail4 tail5 tailh}
-set band_pitch 7.0
-set band_order {5 4 3 2 1 0 h}
+set switch_order {5 4 3 2 1 0 h}
+set level_pitch 0.6
 set via_grid 0.005
 
 set out_gds build/layout/trim_dac.gds
@@ -203,109 +203,127 @@ foreach net $trunk_nets {
     incr k
 }
 
-# SWITCH BANDS
-# One band a weight, stacked upward: the kit's inverter at the right, its gate
-# wires below the on and off switch, and straps above them (tail, in, ip).
-set band_bottom [expr {$ring_bottom + 0.8}]
-set switch_left [expr {$trunk_left + [llength $trunk_nets] * $trunk_pitch + 1.2}]
-set stack_x [expr {$switch_left - 0.5}]
-set switch_gap 0.8
+# SWITCH ROW
+# The on switches sit left of the centre and the off switches right of it as
+# their mirror image, gates down and strips up. A half's drains meet one short
+# Metal3 bus (ip or in) just above the diffusion. The sources run on up to one
+# Metal2 strap a tail, and the tail takes the long way to its trunk on Metal4.
+set switch_gap 0.5
+set centre_gap 2.0
+set tail_pitch 0.7         ;# Metal4 links at this pitch keep M4 spacing
+set bus_w 0.26
+set inverter_w 1.44
+array set sizes $switch_fingers
 
+# pitch, gate strap, strip top and strip bottom as the generator draws them
 proc switch_geometry {w nf} {
     global switch_l
-    set pitch [expr {$w < 0.3 ? 0.57 : $switch_l + 0.38}]
     if {$w < 0.3} {
-        set bottom -0.015
-        set strip 0.135
-    } else {
-        set bottom [expr {0.095 - $w / 2.0}]
-        set strip 0.095
+        return [list 0.57 -0.235 0.215 0.055 [expr {$nf * 0.57 + 0.3}]]
     }
-    return [list $pitch [expr {$bottom - 0.22}] $strip [expr {$nf * $pitch + 0.3}]]
+    set pitch [expr {$switch_l + 0.38}]
+    return [list $pitch [expr {-0.125 - $w / 2.0}] [expr {0.025 + $w / 2.0}] [expr {0.165 - $w / 2.0}] [expr {$nf * $pitch + 0.3}]]
 }
 
-set widest 0
-foreach {bit size} $switch_fingers {
-    lassign $size w nf
-    lassign [switch_geometry $w $nf] pitch gate strip cell
-    set widest [expr {max($widest, 2 * $cell + $switch_gap)}]
-}
-set ip_x [expr {$switch_left + $widest + 0.8}]
-set in_x [expr {$ip_x + $trunk_pitch}]
-set inverter_x [expr {$in_x + 1.2}]
-set vss_x [expr {$inverter_x + 2.4}]
-set vdd_x [expr {$inverter_x + 3.2}]
-
-array set sizes $switch_fingers
-set band 0
-foreach bit $band_order {
+set switch_left [expr {$trunk_left + [llength $trunk_nets] * $trunk_pitch + 2.0}]
+set stack_x [expr {$switch_left - 1.2}]
+set x $switch_left
+foreach bit $switch_order {
     lassign $sizes($bit) w nf
-    lassign [switch_geometry $w $nf] pitch gate_local strip_local cell
-    set base [expr {$band_bottom + $band * $band_pitch}]
-    set gate_y [expr {$base + 3.5}]
-    set b_y [expr {$base + 1.685}]
-    set bn_y [expr {$base + 2.8}]
-    set tail_y [expr {$base + 5.5}]
-    set in_y [expr {$base + 6.1}]
-    set ip_y [expr {$base + 6.7}]
-    set input [expr {$bit eq "h" ? "half" : "b$bit"}]
-    set tail tail$bit
+    set cell [lindex [switch_geometry $w $nf] 4]
+    set on_x($bit) [expr {$x + $cell / 2.0}]
+    set x [expr {$x + $cell + $switch_gap}]
+}
+set centre_x [expr {$x - $switch_gap + $centre_gap / 2.0}]
+foreach bit $switch_order {
+    set off_x($bit) [expr {2 * $centre_x - $on_x($bit)}]
+}
+set switch_right [expr {2 * $centre_x - $switch_left}]
 
-    # switches, alike
-    set on_x [expr {$switch_left + $cell / 2.0}]
-    set off_x [expr {$on_x + $cell + $switch_gap}]
-    set tail_strips {}
-    foreach side {on off} x [list $on_x $off_x] drain_y [list $ip_y $in_y] {
-        device x${side}$bit sg13_lv_nmos $x [expr {$gate_y - $gate_local}] \
+# inverters at the bottom, then two gate levels a weight, the switches, the
+# buses and the tail straps
+set inverter_y [expr {$ring_bottom + 2.0}]
+set inverter_x [expr {$centre_x - [llength $switch_order] * $inverter_w / 2.0}]
+set level_base [expr {$inverter_y + 4.8}]
+set strip_top [expr {$level_base + (2 * [llength $switch_order] - 1) * $level_pitch + 2.2}]
+set bus_y [expr {$strip_top + 0.2}]
+set tail_base [expr {$bus_y + 1.0}]
+
+set k 0
+foreach bit $switch_order {
+    lassign $sizes($bit) w nf
+    lassign [switch_geometry $w $nf] pitch gate_local top_local bottom_local cell
+    set device_y [expr {$strip_top - $top_local}]
+    set gate_y [expr {$device_y + $gate_local}]
+    set tail tail$bit
+    set tail_y [expr {$tail_base + $k * $tail_pitch}]
+    set level(on) [expr {$level_base + 2 * $k * $level_pitch}]
+    set level(off) [expr {$level(on) + $level_pitch}]
+
+    # switches, mirrored
+    set sources {}
+    foreach side {on off} x [list $on_x($bit) $off_x($bit)] {
+        device x${side}$bit sg13_lv_nmos $x $device_y \
             [list w $w l $switch_l nf $nf topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
-        set strip_y [expr {$gate_y - $gate_local + $strip_local}]
         for {set i 0} {$i <= $nf} {incr i} {
             set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
-            set y [expr {$i % 2 ? $drain_y : $tail_y}]
-            rect metal1 [expr {$sx - 0.13}] $strip_y [expr {$sx + 0.13}] [expr {$y + 0.17}]
-            square via1 $sx $y 0.13
-            if {$i % 2 == 0} {lappend tail_strips $sx}
-            if {$i == 1} {set first_drain($side) $sx}
+            if {($side eq "on" ? $i : $nf - $i) % 2} {
+                rect metal1 [expr {$sx - 0.13}] [expr {$strip_top - 0.1}] [expr {$sx + 0.13}] [expr {$bus_y + 0.17}]
+                stack $sx $bus_y metal1 metal3
+                lappend drains($side) $sx
+            } else {
+                rect metal1 [expr {$sx - 0.13}] [expr {$strip_top - 0.1}] [expr {$sx + 0.13}] [expr {$tail_y + 0.17}]
+                square via1 $sx $tail_y 0.13
+                lappend sources $sx
+            }
         }
-    }
-    set wire_y(on) $b_y
-    set wire_y(off) $bn_y
-    foreach side {on off} x [list $on_x $off_x] {
-        rect metal1 [expr {$x - 0.13}] [expr {$wire_y($side) - 0.17}] [expr {$x + 0.13}] [expr {$gate_y + 0.05}]
-        square via1 $x $wire_y($side) 0.13
+        rect metal1 [expr {$x - 0.13}] [expr {$level($side) - 0.17}] [expr {$x + 0.13}] [expr {$gate_y + 0.05}]
+        square via1 $x $level($side) 0.13
     }
 
-    # straps
+    # tail strap and its link to the trunk
     set half_track [expr {$track_w / 2.0}]
-    rect metal2 [expr {$stack_x - 0.2}] [expr {$tail_y - $half_track}] [expr {[lindex $tail_strips end] + 0.2}] [expr {$tail_y + $half_track}]
-    rect metal2 [expr {$first_drain(on) - 0.2}] [expr {$ip_y - $half_track}] [expr {$ip_x + 0.2}] [expr {$ip_y + $half_track}]
-    rect metal2 [expr {$first_drain(off) - 0.2}] [expr {$in_y - $half_track}] [expr {$in_x + 0.2}] [expr {$in_y + $half_track}]
-    square via2 $ip_x $ip_y 0.13
-    square via2 $in_x $in_y 0.13
-
-    # tail link to the trunk on Metal4
+    rect metal2 [expr {$stack_x - 0.2}] [expr {$tail_y - $half_track}] [expr {[lindex [lsort -real $sources] end] + 0.2}] [expr {$tail_y + $half_track}]
     stack $stack_x $tail_y metal2 metal4
     rect metal4 [expr {$trunk_x($tail) - 0.2}] [expr {$tail_y - 0.2}] [expr {$stack_x + 0.2}] [expr {$tail_y + 0.2}]
     square via3 $trunk_x($tail) $tail_y 0.13
     set link_y($tail) $tail_y
 
-    # inverter and its rails
-    box [grid $inverter_x]um [grid $base]um [grid $inverter_x]um [grid $base]um
-    getcell sg13g2_inv_1 child 0 0 parent [grid $inverter_x]um [grid $base]um
-    rect metal2 [expr {$on_x - 0.2}] [expr {$b_y - $half_track}] [expr {$inverter_x + 0.65}] [expr {$b_y + $half_track}]
-    rect metal2 [expr {$off_x - 0.2}] [expr {$bn_y - $half_track}] [expr {$inverter_x + 1.15}] [expr {$bn_y + $half_track}]
-    square via1 [expr {$inverter_x + 0.4675}] $b_y 0.13
-    square via1 [expr {$inverter_x + 0.97}] $bn_y 0.13
-    rect metal1 [expr {$inverter_x + 1.3}] [expr {$base - 0.22}] [expr {$vss_x + 0.2}] [expr {$base + 0.22}]
-    rect metal1 [expr {$inverter_x + 1.3}] [expr {$base + 3.56}] [expr {$vdd_x + 0.2}] [expr {$base + 4.0}]
-    stack $vss_x $base metal1 metal3
-    stack $vdd_x [expr {$base + 3.78}] metal1 metal3
+    # inverter, input to the on gate and output to the off gate
+    set cell_x [expr {$inverter_x + $k * $inverter_w}]
+    box [grid $cell_x]um [grid $inverter_y]um [grid $cell_x]um [grid $inverter_y]um
+    getcell sg13g2_inv_1 child 0 0 parent [grid $cell_x]um [grid $inverter_y]um
+    set pin(on) [list [expr {$cell_x + 0.4675}] [expr {$inverter_y + 1.685}]]
+    set pin(off) [list [expr {$cell_x + 0.97}] [expr {$inverter_y + 2.8}]]
+    foreach side {on off} x [list $on_x($bit) $off_x($bit)] {
+        lassign $pin($side) pin_x pin_y
+        stack $pin_x $pin_y metal1 metal3
+        rect metal3 [expr {$pin_x - 0.13}] [expr {$pin_y - 0.2}] [expr {$pin_x + 0.13}] [expr {$level($side) + 0.2}]
+        square via2 $pin_x $level($side) 0.13
+        rect metal2 [expr {min($x, $pin_x) - 0.2}] [expr {$level($side) - $half_track}] [expr {max($x, $pin_x) + 0.2}] [expr {$level($side) + $half_track}]
+    }
 
-    set input_y($input) $b_y
-    set input_x($input) [expr {($on_x + $off_x) / 2.0}]
-    incr band
+    set input [expr {$bit eq "h" ? "half" : "b$bit"}]
+    set input_x($input) [expr {($on_x($bit) + [lindex $pin(on) 0]) / 2.0}]
+    set input_y($input) $level(on)
+    incr k
 }
-set band_top [expr {$band_bottom + ($band - 1) * $band_pitch}]
+
+# output buses
+foreach side {on off} {
+    set xs [lsort -real $drains($side)]
+    rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$bus_y - $bus_w / 2.0}] [expr {[lindex $xs end] + 0.2}] [expr {$bus_y + $bus_w / 2.0}]
+    set bus_x($side) [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+}
+
+# inverter rails out to the supply risers
+set vss_x [expr {$switch_right + 2.0}]
+set vdd_x [expr {$vss_x + 0.8}]
+set inverters_right [expr {$inverter_x + [llength $switch_order] * $inverter_w}]
+rect metal1 [expr {$inverters_right - 0.1}] [expr {$inverter_y - 0.22}] [expr {$vss_x + 0.2}] [expr {$inverter_y + 0.22}]
+rect metal1 [expr {$inverters_right - 0.1}] [expr {$inverter_y + 3.56}] [expr {$vdd_x + 0.2}] [expr {$inverter_y + 4.0}]
+stack $vss_x $inverter_y metal1 metal3
+stack $vdd_x [expr {$inverter_y + 3.78}] metal1 metal3
 
 # MIRROR AND REFERENCE
 # Above the array: the nb sink, then the PMOS diode and its copy in one well
@@ -360,12 +378,8 @@ set vss_bar_y [expr {$ring_bottom + $ring_w / 2.0}]
 stack $ring_right_x $vss_bar_y metal1 metal4
 rect metal4 [expr {$ring_right_x - 0.2}] [expr {$vss_bar_y - 0.2}] [expr {$vss_x + 0.2}] [expr {$vss_bar_y + 0.2}]
 square via3 $vss_x $vss_bar_y 0.13
-rect metal3 [expr {$vss_x - 0.2}] [expr {$vss_bar_y - 0.2}] [expr {$vss_x + 0.2}] [expr {$band_top + 0.2}]
-rect metal3 [expr {$vdd_x - 0.2}] [expr {$band_bottom + 3.78 - 0.2}] [expr {$vdd_x + 0.2}] [expr {max($vdd_bar_y, $band_top + 3.78) + 0.2}]
-set band_span [list [expr {$band_bottom + 6.1 - 0.2}] [expr {$band_top + 6.7 + 0.2}]]
-foreach x [list $ip_x $in_x] {
-    rect metal3 [expr {$x - 0.2}] [lindex $band_span 0] [expr {$x + 0.2}] [lindex $band_span 1]
-}
+rect metal3 [expr {$vss_x - 0.2}] [expr {$vss_bar_y - 0.2}] [expr {$vss_x + 0.2}] [expr {$inverter_y + 0.2}]
+rect metal3 [expr {$vdd_x - 0.2}] [expr {$inverter_y + 3.78 - 0.2}] [expr {$vdd_x + 0.2}] [expr {$vdd_bar_y + 0.2}]
 
 # TRACKS
 # Each net's track runs from its first tap to its trunk; vss ends at the ring.
@@ -394,8 +408,8 @@ foreach input {b0 b1 b2 b3 b4 b5 half} {
     port_label $input metal2 $input_x($input) $input_y($input) $index
     incr index
 }
-port_label ip metal3 $ip_x [expr {[lindex $band_span 1] - 0.3}] $index
-port_label in metal3 $in_x [expr {[lindex $band_span 1] - 0.3}] [incr index]
+port_label ip metal3 $bus_x(on) $bus_y $index
+port_label in metal3 $bus_x(off) $bus_y [incr index]
 port_label vdd metal3 $vdd_x $vdd_bar_y [incr index]
 port_label vss metal3 $vss_x $vss_bar_y [incr index]
 port_label nb metal2 $ref_x $nb_y [incr index]
