@@ -210,7 +210,7 @@ foreach net $trunk_nets {
 # Metal2 strap a tail, and the tail takes the long way to its trunk on Metal4.
 set switch_gap 0.5
 set centre_gap 2.0
-set tail_pitch 0.7         ;# Metal4 links at this pitch keep M4 spacing
+set tail_pitch 0.7         ;# leaves 0.3 um between the 0.4 um Metal4 links
 set bus_w 0.26
 set inverter_w 1.44
 array set sizes $switch_fingers

@@ -1,6 +1,6 @@
 # Traps met drawing trim_dac
 
-The trim DAC is drawn as a 15 by 5 array of unit sinks inside a ring of dummy units and a substrate ring, with the switch pairs and the kit's inverters in bands to the right and the local PMOS mirror with the nb sink above the array. The first complete drawing gave one LVS mismatch and eleven DRC errors, all outside the array.
+The trim DAC was first drawn as a 15 by 5 array of unit sinks inside a ring of dummy units and a substrate ring, with the switch pairs and the kit's inverters in bands to the right and the local PMOS mirror with the nb sink above the array. The first complete drawing gave one LVS mismatch and eleven DRC errors, all outside the array.
 
 ## LVS: one inverter's well left floating
 
