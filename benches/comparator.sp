@@ -17,7 +17,8 @@ xclock_buffer clk clock_raw vdd_clock 0 sg13g2_buf_2
 * the control section sets for each run. The receiver's outputs sit at 0.27 V
 * (ss_cold) to 0.47 V (ff_cold). Each side sees 1 kohm into 0.5 pF, as behind a
 * sense gate.
-.param common_mode=0.35
+.param common_mode=0.35 timing=0
+.csparam timing={timing}
 vcommon common 0 {common_mode}
 vdiff_p source_p common pwl(0 0 1u 0)
 vdiff_n source_n common pwl(0 0 1u 0)
@@ -73,6 +74,11 @@ let offset_mv = trip * 1000
 print offset_mv
 set trip = "$&trip"
 set supply = "$&vdd_end"
+
+* TIMING RUNS
+* The offset rows stop here. The decision rows set timing, so that a decision
+* too slow for the high phase voids only their own runs.
+if timing gt 0.5
 
 * IDLE CURRENT
 * One decision 1 mV above the trip point, then the clock stays low and the
@@ -147,6 +153,7 @@ else
   print quarter_rise_ns
   print quarter_fall_ns
   print decision_quarter_ns
+end
 end
 .endc
 .end
