@@ -290,7 +290,7 @@ lappend manifest [list fact booster_run "[run_name booster]; $core" ""]
 
 # LAYOUTS
 # make pictures draws them from the GDS that make layout has just built.
-foreach block {frontend postamp trim_dac} {
+foreach block {frontend postamp trim_dac buffer bias comparator sense} {
     set picture [file join $out ${block}_layout.png]
     if {![file readable $picture]} {
         error "$picture is missing: run make pictures"

@@ -6,7 +6,7 @@ ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive pa
 
 The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind a pair of sense gates that can cross its inputs. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
 
-The input stage with its replica (frontend) and the post-amplifier (postamp) are drawn in Magic from the PDK's device generators, input and replica in common centroid. Every bench that holds them simulates their extracted netlists (capacitance only). The bias, DAC, followers, comparator and sense gates are simulated from their schematics with estimated wire loads, and so are the wires between blocks.
+Every leaf of the receiver is drawn in Magic from the PDK's device generators and the kit's standard cells: the input stage with its replica (frontend, input and replica in common centroid), the post-amplifier (postamp), the trim DAC (trim_dac, a common-centroid array of unit sinks), the followers (buffer), the bias (bias), the comparator (comparator) and the sense gates with their hold capacitors (sense). Every bench simulates their extracted netlists (capacitance only). The wires between blocks are still estimated loads in cells/afe.spice (30 fF on out1 and out1r, 25 fF on pa_p and pa_n, 10 fF on each output, 20 fF on nb and 5 fF on each comparator input), since the receiver is not yet drawn as one macro.
 
 ## Pins
 
@@ -16,8 +16,8 @@ The input stage with its replica (frontend) and the post-amplifier (postamp) are
 | outp, outn | output | common mode @FACT:level_outp_mv@ mV | differential output, DC coupled to the limiting amplifier, whose input pair must be PMOS |
 | vdd, vss | supply | 1.14 to 1.26 V | from the on-chip regulator |
 | iref | input | 100 uA into the pin | reference current for every mirror |
-| clk | input | 0 to vdd, 100 MHz | trim clock. The comparator is strobed from it only during the trim |
-| rst_n | input | 0 to vdd | asserted low. Its rising edge starts the trim, which needs the input dark |
+| clk | input | 0 to vdd, 100 MHz, high for at least 5 ns | trim clock. The comparator is strobed from it only during the trim, and decides within the high phase |
+| rst_n | input | 0 to vdd, asynchronous | asserted low. Its release is synchronised to clk inside the FSM and starts the trim, which needs the input dark |
 | done | output | 0 to vdd | asserted once the trim code is held |
 
 The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (@FACT:levels_run@).
@@ -29,9 +29,9 @@ The levels of in and of the outputs are from the levels bench, 300 ns after a 10
 | Supply | 1.14 to 1.26 V |
 | Temperature | -40 to 85 C |
 | Reference current | 100 uA into iref, which may follow the supply ramp |
-| Trim clock | 100 MHz, rising edges clock the FSM |
+| Trim clock | 100 MHz, rising edges clock the FSM. The high phase must last at least 5 ns, because each comparator decision must end within it (decision on q for 1 mV past the trip point: @RANGE:comparator_decision@ ns at tt and ff_cold; at 1.14 V and 85 C it is near 5 ns and a 0.25 mV decision is not resolved, see Results) |
 | Photodiode | 250 fF. The benches drive it with 8 ps edges |
-| Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, and the model gives 10 and 100 uA pp |
+| Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, and 400 uA pp without a bit error (row overload). The model gives 10 and 100 uA pp |
 | Load | the limiting amplifier's PMOS input pair, about 100 fF on each output |
 
 The figures are held at the following corners. Mismatch rows take 8 fixed-seed samples at each corner (20 for the comparator).
@@ -40,7 +40,7 @@ The figures are held at the following corners. Mismatch rows take 8 fixed-seed s
 
 ## Start-up and trim
 
-The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. The FSM then closes the sense gates and searches the six bits from the MSB, with the half unit on the side that raises outp minus outn. It searches a second time with the comparator's inputs crossed, so that the comparator's offset enters with the opposite sign. It keeps the sum of the two codes plus one as a setting in half units, opens the gates, holds the setting and asserts done. At 100 MHz this takes about 265 ns (26 clock cycles, system bench at tt). The comparator's offset cancels, so the residual offset is within half a step (one DAC unit) plus the effect of noise and of the DAC's mismatch.
+The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. rst_n clears the FSM at once, but its release passes two flops on clk, so the FSM leaves reset on the third rising edge after it. The FSM then closes the sense gates and searches the six bits from the MSB, with the half unit on the side that raises outp minus outn. It searches a second time with the comparator's inputs crossed, so that the comparator's offset enters with the opposite sign. It keeps the sum of the two codes plus one as a setting in half units, opens the gates, holds the setting and asserts done. At 100 MHz this takes about 276 ns from the release (two cycles of synchroniser and 26 of search, system bench at tt). The comparator's offset cancels, so the residual offset is within half a step (one DAC unit) plus the effect of noise and of the DAC's mismatch.
 
 One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt. The offset that the average photocurrent causes is left to the limiting amplifier's own offset loop.
 
@@ -48,7 +48,7 @@ One DAC unit moves the differential output by about 1 mV, so the step is about 2
 
 @RUN@
 
-In the last column, "extracted core" means that frontend, postamp and trim_dac are simulated from their extracted layouts and every other block from its schematic with estimated wire loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
+In the last column, "extracted core" means that every drawn leaf in the bench is simulated from its extracted layout, with the wires between blocks as estimated loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
 
 @RESULTS@
 
@@ -87,6 +87,14 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 @FIGURE:postamp_layout@
 
 @FIGURE:trim_dac_layout@
+
+@FIGURE:buffer_layout@
+
+@FIGURE:bias_layout@
+
+@FIGURE:comparator_layout@
+
+@FIGURE:sense_layout@
 
 ## What changed from the published 90 nm design, and why
 
