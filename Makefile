@@ -58,10 +58,11 @@ bench: all layout
 
 # Each block's shortest bench once at the crossings, outside CI
 CROSSINGS := ss_fast_passives,ff_slow_passives,ff_hot_low,ss_hot_high,ss_cold_high
-CROSSING_BENCHES := booster ac noise supply levels dac comparator trim
+CROSSING_BENCHES := booster ac noise supply levels dac comparator
 crossings: all layout
 	mkdir -p build
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings | tee build/crossings.log
+	$(SIGNOFF) sim crossings/crossings.toml trim --corner $(CROSSINGS) --samples 8 -j 2 --out build/crossings_trim | tee build/crossings_trim.log
 
 # Datasheet, outside CI: fresh curve runs, plots under doc/, and doc/datasheet.md
 # with the results of the run whose values.csv is VALUES. RUN names that run. A run

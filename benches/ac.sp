@@ -18,7 +18,7 @@ rbit3 code_low b3 100
 rbit4 code_low b4 100
 rbit5 code_high b5 100
 rhalf code_low half 100
-rsense code_low sense 100
+rsense code_low sense_on 100
 rswap code_low swap 100
 rstrobe code_low strobe 100
 
@@ -27,7 +27,7 @@ iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense swap strobe decision afe
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 

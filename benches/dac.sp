@@ -28,14 +28,14 @@ rbit3 bit3 b3 100
 rbit4 bit4 b4 100
 rbit5 bit5 b5 100
 rhalf half_source half 100
-rsense sense_source sense 100
+rsense sense_source sense_on 100
 rswap sense_source swap 100
 rstrobe strobe_source strobe 100
 
 * DEVICE UNDER TEST
 .include ../cells/afe.spice
 .include la_input.spice
-xafe in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense swap strobe decision afe
+xafe in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
 
 * LIMITING AMPLIFIER INPUTS
 vlimiter limiter_supply 0 {vdd}

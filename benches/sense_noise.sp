@@ -17,7 +17,7 @@ rbit3 logic_low b3 100
 rbit4 logic_low b4 100
 rbit5 logic_high b5 100
 rhalf logic_low half 100
-rsense logic_high sense 100
+rsense logic_high sense_on 100
 rswap logic_low swap 100
 rstrobe logic_low strobe 100
 
@@ -26,7 +26,7 @@ iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense swap strobe decision afe
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
 cload_p outp 0 100f
 cload_n outn 0 100f
 

@@ -52,7 +52,7 @@ rbit3 drive3 b3 100
 rbit4 drive4 b4 100
 rbit5 drive5 b5 100
 rhalf drive_half half 100
-rsense drive_sense sense 100
+rsense drive_sense sense_on 100
 rswap drive_swap swap 100
 rstrobe drive_strobe strobe 100
 
@@ -61,7 +61,7 @@ iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense swap strobe decision afe
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 
