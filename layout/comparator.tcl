@@ -8,8 +8,12 @@ set latch_n_w 4.0          ;# xlatch_np and xlatch_nn, 2 fingers each
 set latch_n_l 1.0
 set reset_w 1.0
 set reset_l 0.13
-set tail_w 4.0
+set tail_w 6.0
 set tail_l 0.5
+set buffer_n_w 1.5         ;# output inverter pull-down, 2 fingers
+set buffer_n_l 0.13
+set buffer_p_w 0.15        ;# output inverter pull-up
+set buffer_p_l 0.25
 
 # KIT AND SPACING
 set sd_pitch 0.38          ;# finger pitch is l plus this
@@ -186,7 +190,7 @@ snap internal
 # Each differential net rises at the mirror image of its partner's x, so both
 # cross the same straps. lp and ln run the same length whatever they reach.
 set x_f 4.42               ;# fp and fn, over the outer strip of the latch PMOS A units
-set x_l 2.89               ;# lp and ln, over the SR latch inverter inputs
+set x_l 2.89               ;# lp and ln, over the output inverter gates
 set x_tail_gate -3.75
 set x_clkb -5.77
 set x_vss 6.5
@@ -202,19 +206,23 @@ set y_latch_p 17.4
 set y_ntap_mid 20.395      ;# shields the latch gates from the pair's
 set y_pair 25.4
 set y_ntap_top 30.395      ;# shields the pair's gates from tail_gate
-set y_tail 33.4
-set y_ntap_high 36.3
+# The tail row and the top tie move up with the tail width. Left in place, a
+# wider tail's diffusion overlaps both ties and Magic marks the whole well as
+# thick oxide.
+set tail_rise [expr {$tail_w - 4.0}]
+set y_tail [expr {33.4 + $tail_rise / 2.0}]
+set y_ntap_high [expr {36.3 + $tail_rise}]
 set nwell_low 13.7
-set nwell_high 37.0
+set nwell_high [expr {37.0 + $tail_rise}]
+set y_buffer_p 2.56        ;# pull-up, moved by pad_shift to its diffusion at 2.6
+set y_buffer_n -1.25       ;# pull-down below the VSS rail, its gates 0.3 um from the ties' pSD
 
 # STANDARD CELL ROW
 # The p half is to the left of x = 0 and the n half is its mirror image.
 stdcell clock_inv sg13g2_inv_4 -8.16 $y_std
 stdcell tail_delay sg13g2_buf_1 -5.28 $y_std
-stdcell buffer_p sg13g2_inv_1 -3.36 $y_std
 stdcell nand_qb sg13g2_nand2_1 -1.92 $y_std
 stdcell nand_q sg13g2_nand2_1 0.0 $y_std 1
-stdcell buffer_n sg13g2_inv_1 1.92 $y_std 1
 
 # Rails out to the side risers
 rect metal1 [expr {-$x_vdd - 0.3}] [expr {$y_std + 3.56}] [expr {$x_vdd + 0.3}] [expr {$y_std + 4.0}]
@@ -230,18 +238,43 @@ rect metal2 -4.95 [expr {$y_std + 1.55}] -4.65 [expr {$y_std + 2.245}]
 rect metal1 [expr {$x_tail_gate - 0.15}] [expr {$y_std + 2.4}] [expr {$x_tail_gate + 0.07}] [expr {$y_std + 2.8}]
 stack $x_tail_gate [expr {$y_std + 2.6}] metal1 metal3
 
-# lp and ln into the inverters
-foreach side {-1 1} {
-    stack [expr {$side * $x_l}] [expr {$y_std + 1.685}] metal1 metal3
-}
+# OUTPUT INVERTERS
+# Each takes the place of a kit inverter, x = -3.36 to -1.92 and its mirror
+# image. The pull-up sits in the row's well, the 3 um pull-down below the VSS
+# rail, where a row has no room for it. The slot gets its own well and ties.
+set x_buffer 2.64
+set half_pitch [expr {($buffer_p_l + $sd_pitch) / 2.0}]
+set psd_hints {}
+foreach {side net} {-1 lp 1 ln} {
+    set x [expr {$side * $x_buffer}]
+    rect nwell [expr {$x - 0.96}] [expr {$y_std + 1.75}] [expr {$x + 0.96}] [expr {$y_std + 4.17}]
+    lappend psd_hints [expr {$x - 0.79}] [expr {$y_std + 1.76}] [expr {$x + 0.79}] [expr {$y_std + 3.6}]
+    tie p [expr {$x - 0.72}] [expr {$x + 0.72}] $y_std [expr {$x_vss + 0.3}]
+    tie n [expr {$x - 0.72}] [expr {$x + 0.72}] [expr {$y_std + 3.78}] [expr {$x_vdd + 0.3}]
 
-# lpb and lnb from the inverters to the NAND pair
-foreach side {-1 1} {
-    set x_out [expr {$side * 2.39}]
+    mos buffer_${net}_pull_up sg13_lv_pmos $x [expr {$y_std + $y_buffer_p}] $buffer_p_w $buffer_p_l 1 bottom
+    mos buffer_${net}_pull_down sg13_lv_nmos $x [expr {$y_std + $y_buffer_n}] $buffer_n_w $buffer_n_l 2 bottom
+
+    # Pull-up source up to the VDD rail, pull-down sources up to the VSS rail
+    set x_source [expr {$x + $side * $half_pitch}]
+    rect metal1 [expr {$x_source - 0.13}] [expr {$y_std + 2.52}] [expr {$x_source + 0.13}] [expr {$y_std + 3.6}]
+    foreach dx {-0.51 0.51} {
+        rect metal1 [expr {$x + $dx - 0.13}] [expr {$y_std - 0.6}] [expr {$x + $dx + 0.13}] [expr {$y_std - 0.1}]
+    }
+
+    # Gates from the latch output riser
+    stack [expr {$side * $x_l}] [expr {$y_std + 2.13}] metal1 metal3
+    stack [expr {$side * $x_l}] [expr {$y_std - 2.295}] metal1 metal3
+
+    # Output: both drains, then across to the NAND input
+    set x_drain [expr {$x - $side * $half_pitch}]
     set x_in [expr {$side * 0.485}]
-    via via1 metal1 metal2 $x_out [expr {$y_std + 1.1}]
+    via via1 metal1 metal2 $x_drain [expr {$y_std + 2.7}]
+    via via1 metal1 metal2 $x [expr {$y_std - 0.9}]
     via via1 metal1 metal2 $x_in [expr {$y_std + 1.685}]
-    rect metal2 [expr {min($x_out, $x_in) - 0.15}] [expr {$y_std + 0.95}] [expr {max($x_out, $x_in) + 0.15}] [expr {$y_std + 1.25}]
+    rect metal2 [expr {$x_drain - 0.15}] [expr {$y_std + 0.95}] [expr {$x_drain + 0.15}] [expr {$y_std + 2.95}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y_std - 1.15}] [expr {$x + 0.15}] [expr {$y_std + 1.25}]
+    rect metal2 [expr {min($x, $x_in) - 0.15}] [expr {$y_std + 0.95}] [expr {max($x, $x_in) + 0.15}] [expr {$y_std + 1.25}]
     rect metal2 [expr {$x_in - 0.15}] [expr {$y_std + 0.95}] [expr {$x_in + 0.15}] [expr {$y_std + 1.835}]
 }
 
@@ -384,7 +417,7 @@ foreach side {-1 1} {
     set x [expr {$side * $x_f}]
     vertical $x [expr {$y_reset - 0.15}] [expr {$y_pair + 2.55}]
     set x [expr {$side * $x_l}]
-    vertical $x [expr {$y_std + 1.535}] [expr {$ln_gate_p + 0.15}]
+    vertical $x [expr {$y_std - 2.445}] [expr {$ln_gate_p + 0.15}]
     set x [expr {$side * $x_vss}]
     vertical $x [expr {$y_std - 0.15}] [expr {$y_latch_n + 0.15}]
     stack $x $y_std metal1 metal3
@@ -419,6 +452,10 @@ foreach {net x y} [list lp -$x_l $y_ptap ln $x_l $y_ptap fp -$x_f $y_ptap fn $x_
     box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
     label $net c metal3
 }
+
+# The pull-up's pSD is filled out to the kit cells' on both sides, as a kit
+# cell in the slot would have it, to avoid pSD notches.
+property MASKHINTS_PSD $psd_hints
 
 # GDS
 select top cell
