@@ -40,8 +40,3 @@ xdut in outp outn vdd 0 iref clk rst_n done receiver
 .csparam rearm2_release={rearm2_release}
 .csparam trim_stop={trim_stop}
 .csparam supply={vdd}
-
-* TOLERANCE
-* Ten times the project's relative tolerance: at tt the trim's readings moved by
-* under 1 uV and its start-up by 0.4 ns, and the run took half the time.
-.options reltol=1e-3

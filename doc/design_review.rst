@@ -123,7 +123,57 @@ The first cut was reviewed once by running its benches, and benches written for 
      - The comparator bench takes the common mode as a parameter. At ss_hot (1.14 V, 85 C) the PMOS pair does not resolve at 0.5 V, which the outputs never reach there (0.31 V).
      - Project rows comparator_offset_common_mode (0.25 and 0.5 V at ss_cold and ff_cold, 20 samples): 1.19 mV worst (ff_cold, 0.25 V). comparator_decision_low_supply (0.25 and 0.45 V at ss_hot and ss_cold) and comparator_decision (0.25 and 0.5 V at tt and ff_cold): 4.13 ns worst (ss_hot, 0.25 V), within the strobe's 5 ns high phase.
 
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed once by running a clean clone's .ci/run and benches written for that review, and once by reading its netlists, layouts, benches, FSM, model and datasheet. Each finding and its fix follow. Unless a row says otherwise, figures come from the sign-off run named in the README, with every leaf drawn and extracted (capacitance only) and only the wires between blocks estimated in afe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R19
+     - Every flop of sar_fsm reset straight from rst_n, and START's assignments happen on one edge, so a release inside the flops' recovery window could leave the state one edge ahead and keep about +32 mV of offset.
+     - major
+     - rst_n now clears a two-flop synchroniser and every state flop at once, and its release reaches the state flops only through the synchroniser on clk, so the FSM leaves reset on the third rising edge after the release. flow/constraint.sdc no longer assumes a synchronous release: rst_n is a false path, and the state flops' reset pins are timed for recovery and removal against clk.
+     - Logic bench (row logic_bench): 27 releases of rst_n at phases of clk from 0.1 ns before an edge to 0.1 ns after it and every 0.5 ns across the period, each checking that every output leaves reset on the third edge together, and 30 reassertions of reset in every state: 0 failed checks. An RTL simulation settles a release at the edge itself by event order, so it shows the rule but never a recovery race. The flow (rows logic_setup_slack, logic_hold_slack) times that race: recovery slack 8.51 ns (slow) and removal slack 0.12 ns (fast) at the state flops. Neither shows the first synchroniser flop going metastable, which the second flop's whole cycle absorbs.
+   * - R20
+     - The comparator's decision rows timed ln crossing 0.5 V and never checked which way the comparator decided.
+     - major
+     - benches/comparator.sp times q at vdd/2 from clk at vdd/2, one decision 1 mV and one 0.25 mV either side of the trip point, and voids the run when q ends on the wrong side. Timed this way, the drawn comparator missed the 5 ns high phase at ss_hot, so its tail was widened to 6 um and its output inverters were replaced by skewed ones of its own, which switch earlier in the regeneration (doc/notes/comparator-decision-on-q.md has the attempts). The datasheet states a clock high time of at least 5 ns.
+     - Rows comparator_decision, comparator_decision_low_supply and the new comparator_decision_quarter and comparator_decision_quarter_low_supply. Offset rows run the same deck without the timed decisions, so a slow decision voids only a decision row.
+   * - R21
+     - benches/postamp_block.sp biased the pair at the first cut's 0.9 V.
+     - minor
+     - Each input sits at R_D (340 ohm) from vdd, carrying 0.35 mA drawn by a copy of M5 from nb, so the pair is biased at the built out1 level at each corner: 1.045 V at tt, 0.979 V at ss_hot, 1.111 V at ff_cold. The limiting amplifier's input pair is the load.
+     - Row postamp_gain (signoff/postamp.toml): 1.78 at tt, 1.74 at ss_hot, 1.81 at ff_cold, against at least 1.6.
+   * - R22
+     - The crossings' trim ran without mismatch samples, so it never trimmed a real offset.
+     - minor
+     - `make crossings` runs the trim with the 8 fixed-seed samples at each of the five crossings.
+     - doc/notes/crossings.md gives the offsets before and after trim, sample by sample.
+   * - R23
+     - A clean .ci/run took 201 CPU-minutes.
+     - major
+     - The trim benches start the clock 35 ns before the reset release, stop 24 ns after done and limit their step to 0.5 ns rather than 50 ps (a tt trim went from 131 s to 57 s, its readings within 1 uV). A relative tolerance of 1e-3 halved that again, but one mismatch sample at a crossing then stopped on "timestep too small" during the trim, so the benches keep the project's 1e-4. The system bench steps at most 50 ps, the eye bench 10 ps. The comparator's offset is found by ten halvings, and its offset runs skip the timed decisions. No sample, corner or row was dropped.
+     - .ci/run prints its real and user time; the README gives both.
+   * - R24
+     - The first rows of this table showed the first cut's values.
+     - minor
+     - R1 to R8 now state the fix as built, or what replaced it.
+     - reading
+   * - R25
+     - The overload margin fell when M1's current was halved, and no row watched it.
+     - minor
+     - Project row overload: 0 bit errors at 400 uA pp PRBS7 at every corner, from the eye bench at that amplitude (trim code at mid scale), decided against the period mean less the dark level. The average-photocurrent loop is to take it to 600 uA pp.
+     - Row overload: 0 errors at every corner, eyes of 156.7 mV (ss_hot) to 178.5 mV (ss_cold).
+
 Margins
-~~~~~~~
+-------
 
 On the drawn core the binding row with the least margin is bandwidth, 3.21 GHz at ss_hot against 3.0 GHz (7 %). The frontend and post-amplifier are already extracted there, and the wire loads that remain estimated (30 fF on out1 and out1r, 25 fF on pa_p and pa_n) include the pair's gate straps, which the post-amplifier's extraction now holds too, so they err on the high side. Bandwidth barely moves with mismatch. The next smallest margins are start-up (169 ns against 200 ns at ss_cold, sample 7) and the comparator's offset at 0.25 V common mode at ff_cold (1.19 mV sigma against 1.3 mV), which is a project row beyond the specification's own comparator row (0.97 mV at 0.35 V).

@@ -1,6 +1,6 @@
 # ponrxtia
 
-ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It takes a 250 fF photodiode and drives the chip's limiting amplifier differentially with at least 50 dBohm of transimpedance. The input is an active-feedforward common-gate stage (a regulated cascode whose booster gives inductive peaking against the photodiode), with a matched replica as the pseudo-differential reference. A resistively loaded post-amplifier with a 6-bit current-steering trim DAC at its loads drives source followers. At start-up a SystemVerilog successive-approximation FSM nulls the output offset through the DAC, reading a StrongARM comparator on the outputs. It searches twice, the second time with the comparator's inputs crossed by the sense gates, and keeps the sum of the two codes in half units, so the comparator's own offset cancels. The two common-gate stages, the replica's 250 fF and its low-pass form one drawn block, frontend.
+ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It takes a 250 fF photodiode and drives the chip's limiting amplifier differentially with at least 50 dBohm of transimpedance. The input is an active-feedforward common-gate stage (a regulated cascode whose booster gives inductive peaking against the photodiode), with a matched replica as the pseudo-differential reference. A resistively loaded post-amplifier with a 6-bit current-steering trim DAC at its loads drives source followers. At start-up a SystemVerilog successive-approximation FSM nulls the output offset through the DAC, reading a StrongARM comparator on the outputs. It searches twice, the second time with the comparator's inputs crossed by the sense gates, and keeps the sum of the two codes in half units, so the comparator's own offset cancels. Every leaf is drawn in Magic from the kit's device generators and standard cells: the two common-gate stages with the replica's 250 fF and its low-pass (frontend), the post-amplifier, the trim DAC, the followers, the bias, the comparator and the sense gates.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operating conditions, the results of the last sign-off run, the main curves, the layouts, and what changed from the published 90 nm design. A real-number SystemVerilog model of the receiver (model/) is fitted at every corner from that corner's transistor runs and gives the eyes at 10 and 100 uA.
 
@@ -81,8 +81,8 @@ The receiver (cells/receiver.spice) has these ports.
 | outp, outn | output | differential output to the limiting amplifier, DC coupled |
 | vdd, vss | supply | 1.14 to 1.26 V from the on-chip regulator |
 | iref | input | 100 uA reference current into the pin |
-| clk | input | 100 MHz trim clock |
-| rst_n | input | starts the offset trim when it rises, with the input dark |
+| clk | input | 100 MHz trim clock, high for at least 5 ns, in which each comparator decision must end |
+| rst_n | input | asynchronous, asserted low; its release is synchronised to clk inside the FSM and starts the offset trim, with the input dark |
 | done | output | asserted once the trim code is held |
 
 The output common mode is 0.26 to 0.46 V over the corners (row output_common_mode), so the limiting amplifier must have a PMOS input pair. An NMOS pair would be cut off. The benches load each output with such a pair of about 100 fF (benches/la_input.spice). During the trim, with the code at 0, one output falls to about 0.22 V at ss_cold, which only the comparator sees. The comparator resolves over 0.25 to 0.45 V at 1.14 V and 0.25 to 0.5 V at 1.2 and 1.26 V.
@@ -109,8 +109,8 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` is i
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: frontend (signal and replica input stages), bias, postamp, trim_dac, buffer, comparator, and the hierarchy afe and receiver |
-| layout/ | one Magic Tcl script a drawn block (frontend, postamp, trim_dac), run by `make layout` into build/layout |
+| cells/ | one SPICE subcircuit a block: frontend (signal and replica input stages), bias, postamp, trim_dac, buffer, comparator, sense (the sense gates and hold capacitors), and the hierarchy afe and receiver |
+| layout/ | one Magic Tcl script a drawn block (frontend, postamp, trim_dac, buffer, bias, comparator, sense), run by `make layout` into build/layout |
 | rtl/ | sar_fsm.sv, run inside ngspice through d_cosim |
 | model/ | the real-number model of the receiver, its testbench, and the model bench that fits it |
 | tb/ | the FSM's SystemVerilog benches: the self-checking bench around the model and the reset test |
