@@ -12,6 +12,8 @@ The sign-off corners move process, supply, temperature and passives together. We
 
 ## Results
 
+This table is from that first run. The last two sections give the trim over mismatch samples and the benches with every leaf drawn.
+
 | Figure (bench) | ss_fast_passives | ff_slow_passives | ff_hot_low | ss_hot_high | ss_cold_high | Limit |
 |---|---|---|---|---|---|---|
 | Transimpedance, dBohm (ac) | 51.35 | 55.90 | 51.63 | 54.54 | 55.72 | at least 50 |
@@ -41,3 +43,55 @@ Every row that the specification holds at every corner is met at every crossing,
 The run's own printout flags comparator_decision as not measured at ss_fast_passives for that reason, and dac_step and dac_range as missed at the crossings.
 
 After the FSM gained its crossed second search, the trim bench alone was run again at the five crossings (`signoff sim crossings/crossings.toml trim --samples 0` on commit ef455d9). Start-up and the offset after trim came out as in the table above, to the figures shown (39, 142, 60, 131 and 161 ns; 0.45, 0.65, 0.49, 0.57 and 0.59 mV), because without mismatch both searches keep code 31. The other benches were not run again.
+
+## Trim over the mismatch samples
+
+The trim was run again at the five crossings with the 8 fixed-seed mismatch samples that the sign-off uses (`make crossings`, second step: `signoff sim crossings/crossings.toml trim --corner ... --samples 8`), on the receiver with every leaf drawn and extracted, at the commit "Trim benches back at the project's reltol of 1e-4". Both searches now meet real offsets, so the kept codes spread from 27 to 37.
+
+Offset before trim (mV, balanced DAC, signed):
+
+| Sample | ss_fast_passives | ff_slow_passives | ff_hot_low | ss_hot_high | ss_cold_high |
+|---|---|---|---|---|---|
+| 1 | 5.32 | 3.93 | 5.11 | 4.94 | 4.17 |
+| 2 | 7.02 | 12.93 | 7.32 | 8.71 | 11.59 |
+| 3 | 0.34 | -0.33 | 0.19 | -0.13 | -0.23 |
+| 4 | 1.04 | 1.39 | 0.89 | 0.52 | 1.33 |
+| 5 | -0.72 | 0.03 | -0.79 | -1.22 | -0.18 |
+| 6 | 3.61 | 7.01 | 4.00 | 5.24 | 6.59 |
+| 7 | 0.81 | 3.41 | 0.91 | 1.32 | 3.01 |
+| 8 | -5.61 | -9.04 | -6.19 | -8.21 | -8.32 |
+
+Offset after trim (mV, magnitude):
+
+| Sample | ss_fast_passives | ff_slow_passives | ff_hot_low | ss_hot_high | ss_cold_high |
+|---|---|---|---|---|---|
+| 1 | 0.61 | 0.35 | 0.05 | 0.04 | 0.29 |
+| 2 | 0.41 | 0.33 | 1.05 | 0.31 | 0.44 |
+| 3 | 0.09 | 0.95 | 0.29 | 0.68 | 0.79 |
+| 4 | 0.60 | 0.76 | 0.41 | 0.04 | 0.76 |
+| 5 | 0.29 | 0.65 | 0.31 | 0.67 | 0.39 |
+| 6 | 0.27 | 0.27 | 0.24 | 0.32 | 0.48 |
+| 7 | 0.53 | 0.20 | 0.55 | 0.38 | 0.09 |
+| 8 | 0.04 | 1.12 | 0.09 | 1.01 | 1.01 |
+
+Start-up (ns):
+
+| Sample | ss_fast_passives | ff_slow_passives | ff_hot_low | ss_hot_high | ss_cold_high |
+|---|---|---|---|---|---|
+| 1 | 40 | 144 | 65 | 136 | 166 |
+| 2 | 69 | 142 | 61 | 131 | 161 |
+| 3 | 40 | 146 | 61 | 131 | 162 |
+| 4 | 39 | 81 | 33 | 70 | 153 |
+| 5 | 39 | 136 | 32 | 120 | 157 |
+| 6 | 69 | 142 | 32 | 130 | 162 |
+| 7 | 40 | 138 | 33 | 71 | 158 |
+| 8 | 42 | 147 | 34 | 132 | 169 |
+
+The worst trimmed offset is 1.12 mV (ff_slow_passives, sample 8), against 5 mV and the stretch row's 2 mV, and the slowest start-up 169 ns (ss_cold_high, sample 8) against 200 ns. The crossing with the smallest DAC (ss_fast_passives, 1.73 mV a step) trims within 0.61 mV.
+
+## Every leaf drawn
+
+The first step of `make crossings` was also run again on the same commit, with every leaf extracted. Bandwidth is 3.17 GHz at ss_hot_high and 3.40 to 3.48 GHz at the others, transimpedance 51.36 to 55.90 dBohm, noise 0.66 to 0.91 uA, supply rejection -26.5 dB or better and the booster's Q 0.83 to 0.99. The comparator decides 1 mV within 4.25 ns and 0.25 mV within 4.66 ns at every crossing and common mode from 0.25 to 0.45 V. Two cases are outside the rows and are kept here as listed misses:
+
+- At ss_fast_passives and 0.5 V common mode, a 0.25 mV decision takes 5.04 ns, over the 5 ns high phase. The outputs sit near 0.35 V at 1.14 V, so 0.5 V is not reached there, as the earlier note on the PMOS pair's headroom says.
+- The dac bench did not converge at ss_cold_high: ngspice's operating point failed through gmin and source stepping and then in its transient fallback, so that crossing has no DAC step or range. The trim at the same crossing, a transient from the supply ramp, ran in all 8 samples. The DAC rows are judged at tt alone, and no mend was made.
