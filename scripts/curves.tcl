@@ -15,7 +15,7 @@ set config [dict get $options -config]
 set plots [file join $runs plots]
 file mkdir $plots $out
 
-set core "frontend and postamp extracted, other blocks schematic"
+set core "every leaf extracted, wires between blocks estimated"
 
 # The fresh run of one bench under build/datasheet, named for the plot's footer
 proc run_name {bench} {

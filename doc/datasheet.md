@@ -6,7 +6,7 @@ ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive pa
 
 The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind a pair of sense gates that can cross its inputs. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
 
-The input stage with its replica (frontend) and the post-amplifier (postamp) are drawn in Magic from the PDK's device generators, input and replica in common centroid. Every bench that holds them simulates their extracted netlists (capacitance only). The bias, DAC, followers, comparator and sense gates are simulated from their schematics with estimated wire loads, and so are the wires between blocks.
+Every leaf of the receiver is drawn in Magic from the PDK's device generators and the kit's standard cells: the input stage with its replica (frontend, input and replica in common centroid), the post-amplifier (postamp), the trim DAC (trim_dac, a common-centroid array of unit sinks), the followers (buffer), the bias (bias), the comparator (comparator) and the sense gates with their hold capacitors (sense). Every bench simulates their extracted netlists (capacitance only). The wires between blocks are still estimated loads in cells/afe.spice (30 fF on out1 and out1r, 25 fF on pa_p and pa_n, 10 fF on each output, 20 fF on nb and 5 fF on each comparator input), since the receiver is not yet drawn as one macro.
 
 ## Pins
 
@@ -16,11 +16,11 @@ The input stage with its replica (frontend) and the post-amplifier (postamp) are
 | outp, outn | output | common mode 260 to 456 mV | differential output, DC coupled to the limiting amplifier, whose input pair must be PMOS |
 | vdd, vss | supply | 1.14 to 1.26 V | from the on-chip regulator |
 | iref | input | 100 uA into the pin | reference current for every mirror |
-| clk | input | 0 to vdd, 100 MHz | trim clock. The comparator is strobed from it only during the trim |
-| rst_n | input | 0 to vdd | asserted low. Its rising edge starts the trim, which needs the input dark |
+| clk | input | 0 to vdd, 100 MHz, high for at least 5 ns | trim clock. The comparator is strobed from it only during the trim, and decides within the high phase |
+| rst_n | input | 0 to vdd, asynchronous | asserted low. Its release is synchronised to clk inside the FSM and starts the trim, which needs the input dark |
 | done | output | 0 to vdd | asserted once the trim code is held |
 
-The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-23, signoff 1.6c, commit ef455d9; frontend and postamp extracted, other blocks schematic).
+The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-23, signoff 1.6c, commit 1770f4f; every leaf extracted, wires between blocks estimated).
 
 ## Operating conditions
 
@@ -29,9 +29,9 @@ The levels of in and of the outputs are from the levels bench, 300 ns after a 10
 | Supply | 1.14 to 1.26 V |
 | Temperature | -40 to 85 C |
 | Reference current | 100 uA into iref, which may follow the supply ramp |
-| Trim clock | 100 MHz, rising edges clock the FSM |
+| Trim clock | 100 MHz, rising edges clock the FSM. The high phase must last at least 5 ns, because each comparator decision must end within it (decision on q for 1 mV either side of the trip point: 2.08 to 2.97 ns at tt and ff_cold, 3.47 to 4.05 ns at 1.14 V; for 0.25 mV: 3.9 to 4.63 ns at 1.14 V) |
 | Photodiode | 250 fF. The benches drive it with 8 ps edges |
-| Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, and the model gives 10 and 100 uA pp |
+| Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, and 400 uA pp without a bit error (row overload). The model gives 10 and 100 uA pp |
 | Load | the limiting amplifier's PMOS input pair, about 100 fF on each output |
 
 The figures are held at the following corners. Mismatch rows take 8 fixed-seed samples at each corner (20 for the comparator).
@@ -45,56 +45,59 @@ The figures are held at the following corners. Mismatch rows take 8 fixed-seed s
 
 ## Start-up and trim
 
-The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. The FSM then closes the sense gates and searches the six bits from the MSB, with the half unit on the side that raises outp minus outn. It searches a second time with the comparator's inputs crossed, so that the comparator's offset enters with the opposite sign. It keeps the sum of the two codes plus one as a setting in half units, opens the gates, holds the setting and asserts done. At 100 MHz this takes about 265 ns (26 clock cycles, system bench at tt). The comparator's offset cancels, so the residual offset is within half a step (one DAC unit) plus the effect of noise and of the DAC's mismatch.
+The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. rst_n clears the FSM at once, but its release passes two flops on clk, so the FSM leaves reset on the third rising edge after it. The FSM then closes the sense gates and searches the six bits from the MSB, with the half unit on the side that raises outp minus outn. It searches a second time with the comparator's inputs crossed, so that the comparator's offset enters with the opposite sign. It keeps the sum of the two codes plus one as a setting in half units, opens the gates, holds the setting and asserts done. At 100 MHz this takes about 276 ns from the release (two cycles of synchroniser and 26 of search, system bench at tt). The comparator's offset cancels, so the residual offset is within half a step (one DAC unit) plus the effect of noise and of the DAC's mismatch.
 
 One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt. The offset that the average photocurrent causes is left to the limiting amplifier's own offset loop.
 
 ## Results
 
-The figures below are those of the run ".ci/run on a fresh clone of commit ef455d9, signoff run signoff/ponrxtia.toml" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-23, signoff 1.6c). Its verdict was SIGNOFF PASS.
+The figures below are those of the run "signoff run signoff/ponrxtia.toml in the .ci/run of a fresh clone of commit 7d03aab on 2026-12-23, ending SIGNOFF PASS" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-23, signoff 1.6c). Its verdict was SIGNOFF PASS.
 
-In the last column, "extracted core" means that frontend and postamp are simulated from their extracted layouts and every other block from its schematic with estimated wire loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
+In the last column, "extracted core" means that every drawn leaf in the bench is simulated from its extracted layout, with the wires between blocks as estimated loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
 
 | Figure | Limit | Worst | Unit | Where | Range over the run | Status | Simulated from |
 |---|---|---|---|---|---|---|---|
 | Differential transimpedance, midband | at least 50 | 53.1 | dBohm | ff_cold | 53.1 to 55.4 | met | extracted core |
-| Differential -3 dB bandwidth | at least 3 | 3.2 | GHz | ss_hot | 3.2 to 4.01 | met | extracted core |
-| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.258 | dB | ss_cold | 0.188 to 0.258 | met | extracted core |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.808 | uA | ss_hot | 0.648 to 0.808 | met | extracted core |
-| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.8 | mV | ff_cold | 21.8 to 28.2 | met | extracted core |
+| Differential -3 dB bandwidth | at least 3 | 3.08 | GHz | ss_hot | 3.08 to 3.87 | met | extracted core |
+| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.252 | dB | ss_cold | 0.184 to 0.252 | met | extracted core |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.823 | uA | ss_hot | 0.658 to 0.823 | met | extracted core |
+| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.8 | mV | ff_cold | 21.8 to 28.4 | met | extracted core |
 | Supply power while receiving | at most 18 | 8.35 | mW | tt | 8.35 | met | extracted core |
 | Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | met | extracted core |
 | Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | met | extracted core |
-| Settling after the supply ramp, before reset is released | at most 200 | 169 | ns | ss_cold sample 7 | 73.1 to 169 | met | extracted core |
-| Differential output offset after trim, magnitude | at most 5 | 1.08 | mV | ff_cold sample 2 | 0.0342 to 1.08 | met | extracted core |
-| Differential output offset before trim, signed | no limit | 12.6 | mV | ss_cold sample 8 | -7.78 to 12.6 | measured (stretch) | extracted core |
-| Comparator input-referred offset, sigma | at most 1.3 | 0.974 | mV | ff_cold, sigma of 20 samples | 0.58 to 0.974 | met | schematic |
+| Settling after the supply ramp, before reset is released | at most 200 | 167 | ns | ss_cold sample 8 | 73.6 to 167 | met | extracted core |
+| Differential output offset after trim, magnitude | at most 5 | 1.1 | mV | ff_cold sample 2 | 0.00183 to 1.1 | met | extracted core |
+| Differential output offset before trim, signed | no limit | 11.3 | mV | ss_cold sample 2 | -7.71 to 11.3 | measured (stretch) | extracted core |
+| Comparator input-referred offset, sigma | at most 1.3 | 0.954 | mV | ff_cold, sigma of 20 samples | 0.776 to 0.954 | met | extracted core |
 | Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.05 | mV | tt | 2.05 | met | extracted core |
 | Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.7 | mV | tt | 64.7 | met | extracted core |
-| Model bandwidth against the transistors, magnitude of the error | at most 10 | 5 | % | ss_cold | 4.12 to 5 | met | model |
+| Model bandwidth against the transistors, magnitude of the error | at most 10 | 4.98 | % | ss_cold | 4.18 to 4.98 | met | model |
 | Failed checks of the FSM's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
 | Unknown FSM outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
-| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.8 | ns | tt | 2.8 | met | routed FSM |
-| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.0668 | ns | tt | 0.0668 | met | routed FSM |
+| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.53 | ns | tt | 2.53 | met | routed FSM |
+| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.0675 | ns | tt | 0.0675 | met | routed FSM |
 | Routing and DRC violations of the routed FSM | at most 0 | 0 |  | tt | 0 | met | routed FSM |
-| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.08 | mV | ff_cold sample 2 | 0.0342 to 1.08 | met (stretch) | extracted core |
-| Differential -3 dB bandwidth (stretch) | at least 4 | 3.2 | GHz | ss_hot | 3.2 to 4.01 | missed (stretch) | extracted core |
-| Model eye height, 10 uA pp PRBS7 | no limit | 4.03 | mV | ss_cold | 2.83 to 4.03 | measured (stretch) | model |
-| Model eye height, 100 uA pp PRBS7 | no limit | 56.8 | mV | ss_cold | 42.9 to 56.8 | measured (stretch) | model |
+| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.1 | mV | ff_cold sample 2 | 0.00183 to 1.1 | met (stretch) | extracted core |
+| Differential -3 dB bandwidth (stretch) | at least 4 | 3.08 | GHz | ss_hot | 3.08 to 3.87 | missed (stretch) | extracted core |
+| Model eye height, 10 uA pp PRBS7 | no limit | 4.08 | mV | ss_cold | 2.87 to 4.08 | measured (stretch) | model |
+| Model eye height, 100 uA pp PRBS7 | no limit | 56.9 | mV | ss_cold | 43 to 56.9 | measured (stretch) | model |
 | Q of the input pair set by the booster loop | at most 1.3 | 0.961 |  | ss_cold | 0.871 to 0.961 | met | extracted core |
-| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28 | dB | ss_hot | -30.6 to -28 | met | extracted core |
+| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28.4 | dB | ss_hot | -30.9 to -28.4 | met | extracted core |
 | Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 260 | mV | ss_cold | 260 to 456 | met | extracted core |
 | M1 drain-source voltage above saturation, from power-up | at least 0 | 313 | mV | tt | 313 to 408 | met | extracted core |
 | Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 282 | mV | ss_hot | 282 to 491 | met | extracted core |
 | Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 78.6 | mV | ss_hot | 78.6 to 296 | met | extracted core |
 | Follower sink drain-source voltage above saturation, from power-up | at least 0 | 89 | mV | ss_hot | 89 to 299 | met | extracted core |
-| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.553 | mV | ff_cold | 0.527 to 0.553 | met | extracted core |
+| Bit errors in a PRBS7 period at 400 uA pp, trim code fixed at mid scale (a peak above M1's 0.35 mA cuts M1 off) | at most 0 | 0 |  | tt amplitude=400u | 0 | met | extracted core |
+| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.553 | mV | ff_cold | 0.528 to 0.553 | met | extracted core |
 | Kept DAC setting against the null predicted from dark readings, half units beyond one, 20 uA and a case three quarters between codes | at most 0 | 0 |  | tt | 0 | met | extracted core |
-| Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.19 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.423 to 1.19 | met | schematic |
-| Comparator decision time for 1 mV (half a DAC step) past its trip point, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.13 | ns | ss_hot common_mode=0.25 | 3.43 to 4.13 | met | schematic |
-| Comparator decision time for 1 mV (half a DAC step) past its trip point, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 3.14 | ns | tt common_mode=0.25 | 2.19 to 3.14 | met | schematic |
-| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.169 | mV | ss_hot | 0.153 to 0.169 | met | extracted core |
-| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.821 |  | ss_cold | 0.821 to 0.829 | met | model |
+| Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.12 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.694 to 1.12 | met | extracted core |
+| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.05 | ns | ss_hot common_mode=0.25 timing=1 | 3.47 to 4.05 | met | extracted core |
+| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; a decision left on the wrong side voids the run | at most 5 | 4.63 | ns | ss_hot common_mode=0.25 timing=1 | 3.9 to 4.63 | met | extracted core |
+| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 2.97 | ns | tt common_mode=0.25 timing=1 | 2.08 to 2.97 | met | extracted core |
+| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.32 | ns | tt common_mode=0.25 timing=1 | 2.33 to 3.32 | met | extracted core |
+| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.167 | mV | ss_hot | 0.152 to 0.167 | met | extracted core |
+| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.786 |  | ss_cold | 0.786 to 0.807 | met | model |
 
 ## Curves
 
@@ -104,13 +107,13 @@ The curves come from bench runs that `make datasheet` starts afresh, at the corn
 
 ![transimpedance](transimpedance.png)
 
-Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml ac, 2026-12-23, signoff 1.6c, commit ef455d9).
+Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, every leaf extracted, wires between blocks estimated; signoff sim signoff/ponrxtia.toml ac, 2026-12-23, signoff 1.6c, commit 1770f4f).
 
 ### Input-referred noise
 
 ![input_noise](input_noise.png)
 
-Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml noise, 2026-12-23, signoff 1.6c, commit ef455d9).
+Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, every leaf extracted, wires between blocks estimated; signoff sim signoff/ponrxtia.toml noise, 2026-12-23, signoff 1.6c, commit 1770f4f).
 
 The noise is from .noise. ngspice's devices are silent in a transient, so the eyes below carry no noise.
 
@@ -118,39 +121,59 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 
 ![eye_tt](eye_tt.png)
 
-Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.3 mV (eye bench, frontend and postamp extracted, other blocks schematic; signoff sim signoff/ponrxtia.toml eye, 2026-12-23, signoff 1.6c, commit ef455d9).
+Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.4 mV (eye bench, every leaf extracted, wires between blocks estimated; signoff sim signoff/ponrxtia.toml eye, 2026-12-23, signoff 1.6c, commit 1770f4f).
 
 ### Eyes from the model
 
 ![eye_model_10ua](eye_model_10ua.png)
 
-Eye of the real-number model at tt for 10 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 3.11 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit ef455d9).
+Eye of the real-number model at tt for 10 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 3.13 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit 1770f4f).
 
 ![eye_model_100ua](eye_model_100ua.png)
 
-Eye of the real-number model at tt for 100 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 46.60 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit ef455d9).
+Eye of the real-number model at tt for 100 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 46.83 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit 1770f4f).
 
 ### Offset over the mismatch samples
 
 ![offsets](offsets.png)
 
-Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, frontend and postamp extracted, other blocks schematic; .ci/run on a fresh clone of commit ef455d9, signoff run signoff/ponrxtia.toml).
+Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, every leaf extracted, wires between blocks estimated; signoff run signoff/ponrxtia.toml in the .ci/run of a fresh clone of commit 7d03aab on 2026-12-23, ending SIGNOFF PASS).
 
 ### Layout
 
 ![frontend_layout](frontend_layout.png)
 
-Drawn layout of frontend, as extracted for every bench (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-23, commit ef455d9).
+Drawn layout of frontend, as extracted for every bench (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
 
 ![postamp_layout](postamp_layout.png)
 
-Drawn layout of postamp, as extracted for every bench (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-23, commit ef455d9).
+Drawn layout of postamp, as extracted for every bench (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+
+![trim_dac_layout](trim_dac_layout.png)
+
+Drawn layout of trim_dac, as extracted for every bench (layout/trim_dac.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+
+![buffer_layout](buffer_layout.png)
+
+Drawn layout of buffer, as extracted for every bench (layout/buffer.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+
+![bias_layout](bias_layout.png)
+
+Drawn layout of bias, as extracted for every bench (layout/bias.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+
+![comparator_layout](comparator_layout.png)
+
+Drawn layout of comparator, as extracted for every bench (layout/comparator.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+
+![sense_layout](sense_layout.png)
+
+Drawn layout of sense, as extracted for every bench (layout/sense.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
 
 ## What changed from the published 90 nm design, and why
 
 The input stage follows M. Dolatshahi, S. M. Mirsanei, M. Amirkhan Dehkordi and S. Zohoori, "Investigation of the Effect of Adding an Active Feedforward Network with an Inductive Behavior to a Common-Gate Topology as a Transimpedance Amplifier for Wide-Band and Low-Power Communication Applications", Journal of Nonlinear Systems in Electrical Engineering, vol. 6, no. 2, 2019 (the paper's own English title; its body is in Persian, and its section titles are given here in translation). Section 2, "Proposed circuit", derives the booster's inductance L = (Cgs1/gm1)[(ro2||ro4) - 1/gm1], where ro2||ro4 is the booster's load R_B. Section 3, "Simulation results", gives the 90 nm figures quoted below.
 
-The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-23, signoff 1.6c, commit ef455d9; frontend and postamp extracted, other blocks schematic).
+The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-23, signoff 1.6c, commit 1770f4f; every leaf extracted, wires between blocks estimated).
 
 | Figure | Published, 90 nm (Section 3) | ponrxtia |
 |---|---|---|
@@ -158,11 +181,11 @@ The published design is a single common-gate stage with a transistor load, which
 | Supply | 1 V | 1.14 to 1.26 V (1.2 V at tt) |
 | Photodiode | 250 fF | 250 fF |
 | Transimpedance | 41 dBohm, one stage | 53.7 dBohm differential at tt |
-| Bandwidth | 8.75 GHz | 3.2 to 4.01 GHz |
+| Bandwidth | 8.75 GHz | 3.08 to 3.87 GHz |
 | Power | 5.8 mW | 8.35 mW at tt, whole receiver |
-| Input-referred noise | 1.44 uA rms up to 10 GHz | 0.761 uA rms from 1 MHz to 3 GHz at tt |
+| Input-referred noise | 1.44 uA rms up to 10 GHz | 0.773 uA rms from 1 MHz to 3 GHz at tt |
 | Input resistance | 39.8 ohm | 40.5 to 53.6 ohm at 100 MHz |
-| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.188 to 0.258 dB, a low-frequency shelf (see below) |
+| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.184 to 0.252 dB, a low-frequency shelf (see below) |
 | Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of 0.871 to 0.961, f0 of 4.54 to 5.38 GHz |
 
 The Q of the published pair is our reading of those poles (the magnitude over twice the real part), as the paper gives them. The paper gives no peaking figure in its text, only the frequency of the peak.
@@ -189,4 +212,4 @@ The published stage runs from 1 V. ponrxtia takes 1.14 to 1.26 V from the chip's
 
 In the published design R_B is ro2||ro4 of two saturated transistors. The design review worked out that in this kit such a load makes R_B several kilohms, the pair's Q 2 to 5 and the peaking 5 to 10 dB (design review, R1). Here R_B is a 2.8 kohm rppd and M2 carries 0.27 mA, so the booster's gain A is 4.94 to 5.96 and the input pair sits at 4.54 to 5.38 GHz with Q of 0.871 to 0.961. The booster bench reads the pair de-embedded from the out1 pole, as the note "Booster Q below its target" describes. The pair's rise holds the response up near the out1 pole (design review, R11), rather than extending a single stage to 8.75 GHz.
 
-The peaking row reads 0.188 to 0.258 dB. That figure is a shelf at 13.8 to 20 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz the response rises at most 0.0283 dB above midband at any corner (ac bench, curve runs), so the booster loop is well damped with the photodiode and the post-amplifier's load.
+The peaking row reads 0.184 to 0.252 dB. That figure is a shelf at 13.8 to 20 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz the response rises at most -0.0208 dB above midband at any corner (ac bench, curve runs), so the booster loop is well damped with the photodiode and the post-amplifier's load.

@@ -29,7 +29,7 @@ The levels of in and of the outputs are from the levels bench, 300 ns after a 10
 | Supply | 1.14 to 1.26 V |
 | Temperature | -40 to 85 C |
 | Reference current | 100 uA into iref, which may follow the supply ramp |
-| Trim clock | 100 MHz, rising edges clock the FSM. The high phase must last at least 5 ns, because each comparator decision must end within it (decision on q for 1 mV past the trip point: @RANGE:comparator_decision@ ns at tt and ff_cold; at 1.14 V and 85 C it is near 5 ns and a 0.25 mV decision is not resolved, see Results) |
+| Trim clock | 100 MHz, rising edges clock the FSM. The high phase must last at least 5 ns, because each comparator decision must end within it (decision on q for 1 mV either side of the trip point: @RANGE:comparator_decision@ ns at tt and ff_cold, @RANGE:comparator_decision_low_supply@ ns at 1.14 V; for 0.25 mV: @RANGE:comparator_decision_quarter_low_supply@ ns at 1.14 V) |
 | Photodiode | 250 fF. The benches drive it with 8 ps edges |
 | Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, and 400 uA pp without a bit error (row overload). The model gives 10 and 100 uA pp |
 | Load | the limiting amplifier's PMOS input pair, about 100 fF on each output |
