@@ -146,7 +146,7 @@ The drawn core was reviewed once by running a clean clone's .ci/run and benches 
      - The comparator's decision rows timed ln crossing 0.5 V and never checked which way the comparator decided.
      - major
      - benches/comparator.sp times q at vdd/2 from clk at vdd/2, one decision 1 mV and one 0.25 mV either side of the trip point, and voids the run when q ends on the wrong side. Timed this way, the drawn comparator missed the 5 ns high phase at ss_hot, so its tail was widened to 6 um and its output inverters were replaced by skewed ones of its own, which switch earlier in the regeneration (doc/notes/comparator-decision-on-q.md has the attempts). The datasheet states a clock high time of at least 5 ns.
-     - Rows comparator_decision, comparator_decision_low_supply and the new comparator_decision_quarter and comparator_decision_quarter_low_supply. Offset rows run the same deck without the timed decisions, so a slow decision voids only a decision row.
+     - Rows comparator_decision, comparator_decision_low_supply and the new comparator_decision_quarter and comparator_decision_quarter_low_supply. Worst on the extracted comparator: 4.05 ns for 1 mV and 4.63 ns for 0.25 mV (ss_hot, 0.25 V), 2.97 and 3.32 ns at tt. Offset rows run the same deck without the timed decisions, so a slow decision voids only a decision row; the offset sigma is 0.95 mV worst (ff_cold).
    * - R21
      - benches/postamp_block.sp biased the pair at the first cut's 0.9 V.
      - minor
@@ -176,4 +176,4 @@ The drawn core was reviewed once by running a clean clone's .ci/run and benches 
 Margins
 -------
 
-On the drawn core the binding row with the least margin is bandwidth, 3.21 GHz at ss_hot against 3.0 GHz (7 %). The frontend and post-amplifier are already extracted there, and the wire loads that remain estimated (30 fF on out1 and out1r, 25 fF on pa_p and pa_n) include the pair's gate straps, which the post-amplifier's extraction now holds too, so they err on the high side. Bandwidth barely moves with mismatch. The next smallest margins are start-up (169 ns against 200 ns at ss_cold, sample 7) and the comparator's offset at 0.25 V common mode at ff_cold (1.19 mV sigma against 1.3 mV), which is a project row beyond the specification's own comparator row (0.97 mV at 0.35 V).
+With every leaf drawn and extracted (CI run of commit 7d03aab), the binding row with the least margin is bandwidth, 3.08 GHz at ss_hot against 3.0 GHz (2.7 %). Drawing the followers cost 1.4 % and the DAC's output wiring 2.6 % once it was shortened to 6 fF a side (doc/notes/trim-dac-output-wiring.md). We take this as enough for now for three reasons: bandwidth barely moves with mismatch, the crossings give 3.17 GHz or more, and the wire loads still estimated in afe (25 fF on pa_p and pa_n, 30 fF on out1 and out1r) include the gate and drain straps that the extracted leaves now carry themselves, so they err on the high side. The planned change of topology around out1 and the post-amplifier is what widens it. The next smallest margins are the comparator's 0.25 mV decision at ss_hot (4.63 ns against the 5 ns high phase, a project row), the comparator's offset at 0.25 V common mode at ff_cold (1.12 mV sigma against 1.3 mV, a project row beyond the specification's own comparator row, which reads 0.95 mV) and start-up (167 ns against 200 ns at ss_cold, sample 8).

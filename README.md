@@ -22,54 +22,69 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operatin
 
 ## Results
 
-The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/run made on 2026-12-23 in a fresh clone of commit ef455d9 (signoff 1.6c, `signoff run signoff/ponrxtia.toml`, ending SIGNOFF PASS). frontend and postamp are drawn (layout/, `make layout`), and every bench simulates their extracted netlists (capacitance only). The other blocks (bias, buffer, trim_dac, comparator and the sense gates) are simulated from their schematics with estimated wire loads, and so are the wires between blocks. signoff's status column says "on the schematic" for that reason. The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each. The last rows are the project's own, on the design figures that the specification's rows rest on.
+The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/run made on 2026-12-23 in a fresh clone of commit 7d03aab, with an empty HOME (signoff 1.6c, `signoff run signoff/ponrxtia.toml`, ending SIGNOFF PASS). Every leaf is drawn (layout/, `make layout`): frontend, postamp, trim_dac, buffer, bias, comparator and sense, and every bench simulates their extracted netlists (capacitance only). The wires between blocks are still estimated loads in cells/afe.spice: 30 fF on out1 and out1r, 25 fF on pa_p and pa_n, 10 fF on each output, 20 fF on nb and 5 fF on each comparator input. signoff's status column says "on the schematic" because the benches also hold kit standard cells from their schematics (the bit and gate drivers in afe, and the benches' own clock buffer and latch clock gate). The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each, the comparator's offset rows 20. The last rows are the project's own, on the design figures that the specification's rows rest on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance, midband | at least 50 | 53.071 | dBohm | ff_cold | 53.071 | 55.402 | met on the schematic |
-| Differential -3 dB bandwidth | at least 3 | 3.2045 | GHz | ss_hot | 3.2045 | 4.0111 | met on the schematic |
-| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.25794 | dB | ss_cold | 0.18802 | 0.25794 | met on the schematic |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.80838 | uA | ss_hot | 0.64838 | 0.80838 | met on the schematic |
-| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.848 | mV | ff_cold | 21.848 | 28.247 | met on the schematic |
-| Supply power while receiving | at most 18 | 8.3524 | mW | tt | 8.3524 | 8.3524 | met on the schematic |
+| Differential transimpedance, midband | at least 50 | 53.074 | dBohm | ff_cold | 53.074 | 55.407 | met on the schematic |
+| Differential -3 dB bandwidth | at least 3 | 3.0817 | GHz | ss_hot | 3.0817 | 3.8685 | met on the schematic |
+| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.25188 | dB | ss_cold | 0.18403 | 0.25188 | met on the schematic |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.823 | uA | ss_hot | 0.65821 | 0.823 | met on the schematic |
+| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.797 | mV | ff_cold | 21.797 | 28.351 | met on the schematic |
+| Supply power while receiving | at most 18 | 8.3525 | mW | tt | 8.3525 | 8.3525 | met on the schematic |
 | Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Settling after the supply ramp, before reset is released | at most 200 | 168.99 | ns | ss_cold sample 7 | 73.105 | 168.99 | met on the schematic |
-| Differential output offset after trim, magnitude | at most 5 | 1.0769 | mV | ff_cold sample 2 | 0.034165 | 1.0769 | met on the schematic |
-| Differential output offset before trim, signed | no limit | 5.2862 | mV | tt sample 1 | -7.7848 | 12.635 | measured on the schematic (stretch) |
-| Comparator input-referred offset, sigma | at most 1.3 | 0.97411 | mV | ff_cold, sigma of 20 samples | 0.58019 | 0.97411 | met on the schematic |
+| Settling after the supply ramp, before reset is released | at most 200 | 166.62 | ns | ss_cold sample 8 | 73.633 | 166.62 | met on the schematic |
+| Differential output offset after trim, magnitude | at most 5 | 1.1046 | mV | ff_cold sample 2 | 0.0018295 | 1.1046 | met on the schematic |
+| Differential output offset before trim, signed | no limit | 4.8371 | mV | tt sample 1 | -7.7092 | 11.271 | measured on the schematic (stretch) |
+| Comparator input-referred offset, sigma | at most 1.3 | 0.95384 | mV | ff_cold, sigma of 20 samples | 0.77574 | 0.95384 | met on the schematic |
 | Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.0532 | mV | tt | 2.0532 | 2.0532 | met on the schematic |
-| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.677 | mV | tt | 64.677 | 64.677 | met on the schematic |
-| Model bandwidth against the transistors, magnitude of the error | at most 10 | 5.005 | % | ss_cold | 4.1212 | 5.005 | met on the schematic |
+| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.676 | mV | tt | 64.676 | 64.676 | met on the schematic |
+| Model bandwidth against the transistors, magnitude of the error | at most 10 | 4.9842 | % | ss_cold | 4.1769 | 4.9842 | met on the schematic |
 | Failed checks of the FSM's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown FSM outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.7987 | ns | tt | 2.7987 | 2.7987 | met |
-| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.0668 | ns | tt | 0.0668 | 0.0668 | met |
+| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.5274 | ns | tt | 2.5274 | 2.5274 | met |
+| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.0675 | ns | tt | 0.0675 | 0.0675 | met |
 | Routing and DRC violations of the routed FSM | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.0769 | mV | ff_cold sample 2 | 0.034165 | 1.0769 | met on the schematic (stretch) |
-| Differential -3 dB bandwidth (stretch) | at least 4 | 3.2045 | GHz | ss_hot | 3.2045 | 4.0111 | missed on the schematic (stretch) |
-| Model eye height, 10 uA pp PRBS7 | no limit | 3.0379 | mV | tt | 2.8332 | 4.0334 | measured on the schematic (stretch) |
-| Model eye height, 100 uA pp PRBS7 | no limit | 46.306 | mV | tt | 42.858 | 56.784 | measured on the schematic (stretch) |
-| Q of the input pair set by the booster loop | at most 1.3 | 0.96062 |  | ss_cold | 0.87101 | 0.96062 | met on the schematic |
-| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -27.977 | dB | ss_hot | -30.561 | -27.977 | met on the schematic |
+| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.1046 | mV | ff_cold sample 2 | 0.0018295 | 1.1046 | met on the schematic (stretch) |
+| Differential -3 dB bandwidth (stretch) | at least 4 | 3.0817 | GHz | ss_hot | 3.0817 | 3.8685 | missed on the schematic (stretch) |
+| Model eye height, 10 uA pp PRBS7 | no limit | 3.0809 | mV | tt | 2.8695 | 4.0796 | measured on the schematic (stretch) |
+| Model eye height, 100 uA pp PRBS7 | no limit | 46.435 | mV | tt | 42.972 | 56.94 | measured on the schematic (stretch) |
+| Q of the input pair set by the booster loop | at most 1.3 | 0.96063 |  | ss_cold | 0.87102 | 0.96063 | met |
+| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28.428 | dB | ss_hot | -30.915 | -28.428 | met on the schematic |
 | Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 260.07 | mV | ss_cold | 260.07 | 455.69 | met on the schematic |
-| M1 drain-source voltage above saturation, from power-up | at least 0 | 313.31 | mV | tt | 313.31 | 408.46 | met on the schematic |
-| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 281.69 | mV | ss_hot | 281.69 | 491.02 | met on the schematic |
-| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 78.641 | mV | ss_hot | 78.641 | 296.23 | met on the schematic |
-| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 88.965 | mV | ss_hot | 88.965 | 298.51 | met on the schematic |
-| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.55301 | mV | ff_cold | 0.52731 | 0.55301 | met on the schematic |
+| M1 drain-source voltage above saturation, from power-up | at least 0 | 313.33 | mV | tt | 313.33 | 408.39 | met on the schematic |
+| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 281.7 | mV | ss_hot | 281.7 | 491.02 | met on the schematic |
+| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 78.642 | mV | ss_hot | 78.642 | 296.23 | met on the schematic |
+| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 88.967 | mV | ss_hot | 88.967 | 298.51 | met on the schematic |
+| Bit errors in a PRBS7 period at 400 uA pp, trim code fixed at mid scale (a peak above M1's 0.35 mA cuts M1 off) | at most 0 | 0 |  | tt amplitude=400u | 0 | 0 | met on the schematic |
+| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.55303 | mV | ff_cold | 0.52751 | 0.55303 | met on the schematic |
 | Kept DAC setting against the null predicted from dark readings, half units beyond one, 20 uA and a case three quarters between codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.1896 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.42251 | 1.1896 | met on the schematic |
-| Comparator decision time for 1 mV (half a DAC step) past its trip point, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.1322 | ns | ss_hot common_mode=0.25 | 3.4318 | 4.1322 | met on the schematic |
-| Comparator decision time for 1 mV (half a DAC step) past its trip point, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 3.1409 | ns | tt common_mode=0.25 | 2.1866 | 3.1409 | met on the schematic |
-| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.16873 | mV | ss_hot | 0.15324 | 0.16873 | met on the schematic |
-| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.82149 |  | ss_cold | 0.82149 | 0.82917 | met on the schematic |
+| Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.117 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.6935 | 1.117 | met on the schematic |
+| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.0526 | ns | ss_hot common_mode=0.25 timing=1 | 3.4749 | 4.0526 | met on the schematic |
+| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; a decision left on the wrong side voids the run | at most 5 | 4.6276 | ns | ss_hot common_mode=0.25 timing=1 | 3.8961 | 4.6276 | met on the schematic |
+| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 2.9657 | ns | tt common_mode=0.25 timing=1 | 2.0847 | 2.9657 | met on the schematic |
+| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.3218 | ns | tt common_mode=0.25 timing=1 | 2.3285 | 3.3218 | met on the schematic |
+| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.1671 | mV | ss_hot | 0.15164 | 0.1671 | met on the schematic |
+| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.7857 |  | ss_cold | 0.7857 | 0.80674 | met on the schematic |
 
-Each drawn block has a configuration of its own (signoff/frontend.toml, signoff/postamp.toml) with zero DRC errors, an LVS match and one row on the block alone at tt, ss_hot and ff_cold. The frontend's row (out1 bandwidth of at least 4.0 GHz with the post-amplifier as load) is missed at ss_hot on the extracted block, 3.94 GHz, and stands on signoff/pending. The crossings of corner and passives were run once outside CI (`make crossings`), and doc/notes/crossings.md has the results. They were run before the FSM gained its crossed second search, after which the trim bench alone was run again at the crossings, with the same start-up and trimmed offsets.
+Each drawn leaf has a configuration of its own, of kind analog, with zero DRC errors, an LVS match and its own rows on the block alone at tt, ss_hot and ff_cold. In the same .ci/run every one ended SIGNOFF PASS except frontend, which ended SIGNOFF OPEN.
 
-Four planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), and a missing strap via in the post-amplifier (lvs, signoff/postamp.toml). That .ci/run took 27 min 4 s on 8 cores, of which the receiver's spec check took 1265 s and its fault runs 340 s.
+| Configuration | Row on the block alone | Limit |
+|---|---|---|
+| signoff/frontend.toml | out1 bandwidth with the post-amplifier as load | at least 4.0 GHz, missed at ss_hot (3.94 GHz) and on signoff/pending |
+| signoff/postamp.toml | differential gain at 100 MHz, inputs at the built out1 level | at least 1.6 |
+| signoff/trim_dac.toml | worst single step against the mean step, 8 samples a corner | at most 0.5 of a step |
+| signoff/buffer.toml | followers' gain and bandwidth into the limiting amplifier's input pair | gain 0.80 to 0.87, at least 4.5 GHz |
+| signoff/bias.toml | shift of the mirrored currents over 1.14 to 1.26 V | at most 5 % |
+| signoff/comparator.toml | input-referred offset sigma over 20 samples | at most 1.3 mV |
+| signoff/sense.toml | differential step at the comparator's inputs when the crossed gates take over | at most 100 uV |
 
-The trim DAC has been drawn since that run (layout/trim_dac.tcl), so the receiver's benches now simulate its extracted netlist, and the table above still shows it on the schematic. Its unit sinks form a common-centroid array with the local diode in the middle and dummy units around it, and doc/trim_dac_layout.png shows the block. Its configuration, signoff/trim_dac.toml, has one row on the block alone: the worst of the 63 single steps against their mean step (row dac_dnl, at most 0.5 of a step), read at the post-amplifier's outputs with the bias cell, the post-amplifier and the followers around the DAC, over 8 fixed-seed mismatch samples. It ends in SIGNOFF PASS, and the worst sample gives 0.19. Its planted fault removes the drain via of one of bit 5's units, and row dac_dnl catches it (0.87 to 1.19 of a step). LVS also reports that fault.
+The crossings of corner and passives were run once outside CI (`make crossings`), with every leaf drawn, the trim over the 8 fixed-seed samples at each crossing, and the other benches without mismatch. doc/notes/crossings.md has the results, with two listed misses outside the rows.
+
+Five planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), and one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml).
+
+That .ci/run printed `ci time: real 1262 s, user 6247 s, sys 73 s` on this machine's 8 cores: 21 min 2 s, and 104 CPU-minutes of user time, of which the receiver's spec check took 877 s and its fault runs 297 s of the real time. @TWOCORE@
 
 ## Interface
 
