@@ -23,8 +23,9 @@ rswap code_low swap 100
 rstrobe code_low strobe 100
 
 * PHOTODIODE
+.param photodiode=250f
 iphotodiode 0 in dc 0 ac 1
-cphotodiode in 0 250f
+cphotodiode in 0 {photodiode}
 
 * DEVICE UNDER TEST AND ITS LOAD
 xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
@@ -46,7 +47,7 @@ iprobe_pan xdut.pa_n 0 dc 0 ac 0
 em1_drain m1_drain 0 xdut.out1 0 1
 em1_gate m1_gate 0 xdut.xfront.g1 0 1
 em1_source m1_source 0 in 0 1
-xm1_twin m1_drain m1_gate m1_source 0 sg13_lv_nmos w=25u l=0.13u ng=5
+xm1_twin m1_drain m1_gate m1_source 0 sg13_lv_nmos w=15u l=0.13u ng=3
 epair_drain pair_drain 0 xdut.pa_n 0 1
 epair_gate pair_gate 0 xdut.out1 0 1
 epair_source pair_source 0 xdut.xpost.tail 0 1
@@ -61,7 +62,7 @@ vcheck_n check_n 0 dc 0.35 ac -0.5
 xcheck check_p check_n check_supply 0 la_input
 
 .control
-save v(outp) v(outn) v(xdut.out1) v(xdut.pa_p) v(xdut.pa_n) i(vcheck_p) @n.xm1_twin.nsg13_lv_nmos[gm] @n.xm1_twin.nsg13_lv_nmos[ids] @n.xm1_twin.nsg13_lv_nmos[cgg] @n.xm1_twin.nsg13_lv_nmos[cgsol] @n.xm1_twin.nsg13_lv_nmos[cgdol] @n.xm1_twin.nsg13_lv_nmos[cgd] @n.xpair_twin.nsg13_lv_nmos[gm] @n.xpair_twin.nsg13_lv_nmos[ids] @n.xpair_twin.nsg13_lv_nmos[cgg] @n.xpair_twin.nsg13_lv_nmos[cgsol] @n.xpair_twin.nsg13_lv_nmos[cgdol] @n.xpair_twin.nsg13_lv_nmos[cgd]
+save i(vsupply) v(supply) v(outp) v(outn) v(xdut.out1) v(xdut.pa_p) v(xdut.pa_n) i(vcheck_p) @n.xm1_twin.nsg13_lv_nmos[gm] @n.xm1_twin.nsg13_lv_nmos[ids] @n.xm1_twin.nsg13_lv_nmos[cgg] @n.xm1_twin.nsg13_lv_nmos[cgsol] @n.xm1_twin.nsg13_lv_nmos[cgdol] @n.xm1_twin.nsg13_lv_nmos[cgd] @n.xpair_twin.nsg13_lv_nmos[gm] @n.xpair_twin.nsg13_lv_nmos[ids] @n.xpair_twin.nsg13_lv_nmos[cgg] @n.xpair_twin.nsg13_lv_nmos[cgsol] @n.xpair_twin.nsg13_lv_nmos[cgdol] @n.xpair_twin.nsg13_lv_nmos[cgd]
 op
 
 * OPERATING POINT OF M1 AND THE PAIR
@@ -73,6 +74,10 @@ let pair_gm_id = @n.xpair_twin.nsg13_lv_nmos[gm] / @n.xpair_twin.nsg13_lv_nmos[i
 let pair_cgg_ff = 1e15 * (@n.xpair_twin.nsg13_lv_nmos[cgg] + @n.xpair_twin.nsg13_lv_nmos[cgsol] + @n.xpair_twin.nsg13_lv_nmos[cgdol])
 let pair_cgd_ff = 1e15 * (@n.xpair_twin.nsg13_lv_nmos[cgd] + @n.xpair_twin.nsg13_lv_nmos[cgdol])
 print m1_gm_id m1_cgg_ff m1_cgd_ff pair_gm_id pair_cgg_ff pair_cgd_ff
+
+* SUPPLY POWER, DARK
+let supply_mw = -1e3 * v(supply) * i(vsupply)
+set supply_mw_value = $&supply_mw
 
 * TRANSIMPEDANCE
 ac dec 50 1meg 20g
@@ -87,6 +92,12 @@ if peaking_db < 0
   let peaking_db = 0
 end
 print zt_dbohm bw_ghz peaking_db
+
+* FIGURE OF MERIT
+* Transimpedance in ohm times bandwidth in GHz over supply power in mW
+let supply_mw = $supply_mw_value
+let fom1 = 10^(zt_dbohm / 20) * bw_ghz / supply_mw
+print supply_mw fom1
 let zt_ohm = mag(v(outp) - v(outn))
 set wr_singlescale
 set wr_vecnames
@@ -121,7 +132,11 @@ let peak_mhz = shelf_mhz
 if hf_peak_db > shelf_db
   let peak_mhz = hf_peak_ghz * 1e3
 end
-print peak_mhz shelf_db shelf_mhz hf_peak_db hf_peak_ghz
+let hf_peaking_db = hf_peak_db
+if hf_peaking_db < 0
+  let hf_peaking_db = 0
+end
+print peak_mhz shelf_db shelf_mhz hf_peak_db hf_peak_ghz hf_peaking_db
 
 * LOAD CAPACITANCE
 let la_input_ff = 1e15 * imag(-i(vcheck_p)) / (2 * pi * frequency * 0.5)

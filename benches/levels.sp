@@ -39,7 +39,7 @@ xlimiter outp outn limiter_supply 0 la_input
 em1_drain m1_drain 0 xdut.out1 0 1
 em1_gate m1_gate 0 xdut.xfront.g1 0 1
 em1_source m1_source 0 in 0 1
-xm1_twin m1_drain m1_gate m1_source 0 sg13_lv_nmos w=25u l=0.13u ng=5
+xm1_twin m1_drain m1_gate m1_source 0 sg13_lv_nmos w=15u l=0.13u ng=3
 em2_drain m2_drain 0 xdut.xfront.bst 0 1
 em2_gate m2_gate 0 xdut.xfront.g2 0 1
 xm2_twin m2_drain m2_gate 0 0 sg13_lv_nmos w=20u l=0.13u ng=4

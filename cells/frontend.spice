@@ -1,7 +1,7 @@
 .subckt frontend in out outr vdd vss nb gb
 
 * SIGNAL STAGE: COMMON GATE
-xm1 out g1 in vss sg13_lv_nmos w=25u l=0.13u ng=5  ; 0.35 mA at 14 uA/um, small so that out carries little drain capacitance
+xm1 out g1 in vss sg13_lv_nmos w=15u l=0.13u ng=3  ; 0.35 mA at 23 uA/um, narrow so that out carries little drain capacitance
 xrd vdd out vss rppd w=2u l=2.35u b=0  ; R_D 340 ohm sets the gain, out near 1.06 V at tt
 xm5 in nb vss vss sg13_lv_nmos w=35u l=0.5u ng=7  ; 0.35 mA from nb, 5 um fingers as in the nb diode
 * M1's gate is coupled to bst and biased from vdd, so in sits at vdd minus V_GS1
@@ -24,7 +24,7 @@ xrgate gb g2 vss rppd w=0.5u l=9.5u b=0  ; 5 kohm
 
 * REPLICA STAGE
 * Every device matches its signal twin, and a 250 fF cap_cmim stands in for the photodiode.
-xm1_replica replica_out replica_g1 replica_in vss sg13_lv_nmos w=25u l=0.13u ng=5
+xm1_replica replica_out replica_g1 replica_in vss sg13_lv_nmos w=15u l=0.13u ng=3
 xrd_replica vdd replica_out vss rppd w=2u l=2.35u b=0
 xm5_replica replica_in nb vss vss sg13_lv_nmos w=35u l=0.5u ng=7
 xcouple1_replica replica_bst replica_g1 cap_cmim w=20u l=20u
@@ -38,12 +38,12 @@ xcdummy replica_in vss cap_cmim w=12.9u l=12.9u  ; 250 fF
 * REPLICA LOW-PASS
 * Only the replica's DC level is wanted, so its noise is cut above 30 MHz. Above
 * that corner outr must still carry the supply ripple that out does, which is
-* 0.93 of vdd behind out's own pole near 8 GHz. The capacitor is therefore split
-* 0.93 to 0.07 between a copy of vdd and vss, and the copy lags vdd by the same
-* 20 ps through a low resistance, so outr stays a firm AC ground for the pair.
+* 0.93 of vdd lagged about 12 ps by out's own node. The capacitor is therefore
+* split 0.93 to 0.07 between a copy of vdd and vss, and the copy lags vdd by the
+* same 12 ps through a low resistance, so outr stays a firm AC ground for the pair.
 xrlow replica_out outr vss rppd w=0.5u l=4.6u b=0  ; 2.5 kohm
 xclow outr ripple cap_cmim w=35.2u l=35.2u  ; 1.86 pF, corner near 32 MHz with xcground
 xcground outr vss cap_cmim w=9.65u l=9.65u  ; 0.14 pF
 xrripple vdd ripple vss rppd w=6u l=0.65u b=0  ; 40 ohm
-xcripple ripple vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, with xrripple a 20 ps lag
+xcripple ripple vss cap_cmim w=14u l=14u  ; 0.3 pF, with xrripple a 12 ps lag
 .ends frontend

@@ -2,7 +2,7 @@
 # As in the schematic, except that w is per finger, as the kit's generator takes it.
 set m1_w 5.0          ;# input common gate, per finger
 set m1_l 0.13
-set m1_nf 5
+set m1_nf 3
 set m5_w 5.0          ;# input sink
 set m5_l 0.5
 set m5_nf 7
@@ -36,7 +36,7 @@ set clow_side 35.2
 set clow_parts 4      ;# the generator stops at 30 um a side
 set clow_columns 2
 set cground_side 9.65
-set cripple_side 18.2
+set cripple_side 14.0
 
 # PLACEMENT RULES
 set mos_gap 0.6       ;# between transistor instances of a row
