@@ -339,7 +339,8 @@ stack -$x_l $lp_gate_n metal1 metal3
 
 # LATCH PMOS
 # A is xlatch_pp (drain lp, source fp, gate ln), B is xlatch_pn. Two fingers a
-# unit around a shared drain, A B B A, a dummy at each end on vdd.
+# unit around a shared drain, A B B A. No dummies: at the ends they faced the A
+# units' fp strips and loaded fp alone.
 set strips_p [unit_row sg13_lv_pmos $latch_p_w $latch_p_l $y_latch_p [list \
     [list latch_pp_left 2 top {fp lp fp}] \
     [list latch_pn_left 2 bottom {fn ln fn}] \
