@@ -1,9 +1,8 @@
 * SUPPLY RAMP AND REFERENCE CURRENT
-* The reference current follows the supply ramp through its own 200 kohm. With
-* the supply at 0 V the operating point converges only through ngspice's
-* transient fallback, which signoff notes. Every figure is read after the ramp.
+* The reference current follows the supply ramp through its own 200 kohm. Every
+* figure is read after the ramp.
 .param ramp_end=100n clock_start=365n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
-+ trim_stop=700n
++ trim_stop=700n trim_step=0.5n
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u)
@@ -15,7 +14,7 @@ rreference vdd iref 200k
 * cycles before the release: every edge costs the transient small steps, and the
 * FSM waits in reset until then. A bench that trims more than once asserts reset
 * again at rearm and rearm2, and releases it at rearm_release and rearm2_release.
-* benches/trim_control.spice runs to trim_stop.
+* benches/trim_control.spice runs to trim_stop with steps of at most trim_step.
 vclock clock_source 0 pulse(0 {vdd} {clock_start} 50p 50p 4.95n 10n)
 rclock clock_source clock_in 200
 xclock clk clock_in vdd 0 sg13g2_buf_2
@@ -32,6 +31,11 @@ vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 
 xdut in outp outn vdd 0 iref clk rst_n done receiver
+
+* START STATES
+* The run starts with the supply at 0 V, where the SR latch and the hold nodes
+* behind the open sense gates have no drive, so they start from 0 V too.
+.nodeset v(xdut.xafe.xcomp.qb)=0 v(xdut.decision)=0 v(xdut.xafe.cmp_p)=0 v(xdut.xafe.cmp_n)=0
 .csparam ramp_end={ramp_end}
 .csparam reset_release={reset_release}
 .csparam rearm={rearm}
@@ -39,4 +43,5 @@ xdut in outp outn vdd 0 iref clk rst_n done receiver
 .csparam rearm2={rearm2}
 .csparam rearm2_release={rearm2_release}
 .csparam trim_stop={trim_stop}
+.csparam trim_step={trim_step}
 .csparam supply={vdd}

@@ -90,6 +90,43 @@ proc trim::code_at {table t threshold} {
     return [list $code $half]
 }
 
+# The first time at which values rises through threshold, interpolated
+proc trim::rise_time {times values threshold} {
+    set previous_t {}
+    set previous_v {}
+    foreach t $times v $values {
+        if {$previous_t ne "" && $previous_v <= $threshold && $v > $threshold} {
+            return [expr {$previous_t + ($threshold - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "the vector never rises through $threshold"
+}
+
+# The codes that the straight and the crossed search keep. The straight code
+# stands on the bus from the swap's rise to the next clock edge. The crossed code
+# never reaches the bus, since the FSM loads the sum at once: its upper bits stand
+# there through the last trial, and its LSB is kept when that trial's decision is
+# low (decision xor swap). Each is read settle after or before the edge.
+proc trim::search_codes {table threshold settle} {
+    set times [waveform::column $table time]
+    set swap_rise [trim::rise_time $times [waveform::column $table swap] $threshold]
+    set done_rise [trim::rise_time $times [waveform::column $table done] $threshold]
+    if {$done_rise <= $swap_rise + $settle} {
+        error "done rose before the crossed search"
+    }
+    lassign [trim::code_at $table [expr {$swap_rise + $settle}] $threshold] straight
+    set last_trial [expr {$done_rise - $settle}]
+    lassign [trim::code_at $table $last_trial $threshold] trial
+    if {($trial & 1) == 0} {
+        error "the bus holds $trial before done, not a trial of the LSB"
+    }
+    set decision [waveform::at $times [waveform::column $table decision] $last_trial]
+    set crossed [expr {$trial - ($decision > $threshold)}]
+    return [list $straight $crossed]
+}
+
 # The code that a trim with light must keep, from readings that exclude that
 # trim's own result: the dark reading at code 0 and after the dark trim (at k
 # half units) give the balanced offset and the unit, and the reading at code 0

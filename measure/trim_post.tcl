@@ -27,8 +27,14 @@ set balance [trim::balanced_offset $before 0 $after [expr {2 * $code + $half}]]
 set offset [dict get $balance offset]
 set unit [dict get $balance unit]
 
+# TWO SEARCHES
+# Read a quarter of the 10 ns clock away from each edge
+lassign [trim::search_codes $table $threshold 2.5e-9] straight crossed
+
 post::say startup_ns [expr {1e9 * $startup}]
 post::say offset_before_mv [expr {1e3 * $offset}]
 post::say offset_after_mv [expr {1e3 * abs($after)}]
 post::say trim_code $code
+post::say straight_code $straight
+post::say crossed_code $crossed
 post::say unit_mv [expr {1e3 * $unit}]

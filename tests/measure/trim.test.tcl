@@ -138,3 +138,61 @@ check "setting error: a setting out of range or not whole fails" {
     fails {trim::setting_error 74.5 74.13} "*not a count of half units*"
     fails {trim::setting_error x 74.13} "*not a count of half units*"
 }
+
+# A trim table sampled each ns: swap rises at 30 ns with the straight code 37 on
+# the bus until 40 ns, the last crossed trial holds 25 from 70 ns, and done rises
+# with the sum at 80 ns. decision is high (1.2 V) from 75 ns when decided is 1.
+proc search_table {decided} {
+    set table [dict create]
+    for {set ns 0} {$ns <= 100} {incr ns} {
+        if {$ns < 30} {
+            set bus 16
+        } elseif {$ns < 40} {
+            set bus 37
+        } elseif {$ns < 70} {
+            set bus 32
+        } elseif {$ns < 80} {
+            set bus 25
+        } else {
+            set bus 31
+        }
+        dict lappend table time [expr {$ns * 1e-9}]
+        foreach bit {5 4 3 2 1 0} {
+            dict lappend table code$bit [expr {($bus >> $bit) & 1 ? 1.2 : 0.0}]
+        }
+        dict lappend table swap [expr {$ns >= 30 && $ns < 80 ? 1.2 : 0.0}]
+        dict lappend table done [expr {$ns >= 80 ? 1.2 : 0.0}]
+        dict lappend table decision [expr {$decided && $ns >= 75 ? 1.2 : 0.0}]
+        dict lappend table half 0.0
+    }
+    return $table
+}
+check "search codes: straight from the swap, crossed LSB kept on a low decision" {
+    lassign [trim::search_codes [search_table 0] 0.6 2.5e-9] straight crossed
+    near $straight 37 0
+    near $crossed 25 0
+}
+check "search codes: a high decision drops the crossed LSB" {
+    lassign [trim::search_codes [search_table 1] 0.6 2.5e-9] straight crossed
+    near $straight 37 0
+    near $crossed 24 0
+}
+check "search codes: rise time interpolated, never a fall" {
+    near [trim::rise_time {0 1e-9 2e-9 3e-9} {1.2 0 0 1.2} 0.6] 2.5e-9 1e-15
+    fails {trim::rise_time {0 1e-9} {1.2 0} 0.6} "*never rises*"
+}
+check "search codes: no swap, no decision vector, or done too early fails" {
+    set table [search_table 0]
+    dict set table swap [lrepeat 101 0.0]
+    fails {trim::search_codes $table 0.6 2.5e-9} "*never rises*"
+    set table [search_table 0]
+    dict unset table decision
+    fails {trim::search_codes $table 0.6 2.5e-9} "*no vector decision*"
+    fails {trim::search_codes [search_table 0] 0.6 60e-9} "*before the crossed search*"
+}
+check "search codes: a bus without its LSB trial before done fails" {
+    set table [search_table 0]
+    set bits [dict get $table code0]
+    dict set table code0 [lreplace $bits 70 79 {*}[lrepeat 10 0.0]]
+    fails {trim::search_codes $table 0.6 2.5e-9} "*not a trial of the LSB*"
+}
