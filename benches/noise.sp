@@ -34,6 +34,16 @@ xlimiter outp outn limiter_supply 0 la_input
 * RESISTOR CHECK
 xresistor_check resistor_check 0 0 rppd w=0.5u l=3.8u b=0
 icheck 0 resistor_check dc 0 ac 1
+btemperature temperature 0 v=temper
+
+* START STATES
+* The open sense gates leave the hold nodes on leakage alone, the comparator's
+* reset leaves its tail the same way, and the SR latch has two states. Without a
+* start the operating point fails and ngspice falls back to a transient one,
+* which leaves the latch metastable. Gmin stepping ignores the nodesets, so the
+* first Newton solve gets 500 iterations.
+.nodeset v(xdut.xcomp.qb)={vdd} v(xdut.xcomp.tail)=0 v(xdut.cmp_p)=0 v(xdut.cmp_n)=0
+.options itl1=500
 
 .control
 * REPLICA
@@ -85,10 +95,19 @@ print postamp_dac_ua follower_ua
 
 * POLY RESISTOR NOISE
 * No device of the drawn blocks keeps its name, so a bench copy of the nb filter
-* resistor shows on its own that rppd makes noise in .noise. It must read near
-* the 5.8 nV/rtHz of 4kTR at 2 kohm, not zero.
+* resistor shows on its own that rppd makes noise in .noise. Its density is
+* held against sqrt(4kTR) at the corner's own resistance and temperature.
 noise v(resistor_check) icheck lin 2 10meg 20meg
 let rppd_noise_nv = 1e9 * onoise_total / sqrt(10e6)
 print rppd_noise_nv
+set resistor_noise_plot = $curplot
+ac lin 1 10meg 10meg
+let rppd_ohm = mag(v(resistor_check))
+set resistor_plot = $curplot
+op
+let kelvin = v(temperature) + 273.15
+let rppd_thermal_nv = 1e9 * sqrt(4 * 1.380649e-23 * kelvin * {$resistor_plot}.rppd_ohm)
+let rppd_noise_ratio = {$resistor_noise_plot}.rppd_noise_nv / rppd_thermal_nv
+print rppd_thermal_nv rppd_noise_ratio
 .endc
 .end

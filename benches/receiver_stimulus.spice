@@ -33,9 +33,10 @@ xlimiter outp outn limiter_supply 0 la_input
 xdut in outp outn vdd 0 iref clk rst_n done receiver
 
 * START STATES
-* The run starts with the supply at 0 V, where the SR latch and the hold nodes
-* behind the open sense gates have no drive, so they start from 0 V too.
-.nodeset v(xdut.xafe.xcomp.qb)=0 v(xdut.decision)=0 v(xdut.xafe.cmp_p)=0 v(xdut.xafe.cmp_n)=0
+* The run starts with the supply at 0 V, where the SR latch, the comparator's
+* tail and the hold nodes behind the open sense gates have no drive, so they
+* start from 0 V too.
+.nodeset v(xdut.xafe.xcomp.qb)=0 v(xdut.decision)=0 v(xdut.xafe.xcomp.tail)=0 v(xdut.xafe.cmp_p)=0 v(xdut.xafe.cmp_n)=0
 .csparam ramp_end={ramp_end}
 .csparam reset_release={reset_release}
 .csparam rearm={rearm}
