@@ -1,4 +1,4 @@
-sense gates: charge injection and settling when the crossed gates take over
+sense gates: charge injection, settling and the held difference when the crossed gates take over
 
 * SUPPLY
 vsupply supply 0 {vdd}
@@ -23,12 +23,21 @@ xstraight_on straight_on swap_n_raw vdd 0 sg13g2_buf_1
 xstraight_off straight_off swap_raw vdd 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-* Each hold node carries the comparator's input in reset and its wire (an estimate).
 xdut outp outn straight_on straight_off cross_on cross_off cmp_p cmp_n vdd 0 sense
-xload_p cmp_p 0 cparasitic c=35f
-xload_n cmp_n 0 cparasitic c=35f
 
-.tran 10p 15n 0 20p
+* COMPARATOR LOAD
+* The drawn comparator in reset, as through the two cycles from the swap to the
+* first crossed strobe, and the wire estimate that afe puts on each input.
+vstrobe strobe_raw 0 0
+xstrobe strobe strobe_raw vdd 0 sg13g2_buf_1
+xcomp cmp_p cmp_n strobe decision vdd 0 comparator
+xwire_p cmp_p 0 cparasitic c=5f
+xwire_n cmp_n 0 cparasitic c=5f
+
+* The SR latch has two states, so the operating point needs a start.
+.nodeset v(xcomp.qb)={vdd}
+
+.tran 10p 25n 0 20p
 .save v(cmp_p) v(cmp_n) v(outp) v(outn)
 
 .control
@@ -53,5 +62,20 @@ let departure = abs(v(cmp_p) - v(cmp_n) - applied)
 meas tran departure_max max departure from=5n to=15n
 let injection_uv = departure_max * 1e6
 print injection_uv
+
+* HELD DIFFERENCE AT THE FIRST CROSSED STROBE
+* The FSM raises swap on a clock edge and strobes two edges later, 20 ns on.
+* The ratio is +1 only if the crossed gates really cross, and it is printed
+* only when the outputs differ.
+meas tran strobe_p find v(cmp_p) at=25n
+meas tran strobe_n find v(cmp_n) at=25n
+meas tran strobe_outp find v(outp) at=25n
+meas tran strobe_outn find v(outn) at=25n
+let strobe_applied = strobe_outn - strobe_outp
+if abs(strobe_applied) gt 1m
+  let held_ratio = (strobe_p - strobe_n) / strobe_applied
+  let held_mv = (strobe_p - strobe_n) * 1e3
+  print held_ratio held_mv
+end
 .endc
 .end
