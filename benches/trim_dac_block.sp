@@ -12,11 +12,13 @@ rreference vdd iref 200k
 xbias iref nb pb gb vdd 0 bias
 
 * POST-AMPLIFIER AND FOLLOWERS
-* Both inputs sit at the level of out1 behind the frontend's 347 ohm drain
-* resistor, so the DAC alone moves the outputs.
-vsource source 0 dc 0.9
-xrsource_p source inp 0 rppd w=2u l=2.4u b=0
-xrsource_n source inn 0 rppd w=2u l=2.4u b=0
+* Each input sits where out1 does: R_D from vdd carrying M1's 0.35 mA, drawn here
+* by a copy of M5 from nb, so the pair is biased at the built level at every
+* corner and the DAC alone moves the outputs. Sizes as in frontend.
+xrd_p vdd inp 0 rppd w=2u l=2.35u b=0
+xrd_n vdd inn 0 rppd w=2u l=2.35u b=0
+xsink_p inp nb 0 0 sg13_lv_nmos w=35u l=0.5u ng=7
+xsink_n inn nb 0 0 sg13_lv_nmos w=35u l=0.5u ng=7
 xpost inp inn pa_p pa_n vdd 0 nb postamp
 xfollow pa_p pa_n outp outn vdd 0 nb buffer
 cload_p outp 0 100f
@@ -81,5 +83,21 @@ print step_mv
 print step_max_mv
 print step_min_mv
 print dac_dnl
+
+* HALF UNIT
+* Stepped at code 32, where each search starts, against the mean step
+set steps_plot = $curplot
+alter vbit0 dc = 0
+alter vbit1 dc = 0
+alter vbit2 dc = 0
+alter vbit3 dc = 0
+alter vbit4 dc = 0
+alter vbit5 dc = logic_high
+alter vhalf dc = logic_high
+op
+let half_step_mv = (output[32] - (v(pa_p) - v(pa_n))) * 1000
+let half_ratio = half_step_mv / {$steps_plot}.step_mv
+print half_step_mv
+print half_ratio
 .endc
 .end

@@ -70,19 +70,19 @@ The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/r
 
 Each drawn leaf has a configuration of its own, of kind analog, with zero DRC errors, an LVS match and its own rows on the block alone at tt, ss_hot and ff_cold. In the same .ci/run every one ended SIGNOFF PASS except frontend, which ended SIGNOFF OPEN.
 
-| Configuration | Row on the block alone | Limit |
+| Configuration | Rows on the block alone | Limit |
 |---|---|---|
 | signoff/frontend.toml | out1 bandwidth with the post-amplifier as load | at least 4.0 GHz, missed at ss_hot (3.94 GHz) and on signoff/pending |
 | signoff/postamp.toml | differential gain at 100 MHz, inputs at the built out1 level | at least 1.6 |
-| signoff/trim_dac.toml | worst single step against the mean step, 8 samples a corner | at most 0.5 of a step |
+| signoff/trim_dac.toml | worst single step against the mean step, and the half unit's step against it, inputs at the built out1 level, 8 samples a corner | at most 0.5 of a step, and 0.4 to 0.6 of a step |
 | signoff/buffer.toml | followers' gain and bandwidth into the limiting amplifier's input pair | gain 0.80 to 0.87, at least 4.5 GHz |
-| signoff/bias.toml | shift of the mirrored currents over 1.14 to 1.26 V | at most 5 % |
+| signoff/bias.toml | shift of the mirrored currents over 1.14 to 1.26 V, and each copy's current (nb, pb, gb) | at most 5 %, and 75 to 125, 80 to 140 and 240 to 410 uA |
 | signoff/comparator.toml | input-referred offset sigma over 20 samples | at most 1.3 mV |
-| signoff/sense.toml | differential step at the comparator's inputs when the crossed gates take over | at most 100 uV |
+| signoff/sense.toml | differential step at the comparator's inputs when the crossed gates take over, and the held difference at the first crossed strobe over outn - outp, loaded by the drawn comparator | at most 100 uV, and 0.98 to 1.02 |
 
 The crossings of corner and passives were run once outside CI (`make crossings`), with every leaf drawn, the trim over the 8 fixed-seed samples at each crossing, and the other benches without mismatch. doc/notes/crossings.md has the results, with two listed misses outside the rows.
 
-Five planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), and one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml).
+Five planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), and one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml). A sixth, the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml), came later and was caught by `signoff run signoff/sense.toml`, not by that .ci/run.
 
 That .ci/run printed `ci time: real 1262 s, user 6247 s, sys 73 s` on this machine's 8 cores: 21 min 2 s, and 104 CPU-minutes of user time, of which the receiver's spec check took 877 s and its fault runs 297 s of the real time. The same .ci/run pinned to two cores (`taskset -c 0,1 bash .ci/run`, fresh clone of commit 1770f4f, which differs from 7d03aab only in documents) printed `ci time: real 3090 s, user 5781 s, sys 57 s`: 51 min 30 s and 96 CPU-minutes, with every configuration ending as above. The 8-core figure is higher because the simulations then share the machine.
 

@@ -14,3 +14,13 @@ The filter resistor stands left of the reference diode, iref at its top end and 
 | vss | Metal1 | between the diode's and the mirror's rings |
 
 The schematic's two wire loads on pb and gb are gone, because LVS refuses ideal elements and the extracted netlist now carries those wires.
+
+## Rows on the mirrored currents
+
+The supply-shift row alone passes a gb diode drawn at half width: the gb copy then carries 614 uA at tt instead of 324 uA, and still moves only 2.9 % over the supply. Rows bias_nb_current, bias_pb_current and bias_gb_current now hold each copy's current at 1.2 V within a band about its tt reading. The bands and the readings of `signoff run signoff/bias.toml` on the extracted cell are below. The half-width case was run once on the extracted tt netlist with one of the gb diode's two fingers removed.
+
+| Copy | Band (uA) | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| nb (receiver sink, drain at 0.4 V) | 75 to 125 | 101.7 | 100.3 | 103.2 |
+| pb (PMOS mirror into 0.6 V) | 80 to 140 | 109.3 | 105.7 | 114.0 |
+| gb (booster M2, drain at 0.6 V) | 240 to 410 | 324.2 | 308.8 | 340.6 |
