@@ -1,5 +1,5 @@
 // Real-number model of the receiver from the photodiode current to the comparator's decision.
-`timescale 1ps / 1fs
+`timescale 1ps / 1ps
 
 module ponrxtia_model #(
     parameter real    ZT_OHM       = 450.0,    // midband differential transimpedance
@@ -27,7 +27,16 @@ module ponrxtia_model #(
     localparam real PI    = 3.14159265358979;
     localparam real OMEGA = 2.0 * PI * F0_HZ;
 
-    integer seed = SEED;
+    // CASE SETTINGS
+    // The parameters set the first case. A bench that runs its cases one after
+    // another calls restart at the start of each later one.
+    real    offset       = OFFSET_V;
+    real    noise_a_rthz = NOISE_A_RTHZ;
+    real    cmp_offset   = CMP_OFFSET_V;
+    real    cmp_noise    = CMP_NOISE_V;
+    integer seed         = SEED;
+    logic   running      = 1'b1;   // a bench halts the model between cases
+
     real    noise_current;
     real    position;   // pole pair state, V
     real    velocity;   // its derivative, V/s
@@ -46,19 +55,42 @@ module ponrxtia_model #(
         decision = 1'b0;
     end
 
+    // The caller must let a step due at the same time go first (#0), so that the
+    // case's first step falls one step after the restart, as at time zero.
+    task restart(input real offset_v, input real noise_density, input real comparator_offset_v,
+                 input real comparator_noise_v, input integer seed_value);
+        offset       = offset_v;
+        noise_a_rthz = noise_density;
+        cmp_offset   = comparator_offset_v;
+        cmp_noise    = comparator_noise_v;
+        seed         = seed_value;
+        position     = 0.0;
+        velocity     = 0.0;
+        held         = 0.0;
+        decision     = 1'b0;
+        running      = 1'b1;
+    endtask
+
+    // Stepping stops after the step in progress, until the next restart.
+    task halt();
+        running = 1'b0;
+    endtask
+
     // SIGNAL PATH
     // The pair is integrated by semi-implicit Euler, which keeps Q at these steps
     // (omega times the step near 0.03). White noise sampled every step has a
     // bandwidth of half the step rate, hence the square root.
-    always #(STEP_S * 1e12) begin
-        noise_current = NOISE_A_RTHZ == 0.0 ? 0.0 : NOISE_A_RTHZ * $sqrt(0.5 / STEP_S) * gaussian();
+    always begin
+        wait (running);
+        #(STEP_S * 1e12);
+        noise_current = noise_a_rthz == 0.0 ? 0.0 : noise_a_rthz * $sqrt(0.5 / STEP_S) * gaussian();
         velocity += STEP_S * (OMEGA * OMEGA * (ZT_OHM * (photocurrent + noise_current) - position)
                               - OMEGA / Q * velocity);
         position += STEP_S * velocity;
 
         // k half units sit on the outp side, and each lowers outp - outn
         trim = DAC_UNIT_V * (63.5 - (2 * code + half));
-        out  = position + OFFSET_V + trim;
+        out  = position + offset + trim;
 
         if (sense)
             held += STEP_S / SENSE_TAU_S * ((swap ? -out : out) - held);
@@ -66,6 +98,6 @@ module ponrxtia_model #(
 
     // COMPARATOR
     always @(posedge strobe)
-        decision <= held + CMP_OFFSET_V + (CMP_NOISE_V == 0.0 ? 0.0 : CMP_NOISE_V * gaussian()) > 0.0;
+        decision <= held + cmp_offset + (cmp_noise == 0.0 ? 0.0 : cmp_noise * gaussian()) > 0.0;
 
 endmodule

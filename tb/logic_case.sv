@@ -1,26 +1,10 @@
-// One start-up trim of sar_fsm against the receiver model, with its own reset and checks.
+// Start-up trims of sar_fsm against the receiver model, one at a time, each with its own reset and checks.
 `timescale 1ns / 1ps
 
 module logic_case #(
-    parameter string  LABEL          = "case",
-    parameter real    OFFSET_V       = 0.0,     // outp - outn with the DAC balanced
-    parameter real    PHOTOCURRENT_A = 0.0,     // held through the trim
-    parameter real    OUTPUT_NOISE_V = 0.0,     // rms at out, from the model's input noise
-    parameter real    CMP_OFFSET_V   = 0.0,
-    parameter real    CMP_NOISE_V    = 0.0,     // rms a decision
-    parameter real    STEP_S         = 10e-12,
-    parameter integer SEED           = 1,
-    parameter integer RESET_CYCLE    = 0,       // reset asserted again this many cycles after release
-    parameter real    RELEASE_NS     = 12.0,    // first release of rst_n; clk rises at 5 ns + n * 10 ns
-    parameter integer KNOWN_CODE     = -1       // a code the trim must keep, or -1
+    parameter real STEP_S = 10e-12   // the model's step
 ) (
-    input  logic   clk,
-    output logic   finished,
-    output integer failures,
-    output real    residual,        // outp - outn after the trim, V
-    output logic   in_range,        // offset within the DAC's reach
-    output real    noise_squares,   // of out about its mean after the trim, V^2
-    output integer noise_samples
+    input logic clk
 );
 
     // MODEL SETTINGS
@@ -30,10 +14,7 @@ module logic_case #(
     localparam real Q            = 0.7;
     localparam real UNIT_V       = 1.025e-3;
     localparam real SENSE_TAU_S  = 0.5e-9;
-
-    // The pole pair's noise bandwidth is pi f0 Q / 2, which gives the input density
-    // for the stated rms at the output.
-    localparam real NOISE_A_RTHZ = OUTPUT_NOISE_V / (ZT_OHM * $sqrt(PI * F0_HZ * Q / 2.0));
+    localparam real RELEASE_NS   = 12.0;     // usual release of rst_n; clk rises at 5 ns + n * 10 ns
 
     // Residual read as the mean of out over this window after done
     localparam integer WINDOW_SAMPLES = 200;
@@ -95,7 +76,7 @@ module logic_case #(
 
     // Input noise at the comparator: the pole pair, then the sense gate's first-order
     // low-pass, integrated on a log scale from 1 kHz to 10 THz
-    function automatic real sense_noise_rms();
+    function automatic real sense_noise_rms(input real density);
         integer i;
         real low, high, frequency, x, pair, gate, weight, total;
         low   = $ln(1e3);
@@ -109,7 +90,7 @@ module logic_case #(
             weight    = (i == 0 || i == 4000) ? 0.5 : 1.0;
             total    += weight * pair * gate * frequency;
         end
-        return ZT_OHM * NOISE_A_RTHZ * $sqrt(total * (high - low) / 4000.0);
+        return ZT_OHM * density * $sqrt(total * (high - low) / 4000.0);
     endfunction
 
     // DEVICES
@@ -126,15 +107,25 @@ module logic_case #(
     strobe_gate gate (.clk, .enable(strobe_en), .strobe);
 
     ponrxtia_model #(
-        .ZT_OHM(ZT_OHM), .F0_HZ(F0_HZ), .Q(Q), .NOISE_A_RTHZ(NOISE_A_RTHZ),
-        .OFFSET_V(OFFSET_V), .DAC_UNIT_V(UNIT_V), .CMP_OFFSET_V(CMP_OFFSET_V),
-        .CMP_NOISE_V(CMP_NOISE_V), .SENSE_TAU_S(SENSE_TAU_S), .STEP_S(STEP_S), .SEED(SEED)
+        .ZT_OHM(ZT_OHM), .F0_HZ(F0_HZ), .Q(Q), .DAC_UNIT_V(UNIT_V), .SENSE_TAU_S(SENSE_TAU_S),
+        .STEP_S(STEP_S)
     ) model (
         .photocurrent, .code, .half, .sense, .swap, .strobe, .out, .decision
     );
 
+    // RESULTS OF THE LAST CASE
+    integer     failures;
+    real        residual;          // outp - outn after the trim, V
+    logic       in_range;          // offset within the DAC's reach
+    real        noise_squares;     // of out about its mean after the trim, V^2
+    integer     noise_samples;
+
     // STATE OF THE CASE
     string      name;
+    realtime    start_time;
+    real        noise_density;     // input-referred, A/rtHz
+    real        sense_noise;       // at each decision, from noise_density
+    real        sense_noise_density = -1.0;
     real        offset;            // outp - outn with the DAC balanced, light included
     real        decision_noise;    // rms at each decision
     real        allowance;         // on the offset, from the comparator's noise
@@ -182,9 +173,13 @@ module logic_case #(
         real cycles;
         rst_n           = 1'b1;
         release_time    = $realtime;
-        cycles          = (release_time - 5.0) / 10.0;
+        cycles          = (release_time - start_time - 5.0) / 10.0;
         release_on_edge = cycles == $floor(cycles);
     endtask
+
+    // The model stands still until the first case.
+    initial
+        model.halt();
 
     // MONITORS
     always @(posedge strobe)
@@ -263,36 +258,49 @@ module logic_case #(
     integer cycles, i, lowest, highest, setting;
     real    sum, squares, mean;
 
-    initial begin
-        name = $sformatf("%s offset %0.1f mV", LABEL, OFFSET_V * 1e3);
-        if (PHOTOCURRENT_A != 0.0)
-            name = {name, $sformatf(" light %0.0f uA", PHOTOCURRENT_A * 1e6)};
-        if (CMP_OFFSET_V != 0.0)
-            name = {name, $sformatf(" comparator offset %0.1f mV", CMP_OFFSET_V * 1e3)};
-        if (OUTPUT_NOISE_V != 0.0 || CMP_NOISE_V != 0.0)
-            name = {name, $sformatf(" seed %0d", SEED)};
-        if (RESET_CYCLE > 0)
-            name = {name, $sformatf(" reset at cycle %0d", RESET_CYCLE)};
-        if (RELEASE_NS != 12.0)
-            name = {name, $sformatf(" released at %0.2f ns", RELEASE_NS)};
+    // The bench calls run on a falling edge of clk, so the clock's phase is the same
+    // in every case.
+    task run(input string label, input real offset_v, input real photocurrent_a,
+             input real output_noise_v, input real cmp_offset_v, input real cmp_noise_v,
+             input integer seed, input integer reset_cycle, input real release_ns,
+             input integer known_code);
+        start_time = $realtime;
+        name = $sformatf("%s offset %0.1f mV", label, offset_v * 1e3);
+        if (photocurrent_a != 0.0)
+            name = {name, $sformatf(" light %0.0f uA", photocurrent_a * 1e6)};
+        if (cmp_offset_v != 0.0)
+            name = {name, $sformatf(" comparator offset %0.1f mV", cmp_offset_v * 1e3)};
+        if (output_noise_v != 0.0 || cmp_noise_v != 0.0)
+            name = {name, $sformatf(" seed %0d", seed)};
+        if (reset_cycle > 0)
+            name = {name, $sformatf(" reset at cycle %0d", reset_cycle)};
+        if (release_ns != RELEASE_NS)
+            name = {name, $sformatf(" released at %0.2f ns", release_ns)};
 
-        offset          = OFFSET_V + ZT_OHM * PHOTOCURRENT_A;
+        // The pole pair's noise bandwidth is pi f0 Q / 2, which gives the input density
+        // for the stated rms at the output.
+        noise_density = output_noise_v / (ZT_OHM * $sqrt(PI * F0_HZ * Q / 2.0));
+        if (noise_density != sense_noise_density) begin
+            sense_noise         = sense_noise_rms(noise_density);
+            sense_noise_density = noise_density;
+        end
+
+        offset          = offset_v + ZT_OHM * photocurrent_a;
         in_range        = inside_range(offset);
-        decision_noise  = $sqrt(sense_noise_rms() ** 2 + CMP_NOISE_V ** 2);
+        decision_noise  = $sqrt(sense_noise ** 2 + cmp_noise_v ** 2);
 
         // A decision can only go wrong within the comparator's noise of its threshold,
         // so the kept setting may lie this much further from the null. It is zero
         // without noise. The comparator's offset cancels, but it shifts each search,
         // so the window holds only where neither search meets an end code.
         allowance       = 5.0 * decision_noise;
-        reach           = (CMP_OFFSET_V < 0.0 ? -CMP_OFFSET_V : CMP_OFFSET_V) + allowance;
+        reach           = (cmp_offset_v < 0.0 ? -cmp_offset_v : cmp_offset_v) + allowance;
         // The window's mean keeps 1 / (pi f0 Q T) of the output noise's variance, and
         // 5 sigma of what is left is allowed on the residual.
-        residual_margin = 5.0 * OUTPUT_NOISE_V
+        residual_margin = 5.0 * output_noise_v
                           / $sqrt(PI * F0_HZ * Q * WINDOW_SAMPLES * SAMPLE_NS * 1e-9);
 
-        photocurrent  = PHOTOCURRENT_A;
-        finished      = 1'b0;
+        photocurrent  = photocurrent_a;
         failures      = 0;
         reported      = '0;
         watching      = 1'b0;
@@ -300,13 +308,14 @@ module logic_case #(
         noise_squares = 0.0;
         noise_samples = 0;
         clear_counts();
+        #0 model.restart(offset_v, noise_density, cmp_offset_v, cmp_noise_v, seed);
         rst_n = 1'b0;
 
         // Release between edges, then an optional second reset in the search
-        #(RELEASE_NS) release_reset();
+        #(release_ns) release_reset();
         watching = 1'b1;
-        if (RESET_CYCLE > 0) begin
-            repeat (RESET_CYCLE) @(posedge clk);
+        if (reset_cycle > 0) begin
+            repeat (reset_cycle) @(posedge clk);
             #2 rst_n = 1'b0;
             #0.1 check_reset_values("as reset is asserted");
             repeat (2) @(posedge clk);
@@ -367,15 +376,15 @@ module logic_case #(
         if ($isunknown(code) || $isunknown(half) || setting < lowest || setting > highest)
             fail(CODE, $sformatf("code %0d half %b, settings %0d to %0d for %0.4f mV within %0.3f mV",
                                  code, half, lowest, highest, offset * 1e3, allowance * 1e3));
-        if (KNOWN_CODE >= 0 && code !== KNOWN_CODE)
-            fail(KNOWN, $sformatf("code %0d, known %0d", code, KNOWN_CODE));
+        if (known_code >= 0 && code !== known_code)
+            fail(KNOWN, $sformatf("code %0d, known %0d", code, known_code));
         if (noise_samples > 0 && inside_range(offset - reach) && inside_range(offset + reach)
             && (residual < 0.0 ? -residual : residual) > UNIT_V + allowance + residual_margin)
             fail(RESIDUAL, $sformatf("%0.3f mV against %0.3f mV", residual * 1e3,
                                      (UNIT_V + allowance + residual_margin) * 1e3));
 
         watching = 1'b0;
-        finished = 1'b1;
-    end
+        model.halt();
+    endtask
 
 endmodule

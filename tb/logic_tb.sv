@@ -1,4 +1,4 @@
-// Self-checking bench of sar_fsm around the receiver model, one trim a case on a shared clock.
+// Self-checking bench of sar_fsm around the receiver model, its trims run one after another.
 `timescale 1ns / 1ps
 
 module logic_tb #(
@@ -22,7 +22,7 @@ module logic_tb #(
                                           : RESET_CASES + NEAR_EDGE_CASES + PHASE_CASES;
 
     localparam real CMP_SIGMA_V = 1.3e-3;   // the specification's limit
-    localparam real TIMEOUT_NS  = 1000.0;
+    localparam real TIMEOUT_NS  = 1000.0;    // a case
 
     string  set_names [SET_COUNT];
     integer set_cases [SET_COUNT];
@@ -127,137 +127,154 @@ module logic_tb #(
         endcase
     endfunction
 
-    if (GROUP == 0) begin : trims
-        // R5 SWEEP
-        // The model steps at 10 ps here and in the other sets but one. The offsets are
-        // static, so only the pole pair's settling between edges depends on the step.
-        for (genvar i = 0; i < SWEEP_CASES; i++) begin : sweep
-            logic   finished, in_range;
-            integer case_failures, samples;
-            real    residual, squares;
-            logic_case #(.LABEL("r5 sweep"), .OFFSET_V(-66.0e-3 + 0.1e-3 * i)) trim (
-                .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
-                .noise_samples(samples));
-            always @(posedge finished) tally(SWEEP, case_failures, residual, in_range, squares, samples);
-        end
+    // CASES
+    logic_case #(.STEP_S(10e-12)) trim (.clk);
+    logic_case #(.STEP_S(1e-12))  fine (.clk);
 
-        // END CODES AND BEYOND
-        for (genvar i = 0; i < 4; i++) begin : ends
-            logic   finished, in_range;
-            integer case_failures, samples;
-            real    residual, squares;
-            logic_case #(.LABEL("ends"), .OFFSET_V(end_offset(i)), .KNOWN_CODE(i < 2 ? 0 : 63)) trim (
-                .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
-                .noise_samples(samples));
-            always @(posedge finished) tally(ENDS, case_failures, residual, in_range, squares, samples);
-        end
+    // Settings of the next case
+    string  label;
+    real    offset_v, photocurrent_a, output_noise_v, cmp_offset_v, cmp_noise_v, release_ns;
+    integer seed, reset_cycle, known_code;
 
-        // KNOWN ANSWERS AT THE MODEL'S OWN STEP
-        for (genvar i = 0; i < 5; i++) begin : fine
-            logic   finished, in_range;
-            integer case_failures, samples;
-            real    residual, squares;
-            logic_case #(.LABEL("1 ps step"), .OFFSET_V(fine_offset(i)), .STEP_S(1e-12),
-                         .KNOWN_CODE(fine_code(i))) trim (
-                .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
-                .noise_samples(samples));
-            always @(posedge finished) tally(FINE_STEP, case_failures, residual, in_range, squares, samples);
-        end
+    task automatic defaults(input string name);
+        label          = name;
+        offset_v       = 0.0;
+        photocurrent_a = 0.0;
+        output_noise_v = 0.0;
+        cmp_offset_v   = 0.0;
+        cmp_noise_v    = 0.0;
+        seed           = 1;
+        reset_cycle    = 0;
+        release_ns     = 12.0;
+        known_code     = -1;
+    endtask
 
-        // R6 NOISE
-        // 1 mV rms at the model's output from its input noise, which the sense gate filters
-        // before each decision, and separately 1 mV rms in every decision. Each comes with
-        // a comparator offset of 3 sigma at the specification's limit, of either sign.
-        for (genvar i = 0; i < 2 * NOISE_CASES; i++) begin : output_noise
-            logic   finished, in_range;
-            integer case_failures, samples;
-            real    residual, squares;
-            logic_case #(.LABEL("r6 output noise"), .OFFSET_V(-60e-3 + 1e-3 * (i % NOISE_CASES)),
-                         .OUTPUT_NOISE_V(1e-3), .CMP_OFFSET_V((i < NOISE_CASES ? 3.0 : -3.0) * CMP_SIGMA_V),
-                         .SEED(1000 + i)) trim (
-                .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
-                .noise_samples(samples));
-            always @(posedge finished) tally(OUTPUT_NOISE, case_failures, residual, in_range, squares, samples);
-        end
+    // Each case starts on a falling edge of clk. One that runs past the time-out
+    // still finishes, and counts as a failure.
+    task automatic run_case(input integer set);
+        realtime start;
+        if (clk !== 1'b0 || $realtime != 10.0 * $floor($realtime / 10.0))
+            @(negedge clk);
+        start = $realtime;
+        trim.run(label, offset_v, photocurrent_a, output_noise_v, cmp_offset_v, cmp_noise_v, seed,
+                 reset_cycle, release_ns, known_code);
+        check_time(start, label, offset_v);
+        tally(set, trim.failures, trim.residual, trim.in_range, trim.noise_squares, trim.noise_samples);
+    endtask
 
-        for (genvar i = 0; i < 2 * NOISE_CASES; i++) begin : decision_noise
-            logic   finished, in_range;
-            integer case_failures, samples;
-            real    residual, squares;
-            logic_case #(.LABEL("r6 decision noise"), .OFFSET_V(-60e-3 + 1e-3 * (i % NOISE_CASES)),
-                         .CMP_NOISE_V(1e-3), .CMP_OFFSET_V((i < NOISE_CASES ? 3.0 : -3.0) * CMP_SIGMA_V),
-                         .SEED(2000 + i)) trim (
-                .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
-                .noise_samples(samples));
-            always @(posedge finished) tally(DECISION_NOISE, case_failures, residual, in_range, squares, samples);
+    task automatic check_time(input realtime start, input string name, input real offset);
+        if ($realtime - start > TIMEOUT_NS) begin
+            $display("FAIL bench: %s case offset %0.1f mV took %0.0f ns", name, offset * 1e3,
+                     $realtime - start);
+            failures++;
         end
+    endtask
 
-        // PHOTOCURRENT DURING THE TRIM
-        for (genvar i = 0; i < 9; i++) begin : light
-            logic   finished, in_range;
-            integer case_failures, samples;
-            real    residual, squares;
-            logic_case #(.LABEL("light"), .OFFSET_V(light_offset(i)),
-                         .PHOTOCURRENT_A(light_current(i))) trim (
-                .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
-                .noise_samples(samples));
-            always @(posedge finished) tally(LIGHT, case_failures, residual, in_range, squares, samples);
-        end
+    // KNOWN ANSWERS AT THE MODEL'S OWN STEP
+    // These run on a model of their own alongside the other cases.
+    logic fine_finished = 1'b0;
 
-    end else begin : resets
-        // RESET IN THE SEARCH
-        // Reset is asserted again 1 to 30 cycles after release: in the synchroniser, in
-        // every state of both searches, at the cycle that raises done, and after it.
-        for (genvar i = 0; i < RESET_CASES; i++) begin : reset
-            logic   finished, in_range;
-            integer case_failures, samples;
-            real    residual, squares;
-            logic_case #(.LABEL("reset"), .OFFSET_V(10.9e-3), .RESET_CYCLE(i + 1), .KNOWN_CODE(37)) trim (
-                .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
-                .noise_samples(samples));
-            always @(posedge finished) tally(RESET, case_failures, residual, in_range, squares, samples);
-        end
-
-        // RELEASE PHASE
-        // rst_n is released at any phase of clk. In RTL a release at the edge itself
-        // is a race that the simulator's order settles; only a gate-level or timing
-        // view shows a recovery violation, which the flow's recovery check covers.
-        for (genvar i = 0; i < NEAR_EDGE_CASES + PHASE_CASES; i++) begin : release_phase
-            logic   finished, in_range;
-            integer case_failures, samples;
-            real    residual, squares;
-            logic_case #(.LABEL("release"), .OFFSET_V(10.9e-3), .KNOWN_CODE(37),
-                         .RELEASE_NS(i < NEAR_EDGE_CASES ? near_edge_release(i)
-                                                         : 5.25 + 0.5 * (i - NEAR_EDGE_CASES))) trim (
-                .clk, .finished, .failures(case_failures), .residual, .in_range, .noise_squares(squares),
-                .noise_samples(samples));
-            always @(posedge finished) tally(RELEASE, case_failures, residual, in_range, squares, samples);
-        end
-
-    end
-
-    // SUMMARY
-    if (GROUP == 0) begin : settings
-        initial begin
-            #1;
-            $display("logic_tb: model at %0.0f ohm, %0.1f GHz, Q %0.2f, unit %0.3f mV, sense tau %0.2f ns",
-                     trims.sweep[0].trim.ZT_OHM, trims.sweep[0].trim.F0_HZ * 1e-9, trims.sweep[0].trim.Q,
-                     trims.sweep[0].trim.UNIT_V * 1e3, trims.sweep[0].trim.SENSE_TAU_S * 1e9);
-            $display("r6 output noise: %0.3f mV rms stated at the output, %0.3f mV rms at each decision, comparator offset %0.2f mV, allowance %0.3f mV",
-                     trims.output_noise[0].trim.OUTPUT_NOISE_V * 1e3, trims.output_noise[0].trim.decision_noise * 1e3,
-                     trims.output_noise[0].trim.CMP_OFFSET_V * 1e3, trims.output_noise[0].trim.allowance * 1e3);
-            $display("r6 decision noise: %0.3f mV rms at each decision, comparator offset %0.2f mV, allowance %0.3f mV",
-                     trims.decision_noise[0].trim.decision_noise * 1e3, trims.decision_noise[0].trim.CMP_OFFSET_V * 1e3,
-                     trims.decision_noise[0].trim.allowance * 1e3);
-        end
+    initial begin
+        realtime start;
+        if (GROUP == 0)
+            for (int i = 0; i < 5; i++) begin
+                start = $realtime;
+                fine.run("1 ps step", fine_offset(i), 0.0, 0.0, 0.0, 0.0, 1, 0, 12.0, fine_code(i));
+                check_time(start, "1 ps step", fine_offset(i));
+                tally(FINE_STEP, fine.failures, fine.residual, fine.in_range, fine.noise_squares,
+                      fine.noise_samples);
+            end
+        fine_finished = 1'b1;
     end
 
     initial begin
-        while (finished_cases < CASES && $realtime < TIMEOUT_NS)
-            #10;
-        if (finished_cases < CASES) begin
-            $display("FAIL bench: %0d of %0d cases unfinished after %0.0f ns",
-                     CASES - finished_cases, CASES, TIMEOUT_NS);
+        if (GROUP == 0) begin
+            $display("logic_tb: model at %0.0f ohm, %0.1f GHz, Q %0.2f, unit %0.3f mV, sense tau %0.2f ns",
+                     trim.ZT_OHM, trim.F0_HZ * 1e-9, trim.Q, trim.UNIT_V * 1e3, trim.SENSE_TAU_S * 1e9);
+
+            // R5 SWEEP
+            // The model steps at 10 ps here and in the other sets but one. The offsets are
+            // static, so only the pole pair's settling between edges depends on the step.
+            for (int i = 0; i < SWEEP_CASES; i++) begin
+                defaults("r5 sweep");
+                offset_v = -66.0e-3 + 0.1e-3 * i;
+                run_case(SWEEP);
+            end
+
+            // END CODES AND BEYOND
+            for (int i = 0; i < 4; i++) begin
+                defaults("ends");
+                offset_v   = end_offset(i);
+                known_code = i < 2 ? 0 : 63;
+                run_case(ENDS);
+            end
+
+            // R6 NOISE
+            // 1 mV rms at the model's output from its input noise, which the sense gate filters
+            // before each decision, and separately 1 mV rms in every decision. Each comes with
+            // a comparator offset of 3 sigma at the specification's limit, of either sign.
+            for (int i = 0; i < 2 * NOISE_CASES; i++) begin
+                defaults("r6 output noise");
+                offset_v       = -60e-3 + 1e-3 * (i % NOISE_CASES);
+                output_noise_v = 1e-3;
+                cmp_offset_v   = (i < NOISE_CASES ? 3.0 : -3.0) * CMP_SIGMA_V;
+                seed           = 1000 + i;
+                run_case(OUTPUT_NOISE);
+                if (i == 0)
+                    $display("r6 output noise: %0.3f mV rms stated at the output, %0.3f mV rms at each decision, comparator offset %0.2f mV, allowance %0.3f mV",
+                             output_noise_v * 1e3, trim.decision_noise * 1e3, cmp_offset_v * 1e3,
+                             trim.allowance * 1e3);
+            end
+
+            for (int i = 0; i < 2 * NOISE_CASES; i++) begin
+                defaults("r6 decision noise");
+                offset_v     = -60e-3 + 1e-3 * (i % NOISE_CASES);
+                cmp_noise_v  = 1e-3;
+                cmp_offset_v = (i < NOISE_CASES ? 3.0 : -3.0) * CMP_SIGMA_V;
+                seed         = 2000 + i;
+                run_case(DECISION_NOISE);
+                if (i == 0)
+                    $display("r6 decision noise: %0.3f mV rms at each decision, comparator offset %0.2f mV, allowance %0.3f mV",
+                             trim.decision_noise * 1e3, cmp_offset_v * 1e3, trim.allowance * 1e3);
+            end
+
+            // PHOTOCURRENT DURING THE TRIM
+            for (int i = 0; i < 9; i++) begin
+                defaults("light");
+                offset_v       = light_offset(i);
+                photocurrent_a = light_current(i);
+                run_case(LIGHT);
+            end
+
+        end else begin
+            // RESET IN THE SEARCH
+            // Reset is asserted again 1 to 30 cycles after release: in the synchroniser, in
+            // every state of both searches, at the cycle that raises done, and after it.
+            for (int i = 0; i < RESET_CASES; i++) begin
+                defaults("reset");
+                offset_v    = 10.9e-3;
+                reset_cycle = i + 1;
+                known_code  = 37;
+                run_case(RESET);
+            end
+
+            // RELEASE PHASE
+            // rst_n is released at any phase of clk. In RTL a release at the edge itself
+            // is a race that the simulator's order settles; only a gate-level or timing
+            // view shows a recovery violation, which the flow's recovery check covers.
+            for (int i = 0; i < NEAR_EDGE_CASES + PHASE_CASES; i++) begin
+                defaults("release");
+                offset_v   = 10.9e-3;
+                known_code = 37;
+                release_ns = i < NEAR_EDGE_CASES ? near_edge_release(i) : 5.25 + 0.5 * (i - NEAR_EDGE_CASES);
+                run_case(RELEASE);
+            end
+        end
+
+        // SUMMARY
+        wait (fine_finished);
+        if (finished_cases != CASES) begin
+            $display("FAIL bench: %0d of %0d cases finished", finished_cases, CASES);
             failures++;
         end
 
