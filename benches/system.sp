@@ -14,7 +14,10 @@ xphotodiode photodiode_bias in prbs7_source ipp=50u start={data_start} ui={unit_
 
 .control
 save v(outp) v(outn) v(done)
-tran 50p 775n
+* The data set their own steps near 17 ps, so the 2 ns limit binds only in the
+* power-up and the trim. Against 50 ps throughout, tt took 37 % less time with the
+* same bit errors and eye, and a dark offset 13 nV away.
+tran 50p 775n 0 2n
 let half_supply = supply / 2
 meas tran done_at when v(done)=$&half_supply rise=1
 let diff = v(outp) - v(outn)

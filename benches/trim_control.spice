@@ -1,6 +1,9 @@
 .control
 save v(outp) v(outn) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.half) v(done)
-tran 50p $&trim_stop 0 0.5n
+* A 2 ns step limit binds only while nothing moves (after the ramp and between
+* clock edges). Against 0.5 ns, trim sample 1 at tt took 5 % less time, its
+* offsets moved by under 1 uV and its start-up by 0.25 ns.
+tran 50p $&trim_stop 0 2n
 let diff = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 let code5 = v(xdut.code5)
