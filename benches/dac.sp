@@ -1,5 +1,9 @@
 ponrxtia dac: trim DAC transfer at the output, codes 0 to 63
 
+* Each operating point ends in gmin stepping, so it goes there straight away:
+* 41.5 s became 16.2 s at tt, with the step and range within 1e-9 of before.
+.option noopiter
+
 * SUPPLIES
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

@@ -1,4 +1,5 @@
 ponrxtia noise: input-referred noise current of the receiver, 1 MHz to 3 GHz
+.option noopiter
 .include ../cells/afe.spice
 .include la_input.spice
 
