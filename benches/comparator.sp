@@ -1,7 +1,7 @@
 comparator offset by a halving search, decision time on q
 
 * Every operating point here ends in gmin stepping, because plain Newton fails on
-* the latch. Going straight to it cuts a run by about 13 % at the same solution.
+* the latch. Going straight to it cuts a run by about 10 % at the same solution.
 .option noopiter
 
 * SUPPLIES

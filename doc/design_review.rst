@@ -160,7 +160,7 @@ The drawn core was reviewed once by running a clean clone's .ci/run and benches 
    * - R23
      - A clean .ci/run took 201 CPU-minutes.
      - major
-     - The trim benches start the clock 35 ns before the reset release, stop 24 ns after done and limit their step to 0.5 ns rather than 50 ps (a tt trim went from 131 s to 57 s, its readings within 1 uV). A relative tolerance of 1e-3 halved that again, but one mismatch sample at a crossing then stopped on "timestep too small" during the trim, so the benches keep the project's 1e-4. The system bench steps at most 50 ps, the eye bench 10 ps. The comparator's offset is found by ten halvings, and its offset runs skip the timed decisions. No sample, corner or row was dropped.
+     - The trim benches start the clock 35 ns before the reset release, stop 24 ns after done and limit their step to 0.5 ns rather than 50 ps (a tt trim went from 131 s to 57 s, its readings within 1 uV). A relative tolerance of 1e-3 halved that again, but one mismatch sample at a crossing then stopped on "timestep too small" during the trim, so the benches keep the project's 1e-4. The system bench stepped at most 50 ps and the eye bench 10 ps. The trim, trim_dc and system benches now limit their step to 2 ns (R36). The comparator's offset is found by ten halvings, and its offset runs skip the timed decisions. No sample, corner or row was dropped.
      - .ci/run prints its real and user time; the README gives both.
    * - R24
      - The first rows of this table showed the first cut's values.
@@ -172,6 +172,16 @@ The drawn core was reviewed once by running a clean clone's .ci/run and benches 
      - minor
      - Project row overload: 0 bit errors at 400 uA pp PRBS7 at every corner, from the eye bench at that amplitude (trim code at mid scale), decided against the period mean less the dark level. The average-photocurrent loop is to take it to 600 uA pp.
      - Row overload: 0 errors at every corner, eyes of 156.7 mV (ss_hot) to 178.5 mV (ss_cold).
+   * - R36
+     - Pinned to two cores the sign-off took 96 of its 100 CPU-minutes before the receiver is drawn as one macro, which is expected to add 8 to 20.
+     - major
+     - Each bench was timed at tt and the cost scaled to CI's runs. The trim is close to half of it and keeps its steps, set by the clock edges. The step limit of trim, trim_dc and system is 2 ns (system at tt from 184 s to 116 s), the comparator, dac and noise benches go straight to gmin stepping (dac from 41.5 s to 16.2 s), and the booster-load fault names the ac bench's bandwidth row instead of the model bench's Q. No sample, corner, row or fault was dropped.
+     - doc/notes/signoff-cpu-cost.md: about 980 CPU-seconds less, so about 80 CPU-minutes expected. The trim's worst start-up moved from 166.62 ns to 166.89 ns (ss_cold, sample 8), its worst offset after trim stayed at 1.1046 mV (ff_cold, sample 2). The whole .ci/run was not repeated.
+   * - R40
+     - The logic bench's Icarus run took 331 s, twice (clean and under its fault), from 1823 generated instances at a 1 fs resolution, and running its cases in parallel would save no user time.
+     - major
+     - The cases run one after another on one model and FSM, with the 1 ps cases on a second pair beside them. The model takes each case's settings through a restart task and is halted between cases, at a 1 ps resolution. Every case and check is kept.
+     - Logic bench: 130 s, failures = 0 and the same summary of every set as before; 133 s and failures = 1377 under crossed_sum_not_centred. The model bench's tables are unchanged byte for byte at tt.
 
 Margins
 -------

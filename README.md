@@ -82,7 +82,7 @@ Each drawn leaf has a configuration of its own, of kind analog, with zero DRC er
 
 The crossings of corner and passives were run once outside CI (`make crossings`), with every leaf drawn, the trim over the 8 fixed-seed samples at each crossing, and the other benches without mismatch. doc/notes/crossings.md has the results, with two listed misses outside the rows.
 
-Five planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), and one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml).
+Five planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q, in that run; the fault now names row bandwidth, which its own fault run failed at all four corners with 1.60 to 1.95 GHz), the two searches summed without their centring half unit (row logic_bench), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), and one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml).
 
 That .ci/run printed `ci time: real 1262 s, user 6247 s, sys 73 s` on this machine's 8 cores: 21 min 2 s, and 104 CPU-minutes of user time, of which the receiver's spec check took 877 s and its fault runs 297 s of the real time. The same .ci/run pinned to two cores (`taskset -c 0,1 bash .ci/run`, fresh clone of commit 1770f4f, which differs from 7d03aab only in documents) printed `ci time: real 3090 s, user 5781 s, sys 57 s`: 51 min 30 s and 96 CPU-minutes, with every configuration ending as above. The 8-core figure is higher because the simulations then share the machine.
 

@@ -1,0 +1,74 @@
+# Sign-off CPU cost
+
+The sign-off must stay within 100 CPU-minutes of user time when .ci/run is pinned to two cores. The last such run took 96, and the whole receiver drawn as one macro is expected to add 8 to 20. We measured where the time goes, bench by bench, and cut it without dropping a sample, corner, row or fault and without touching a limit.
+
+## Method
+
+Each bench ran once at tt with `signoff sim signoff/ponrxtia.toml BENCH --corner tt -j 1`, pinned with `taskset` to two cores, and was timed with `/usr/bin/time` (user seconds). The trim and comparator ran with `--samples 2`. Where a figure was compared before and after a change, the run's own deck was also repeated with ngspice alone, which leaves out signoff's set-up of 1 to 3 s a call. Each block configuration was timed as a whole `signoff run` (DRC, LVS, extraction, its row and its fault). The logic bench was timed as `tclsh scripts/logic_bench.tcl`. Every figure is on the extracted leaves, as in CI.
+
+The whole signoff/ponrxtia.toml and the whole .ci/run were not run. The CI total below is therefore scaled from tt. Note that the slow corners cost more than tt (a trim run at ss_cold or ff_cold took about 107 s against 83 s at tt), while the tt-scaled sum of the old benches is 100 CPU-minutes against the 96 that .ci/run printed, so the scaled totals are good to about 5 %.
+
+## Receiver
+
+| Bench | Runs in CI | CPU s a run, before | after | CPU s in CI, before | after |
+|---|---|---|---|---|---|
+| trim | 4 corners x 8 samples | 88 | 83 | 2816 | 2656 |
+| system | 4 corners | 184 | 116 | 736 | 464 |
+| comparator | 4 corners x 20 samples, 2 corners x 2 common modes x 20 samples, 8 timed runs | 3.0 | 2.7 | 504 | 454 |
+| eye | 4 corners x 2 amplitudes | 44 | 44 | 352 | 352 |
+| logic | once, and again under crossed_sum_not_centred | 331 | 132 | 662 | 263 |
+| trim_dc | tt | 318 | 299 | 318 | 299 |
+| model | 4 corners, and 4 more under booster_load_tenfold before | 12 | 12 | 96 | 48 |
+| flow | once | 58 | 58 | 58 | 58 |
+| dac | tt | 41.5 | 16.2 | 42 | 16 |
+| noise | 4 corners | 6.0 | 3.6 | 24 | 14 |
+| levels | 4 corners | 5 | 5 | 20 | 20 |
+| sense_noise | 4 corners | 3 | 3 | 12 | 12 |
+| supply | 4 corners, and 4 more under replica_lowpass_return | 3 | 3 | 24 | 24 |
+| ac | 4 corners, and 4 more under booster_load_tenfold after | 0.6 | 0.6 | 2 | 5 |
+| booster | 4 corners | 1 | 1 | 4 | 4 |
+| Total | | | | 5670 | 4689 |
+
+## Block configurations
+
+| Configuration | CPU s, before | after |
+|---|---|---|
+| signoff/comparator.toml | 143 | 143 |
+| signoff/trim_dac.toml | 133 | 133 |
+| signoff/sense.toml | 18 | 18 |
+| signoff/postamp.toml | 18 | 18 |
+| signoff/frontend.toml | 16 | 16 |
+| signoff/buffer.toml | 11 | 11 |
+| signoff/bias.toml | 11 | 11 |
+
+The trim alone is close to half of the sign-off. A trim run has about 8,000 time points at 11 ms each, and about 210 of them fall in every clock cycle, at the two clock edges and at the comparator's decision, where the kit cells switch in tens of picoseconds and the project's relative tolerance of 1e-4 holds the steps near 5 ps. We found no further cut there that keeps the stimulus and the tolerance.
+
+## Cuts
+
+- **Logic bench.** Its 1823 generated instances of the model and the FSM became one model and one FSM that run the cases one after another, and a second pair that runs the five cases at the model's 1 ps step alongside them. The model takes each case's settings through a `restart` task and stands still between cases (`halt`), and its resolution is 1 ps rather than 1 fs. Every case and check is kept, and each set's summary line (cases, failed checks, worst residual, noise measured) is the same as before. The bench takes 130 s clean (`failures = 0`) and 133 s with tests/faults/crossed_sum_not_centred.patch applied to a copy (`failures = 1377`). The model bench's tables came out byte for byte the same at tt.
+- **Step limits.** The trim benches (trim, trim_dc) now limit their step to 2 ns rather than 0.5 ns, and the system bench to 2 ns rather than 50 ps. The limit binds only where nothing moves, because the clock edges and the data set their own steps (near 17 ps during the data). See the figures below.
+- **Operating points.** The comparator, dac and noise benches go straight to gmin stepping (`.option noopiter`), where every one of their operating points ended anyway. The figures agree to 10 digits. The dac run fell from 41.5 s to 16.2 s and the noise run from 6.0 s to 3.6 s, but a comparator run only by about 10 % (2.3 s to 2.05 s in repeated runs of one offset search), and the comparator's block run showed no change beyond its noise (143 s).
+- **Faults.** booster_load_tenfold now names the row bandwidth (ac bench, four runs of about a second) rather than model_pair_q (model bench, four runs of 12 s). signoff's own fault run of it failed bandwidth at all four corners, 1.60 to 1.95 GHz against 3.0 GHz.
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| system.bit_errors | tt | 0 | 0 |
+| system.dark_offset_mv | tt | 0.534313 | 0.5343 |
+| system.system_height_mv | tt | 23.3926 | 23.393 |
+| trim.startup_ns, worst | ss_cold sample 8 | 166.62 | 166.89 |
+| trim.offset_after_mv, worst | ff_cold sample 2 | 1.1046 | 1.10464 |
+| trim.offset_before_mv, greatest | ss_cold and ff_cold | 11.271 | 11.271 |
+| trim.startup_ns | tt sample 1 | 109.162 | 109.414 |
+| trim_dc.setting_error | tt | 0 | 0 |
+| trim_dc.second_null_setting | tt | 74.5212 | 74.5211 |
+
+The trim's before column at ss_cold and ff_cold is the CI run of commit 7d03aab, and the after column is `signoff sim signoff/ponrxtia.toml trim --corner ss_cold,ff_cold --samples 8`.
+
+## Tried and not kept
+
+- KLU as the solver made a trim run 23 % slower (108 s against 88 s) with the same figures.
+- A sine source that paced the system bench's steps during the data moved the eye by 0.13 mV, and the plain 2 ns limit needs no pacing.
+
+## Expected total
+
+The receiver's benches fall by about 980 CPU-seconds (16 CPU-minutes), so the last 96 CPU-minutes become about 80. That leaves about 20 CPU-minutes for the macro's checks, its rows and its fault, the top of the expected 8 to 20.
