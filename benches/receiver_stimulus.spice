@@ -2,7 +2,7 @@
 * The reference current follows the supply ramp through its own 200 kohm. Every
 * figure is read after the ramp.
 .param ramp_end=100n clock_start=365n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
-+ trim_stop=700n trim_step=0.5n
++ trim_stop=700n trim_step=2n
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u)
@@ -15,6 +15,9 @@ rreference vdd iref 200k
 * FSM waits in reset until then. A bench that trims more than once asserts reset
 * again at rearm and rearm2, and releases it at rearm_release and rearm2_release.
 * benches/trim_control.spice runs to trim_stop with steps of at most trim_step.
+* A 2 ns limit binds only while nothing moves (after the ramp and between clock
+* edges). Against 0.5 ns, trim sample 1 at tt took 5 % less time, its offsets
+* moved by under 1 uV and its start-up by 0.25 ns.
 vclock clock_source 0 pulse(0 {vdd} {clock_start} 50p 50p 4.95n 10n)
 rclock clock_source clock_in 200
 xclock clk clock_in vdd 0 sg13g2_buf_2
