@@ -175,7 +175,7 @@ The drawn core was reviewed once by running a clean clone's .ci/run and benches 
    * - R36
      - Pinned to two cores the sign-off took 96 of its 100 CPU-minutes before the receiver is drawn as one macro, which is expected to add 8 to 20.
      - major
-     - Each bench was timed at tt and the cost scaled to CI's runs. The trim is close to half of it and keeps its steps, set by the clock edges. The step limit of trim, trim_dc and system is 2 ns (system at tt from 184 s to 116 s), the comparator, dac and noise benches go straight to gmin stepping (dac from 41.5 s to 16.2 s), and the booster-load fault names the ac bench's bandwidth row instead of the model bench's Q. No sample, corner, row or fault was dropped.
+     - Each bench was timed at tt and the cost scaled to CI's runs. The trim is close to half of it and keeps its steps, set by the clock edges. The step limit of trim, trim_dc and system is 2 ns (system at tt from 184 s to 116 s), the comparator, dac and noise benches go straight to gmin stepping (dac from 41.5 s to 16.2 s). The booster-load fault stays on the model's Q, since one circuit fault must move a figure of the model. No sample, corner, row or fault was dropped.
      - doc/notes/signoff-cpu-cost.md: about 980 CPU-seconds less, so about 80 CPU-minutes expected. The trim's worst start-up moved from 166.62 ns to 166.89 ns (ss_cold, sample 8), its worst offset after trim stayed at 1.1046 mV (ff_cold, sample 2). The whole .ci/run was not repeated.
    * - R40
      - The logic bench's Icarus run took 331 s, twice (clean and under its fault), from 1823 generated instances at a 1 fs resolution, and running its cases in parallel would save no user time.

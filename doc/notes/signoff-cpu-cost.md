@@ -18,16 +18,16 @@ The whole signoff/ponrxtia.toml and the whole .ci/run were not run. The CI total
 | eye | 4 corners x 2 amplitudes | 44 | 44 | 352 | 352 |
 | logic | once, and again under crossed_sum_not_centred | 331 | 132 | 662 | 263 |
 | trim_dc | tt | 318 | 299 | 318 | 299 |
-| model | 4 corners, and 4 more under booster_load_tenfold before | 12 | 12 | 96 | 48 |
+| model | 4 corners, and 4 more under booster_load_tenfold | 12 | 12 | 96 | 96 |
 | flow | once | 58 | 58 | 58 | 58 |
 | dac | tt | 41.5 | 16.2 | 42 | 16 |
 | noise | 4 corners | 6.0 | 3.6 | 24 | 14 |
 | levels | 4 corners | 5 | 5 | 20 | 20 |
 | sense_noise | 4 corners | 3 | 3 | 12 | 12 |
 | supply | 4 corners, and 4 more under replica_lowpass_return | 3 | 3 | 24 | 24 |
-| ac | 4 corners, and 4 more under booster_load_tenfold after | 0.6 | 0.6 | 2 | 5 |
+| ac | 4 corners | 0.6 | 0.6 | 2 | 2 |
 | booster | 4 corners | 1 | 1 | 4 | 4 |
-| Total | | | | 5670 | 4689 |
+| Total | | | | 5670 | 4734 |
 
 ## Block configurations
 
@@ -48,7 +48,7 @@ The trim alone is close to half of the sign-off. A trim run has about 8,000 time
 - **Logic bench.** Its 1823 generated instances of the model and the FSM became one model and one FSM that run the cases one after another, and a second pair that runs the five cases at the model's 1 ps step alongside them. The model takes each case's settings through a `restart` task and stands still between cases (`halt`), and its resolution is 1 ps rather than 1 fs. Every case and check is kept, and each set's summary line (cases, failed checks, worst residual, noise measured) is the same as before. The bench takes 130 s clean (`failures = 0`) and 133 s with tests/faults/crossed_sum_not_centred.patch applied to a copy (`failures = 1377`). The model bench's tables came out byte for byte the same at tt.
 - **Step limits.** The trim benches (trim, trim_dc) now limit their step to 2 ns rather than 0.5 ns, and the system bench to 2 ns rather than 50 ps. The limit binds only where nothing moves, because the clock edges and the data set their own steps (near 17 ps during the data). See the figures below.
 - **Operating points.** The comparator, dac and noise benches go straight to gmin stepping (`.option noopiter`), where every one of their operating points ended anyway. The figures agree to 10 digits. The dac run fell from 41.5 s to 16.2 s and the noise run from 6.0 s to 3.6 s, but a comparator run only by about 10 % (2.3 s to 2.05 s in repeated runs of one offset search), and the comparator's block run showed no change beyond its noise (143 s).
-- **Faults.** booster_load_tenfold now names the row bandwidth (ac bench, four runs of about a second) rather than model_pair_q (model bench, four runs of 12 s). signoff's own fault run of it failed bandwidth at all four corners, 1.60 to 1.95 GHz against 3.0 GHz.
+- **Faults.** booster_load_tenfold could name the row bandwidth (ac bench, four runs of about a second) rather than model_pair_q (model bench, four runs of 12 s), and signoff's own fault run of it failed bandwidth at all four corners (1.60 to 1.95 GHz against 3.0 GHz). It stays on model_pair_q, because the specification asks one circuit fault to move a figure of the model, so the 44 s are not saved.
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
@@ -71,4 +71,4 @@ The trim's before column at ss_cold and ff_cold is the CI run of commit 7d03aab,
 
 ## Expected total
 
-The receiver's benches fall by about 980 CPU-seconds (16 CPU-minutes), so the last 96 CPU-minutes become about 80. That leaves about 20 CPU-minutes for the macro's checks, its rows and its fault, the top of the expected 8 to 20.
+The receiver's benches fall by about 940 CPU-seconds (16 CPU-minutes), so the last 96 CPU-minutes become about 80. That leaves about 20 CPU-minutes for the macro's checks, its rows and its fault, the top of the expected 8 to 20.
