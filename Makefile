@@ -26,7 +26,8 @@ flow:
 # Drawn blocks: one Magic script each, layout/CELL.tcl writing build/layout/CELL.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := frontend postamp trim_dac buffer bias comparator sense
+LEAVES := frontend postamp trim_dac buffer bias comparator sense
+LAYOUTS := $(LEAVES) afe
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -35,6 +36,11 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+
+# The macro places the leaves' GDS and writes its LEF abstract beside its own.
+build/layout/afe.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/afe.lef: build/layout/afe.gds
 	test -s $@
 
 # Layout pictures for the datasheet

@@ -29,18 +29,4 @@ xsense outp outn straight_on straight_off cross_on cross_off cmp_p cmp_n vdd vss
 * COMPARATOR
 xcomp cmp_p cmp_n strobe decision vdd vss comparator
 
-* WIRE LOADS
-* out1 and out1r run from the frontend's drains to the post-amplifier's gates,
-* about 120 um each at 0.2 fF/um plus the gate straps of the pair (30 fF). pa_p
-* and pa_n join the pair's drains, the DAC switches and the follower gates, about
-* 100 um with their straps (25 fF).
-xwire_out1 out1 vss cparasitic c=30f
-xwire_out1r out1r vss cparasitic c=30f
-xwire_pap pa_p vss cparasitic c=25f
-xwire_pan pa_n vss cparasitic c=25f
-xwire_outp outp vss cparasitic c=10f
-xwire_outn outn vss cparasitic c=10f
-xwire_nb nb vss cparasitic c=20f
-xwire_cmpp cmp_p vss cparasitic c=5f
-xwire_cmpn cmp_n vss cparasitic c=5f
 .ends afe
