@@ -385,6 +385,10 @@ set macro_y1 [expr {min([bottom xsense], [bottom xbias], [bottom xfront]) - $rai
 set macro_y2 [expr {max([top xfront], $bit_row_y + $cell_h) + $rail_w + 2 * $edge_margin}]
 set pin_w 0.4
 
+# Wires to the edge stop half a width short, so that their square ends meet it.
+set edge_y1 [expr {$macro_y1 + $signal_w / 2.0}]
+set edge_y2 [expr {$macro_y2 - $signal_w / 2.0}]
+
 # OUT1 AND OUT1R
 # Both rise in the column between postamp and frontend on Metal5.
 set column_x [expr {([right xpost] + [left xfront]) / 2.0}]
@@ -417,7 +421,7 @@ set jog_y [expr {[bottom xfollow] - $gap / 2.0}]
 foreach net {outp outn} {
     lassign [tap xfollow $net metal4] x1 y1
     lassign [tap xsense $net metal4 {0 0} "" h] x2 y2  ;# on the 0.3 um bar across the column pair
-    path metal4 [list $x1 $y1 $x1 $jog_y $x2 $jog_y $x2 $macro_y1]
+    path metal4 [list $x1 $y1 $x1 $jog_y $x2 $jog_y $x2 $edge_y1]
     pin $net metal4 [expr {$x2 - $pin_w / 2}] $macro_y1 [expr {$x2 + $pin_w / 2}] [expr {$macro_y1 + $pin_w}]
 }
 
@@ -457,7 +461,7 @@ foreach {inst bit} $bit_drivers {
     }
     path metal5 [list $x2 $y_jog $x2 $y2]
     stack $xa $ya metal1 metal5
-    path metal5 [list $xa $ya $xa $macro_y2]
+    path metal5 [list $xa $ya $xa $edge_y2]
     pin $bit metal5 [expr {$xa - $pin_w / 2}] [expr {$macro_y2 - $pin_w}] [expr {$xa + $pin_w / 2}] $macro_y2
     incr k
 }
@@ -465,7 +469,7 @@ foreach {inst bit} $bit_drivers {
 # PHOTODIODE INPUT
 # in rises in the column beside the frontend to the top edge.
 lassign [tap xfront in metal5] x1 y1
-path metal5 [list $x1 $y1 $column_x $y1 $column_x $macro_y2]
+path metal5 [list $x1 $y1 $column_x $y1 $column_x $edge_y2]
 pin in metal5 [expr {$column_x - $pin_w / 2}] [expr {$macro_y2 - $pin_w}] [expr {$column_x + $pin_w / 2}] $macro_y2
 
 # BIAS PORTS
@@ -485,7 +489,7 @@ foreach {net x} [list nb $nb_x gb $gb_x iref $iref_x vss $bias_vss_x vdd $bias_v
 }
 
 # iref down to the bottom edge
-path metal4 [list $iref_x $bias_exit(iref) $iref_x $macro_y1]
+path metal4 [list $iref_x $bias_exit(iref) $iref_x $edge_y1]
 pin iref metal4 [expr {$iref_x - $pin_w / 2}] $macro_y1 [expr {$iref_x + $pin_w / 2}] [expr {$macro_y1 + $pin_w}]
 
 # NB
@@ -525,10 +529,10 @@ path metal4 [list $dip_x2 $band_y $x2 $band_y $x2 $y2]
 # and down to the bottom edge. The clock input is tapped 0.35 um along its own
 # strip, away from the comparator's vss riser.
 lassign [tap xcomp q metal4] x1 y1
-path metal4 [list $x1 $y1 $decision_x $y1 $decision_x $macro_y1]
+path metal4 [list $x1 $y1 $decision_x $y1 $decision_x $edge_y1]
 pin decision metal4 [expr {$decision_x - $pin_w / 2}] $macro_y1 [expr {$decision_x + $pin_w / 2}] [expr {$macro_y1 + $pin_w}]
 lassign [tap xcomp clk metal4 {-0.35 0}] x1 y1
-path metal4 [list $x1 $y1 $strobe_x $y1 $strobe_x $macro_y1]
+path metal4 [list $x1 $y1 $strobe_x $y1 $strobe_x $edge_y1]
 pin strobe metal4 [expr {$strobe_x - $pin_w / 2}] $macro_y1 [expr {$strobe_x + $pin_w / 2}] [expr {$macro_y1 + $pin_w}]
 
 # SENSE GATE DRIVERS
@@ -584,12 +588,12 @@ lassign [kit_xy xcrossn B] x2 y2
 stack $x1 $y1 metal1 metal4
 stack $x2 $y2 metal1 metal4
 path metal4 [list $x1 $y1 $x1 $under_y $x2 $under_y $x2 $y2]
-path metal4 [list $x2 $under_y $x2 $macro_y1]
+path metal4 [list $x2 $under_y $x2 $edge_y1]
 pin swap metal4 [expr {$x2 - $pin_w / 2}] $macro_y1 [expr {$x2 + $pin_w / 2}] [expr {$macro_y1 + $pin_w}]
 
 lassign [kit_xy xdrvs A] x1 y1
 stack $x1 $y1 metal1 metal4
-path metal4 [list $x1 $y1 $x1 $macro_y1]
+path metal4 [list $x1 $y1 $x1 $edge_y1]
 pin sense metal4 [expr {$x1 - $pin_w / 2}] $macro_y1 [expr {$x1 + $pin_w / 2}] [expr {$macro_y1 + $pin_w}]
 
 # SUPPLY
