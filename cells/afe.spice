@@ -29,4 +29,10 @@ xsense outp outn straight_on straight_off cross_on cross_off cmp_p cmp_n vdd vss
 * COMPARATOR
 xcomp cmp_p cmp_n strobe decision vdd vss comparator
 
+* DECOUPLING
+* Three 19 um squares in the free band above the DAC, about 0.54 pF each
+xdecap0 vdd vss cap_cmim w=19u l=19u
+xdecap1 vdd vss cap_cmim w=19u l=19u
+xdecap2 vdd vss cap_cmim w=19u l=19u
+
 .ends afe

@@ -688,6 +688,37 @@ stack $buffer_vdd_x $row_vdd_y metal1 metal7
 stack $row_vss_x $bit_row_y metal1 metal6
 down $row_vss_x $bit_row_y
 
+# DECOUPLING
+# cap_cmim squares in the free band above the DAC, left of the bit drivers. Each
+# bottom plate (Metal5) joins the bit row's vss stack on Metal5, and each top
+# plate (TopMetal1) runs up under the vdd rail and meets it through TopVia2.
+set decap_side 19.0
+set decap_x [expr {$macro_x1 + 2.0}]
+set decap_y [expr {[top xdac] + 2.5}]
+set decap_right [expr {$row_vss_x - 2.0}]
+set k 0
+set plate_ys {}
+while {$decap_x + $decap_side + 1.2 < $decap_right} {
+    box [grid $decap_x]um [grid $decap_y]um [grid $decap_x]um [grid $decap_y]um
+    magic::gencell sg13g2::cap_cmim decap$k {*}[dict merge [sg13g2::cap_cmim_defaults] [list w $decap_side l $decap_side]]
+    cellname rename [instance list celldef decap$k] afe_decap$k
+    select cell decap$k
+    lassign [box values] cx1 cy1 cx2 cy2
+    select clear
+    set centre [expr {($cx1 + $cx2) / 2.0}]
+    rect metal6 [expr {$centre - 1.0}] [expr {$cy2 - 3.0}] [expr {$centre + 1.0}] [expr {$top_rail_y + 0.95}]
+    square via6 $centre $top_rail_y 0.95
+    rect metal5 [expr {$cx2 - 0.6}] [expr {$cy1 + 0.6}] [expr {$cx2 + 1.2}] [expr {$cy1 + 1.6}]
+    lappend plate_ys $cy1
+    set decap_x [expr {$cx2 + 1.2}]
+    incr k
+}
+if {$k > 0} {
+    set y [expr {[lindex $plate_ys 0] + 1.1}]
+    wire metal5 [expr {$macro_x1 + 2.0}] $y $row_vss_x $y 1.0
+    wire metal5 $row_vss_x $y $row_vss_x $bit_row_y 1.0
+}
+
 # GDS AND LEF
 select top cell
 file mkdir $out_dir
