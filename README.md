@@ -22,7 +22,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operatin
 
 ## Results
 
-The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/run made on 2026-12-23 in a fresh clone of commit 7d03aab, with an empty HOME (signoff 1.6c, `signoff run signoff/ponrxtia.toml`, ending SIGNOFF PASS). Every leaf is drawn (layout/, `make layout`): frontend, postamp, trim_dac, buffer, bias, comparator and sense, and every bench simulates their extracted netlists (capacitance only). The wires between blocks are still estimated loads in cells/afe.spice: 30 fF on out1 and out1r, 25 fF on pa_p and pa_n, 10 fF on each output, 20 fF on nb and 5 fF on each comparator input. signoff's status column says "on the schematic" because the benches also hold kit standard cells from their schematics (the bit and gate drivers in afe, and the benches' own clock buffer and latch clock gate). The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each, the comparator's offset rows 20. The last rows are the project's own, on the design figures that the specification's rows rest on.
+The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/run made on 2026-12-23 in a fresh clone of commit 7d03aab, with an empty HOME (signoff 1.6c, `signoff run signoff/ponrxtia.toml`, ending SIGNOFF PASS). Every leaf is drawn (layout/, `make layout`): frontend, postamp, trim_dac, buffer, bias, comparator and sense, and every bench simulates their extracted netlists (capacitance only). In that run the wires between blocks were still estimated loads in cells/afe.spice: 30 fF on out1 and out1r, 25 fF on pa_p and pa_n, 10 fF on each output, 20 fF on nb and 5 fF on each comparator input. afe is now drawn whole as one macro (layout/afe.tcl, signoff/afe.toml) and listed in the receiver's configuration, so the benches simulate its extracted netlist with the real wires, and this table has not been rerun since (doc/notes/afe-macro.md has the figures of the single benches that were run). signoff's status column says "on the schematic" because the benches also hold kit standard cells from their schematics (in that run the bit and gate drivers in afe, and the benches' own clock buffer and latch clock gate). The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each, the comparator's offset rows 20. The last rows are the project's own, on the design figures that the specification's rows rest on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` is i
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: frontend (signal and replica input stages), bias, postamp, trim_dac, buffer, comparator, sense (the sense gates and hold capacitors), and the hierarchy afe and receiver |
-| layout/ | one Magic Tcl script a drawn block (frontend, postamp, trim_dac, buffer, bias, comparator, sense), run by `make layout` into build/layout |
+| layout/ | one Magic Tcl script a drawn block (frontend, postamp, trim_dac, buffer, bias, comparator, sense) and afe.tcl, which places them as one macro with its LEF abstract, run by `make layout` into build/layout |
 | rtl/ | sar_fsm.sv, run inside ngspice through d_cosim |
 | model/ | the real-number model of the receiver, its testbench, and the model bench that fits it |
 | tb/ | the FSM's SystemVerilog benches: the self-checking bench around the model and the reset test |

@@ -78,10 +78,14 @@ Every figure below is from the extracted macro (capacitance only) unless it says
 | `levels --corner tt` | output common mode, tail margin | 383.8 mV, 188.6 mV | 383.8 mV, 188.6 mV |
 | `noise --corner tt` | input-referred noise | 0.764 uA | 0.773 uA |
 | `dac --corner tt` | step, range | 2.053 mV, 64.68 mV | 2.053 mV, 64.68 mV |
+| `supply --corner tt` / `--corner ss_hot` | supply rejection | -26.9 / -24.7 dB | -29.4 / -28.4 dB |
+| `booster --corner tt` | booster Q | 0.896 | 0.896 |
 | `model --corner tt` | transistor bandwidth the model is fitted to, model error | 3.708 GHz, 3.9 % | |
 
 The leaves-only column comes from the same commands on the previous commit, with the leaves extracted and the wire estimates in afe. The bandwidth at ss_hot rises 9 %, as the tight-wire trial predicted, and is still short of 4 GHz. `signoff run signoff/afe.toml` (DRC, LVS, LEF, extraction and the row at three corners) took 19.0 s of user time, pinned to two cores. The ac bench at ss_hot took 7.9 s of user time on its first run, which also extracted the macro, and 4.2 s on a second one, against 5.7 s before.
 
 The model bench's deck includes cells/afe.spice after $SIGNOFF_NETLIST. With afe listed, ngspice keeps the extracted afe that comes first and reports the schematic's as a redefinition it ignores, so the model is fitted to the extracted macro. Its transistor bandwidth at tt (3.708 GHz) agrees with the macro bench (3.707 GHz).
+
+Supply rejection lost 2.5 to 3.7 dB and still meets the project's -20 dB with 4.7 dB to spare at ss_hot. The replica filter's ripple path was set to track out1's pole with the 30 fF estimate on out1, and that pole has moved. We have not retuned it.
 
 The ac bench's out1 pole reads 6.22 GHz at ss_hot on the macro against 2.84 GHz before. The removed 30 fF does not account for that, so this reading has not been explained yet.
