@@ -6,7 +6,7 @@ set out_dir build/layout
 set signal_w 0.24          ;# Metal4 and Metal5 signal wires
 set gap 2.0                ;# between leaf outlines
 set column_gap 3.0         ;# postamp to frontend, holds the out1 and out1r risers
-set pa_gap 7.0                ;# buffer to postamp, holds the pa_n riser to the DAC
+set pa_gap 7.0              ;# buffer to postamp, holds the pa_n riser to the DAC
 set channel_w 9.0          ;# bias to comparator, holds the bias and comparator risers
 set rail_w 4.0             ;# TopMetal2 supply rails along the top and bottom edges
 set edge_margin 1.0
