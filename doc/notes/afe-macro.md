@@ -80,6 +80,7 @@ Every figure below is from the extracted macro (capacitance only) unless it says
 | `dac --corner tt` | step, range | 2.053 mV, 64.68 mV | 2.053 mV, 64.68 mV |
 | `supply --corner tt` / `--corner ss_hot` | supply rejection | -26.9 / -24.7 dB | -29.4 / -28.4 dB |
 | `booster --corner tt` | booster Q | 0.896 | 0.896 |
+| `eye --corner tt` | eye at 50 uA pp, bit errors at 400 uA pp, power | 23.1 mV, 0, 8.35 mW | not run |
 | `model --corner tt` | transistor bandwidth the model is fitted to, model error | 3.708 GHz, 3.9 % | |
 
 The leaves-only column comes from the same commands on the previous commit, with the leaves extracted and the wire estimates in afe. The bandwidth at ss_hot rises 9 %, as the tight-wire trial predicted, and is still short of 4 GHz. `signoff run signoff/afe.toml` (DRC, LVS, LEF, extraction and the row at three corners) took 19.0 s of user time, pinned to two cores. The ac bench at ss_hot took 7.9 s of user time on its first run, which also extracted the macro, and 4.2 s on a second one, against 5.7 s before.
