@@ -25,7 +25,6 @@ set deck [string map [list @HEADER@ [setting SIGNOFF_HEADER] @NETLIST@ [setting 
     @ROOT@ $root @VDD@ $vdd] {ponrxtia model: block runs that set the real-number model's parameters
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/afe.spice
 .include @ROOT@/benches/la_input.spice
 
 * SUPPLY AND BIAS
