@@ -172,16 +172,76 @@ The drawn core was reviewed once by running a clean clone's .ci/run and benches 
      - minor
      - Project row overload: 0 bit errors at 400 uA pp PRBS7 at every corner, from the eye bench at that amplitude (trim code at mid scale), decided against the period mean less the dark level. The average-photocurrent loop is to take it to 600 uA pp.
      - Row overload: 0 errors at every corner, eyes of 156.7 mV (ss_hot) to 178.5 mV (ss_cold).
+
+Review of every leaf drawn
+--------------------------
+
+The design with every leaf drawn (wires between blocks still estimated) was reviewed once by running a clean clone's .ci/run and benches written for that review, and once by reading what had changed. The plan for bandwidth and the macro was then read against those figures (R37 to R41). The figures of R31 and R37 to R41 come from `signoff sim` runs of the named bench on the whole extracted afe macro (layout/afe.tcl, capacitance only), made at the four corners while the work was merged. Those of R32 to R35 come from runs on the extracted leaves with the earlier wire estimates, and those of R36 and R40 from benches timed at tt. The README gives the sign-off run itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R31
+     - With every leaf extracted the bandwidth was 3.08 GHz at ss_hot (2.7 % margin), and a 300 fF photodiode gave 2.99 GHz.
+     - major
+     - M1 narrowed from 25 to 15 um (three fingers, the replica alike), the replica filter's ripple copy retuned from 20 to 12 ps, and afe drawn as one macro, which puts 2.5 fF of wiring on out1 where 30 fF was estimated. Four attempts at 4 GHz are recorded in doc/notes/bandwidth-four-gigahertz.md with the analysis of what limits it. The stretch row stays missed at ss_hot.
+     - Rows bandwidth and bandwidth_300ff (new, at least 3.0 GHz with 300 fF at every corner): 3.53, 3.91, 3.92 and 4.37 GHz at ss_hot, tt, ss_cold and ff_cold, and 3.37 GHz worst with 300 fF (ss_hot). New project rows transimpedance_margin (at least 53 dBohm, 53.05 worst at ff_cold), noise_margin (at most 0.9 uA, 0.81 worst), peaking_high_frequency (at most 1 dB, 0.25 worst), power_budget (at most 12 mW at tt) and figure_of_merit (FOM1 at least 199 at tt, 226).
+   * - R32
+     - The sense cell's row judged the step at equal outputs, and a crossed pair wired straight passed LVS and every row.
+     - major
+     - benches/sense_block.sp loads the hold nodes with the drawn comparator and reads the held difference over outn minus outp at the first crossed strobe instant, 20 ns after swap, at 64 mV. trim_post prints the straight and crossed codes. Planted fault tests/faults/sense_cross_wired_straight.patch wires the crossed gates straight in the schematic and the layout alike.
+     - Rows sense_held_crossed (tt and ff_cold, 0.25 and 0.5 V) and sense_held_crossed_low_supply (ss_hot, 0.25 and 0.45 V), 0.98 to 1.02: 0.985 to 1.000. The fault reads -1.000 at every point and is caught by `signoff run signoff/sense.toml`.
+   * - R33
+     - ac, noise, eye and trim found their operating points only by the transient fallback.
+     - minor
+     - The benches start the latch's qb, the comparator's tail and the hold nodes by .nodeset and allow 500 Newton iterations (doc/notes/operating-point-start.md). At ff_cold the direct solve of the signal path still needs ngspice's stepping, and the latch settles half-way there; no row of those benches reads it.
+     - No fallback in ac, noise and eye at tt, ss_hot and ss_cold on the extracted leaves; out1, pa_p and outp in ac, noise and eye agree with the levels bench to 0.1 mV at tt.
+   * - R34
+     - trim_dac_block biased the pair at 0.9 V, the half unit was never stepped, the bias row would pass a half-width gb diode, the rppd noise check was never judged, and a layout comment promised undrawn dummies.
+     - minor
+     - The DAC bench sits at the built out1 level through R_D and a copy of M5. Row dac_half_step holds the half unit at 0.4 to 0.6 of the mean LSB. Rows on the nb, pb and gb copies in bands at each corner. Project row rppd_noise fails below 0.8 of sqrt(4kTR). layout/comparator.tcl's comment says the latch PMOS row has no dummies.
+     - dac_half_step 0.479 to 0.500 over 8 samples at three corners; dac_dnl at most 0.22 LSB. gb copy 309 to 341 uA in a 240 to 410 uA band, and 614 uA with one gb finger removed. rppd_noise 1.000 at every corner.
+   * - R35
+     - The trim's 0.5 ns step limit had been compared at tt only.
+     - minor
+     - One ss_hot sample was run at 0.5 ns and at 50 ps (doc/notes/trim-tolerance-timestep.md). The trim benches now step at most 2 ns, which binds only between clock edges, and the comparator's decision rows are timed in their own bench.
+     - Same codes (34, 33, kept 34) and offsets within 10 nV at both limits; decisions read up to 58 ps early at 0.5 ns.
    * - R36
      - Pinned to two cores the sign-off took 96 of its 100 CPU-minutes before the receiver is drawn as one macro, which is expected to add 8 to 20.
      - major
      - Each bench was timed at tt and the cost scaled to CI's runs. The trim is close to half of it and keeps its steps, set by the clock edges. The step limit of trim, trim_dc and system is 2 ns (system at tt from 184 s to 116 s), the comparator, dac and noise benches go straight to gmin stepping (dac from 41.5 s to 16.2 s). The booster-load fault stays on the model's Q, since one circuit fault must move a figure of the model. No sample, corner, row or fault was dropped.
      - doc/notes/signoff-cpu-cost.md: about 980 CPU-seconds less, so about 80 CPU-minutes expected. The trim's worst start-up moved from 166.62 ns to 166.89 ns (ss_cold, sample 8), its worst offset after trim stayed at 1.1046 mV (ff_cold, sample 2). The whole .ci/run was not repeated.
+   * - R37
+     - 600 uA pp without the loop needs more M1 current than the tail, transimpedance and noise allow.
+     - blocker for that target
+     - The overload row stays at 400 uA pp here and moves to 600 uA pp with the average-photocurrent loop. M1's current and R_D's drop are unchanged.
+     - Row overload: 0 errors at 400 uA pp at every corner on the whole macro.
+   * - R38
+     - Neutralising the first pair's Cgd takes nothing off out1, and a DAC cascode buys under 1 %.
+     - major
+     - Neither was built. Measured on the macro's leaves at ss_hot, the pair's gate is 51 of out1's 82 fF, and most of it is Cgs, because the tail node's capacitance keeps the source from following. A cascode on the pair (attempt 4) left the pair in triode at 1.14 V and cost 1.5 dB.
+     - doc/notes/bandwidth-four-gigahertz.md
+   * - R39
+     - A second gain stage after pa has no tail headroom at 1.14 V.
+     - major
+     - No stage was added. The gain trades that were tried (attempts 2 and 3) kept each stage's gm over its node capacitance, with the output common mode (260 mV at ss_cold) and the tail's margin (80 mV at ss_hot) fixing the drops.
+     - margin_tail 80 mV and output_common_mode 260 mV at their worst corners on the macro.
    * - R40
      - The logic bench's Icarus run took 331 s, twice (clean and under its fault), from 1823 generated instances at a 1 fs resolution, and running its cases in parallel would save no user time.
      - major
      - The cases run one after another on one model and FSM, with the 1 ps cases on a second pair beside them. The model takes each case's settings through a restart task and is halted between cases, at a 1 ps resolution. Every case and check is kept.
      - Logic bench: 130 s, failures = 0 and the same summary of every set as before; 133 s and failures = 1377 under crossed_sum_not_centred. The model bench's tables are unchanged byte for byte at tt.
+   * - R41
+     - The model bench listed the leaves and included cells/afe.spice, so once afe is drawn it would fit the model to leaves joined by ideal wires.
+     - major
+     - The model bench's cell list names afe and the kit cells, and its deck takes afe from the netlist alone.
+     - model_bandwidth: 4.1 to 4.8 % at the four corners against the whole macro.
 
 Margins
 -------

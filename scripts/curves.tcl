@@ -15,7 +15,7 @@ set config [dict get $options -config]
 set plots [file join $runs plots]
 file mkdir $plots $out
 
-set core "every leaf extracted, wires between blocks estimated"
+set core "whole afe macro extracted"
 
 # The fresh run of one bench under build/datasheet, named for the plot's footer
 proc run_name {bench} {
@@ -290,13 +290,13 @@ lappend manifest [list fact booster_run "[run_name booster]; $core" ""]
 
 # LAYOUTS
 # make pictures draws them from the GDS that make layout has just built.
-foreach block {frontend postamp trim_dac buffer bias comparator sense} {
+foreach block {afe frontend postamp trim_dac buffer bias comparator sense} {
     set picture [file join $out ${block}_layout.png]
     if {![file readable $picture]} {
         error "$picture is missing: run make pictures"
     }
     set date [clock format [file mtime $picture] -format %Y-%m-%d]
-    lappend manifest [list figure ${block}_layout ${block}_layout.png "Drawn layout of $block, as extracted for every bench (layout/$block.tcl in Magic, make layout and make pictures, $date, commit [dict get $options -commit])."]
+    lappend manifest [list figure ${block}_layout ${block}_layout.png "Drawn layout of $block (layout/$block.tcl in Magic, make layout and make pictures, $date, commit [dict get $options -commit])."]
 }
 
 # MANIFEST

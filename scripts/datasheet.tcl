@@ -57,8 +57,7 @@ foreach line [split [string trim [read $channel]] "\n"] {
 close $channel
 
 # SOURCE OF EACH FIGURE
-# Benches that simulate the afe or the receiver hold the drawn frontend and
-# postamp, extracted. Command benches are the model and the logic.
+# Benches that simulate the afe or the receiver hold the drawn macro, extracted. Command benches are the model and the logic.
 set drawn [lmap cell [results::toml_tables $config cell] {
     expr {[dict exists $cell layout] ? [dict get $cell name] : [continue]}
 }]
@@ -106,8 +105,11 @@ proc source_of {figure} {
             lappend held $cell
         }
     }
+    if {"afe" in $held} {
+        return "whole extracted receiver"
+    }
     if {[llength $held]} {
-        return "extracted core"
+        return "extracted leaves"
     }
     return "schematic"
 }

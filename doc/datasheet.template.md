@@ -6,7 +6,7 @@ ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive pa
 
 The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind a pair of sense gates that can cross its inputs. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
 
-Every leaf of the receiver is drawn in Magic from the PDK's device generators and the kit's standard cells: the input stage with its replica (frontend, input and replica in common centroid), the post-amplifier (postamp), the trim DAC (trim_dac, a common-centroid array of unit sinks), the followers (buffer), the bias (bias), the comparator (comparator) and the sense gates with their hold capacitors (sense). Every bench simulates their extracted netlists (capacitance only). The wires between blocks are still estimated loads in cells/afe.spice (30 fF on out1 and out1r, 25 fF on pa_p and pa_n, 10 fF on each output, 20 fF on nb and 5 fF on each comparator input), since the receiver is not yet drawn as one macro.
+Every leaf of the receiver is drawn in Magic from the PDK's device generators and the kit's standard cells: the input stage with its replica (frontend, input and replica in common centroid), the post-amplifier (postamp), the trim DAC (trim_dac, a common-centroid array of unit sinks), the followers (buffer), the bias (bias), the comparator (comparator) and the sense gates with their hold capacitors (sense). The analog front end (afe) is drawn whole as one macro of 215.1 um by 171.0 um (36,792 um2), which places those leaves and the kit's bit and gate drivers and draws the wires between them (layout/afe.tcl). Every bench simulates the whole extracted macro (capacitance only), so no wire load is estimated. The FSM and the strobe's clock gate stay outside the macro.
 
 ## Pins
 
@@ -19,6 +19,8 @@ Every leaf of the receiver is drawn in Magic from the PDK's device generators an
 | clk | input | 0 to vdd, 100 MHz, high for at least 5 ns | trim clock. The comparator is strobed from it only during the trim, and decides within the high phase |
 | rst_n | input | 0 to vdd, asynchronous | asserted low. Its release is synchronised to clk inside the FSM and starts the trim, which needs the input dark |
 | done | output | 0 to vdd | asserted once the trim code is held |
+
+The pins of the afe macro lie on metal at its edge: in, b0 to b5 and half on Metal5 at the top edge, outp, outn, iref, sense, swap, strobe and decision on Metal4 at the bottom edge, vdd on a TopMetal2 rail along the top edge and vss on one along the bottom edge. build/layout/afe.lef is its abstract.
 
 The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (@FACT:levels_run@).
 
@@ -48,7 +50,7 @@ One DAC unit moves the differential output by about 1 mV, so the step is about 2
 
 @RUN@
 
-In the last column, "extracted core" means that every drawn leaf in the bench is simulated from its extracted layout, with the wires between blocks as estimated loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
+In the last column, "whole extracted receiver" means that the bench simulates the extracted afe macro with every leaf and wire in it, "model" the real-number model fitted from that corner's transistor runs, and "RTL in Icarus" and "routed FSM" the logic. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
 
 @RESULTS@
 
@@ -82,6 +84,8 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 
 ### Layout
 
+@FIGURE:afe_layout@
+
 @FIGURE:frontend_layout@
 
 @FIGURE:postamp_layout@
@@ -113,7 +117,10 @@ The published design is a single common-gate stage with a transistor load, which
 | Input-referred noise | 1.44 uA rms up to 10 GHz | @VALUE:noise:tt@ uA rms from 1 MHz to 3 GHz at tt |
 | Input resistance | 39.8 ohm | @FACT:booster_rin_ohm@ ohm at 100 MHz |
 | Peaking | a peak near 3.5 GHz, from the booster's inductance | @RANGE:peaking@ dB, a low-frequency shelf (see below) |
+| FOM1, transimpedance in ohm times bandwidth in GHz over power in mW | 161 | @VALUE:figure_of_merit:tt@ at tt, whole receiver, dark power |
 | Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of @FACT:booster_q@, f0 of @FACT:booster_f0_ghz@ GHz |
+
+The paper's comparison table (Section 3) also lists an inductorless 130 nm CMOS receiver with a 250 fF photodiode at 50.1 dBohm, 7 GHz and 7.5 mW, which is FOM1 299. Our FOM1 counts the replica, post-amplifier, followers and bias in the power, and the 100 fF limiting-amplifier load in the bandwidth.
 
 The Q of the published pair is our reading of those poles (the magnitude over twice the real part), as the paper gives them. The paper gives no peaking figure in its text, only the frequency of the peak.
 
@@ -121,7 +128,7 @@ The Q of the published pair is our reading of those poles (the magnitude over tw
 
 | Device | Published, W/L (Section 3, table of transistor sizes) | ponrxtia |
 |---|---|---|
-| M1, common gate | 222 | 25 um by 0.13 um (W/L 192), 0.35 mA |
+| M1, common gate | 222 | 15 um by 0.13 um (W/L 115), 0.35 mA |
 | M2, booster | 222 | 20 um by 0.13 um (W/L 154), 0.27 mA |
 | M3, drain load | 66, a transistor | R_D, an rppd of 340 ohm |
 | M4, booster load | 22, a transistor | R_B, an rppd of 2.8 kohm |
@@ -130,6 +137,10 @@ The Q of the published pair is our reading of those poles (the magnitude over tw
 - M1 is kept small. Its drain shares the out1 node with the post-amplifier's gates and their Miller capacitance, and that node, not the input, sets the bandwidth here (design review, R2 and R11). The published stage drives only its own load.
 - Both loads are resistors. R_D sets the first stage's gain and the output level that the post-amplifier's tail needs, and R_B moves only with the resistor corner, which holds the booster's Q over process and temperature.
 - M5 is long and drawn in 5 um fingers like the nb diode, so that it mirrors nb at the intended density and leaves the input node a high resistance.
+
+### Bandwidth
+
+The out1 node sets the bandwidth, since it carries the post-amplifier pair's gate on R_D. M1 was narrowed from 25 to 15 um, which takes its drain capacitance off out1 and costs nothing in gain, and the whole macro replaced the 30 fF wire estimate on out1 by 2.5 fF of drawn wire. Together these took the bandwidth at ss_hot from 3.08 to @VALUE:bandwidth:ss_hot@ GHz. The 4 GHz stretch row is still missed at ss_hot: the note "Bandwidth toward 4 GHz at every corner" gives the four attempts and why the three poles of input stage, post-amplifier and followers cannot all move up at 1.14 V within the transimpedance, output level and power rows. With a 300 fF photodiode the bandwidth is at least @VALUE:bandwidth_300ff:ss_hot@ GHz (row bandwidth_300ff).
 
 ### Supply
 
