@@ -6,7 +6,7 @@ ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive pa
 
 The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind a pair of sense gates that can cross its inputs. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
 
-Every leaf of the receiver is drawn in Magic from the PDK's device generators and the kit's standard cells: the input stage with its replica (frontend, input and replica in common centroid), the post-amplifier (postamp), the trim DAC (trim_dac, a common-centroid array of unit sinks), the followers (buffer), the bias (bias), the comparator (comparator) and the sense gates with their hold capacitors (sense). The analog front end (afe) is drawn whole as one macro of 215.1 um by 171.0 um (36,792 um2), which places those leaves and the kit's bit and gate drivers and draws the wires between them (layout/afe.tcl). Every bench simulates the whole extracted macro (capacitance only), so no wire load is estimated. The FSM and the strobe's clock gate stay outside the macro.
+Every leaf of the receiver is drawn in Magic from the PDK's device generators and the kit's standard cells: the input stage with its replica (frontend, input and replica in common centroid), the post-amplifier (postamp), the trim DAC (trim_dac, a common-centroid array of unit sinks), the followers (buffer), the bias (bias), the comparator (comparator) and the sense gates with their hold capacitors (sense). The analog front end (afe) is drawn whole as one macro of 214.5 um by 171.2 um (36,704 um2), which places those leaves and the kit's bit and gate drivers and draws the wires between them (layout/afe.tcl). Every bench simulates the whole extracted macro (capacitance only), so no wire load is estimated. The FSM and the strobe's clock gate stay outside the macro.
 
 ## Pins
 

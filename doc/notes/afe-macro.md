@@ -1,6 +1,6 @@
 # afe drawn as one macro
 
-layout/afe.tcl places the seven drawn leaves and the kit's bit and gate drivers, and draws every wire between them as straight segments at computed coordinates. Each leaf is read from its GDS, and its outline and port labels are read back from Magic before it is placed, so a redrawn leaf moves its wires with it. `make layout` writes build/layout/afe.gds and the abstract build/layout/afe.lef. The macro measures 215.1 um by 171.0 um (36,792 um2).
+layout/afe.tcl places the seven drawn leaves and the kit's bit and gate drivers, and draws every wire between them as straight segments at computed coordinates. Each leaf is read from its GDS, and its outline and port labels are read back from Magic before it is placed, so a redrawn leaf moves its wires with it. `make layout` writes build/layout/afe.gds and the abstract build/layout/afe.lef. The macro measures 214.5 um by 171.2 um (36,704 um2).
 
 ![afe layout](../afe_layout.png)
 
