@@ -85,8 +85,8 @@ Every figure below is from the extracted macro (capacitance only) unless it says
 
 The leaves-only column comes from the same commands on the previous commit, with the leaves extracted and the wire estimates in afe. The bandwidth at ss_hot rises 9 %, as the tight-wire trial predicted, and is still short of 4 GHz. `signoff run signoff/afe.toml` (DRC, LVS, LEF, extraction and the row at three corners) took 19.0 s of user time, pinned to two cores. The ac bench at ss_hot took 7.9 s of user time on its first run, which also extracted the macro, and 4.2 s on a second one, against 5.7 s before.
 
-The model bench's deck includes cells/afe.spice after $SIGNOFF_NETLIST. With afe listed, ngspice keeps the extracted afe that comes first and reports the schematic's as a redefinition it ignores, so the model is fitted to the extracted macro. Its transistor bandwidth at tt (3.708 GHz) agrees with the macro bench (3.707 GHz).
+These runs had M1 at 25 um. With M1 at 15 um and the replica filter's ripple copy retuned to 12 ps (note "Bandwidth toward 4 GHz at every corner"), the ac bench on the macro gave 3.53, 3.91, 3.92 and 4.37 GHz at ss_hot, tt, ss_cold and ff_cold, and the supply rejection was -28.4 dB at its worst corner (ss_cold); the README gives the sign-off run.
 
-Supply rejection lost 2.5 to 3.7 dB and still meets the project's -20 dB with 4.7 dB to spare at ss_hot. The replica filter's ripple path was set to track out1's pole with the 30 fF estimate on out1, and that pole has moved. We have not retuned it.
+The model bench's deck took the schematic of afe from cells/afe.spice after $SIGNOFF_NETLIST, and ngspice kept the extracted definition that came first. The include is gone, so the model is fitted to the extracted macro without relying on that.
 
-The ac bench's out1 pole reads 6.22 GHz at ss_hot on the macro against 2.84 GHz before. The removed 30 fF does not account for that, so this reading has not been explained yet.
+The ac bench's out1 pole reads 6.22 GHz at ss_hot on the macro against 2.84 GHz before. The removed 30 fF does not account for that. The driving-point admittance at 1 GHz (note "Bandwidth toward 4 GHz at every corner") puts out1 near 86 fF on 364 ohm at ss_hot, about 5.1 GHz, so the 45-degree reading now lands on another crossing where the input pair's phase adds in, and we do not read it as out1's pole.
