@@ -1,6 +1,6 @@
 # ponrxtia
 
-ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It takes a 250 fF photodiode and drives the chip's limiting amplifier differentially with at least 50 dBohm of transimpedance. The input is an active-feedforward common-gate stage (a regulated cascode whose booster gives inductive peaking against the photodiode), with a matched replica as the pseudo-differential reference. A resistively loaded post-amplifier with a 6-bit current-steering trim DAC at its loads drives source followers. At start-up a SystemVerilog successive-approximation FSM nulls the output offset through the DAC, reading a StrongARM comparator on the outputs. It searches twice, the second time with the comparator's inputs crossed by the sense gates, and keeps the sum of the two codes in half units, so the comparator's own offset cancels. Every leaf is drawn in Magic from the kit's device generators and standard cells: the two common-gate stages with the replica's 250 fF and its low-pass (frontend), the post-amplifier, the trim DAC, the followers, the bias, the comparator and the sense gates.
+ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It takes a 250 fF photodiode and drives the chip's limiting amplifier differentially with at least 50 dBohm of transimpedance. The input is an active-feedforward common-gate stage (a regulated cascode whose booster gives inductive peaking against the photodiode), with a matched replica as the pseudo-differential reference. A resistively loaded post-amplifier with a 6-bit current-steering trim DAC at its loads drives source followers. At start-up a SystemVerilog successive-approximation FSM nulls the output offset through the DAC, reading a StrongARM comparator on the outputs. It searches twice, the second time with the comparator's inputs crossed by the sense gates, and keeps the sum of the two codes in half units, so the comparator's own offset cancels. Every leaf is drawn in Magic from the kit's device generators and standard cells: the two common-gate stages with the replica's 250 fF and its low-pass (frontend), the post-amplifier, the trim DAC, the followers, the bias, the comparator and the sense gates. The analog front end (afe) is drawn whole as one macro of 214.5 um by 171.2 um, which places those leaves and the kit's bit and gate drivers and draws the wires between them, with its pins at the edge and a LEF abstract.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operating conditions, the results of the last sign-off run, the main curves, the layouts, and what changed from the published 90 nm design. A real-number SystemVerilog model of the receiver (model/) is fitted at every corner from that corner's transistor runs and gives the eyes at 10 and 100 uA.
 
@@ -22,57 +22,69 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operatin
 
 ## Results
 
-The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/run made on 2026-12-23 in a fresh clone of commit 7d03aab, with an empty HOME (signoff 1.6c, `signoff run signoff/ponrxtia.toml`, ending SIGNOFF PASS). Every leaf is drawn (layout/, `make layout`): frontend, postamp, trim_dac, buffer, bias, comparator and sense, and every bench simulates their extracted netlists (capacitance only). In that run the wires between blocks were still estimated loads in cells/afe.spice: 30 fF on out1 and out1r, 25 fF on pa_p and pa_n, 10 fF on each output, 20 fF on nb and 5 fF on each comparator input. afe is now drawn whole as one macro (layout/afe.tcl, signoff/afe.toml) and listed in the receiver's configuration, so the benches simulate its extracted netlist with the real wires, and this table has not been rerun since (doc/notes/afe-macro.md has the figures of the single benches that were run). signoff's status column says "on the schematic" because the benches also hold kit standard cells from their schematics (in that run the bit and gate drivers in afe, and the benches' own clock buffer and latch clock gate). The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each, the comparator's offset rows 20. The last rows are the project's own, on the design figures that the specification's rows rest on.
+The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/run made on 2026-12-23 in a fresh clone of commit df170ad, with an empty HOME, pinned to two cores (signoff 1.6c, `signoff run signoff/ponrxtia.toml`, ending SIGNOFF PASS). The analog front end is drawn whole as one macro (layout/afe.tcl, `make layout`), which places the drawn leaves (frontend, postamp, trim_dac, buffer, bias, comparator and sense) and the kit's bit and gate drivers and draws the wires between them. Every bench that holds afe simulates the whole extracted macro (capacitance only), so no wire load is estimated; the comparator's bench simulates the extracted comparator. Status "on the schematic" marks benches that also hold kit standard cells outside the macro (the benches' clock buffer and the strobe's latch clock gate). The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each, the comparator's offset rows 20. The last rows are the project's own, on the design figures that the specification's rows rest on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance, midband | at least 50 | 53.074 | dBohm | ff_cold | 53.074 | 55.407 | met on the schematic |
-| Differential -3 dB bandwidth | at least 3 | 3.0817 | GHz | ss_hot | 3.0817 | 3.8685 | met on the schematic |
-| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.25188 | dB | ss_cold | 0.18403 | 0.25188 | met on the schematic |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.823 | uA | ss_hot | 0.65821 | 0.823 | met on the schematic |
-| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.797 | mV | ff_cold | 21.797 | 28.351 | met on the schematic |
-| Supply power while receiving | at most 18 | 8.3525 | mW | tt | 8.3525 | 8.3525 | met on the schematic |
+| Differential transimpedance, midband | at least 50 | 53.054 | dBohm | ff_cold | 53.054 | 55.388 | met |
+| Differential -3 dB bandwidth | at least 3 | 3.5319 | GHz | ss_hot | 3.5319 | 4.3693 | met |
+| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.24714 | dB | ss_cold | 0.20303 | 0.24714 | met |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.8088 | uA | ss_hot | 0.64839 | 0.8088 | met |
+| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.926 | mV | ff_cold | 21.926 | 28.055 | met |
+| Supply power while receiving | at most 18 | 8.3413 | mW | tt | 8.3413 | 8.3413 | met |
 | Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Settling after the supply ramp, before reset is released | at most 200 | 166.62 | ns | ss_cold sample 8 | 73.633 | 166.62 | met on the schematic |
-| Differential output offset after trim, magnitude | at most 5 | 1.1046 | mV | ff_cold sample 2 | 0.0018295 | 1.1046 | met on the schematic |
-| Differential output offset before trim, signed | no limit | 4.8371 | mV | tt sample 1 | -7.7092 | 11.271 | measured on the schematic (stretch) |
+| Settling after the supply ramp, before reset is released | at most 200 | 163.69 | ns | ss_cold sample 1 | 75.059 | 163.69 | met on the schematic |
+| Differential output offset after trim, magnitude | at most 5 | 0.91149 | mV | ss_cold sample 1 | 0.024949 | 0.91149 | met on the schematic |
+| Differential output offset before trim, signed | no limit | -5.2203 | mV | tt sample 1 | -10.309 | 8.2424 | measured on the schematic (stretch) |
 | Comparator input-referred offset, sigma | at most 1.3 | 0.95384 | mV | ff_cold, sigma of 20 samples | 0.77574 | 0.95384 | met on the schematic |
-| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.0532 | mV | tt | 2.0532 | 2.0532 | met on the schematic |
-| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.676 | mV | tt | 64.676 | 64.676 | met on the schematic |
-| Model bandwidth against the transistors, magnitude of the error | at most 10 | 4.9842 | % | ss_cold | 4.1769 | 4.9842 | met on the schematic |
+| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.0525 | mV | tt | 2.0525 | 2.0525 | met |
+| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.655 | mV | tt | 64.655 | 64.655 | met |
+| Model bandwidth against the transistors, magnitude of the error | at most 10 | 4.7878 | % | ss_cold | 4.1233 | 4.7878 | met on the schematic |
 | Failed checks of the FSM's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown FSM outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.5274 | ns | tt | 2.5274 | 2.5274 | met |
 | Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.0675 | ns | tt | 0.0675 | 0.0675 | met |
 | Routing and DRC violations of the routed FSM | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.1046 | mV | ff_cold sample 2 | 0.0018295 | 1.1046 | met on the schematic (stretch) |
-| Differential -3 dB bandwidth (stretch) | at least 4 | 3.0817 | GHz | ss_hot | 3.0817 | 3.8685 | missed on the schematic (stretch) |
-| Model eye height, 10 uA pp PRBS7 | no limit | 3.0809 | mV | tt | 2.8695 | 4.0796 | measured on the schematic (stretch) |
-| Model eye height, 100 uA pp PRBS7 | no limit | 46.435 | mV | tt | 42.972 | 56.94 | measured on the schematic (stretch) |
-| Q of the input pair set by the booster loop | at most 1.3 | 0.96063 |  | ss_cold | 0.87102 | 0.96063 | met |
-| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28.428 | dB | ss_hot | -30.915 | -28.428 | met on the schematic |
-| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 260.07 | mV | ss_cold | 260.07 | 455.69 | met on the schematic |
-| M1 drain-source voltage above saturation, from power-up | at least 0 | 313.33 | mV | tt | 313.33 | 408.39 | met on the schematic |
-| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 281.7 | mV | ss_hot | 281.7 | 491.02 | met on the schematic |
-| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 78.642 | mV | ss_hot | 78.642 | 296.23 | met on the schematic |
-| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 88.967 | mV | ss_hot | 88.967 | 298.51 | met on the schematic |
-| Bit errors in a PRBS7 period at 400 uA pp, trim code fixed at mid scale (a peak above M1's 0.35 mA cuts M1 off) | at most 0 | 0 |  | tt amplitude=400u | 0 | 0 | met on the schematic |
-| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.55303 | mV | ff_cold | 0.52751 | 0.55303 | met on the schematic |
+| Differential output offset after trim, magnitude (stretch) | at most 2 | 0.91149 | mV | ss_cold sample 1 | 0.024949 | 0.91149 | met on the schematic (stretch) |
+| Differential -3 dB bandwidth (stretch) | at least 4 | 3.5319 | GHz | ss_hot | 3.5319 | 4.3693 | missed (stretch) |
+| Model eye height, 10 uA pp PRBS7 | no limit | 2.8647 | mV | tt | 2.6663 | 3.8192 | measured on the schematic (stretch) |
+| Model eye height, 100 uA pp PRBS7 | no limit | 45.795 | mV | tt | 42.599 | 56.068 | measured on the schematic (stretch) |
+| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.3748 | GHz | ss_hot photodiode=300f | 3.3748 | 4.1872 | met |
+| Differential transimpedance, midband, with margin for the bandwidth trades | at least 53 | 53.054 | dBohm | ff_cold | 53.054 | 55.388 | met |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.8088 | uA | ss_hot | 0.64839 | 0.8088 | met |
+| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.24714 | dB | ss_cold | 0.20303 | 0.24714 | met |
+| Supply power while receiving, budget for the bandwidth and the modes | at most 12 | 8.3413 | mW | tt | 8.3413 | 8.3413 | met |
+| Transimpedance in ohm times bandwidth in GHz over dark supply power in mW | at least 199 | 226.23 |  | tt | 226.23 | 226.23 | met |
+| Q of the input pair set by the booster loop | at most 1.3 | 0.98592 |  | ss_cold | 0.89333 | 0.98592 | met |
+| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28.382 | dB | ss_cold | -33.262 | -28.382 | met |
+| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 259.84 | mV | ss_cold | 259.84 | 455.55 | met |
+| M1 drain-source voltage above saturation, from power-up | at least 0 | 333.86 | mV | ff_cold | 333.86 | 424.69 | met |
+| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 238.76 | mV | ss_hot | 238.76 | 451.02 | met |
+| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 80.458 | mV | ss_hot | 80.458 | 297.79 | met |
+| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 88.769 | mV | ss_hot | 88.769 | 298.37 | met |
+| Bit errors in a PRBS7 period at 400 uA pp, trim code fixed at mid scale (a peak above M1's 0.35 mA cuts M1 off) | at most 0 | 0 |  | tt amplitude=400u | 0 | 0 | met |
+| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.55281 | mV | ff_cold | 0.52699 | 0.55281 | met on the schematic |
 | Kept DAC setting against the null predicted from dark readings, half units beyond one, 20 uA and a case three quarters between codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.117 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.6935 | 1.117 | met on the schematic |
-| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.0526 | ns | ss_hot common_mode=0.25 timing=1 | 3.4749 | 4.0526 | met on the schematic |
+| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.0526 | ns | ss_hot common_mode=0.25 timing=1 | 3.4748 | 4.0526 | met on the schematic |
 | Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; a decision left on the wrong side voids the run | at most 5 | 4.6276 | ns | ss_hot common_mode=0.25 timing=1 | 3.8961 | 4.6276 | met on the schematic |
 | Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 2.9657 | ns | tt common_mode=0.25 timing=1 | 2.0847 | 2.9657 | met on the schematic |
-| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.3218 | ns | tt common_mode=0.25 timing=1 | 2.3285 | 3.3218 | met on the schematic |
-| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.1671 | mV | ss_hot | 0.15164 | 0.1671 | met on the schematic |
-| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.7857 |  | ss_cold | 0.7857 | 0.80674 | met on the schematic |
+| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.3218 | ns | tt common_mode=0.25 timing=1 | 2.3286 | 3.3218 | met on the schematic |
+| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.16738 | mV | ss_hot | 0.15176 | 0.16738 | met |
+| Noise density of a bench rppd in .noise against sqrt(4kTR) at its own resistance and temperature, 10 to 20 MHz | at least 0.8 | 1 |  | ss_hot | 1 | 1 | met |
+| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.87653 |  | tt | 0.87653 | 0.89518 | met on the schematic |
 
-Each drawn leaf has a configuration of its own, of kind analog, with zero DRC errors, an LVS match and its own rows on the block alone at tt, ss_hot and ff_cold. In the same .ci/run every one ended SIGNOFF PASS except frontend, which ended SIGNOFF OPEN.
+The stretch row of 4 GHz is missed at ss_hot (3.53 GHz). doc/notes/bandwidth-four-gigahertz.md has the four recorded attempts and what limits the three poles at 1.14 V. The binding bandwidth row keeps 17.7 % margin at its worst corner, and 3.37 GHz with a 300 fF photodiode. FOM1 (transimpedance in ohm times bandwidth in GHz over dark supply power in mW, ac bench) is 226 at tt, against 161 for the published 90 nm stage and 199 for this receiver with the leaves joined by estimated wires.
+
+`signoff run signoff/ponrxtia.toml --release` was run once, on a fresh clone of the same commit pinned to six cores beside the CI run, and ended SIGNOFF PASS (spec 43 of 43, faults 3 of 3), with nothing on signoff/pending.
+
+The macro and each drawn leaf have a configuration of their own, of kind analog, with zero DRC errors, an LVS match and their own rows on the block alone at tt, ss_hot and ff_cold. afe's configuration also checks its LEF abstract (build/layout/afe.lef). In the same .ci/run every one ended SIGNOFF PASS.
 
 | Configuration | Rows on the block alone | Limit |
 |---|---|---|
-| signoff/frontend.toml | out1 bandwidth with the post-amplifier as load | at least 4.0 GHz, missed at ss_hot (3.94 GHz) and on signoff/pending |
+| signoff/afe.toml | bandwidth of the whole macro from a 250 fF photodiode into the limiting amplifier's input pair | at least 3.0 GHz |
+| signoff/frontend.toml | out1 bandwidth with the post-amplifier as load | at least 4.0 GHz |
 | signoff/postamp.toml | differential gain at 100 MHz, inputs at the built out1 level | at least 1.6 |
 | signoff/trim_dac.toml | worst single step against the mean step, and the half unit's step against it, inputs at the built out1 level, 8 samples a corner | at most 0.5 of a step, and 0.4 to 0.6 of a step |
 | signoff/buffer.toml | followers' gain and bandwidth into the limiting amplifier's input pair | gain 0.80 to 0.87, at least 4.5 GHz |
@@ -80,11 +92,11 @@ Each drawn leaf has a configuration of its own, of kind analog, with zero DRC er
 | signoff/comparator.toml | input-referred offset sigma over 20 samples | at most 1.3 mV |
 | signoff/sense.toml | differential step at the comparator's inputs when the crossed gates take over, and the held difference at the first crossed strobe over outn - outp, loaded by the drawn comparator | at most 100 uV, and 0.98 to 1.02 |
 
-The crossings of corner and passives were run once outside CI (`make crossings`), with every leaf drawn, the trim over the 8 fixed-seed samples at each crossing, and the other benches without mismatch. doc/notes/crossings.md has the results, with two listed misses outside the rows.
+The crossings of corner and passives were run once more outside CI on the whole macro (the benches of `make crossings`, with the trim over the 8 fixed-seed samples at each crossing). doc/notes/crossings.md has the results. Every specification row holds at every crossing; the listed misses are project budgets and nominal DAC figures at the crossings with fast passives, and one comparator decision at 0.5 V.
 
-Five planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), and one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml). A sixth, the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml), came later and was caught by `signoff run signoff/sense.toml`, not by that .ci/run.
+Six planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
 
-That .ci/run printed `ci time: real 1262 s, user 6247 s, sys 73 s` on this machine's 8 cores: 21 min 2 s, and 104 CPU-minutes of user time, of which the receiver's spec check took 877 s and its fault runs 297 s of the real time. The same .ci/run pinned to two cores (`taskset -c 0,1 bash .ci/run`, fresh clone of commit 1770f4f, which differs from 7d03aab only in documents) printed `ci time: real 3090 s, user 5781 s, sys 57 s`: 51 min 30 s and 96 CPU-minutes, with every configuration ending as above. The 8-core figure is higher because the simulations then share the machine.
+That .ci/run, pinned to two cores (`taskset -c 0,1 bash .ci/run`), printed `ci time: real 2852 s, user 5449 s, sys 63 s`: 47 min 32 s and 91 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2456 s and its fault runs 160 s of the real time. The crossings ran on the other cores during it. We did not run .ci/run on all eight cores for this commit; the last eight-core run, of commit 7d03aab with the leaves joined by estimated wires, printed `ci time: real 1262 s, user 6247 s, sys 73 s` (104 CPU-minutes, higher because the simulations then share the machine), and the two-core run of that design took 96 CPU-minutes. doc/notes/signoff-cpu-cost.md gives each bench's cost.
 
 ## Interface
 

@@ -6,13 +6,13 @@ ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive pa
 
 The input is an active-feedforward common-gate stage, a regulated cascode whose booster (M2 with its load R_B) lowers the input resistance and gives inductive peaking against the photodiode capacitance. A matched replica of that stage, low-passed near 32 MHz, is the pseudo-differential reference. A resistively loaded differential post-amplifier drives one NMOS source follower a side into the limiting amplifier. A 6-bit binary current-steering trim DAC with a half-weight unit sits at the post-amplifier's loads. After reset, with the input dark, a successive-approximation FSM (rtl/sar_fsm.sv) nulls the output offset through the DAC, reading a StrongARM comparator behind a pair of sense gates that can cross its inputs. Every analog device is sg13_lv, resistors are rppd and capacitors are cap_cmim.
 
-Every leaf of the receiver is drawn in Magic from the PDK's device generators and the kit's standard cells: the input stage with its replica (frontend, input and replica in common centroid), the post-amplifier (postamp), the trim DAC (trim_dac, a common-centroid array of unit sinks), the followers (buffer), the bias (bias), the comparator (comparator) and the sense gates with their hold capacitors (sense). Every bench simulates their extracted netlists (capacitance only). The wires between blocks are still estimated loads in cells/afe.spice (30 fF on out1 and out1r, 25 fF on pa_p and pa_n, 10 fF on each output, 20 fF on nb and 5 fF on each comparator input), since the receiver is not yet drawn as one macro.
+Every leaf of the receiver is drawn in Magic from the PDK's device generators and the kit's standard cells: the input stage with its replica (frontend, input and replica in common centroid), the post-amplifier (postamp), the trim DAC (trim_dac, a common-centroid array of unit sinks), the followers (buffer), the bias (bias), the comparator (comparator) and the sense gates with their hold capacitors (sense). The analog front end (afe) is drawn whole as one macro of 214.5 um by 171.2 um (36,704 um2), which places those leaves and the kit's bit and gate drivers and draws the wires between them (layout/afe.tcl). Every bench simulates the whole extracted macro (capacitance only), so no wire load is estimated. The FSM and the strobe's clock gate stay outside the macro.
 
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| in | input | 449 to 648 mV, set by the IP | photodiode anode. The photocurrent flows into the pin, so outp rises against outn with light |
+| in | input | 412 to 608 mV, set by the IP | photodiode anode. The photocurrent flows into the pin, so outp rises against outn with light |
 | outp, outn | output | common mode 260 to 456 mV | differential output, DC coupled to the limiting amplifier, whose input pair must be PMOS |
 | vdd, vss | supply | 1.14 to 1.26 V | from the on-chip regulator |
 | iref | input | 100 uA into the pin | reference current for every mirror |
@@ -20,7 +20,9 @@ Every leaf of the receiver is drawn in Magic from the PDK's device generators an
 | rst_n | input | 0 to vdd, asynchronous | asserted low. Its release is synchronised to clk inside the FSM and starts the trim, which needs the input dark |
 | done | output | 0 to vdd | asserted once the trim code is held |
 
-The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-23, signoff 1.6c, commit 1770f4f; every leaf extracted, wires between blocks estimated).
+The pins of the afe macro lie on metal at its edge: in, b0 to b5 and half on Metal5 at the top edge, outp, outn, iref, sense, swap, strobe and decision on Metal4 at the bottom edge, vdd on a TopMetal2 rail along the top edge and vss on one along the bottom edge. build/layout/afe.lef is its abstract.
+
+The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-23, signoff 1.6c, commit 29ada53; whole afe macro extracted).
 
 ## Operating conditions
 
@@ -51,53 +53,60 @@ One DAC unit moves the differential output by about 1 mV, so the step is about 2
 
 ## Results
 
-The figures below are those of the run "signoff run signoff/ponrxtia.toml in the .ci/run of a fresh clone of commit 7d03aab on 2026-12-23, ending SIGNOFF PASS" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-23, signoff 1.6c). Its verdict was SIGNOFF PASS.
+The figures below are those of the run ".ci/run pinned to two cores, fresh clone of commit df170ad, empty HOME (signoff run signoff/ponrxtia.toml)" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-23, signoff 1.6c). Its verdict was SIGNOFF PASS.
 
-In the last column, "extracted core" means that every drawn leaf in the bench is simulated from its extracted layout, with the wires between blocks as estimated loads, and "schematic" means that the bench holds no drawn block. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
+In the last column, "whole extracted receiver" means that the bench simulates the extracted afe macro with every leaf and wire in it, "model" the real-number model fitted from that corner's transistor runs, and "RTL in Icarus" and "routed FSM" the logic. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
 
 | Figure | Limit | Worst | Unit | Where | Range over the run | Status | Simulated from |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance, midband | at least 50 | 53.1 | dBohm | ff_cold | 53.1 to 55.4 | met | extracted core |
-| Differential -3 dB bandwidth | at least 3 | 3.08 | GHz | ss_hot | 3.08 to 3.87 | met | extracted core |
-| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.252 | dB | ss_cold | 0.184 to 0.252 | met | extracted core |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.823 | uA | ss_hot | 0.658 to 0.823 | met | extracted core |
-| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.8 | mV | ff_cold | 21.8 to 28.4 | met | extracted core |
-| Supply power while receiving | at most 18 | 8.35 | mW | tt | 8.35 | met | extracted core |
-| Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | met | extracted core |
-| Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | met | extracted core |
-| Settling after the supply ramp, before reset is released | at most 200 | 167 | ns | ss_cold sample 8 | 73.6 to 167 | met | extracted core |
-| Differential output offset after trim, magnitude | at most 5 | 1.1 | mV | ff_cold sample 2 | 0.00183 to 1.1 | met | extracted core |
-| Differential output offset before trim, signed | no limit | 11.3 | mV | ss_cold sample 2 | -7.71 to 11.3 | measured (stretch) | extracted core |
-| Comparator input-referred offset, sigma | at most 1.3 | 0.954 | mV | ff_cold, sigma of 20 samples | 0.776 to 0.954 | met | extracted core |
-| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.05 | mV | tt | 2.05 | met | extracted core |
-| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.7 | mV | tt | 64.7 | met | extracted core |
-| Model bandwidth against the transistors, magnitude of the error | at most 10 | 4.98 | % | ss_cold | 4.18 to 4.98 | met | model |
+| Differential transimpedance, midband | at least 50 | 53.1 | dBohm | ff_cold | 53.1 to 55.4 | met | whole extracted receiver |
+| Differential -3 dB bandwidth | at least 3 | 3.53 | GHz | ss_hot | 3.53 to 4.37 | met | whole extracted receiver |
+| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.247 | dB | ss_cold | 0.203 to 0.247 | met | whole extracted receiver |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.809 | uA | ss_hot | 0.648 to 0.809 | met | whole extracted receiver |
+| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.9 | mV | ff_cold | 21.9 to 28.1 | met | whole extracted receiver |
+| Supply power while receiving | at most 18 | 8.34 | mW | tt | 8.34 | met | whole extracted receiver |
+| Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
+| Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
+| Settling after the supply ramp, before reset is released | at most 200 | 164 | ns | ss_cold sample 1 | 75.1 to 164 | met | whole extracted receiver |
+| Differential output offset after trim, magnitude | at most 5 | 0.911 | mV | ss_cold sample 1 | 0.0249 to 0.911 | met | whole extracted receiver |
+| Differential output offset before trim, signed | no limit | -10.3 | mV | ss_cold sample 6 | -10.3 to 8.24 | measured (stretch) | whole extracted receiver |
+| Comparator input-referred offset, sigma | at most 1.3 | 0.954 | mV | ff_cold, sigma of 20 samples | 0.776 to 0.954 | met | extracted leaves |
+| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.05 | mV | tt | 2.05 | met | whole extracted receiver |
+| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.7 | mV | tt | 64.7 | met | whole extracted receiver |
+| Model bandwidth against the transistors, magnitude of the error | at most 10 | 4.79 | % | ss_cold | 4.12 to 4.79 | met | model |
 | Failed checks of the FSM's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
 | Unknown FSM outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
 | Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.53 | ns | tt | 2.53 | met | routed FSM |
 | Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.0675 | ns | tt | 0.0675 | met | routed FSM |
 | Routing and DRC violations of the routed FSM | at most 0 | 0 |  | tt | 0 | met | routed FSM |
-| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.1 | mV | ff_cold sample 2 | 0.00183 to 1.1 | met (stretch) | extracted core |
-| Differential -3 dB bandwidth (stretch) | at least 4 | 3.08 | GHz | ss_hot | 3.08 to 3.87 | missed (stretch) | extracted core |
-| Model eye height, 10 uA pp PRBS7 | no limit | 4.08 | mV | ss_cold | 2.87 to 4.08 | measured (stretch) | model |
-| Model eye height, 100 uA pp PRBS7 | no limit | 56.9 | mV | ss_cold | 43 to 56.9 | measured (stretch) | model |
-| Q of the input pair set by the booster loop | at most 1.3 | 0.961 |  | ss_cold | 0.871 to 0.961 | met | extracted core |
-| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28.4 | dB | ss_hot | -30.9 to -28.4 | met | extracted core |
-| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 260 | mV | ss_cold | 260 to 456 | met | extracted core |
-| M1 drain-source voltage above saturation, from power-up | at least 0 | 313 | mV | tt | 313 to 408 | met | extracted core |
-| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 282 | mV | ss_hot | 282 to 491 | met | extracted core |
-| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 78.6 | mV | ss_hot | 78.6 to 296 | met | extracted core |
-| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 89 | mV | ss_hot | 89 to 299 | met | extracted core |
-| Bit errors in a PRBS7 period at 400 uA pp, trim code fixed at mid scale (a peak above M1's 0.35 mA cuts M1 off) | at most 0 | 0 |  | tt amplitude=400u | 0 | met | extracted core |
-| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.553 | mV | ff_cold | 0.528 to 0.553 | met | extracted core |
-| Kept DAC setting against the null predicted from dark readings, half units beyond one, 20 uA and a case three quarters between codes | at most 0 | 0 |  | tt | 0 | met | extracted core |
-| Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.12 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.694 to 1.12 | met | extracted core |
-| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.05 | ns | ss_hot common_mode=0.25 timing=1 | 3.47 to 4.05 | met | extracted core |
-| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; a decision left on the wrong side voids the run | at most 5 | 4.63 | ns | ss_hot common_mode=0.25 timing=1 | 3.9 to 4.63 | met | extracted core |
-| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 2.97 | ns | tt common_mode=0.25 timing=1 | 2.08 to 2.97 | met | extracted core |
-| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.32 | ns | tt common_mode=0.25 timing=1 | 2.33 to 3.32 | met | extracted core |
-| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.167 | mV | ss_hot | 0.152 to 0.167 | met | extracted core |
-| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.786 |  | ss_cold | 0.786 to 0.807 | met | model |
+| Differential output offset after trim, magnitude (stretch) | at most 2 | 0.911 | mV | ss_cold sample 1 | 0.0249 to 0.911 | met (stretch) | whole extracted receiver |
+| Differential -3 dB bandwidth (stretch) | at least 4 | 3.53 | GHz | ss_hot | 3.53 to 4.37 | missed (stretch) | whole extracted receiver |
+| Model eye height, 10 uA pp PRBS7 | no limit | 3.82 | mV | ss_cold | 2.67 to 3.82 | measured (stretch) | model |
+| Model eye height, 100 uA pp PRBS7 | no limit | 56.1 | mV | ss_cold | 42.6 to 56.1 | measured (stretch) | model |
+| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.37 | GHz | ss_hot photodiode=300f | 3.37 to 4.19 | met | whole extracted receiver |
+| Differential transimpedance, midband, with margin for the bandwidth trades | at least 53 | 53.1 | dBohm | ff_cold | 53.1 to 55.4 | met | whole extracted receiver |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.809 | uA | ss_hot | 0.648 to 0.809 | met | whole extracted receiver |
+| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.247 | dB | ss_cold | 0.203 to 0.247 | met | whole extracted receiver |
+| Supply power while receiving, budget for the bandwidth and the modes | at most 12 | 8.34 | mW | tt | 8.34 | met | whole extracted receiver |
+| Transimpedance in ohm times bandwidth in GHz over dark supply power in mW | at least 199 | 226 |  | tt | 226 | met | whole extracted receiver |
+| Q of the input pair set by the booster loop | at most 1.3 | 0.986 |  | ss_cold | 0.893 to 0.986 | met | whole extracted receiver |
+| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28.4 | dB | ss_cold | -33.3 to -28.4 | met | whole extracted receiver |
+| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 260 | mV | ss_cold | 260 to 456 | met | whole extracted receiver |
+| M1 drain-source voltage above saturation, from power-up | at least 0 | 334 | mV | ff_cold | 334 to 425 | met | whole extracted receiver |
+| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 239 | mV | ss_hot | 239 to 451 | met | whole extracted receiver |
+| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 80.5 | mV | ss_hot | 80.5 to 298 | met | whole extracted receiver |
+| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 88.8 | mV | ss_hot | 88.8 to 298 | met | whole extracted receiver |
+| Bit errors in a PRBS7 period at 400 uA pp, trim code fixed at mid scale (a peak above M1's 0.35 mA cuts M1 off) | at most 0 | 0 |  | tt amplitude=400u | 0 | met | whole extracted receiver |
+| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.553 | mV | ff_cold | 0.527 to 0.553 | met | whole extracted receiver |
+| Kept DAC setting against the null predicted from dark readings, half units beyond one, 20 uA and a case three quarters between codes | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
+| Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.12 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.694 to 1.12 | met | extracted leaves |
+| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.05 | ns | ss_hot common_mode=0.25 timing=1 | 3.47 to 4.05 | met | extracted leaves |
+| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; a decision left on the wrong side voids the run | at most 5 | 4.63 | ns | ss_hot common_mode=0.25 timing=1 | 3.9 to 4.63 | met | extracted leaves |
+| Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 2.97 | ns | tt common_mode=0.25 timing=1 | 2.08 to 2.97 | met | extracted leaves |
+| Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.32 | ns | tt common_mode=0.25 timing=1 | 2.33 to 3.32 | met | extracted leaves |
+| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.167 | mV | ss_hot | 0.152 to 0.167 | met | whole extracted receiver |
+| Noise density of a bench rppd in .noise against sqrt(4kTR) at its own resistance and temperature, 10 to 20 MHz | at least 0.8 | 1 |  | ss_hot | 1 | met | whole extracted receiver |
+| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.877 |  | tt | 0.877 to 0.895 | met | model |
 
 ## Curves
 
@@ -107,13 +116,13 @@ The curves come from bench runs that `make datasheet` starts afresh, at the corn
 
 ![transimpedance](transimpedance.png)
 
-Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, every leaf extracted, wires between blocks estimated; signoff sim signoff/ponrxtia.toml ac, 2026-12-23, signoff 1.6c, commit 1770f4f).
+Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml ac, 2026-12-23, signoff 1.6c, commit 29ada53).
 
 ### Input-referred noise
 
 ![input_noise](input_noise.png)
 
-Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, every leaf extracted, wires between blocks estimated; signoff sim signoff/ponrxtia.toml noise, 2026-12-23, signoff 1.6c, commit 1770f4f).
+Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml noise, 2026-12-23, signoff 1.6c, commit 29ada53).
 
 The noise is from .noise. ngspice's devices are silent in a transient, so the eyes below carry no noise.
 
@@ -121,59 +130,63 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 
 ![eye_tt](eye_tt.png)
 
-Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.4 mV (eye bench, every leaf extracted, wires between blocks estimated; signoff sim signoff/ponrxtia.toml eye, 2026-12-23, signoff 1.6c, commit 1770f4f).
+Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.2 mV (eye bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml eye, 2026-12-23, signoff 1.6c, commit 29ada53).
 
 ### Eyes from the model
 
 ![eye_model_10ua](eye_model_10ua.png)
 
-Eye of the real-number model at tt for 10 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 3.13 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit 1770f4f).
+Eye of the real-number model at tt for 10 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 3.02 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit 29ada53).
 
 ![eye_model_100ua](eye_model_100ua.png)
 
-Eye of the real-number model at tt for 100 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 46.83 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit 1770f4f).
+Eye of the real-number model at tt for 100 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 45.99 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit 29ada53).
 
 ### Offset over the mismatch samples
 
 ![offsets](offsets.png)
 
-Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, every leaf extracted, wires between blocks estimated; signoff run signoff/ponrxtia.toml in the .ci/run of a fresh clone of commit 7d03aab on 2026-12-23, ending SIGNOFF PASS).
+Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, whole afe macro extracted; .ci/run pinned to two cores, fresh clone of commit df170ad, empty HOME (signoff run signoff/ponrxtia.toml)).
 
 ### Layout
 
+![afe_layout](afe_layout.png)
+
+Drawn layout of afe (layout/afe.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
+
 ![frontend_layout](frontend_layout.png)
 
-Drawn layout of frontend, as extracted for every bench (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+Drawn layout of frontend (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
 
 ![postamp_layout](postamp_layout.png)
 
-Drawn layout of postamp, as extracted for every bench (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+Drawn layout of postamp (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
 
 ![trim_dac_layout](trim_dac_layout.png)
 
-Drawn layout of trim_dac, as extracted for every bench (layout/trim_dac.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+Drawn layout of trim_dac (layout/trim_dac.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
 
 ![buffer_layout](buffer_layout.png)
 
-Drawn layout of buffer, as extracted for every bench (layout/buffer.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+Drawn layout of buffer (layout/buffer.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
 
 ![bias_layout](bias_layout.png)
 
-Drawn layout of bias, as extracted for every bench (layout/bias.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+Drawn layout of bias (layout/bias.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
 
 ![comparator_layout](comparator_layout.png)
 
-Drawn layout of comparator, as extracted for every bench (layout/comparator.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+Drawn layout of comparator (layout/comparator.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
 
 ![sense_layout](sense_layout.png)
 
-Drawn layout of sense, as extracted for every bench (layout/sense.tcl in Magic, make layout and make pictures, 2026-12-23, commit 1770f4f).
+Drawn layout of sense (layout/sense.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
 
 ## What changed from the published 90 nm design, and why
 
 The input stage follows M. Dolatshahi, S. M. Mirsanei, M. Amirkhan Dehkordi and S. Zohoori, "Investigation of the Effect of Adding an Active Feedforward Network with an Inductive Behavior to a Common-Gate Topology as a Transimpedance Amplifier for Wide-Band and Low-Power Communication Applications", Journal of Nonlinear Systems in Electrical Engineering, vol. 6, no. 2, 2019 (the paper's own English title; its body is in Persian, and its section titles are given here in translation). Section 2, "Proposed circuit", derives the booster's inductance L = (Cgs1/gm1)[(ro2||ro4) - 1/gm1], where ro2||ro4 is the booster's load R_B. Section 3, "Simulation results", gives the 90 nm figures quoted below.
 
-The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-23, signoff 1.6c, commit 1770f4f; every leaf extracted, wires between blocks estimated).
+The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-23, signoff 1.6c, commit 29ada53; whole afe macro extracted).
 
 | Figure | Published, 90 nm (Section 3) | ponrxtia |
 |---|---|---|
@@ -181,12 +194,15 @@ The published design is a single common-gate stage with a transistor load, which
 | Supply | 1 V | 1.14 to 1.26 V (1.2 V at tt) |
 | Photodiode | 250 fF | 250 fF |
 | Transimpedance | 41 dBohm, one stage | 53.7 dBohm differential at tt |
-| Bandwidth | 8.75 GHz | 3.08 to 3.87 GHz |
-| Power | 5.8 mW | 8.35 mW at tt, whole receiver |
-| Input-referred noise | 1.44 uA rms up to 10 GHz | 0.773 uA rms from 1 MHz to 3 GHz at tt |
-| Input resistance | 39.8 ohm | 40.5 to 53.6 ohm at 100 MHz |
-| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.184 to 0.252 dB, a low-frequency shelf (see below) |
-| Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of 0.871 to 0.961, f0 of 4.54 to 5.38 GHz |
+| Bandwidth | 8.75 GHz | 3.53 to 4.37 GHz |
+| Power | 5.8 mW | 8.34 mW at tt, whole receiver |
+| Input-referred noise | 1.44 uA rms up to 10 GHz | 0.764 uA rms from 1 MHz to 3 GHz at tt |
+| Input resistance | 39.8 ohm | 46.6 to 61.2 ohm at 100 MHz |
+| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.203 to 0.247 dB, above 200 MHz 0.203 to 0.247 dB (see below) |
+| FOM1, transimpedance in ohm times bandwidth in GHz over power in mW | 161 | 226 at tt, whole receiver, dark power |
+| Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of 0.893 to 0.986, f0 of 4.47 to 5.38 GHz |
+
+The paper's comparison table (Section 3) also lists an inductorless 130 nm CMOS receiver with a 250 fF photodiode at 50.1 dBohm, 7 GHz and 7.5 mW, which is FOM1 299. Our FOM1 counts the replica, post-amplifier, followers and bias in the power, and the 100 fF limiting-amplifier load in the bandwidth.
 
 The Q of the published pair is our reading of those poles (the magnitude over twice the real part), as the paper gives them. The paper gives no peaking figure in its text, only the frequency of the peak.
 
@@ -194,7 +210,7 @@ The Q of the published pair is our reading of those poles (the magnitude over tw
 
 | Device | Published, W/L (Section 3, table of transistor sizes) | ponrxtia |
 |---|---|---|
-| M1, common gate | 222 | 25 um by 0.13 um (W/L 192), 0.35 mA |
+| M1, common gate | 222 | 15 um by 0.13 um (W/L 115), 0.35 mA |
 | M2, booster | 222 | 20 um by 0.13 um (W/L 154), 0.27 mA |
 | M3, drain load | 66, a transistor | R_D, an rppd of 340 ohm |
 | M4, booster load | 22, a transistor | R_B, an rppd of 2.8 kohm |
@@ -204,12 +220,16 @@ The Q of the published pair is our reading of those poles (the magnitude over tw
 - Both loads are resistors. R_D sets the first stage's gain and the output level that the post-amplifier's tail needs, and R_B moves only with the resistor corner, which holds the booster's Q over process and temperature.
 - M5 is long and drawn in 5 um fingers like the nb diode, so that it mirrors nb at the intended density and leaves the input node a high resistance.
 
+### Bandwidth
+
+The out1 node sets the bandwidth, since it carries the post-amplifier pair's gate on R_D. M1 was narrowed from 25 to 15 um, which takes its drain capacitance off out1 and costs nothing in gain, and the whole macro replaced the 30 fF wire estimate on out1 by 2.5 fF of drawn wire. Together these took the bandwidth at ss_hot from 3.08 to 3.53 GHz. The 4 GHz stretch row is still missed at ss_hot: the note "Bandwidth toward 4 GHz at every corner" gives the four attempts and why the three poles of input stage, post-amplifier and followers cannot all move up at 1.14 V within the transimpedance, output level and power rows. With a 300 fF photodiode the bandwidth is at least 3.37 GHz (row bandwidth_300ff).
+
 ### Supply
 
 The published stage runs from 1 V. ponrxtia takes 1.14 to 1.26 V from the chip's regulator. With sg13_lv devices, a DC-coupled booster needs V_GS2 plus V_GS1 plus the saturation voltage of M5 below the supply, which leaves M4 30 to 60 mV at 1.14 V and -40 C (design review, R4). We therefore broke both DC ties. M2's gate is driven from in through 1 pF and biased from gb through 5 kohm, and M1's gate is driven from bst through 0.6 pF and biased from vdd through 20 kohm, so in sits at vdd minus V_GS1 whatever the drop on R_B. The couplings' corners are near 13 and 32 MHz, below the lowest spectral line of 5 Gb/s PRBS7 (39 MHz). Below them the stage works as a plain common gate, whose current gain is the same, so the transimpedance holds down to 1 MHz (see the transimpedance curve). Both couplings sit inside the booster loop, which stretches their settling by about 1 + A, so they were sized for start-up within 200 ns.
 
 ### Peaking and the booster's Q
 
-In the published design R_B is ro2||ro4 of two saturated transistors. The design review worked out that in this kit such a load makes R_B several kilohms, the pair's Q 2 to 5 and the peaking 5 to 10 dB (design review, R1). Here R_B is a 2.8 kohm rppd and M2 carries 0.27 mA, so the booster's gain A is 4.94 to 5.96 and the input pair sits at 4.54 to 5.38 GHz with Q of 0.871 to 0.961. The booster bench reads the pair de-embedded from the out1 pole, as the note "Booster Q below its target" describes. The pair's rise holds the response up near the out1 pole (design review, R11), rather than extending a single stage to 8.75 GHz.
+In the published design R_B is ro2||ro4 of two saturated transistors. The design review worked out that in this kit such a load makes R_B several kilohms, the pair's Q 2 to 5 and the peaking 5 to 10 dB (design review, R1). Here R_B is a 2.8 kohm rppd and M2 carries 0.27 mA, so the booster's gain A is 4.93 to 5.95 and the input pair sits at 4.47 to 5.38 GHz with Q of 0.893 to 0.986. The booster bench reads the pair de-embedded from the out1 pole, as the note "Booster Q below its target" describes. The pair's rise holds the response up near the out1 pole (design review, R11), rather than extending a single stage to 8.75 GHz.
 
-The peaking row reads 0.184 to 0.252 dB. That figure is a shelf at 13.8 to 20 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz the response rises at most -0.0208 dB above midband at any corner (ac bench, curve runs), so the booster loop is well damped with the photodiode and the post-amplifier's load.
+The peaking row reads 0.203 to 0.247 dB. Below 200 MHz the response has a shelf near 14.5 to 20.9 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz it rises 0.203 to 0.247 dB above midband (row peaking_high_frequency), and at most 0.247 dB in the curve runs, so the booster loop is well damped with the photodiode and the post-amplifier's load.

@@ -116,7 +116,7 @@ The published design is a single common-gate stage with a transistor load, which
 | Power | 5.8 mW | @VALUE:power:tt@ mW at tt, whole receiver |
 | Input-referred noise | 1.44 uA rms up to 10 GHz | @VALUE:noise:tt@ uA rms from 1 MHz to 3 GHz at tt |
 | Input resistance | 39.8 ohm | @FACT:booster_rin_ohm@ ohm at 100 MHz |
-| Peaking | a peak near 3.5 GHz, from the booster's inductance | @RANGE:peaking@ dB, a low-frequency shelf (see below) |
+| Peaking | a peak near 3.5 GHz, from the booster's inductance | @RANGE:peaking@ dB, above 200 MHz @RANGE:peaking_high_frequency@ dB (see below) |
 | FOM1, transimpedance in ohm times bandwidth in GHz over power in mW | 161 | @VALUE:figure_of_merit:tt@ at tt, whole receiver, dark power |
 | Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of @FACT:booster_q@, f0 of @FACT:booster_f0_ghz@ GHz |
 
@@ -150,4 +150,4 @@ The published stage runs from 1 V. ponrxtia takes 1.14 to 1.26 V from the chip's
 
 In the published design R_B is ro2||ro4 of two saturated transistors. The design review worked out that in this kit such a load makes R_B several kilohms, the pair's Q 2 to 5 and the peaking 5 to 10 dB (design review, R1). Here R_B is a 2.8 kohm rppd and M2 carries 0.27 mA, so the booster's gain A is @FACT:booster_gain@ and the input pair sits at @FACT:booster_f0_ghz@ GHz with Q of @FACT:booster_q@. The booster bench reads the pair de-embedded from the out1 pole, as the note "Booster Q below its target" describes. The pair's rise holds the response up near the out1 pole (design review, R11), rather than extending a single stage to 8.75 GHz.
 
-The peaking row reads @RANGE:peaking@ dB. That figure is a shelf at @FACT:shelf_mhz@ MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz the response rises at most @FACT:hf_peak_db@ dB above midband at any corner (ac bench, curve runs), so the booster loop is well damped with the photodiode and the post-amplifier's load.
+The peaking row reads @RANGE:peaking@ dB. Below 200 MHz the response has a shelf near @FACT:shelf_mhz@ MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz it rises @RANGE:peaking_high_frequency@ dB above midband (row peaking_high_frequency), and at most @FACT:hf_peak_db@ dB in the curve runs, so the booster loop is well damped with the photodiode and the post-amplifier's load.

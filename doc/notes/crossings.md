@@ -95,3 +95,27 @@ The first step of `make crossings` was also run again on the same commit, with e
 
 - At ss_fast_passives and 0.5 V common mode, a 0.25 mV decision takes 5.04 ns, over the 5 ns high phase. The outputs sit near 0.35 V at 1.14 V, so 0.5 V is not reached there, as the earlier note on the PMOS pair's headroom says.
 - The dac bench did not converge at ss_cold_high: ngspice's operating point failed through gmin and source stepping and then in its transient fallback, so that crossing has no DAC step or range. The trim at the same crossing, a transient from the supply ramp, ran in all 8 samples. The DAC rows are judged at tt alone, and no mend was made.
+
+## With the whole macro drawn
+
+After the bandwidth work (M1 at 15 um) and with afe drawn whole as one macro, the same benches were run once more at the five crossings, on commit 29ada53 (`signoff sim crossings/crossings.toml booster ac noise supply levels dac comparator --samples 0`, and trim with `--samples 8`, run folders under build/crossings and build/crossings_trim). Every bench holding afe simulated the whole extracted macro.
+
+| Figure (bench) | ss_fast_passives | ff_slow_passives | ff_hot_low | ss_hot_high | ss_cold_high | Limit |
+|---|---|---|---|---|---|---|
+| Transimpedance, dBohm (ac) | 51.33 | 55.88 | 51.60 | 54.52 | 55.70 | at least 50 |
+| Bandwidth, GHz (ac) | 3.76 | 4.05 | 3.82 | 3.66 | 4.07 | at least 3.0 |
+| Bandwidth with 300 fF, GHz (ac) | 3.57 | 3.90 | 3.64 | 3.50 | 3.91 | at least 3.0 |
+| Input noise, uA (noise) | 0.903 | 0.647 | 0.885 | 0.801 | 0.646 | at most 1.5 |
+| Supply rejection, dB (supply) | -33.6 | -27.2 | -33.9 | -31.7 | -27.5 | at most -20 |
+| Output common mode, mV (levels) | 345 | 412 | 418 | 399 | 350 | 250 to 500 |
+| Post-amplifier tail margin, mV (levels) | 100 | 276 | 178 | 177 | 208 | at least 50 |
+| DAC step, mV (dac) | 1.73 | 2.47 | 1.89 | 2.20 | 2.24 | 1.9 to 2.1 at tt |
+| DAC range, mV (dac) | 54.5 | 78.0 | 59.6 | 69.2 | 70.7 | at least 63 at tt |
+| Worst start-up over 8 samples, ns (trim) | 42 | 146 | 64 | 134 | 165 | at most 200 |
+| Worst offset after trim over 8 samples, mV (trim) | 1.19 | 0.76 | 0.94 | 1.02 | 0.96 | at most 5 |
+
+Every row of the specification holds at every crossing, and the booster's Q is at most 1.01 (ss_cold_high). These cases miss a row outside the sign-off's corners and are listed, not mended:
+
+- The DAC's step and range follow the resistor corner as before (1.73 mV and 54.5 mV at ss_fast_passives, 2.47 mV at ff_slow_passives). The trim still ends within 1.19 mV.
+- The project's budgets of 53 dBohm and 0.9 uA, set for the bandwidth work at the sign-off corners, are missed with fast passives on slow or hot transistors: 51.33 and 51.60 dBohm at ss_fast_passives and ff_hot_low, and 0.903 uA at ss_fast_passives. The specification's 50 dBohm and 1.5 uA hold there.
+- The comparator's 0.25 mV decision at 0.5 V common mode takes 5.04 ns at ss_fast_passives, as in the earlier run. The outputs sit at 0.35 V there.
