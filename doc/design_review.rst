@@ -246,4 +246,4 @@ The design with every leaf drawn (wires between blocks still estimated) was revi
 Margins
 -------
 
-With every leaf drawn and extracted (CI run of commit 7d03aab), the binding row with the least margin is bandwidth, 3.08 GHz at ss_hot against 3.0 GHz (2.7 %). Drawing the followers cost 1.4 % and the DAC's output wiring 2.6 % once it was shortened to 6 fF a side (doc/notes/trim-dac-output-wiring.md). We take this as enough for now for three reasons: bandwidth barely moves with mismatch, the crossings give 3.17 GHz or more, and the wire loads still estimated in afe (25 fF on pa_p and pa_n, 30 fF on out1 and out1r) include the gate and drain straps that the extracted leaves now carry themselves, so they err on the high side. The planned change of topology around out1 and the post-amplifier is what widens it. The next smallest margins are the comparator's 0.25 mV decision at ss_hot (4.63 ns against the 5 ns high phase, a project row), the comparator's offset at 0.25 V common mode at ff_cold (1.12 mV sigma against 1.3 mV, a project row beyond the specification's own comparator row, which reads 0.95 mV) and start-up (167 ns against 200 ns at ss_cold, sample 8).
+With the whole afe macro extracted (CI run of commit df170ad), the binding row with the least margin is transimpedance at ff_cold (53.05 dBohm against 50, and against the project's budget of 53), then bandwidth, 3.53 GHz at ss_hot against 3.0 GHz (17.7 %), 3.37 GHz with a 300 fF photodiode. The project rows closest to their limits are the output common mode at ss_cold (260 mV against 250 mV), the comparator's 0.25 mV decision at ss_hot (4.63 ns against the 5 ns high phase) and start-up at ss_cold (164 ns against 200 ns, sample 1). The stretch row of 4 GHz is missed at ss_hot, after the attempts in doc/notes/bandwidth-four-gigahertz.md.
