@@ -62,13 +62,7 @@ vcheck_n check_n 0 dc 0.35 ac -0.5
 xcheck check_p check_n check_supply 0 la_input
 
 * START STATES
-* The open sense gates leave the hold nodes on leakage alone, the comparator's
-* reset leaves its tail the same way, and the SR latch has two states. Without a
-* start the operating point fails and ngspice falls back to a transient one,
-* which leaves the latch metastable. Gmin stepping ignores the nodesets, so the
-* first Newton solve gets 500 iterations.
-.nodeset v(xdut.xcomp.qb)={vdd} v(xdut.xcomp.tail)=0 v(xdut.cmp_p)=0 v(xdut.cmp_n)=0
-.options itl1=500
+.include afe_start.spice
 
 .control
 save i(vsupply) v(supply) v(outp) v(outn) v(xdut.out1) v(xdut.pa_p) v(xdut.pa_n) i(vcheck_p) @n.xm1_twin.nsg13_lv_nmos[gm] @n.xm1_twin.nsg13_lv_nmos[ids] @n.xm1_twin.nsg13_lv_nmos[cgg] @n.xm1_twin.nsg13_lv_nmos[cgsol] @n.xm1_twin.nsg13_lv_nmos[cgdol] @n.xm1_twin.nsg13_lv_nmos[cgd] @n.xpair_twin.nsg13_lv_nmos[gm] @n.xpair_twin.nsg13_lv_nmos[ids] @n.xpair_twin.nsg13_lv_nmos[cgg] @n.xpair_twin.nsg13_lv_nmos[cgsol] @n.xpair_twin.nsg13_lv_nmos[cgdol] @n.xpair_twin.nsg13_lv_nmos[cgd]
