@@ -96,7 +96,7 @@ The crossings of corner and passives were run once more outside CI on the whole 
 
 Six planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the two searches summed without their centring half unit (row logic_bench), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
 
-That .ci/run, pinned to two cores (`taskset -c 0,1 bash .ci/run`), printed `ci time: real 2852 s, user 5449 s, sys 63 s`: 47 min 32 s and 91 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2456 s and its fault runs 160 s of the real time. The crossings ran on the other cores during it. We did not run .ci/run on all eight cores for this commit; the last eight-core run, of commit 7d03aab with the leaves joined by estimated wires, printed `ci time: real 1262 s, user 6247 s, sys 73 s` (104 CPU-minutes, higher because the simulations then share the machine), and the two-core run of that design took 96 CPU-minutes. doc/notes/signoff-cpu-cost.md gives each bench's cost.
+That .ci/run, pinned to two cores (`taskset -c 0,1 bash .ci/run`), printed `ci time: real 2852 s, user 5449 s, sys 63 s`: 47 min 32 s and 91 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2456 s and its fault runs 160 s of the real time. The crossings ran on the other cores during it. The same .ci/run on all eight cores, in a fresh clone of commit 5354aec (which moves the three benches' start states into one include, with the same figures at tt), printed `ci time: real 1098 s, user 5930 s, sys 69 s`: 18 min 18 s and 99 CPU-minutes, higher because the simulations then share the machine, with every configuration ending SIGNOFF PASS. doc/notes/signoff-cpu-cost.md gives each bench's cost.
 
 ## Interface
 
