@@ -11,9 +11,11 @@ rtl: build/rtl/sar_fsm.vvp
 build/rtl/sar_fsm.vvp: rtl/sar_fsm.sv scripts/build.tcl
 	tclsh scripts/build.tcl
 
-sources: benches/prbs7_source.spice
+SOURCES := benches/prbs7_source.spice benches/identical_bits_source.spice
 
-benches/prbs7_source.spice: scripts/prbs7_source.tcl measure/eye.tcl
+sources: $(SOURCES)
+
+$(SOURCES) &: scripts/prbs7_source.tcl measure/eye.tcl
 	tclsh scripts/prbs7_source.tcl
 
 # FSM benches in Icarus around the model, and the FSM through the stock flow into build/flow

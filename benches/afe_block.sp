@@ -23,13 +23,16 @@ rhalf code_low half 100
 rsense code_low sense_on 100
 rswap code_low swap 100
 rstrobe code_low strobe 100
+* Awake, with the loop slow as while data flow
+rpd code_low pd 100
+rfast code_low fast 100
 
 * PHOTODIODE
 iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
 * MACRO AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision pd fast afe
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 

@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ireference vdd iref 100u
 rreference vdd iref 200k
-xbias iref nb pb gb vdd 0 bias
+xbias iref nb pb gb vdd 0 0 bias
 
 * PHOTODIODE
 iphotodiode 0 in dc 0 ac 1
@@ -19,8 +19,9 @@ iprobe_out 0 out dc 0 ac 0
 * STAGE AND ITS LOAD
 * The post-amplifier's other input is held at out's own DC level through a
 * long RC, so that out sees the pair's input capacitance as in the receiver.
-* The replica's filtered output is left open.
-xdut in out outr vdd 0 nb gb frontend
+* The replica's filtered output is left open. M5's gate sits on nb, where the
+* loop holds it in the dark.
+xdut in out outr vdd 0 nb gb nb 0 frontend
 rhold out reference 1meg
 chold reference 0 1u
 xload out reference load_p load_n vdd 0 nb postamp

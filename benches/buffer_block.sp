@@ -8,7 +8,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ireference vdd iref 100u
 rreference vdd iref 200k
-xbias iref nb pb gb vdd 0 bias
+xbias iref nb pb gb vdd 0 0 bias
 
 * POST-AMPLIFIER OUTPUTS
 * Each input hangs on a 160 ohm rppd load from vdd, as in the post-amplifier. A

@@ -35,11 +35,14 @@ rhalf half_source half 100
 rsense sense_source sense_on 100
 rswap sense_source swap 100
 rstrobe strobe_source strobe 100
+* Awake, with the loop slow as while data flow
+rpd strobe_source pd 100
+rfast strobe_source fast 100
 
 * DEVICE UNDER TEST
 .include ../cells/afe.spice
 .include la_input.spice
-xafe in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
+xafe in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision pd fast afe
 
 * LIMITING AMPLIFIER INPUTS
 vlimiter limiter_supply 0 {vdd}

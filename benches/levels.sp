@@ -21,13 +21,16 @@ rhalf code_low half 100
 rsense code_low sense_on 100
 rswap code_low swap 100
 rstrobe code_low strobe 100
+* Awake, with the loop fast as the FSM holds it before a trim
+rpd code_low pd 100
+rfast code_high fast 100
 
 * PHOTODIODE, DARK
 iphotodiode 0 in dc 0
 cphotodiode in 0 250f
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision pd fast afe
 vlimiter limiter_supply 0 pwl(0 0 100n {vdd})
 xlimiter outp outn limiter_supply 0 la_input
 
@@ -44,7 +47,7 @@ em2_drain m2_drain 0 xdut.xfront.bst 0 1
 em2_gate m2_gate 0 xdut.xfront.g2 0 1
 xm2_twin m2_drain m2_gate 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 em5_drain m5_drain 0 in 0 1
-em5_gate m5_gate 0 xdut.nb 0 1
+em5_gate m5_gate 0 xdut.sink 0 1
 xm5_twin m5_drain m5_gate 0 0 sg13_lv_nmos w=35u l=0.5u ng=7
 epair_drain pair_drain 0 xdut.pa_n 0 1
 epair_gate pair_gate 0 xdut.out1 0 1
@@ -65,7 +68,7 @@ xsink_n_twin sink_n_drain sink_gate 0 0 sg13_lv_nmos w=80u l=0.5u ng=16
 
 .control
 save @n.xm1_twin.nsg13_lv_nmos[vds] @n.xm1_twin.nsg13_lv_nmos[vdss] @n.xm2_twin.nsg13_lv_nmos[vds] @n.xm2_twin.nsg13_lv_nmos[vdss] @n.xm5_twin.nsg13_lv_nmos[vds] @n.xm5_twin.nsg13_lv_nmos[vdss] @n.xpair_twin.nsg13_lv_nmos[vds] @n.xpair_twin.nsg13_lv_nmos[vdss]
-save @n.xtail_twin.nsg13_lv_nmos[vds] @n.xtail_twin.nsg13_lv_nmos[vdss] @n.xfollower_twin.nsg13_lv_nmos[vds] @n.xfollower_twin.nsg13_lv_nmos[vdss] @n.xsink_p_twin.nsg13_lv_nmos[vds] @n.xsink_p_twin.nsg13_lv_nmos[vdss] @n.xsink_n_twin.nsg13_lv_nmos[vds] @n.xsink_n_twin.nsg13_lv_nmos[vdss] v(xdut.xfront.bst) v(in) v(xdut.out1) v(xdut.out1r) v(xdut.xpost.tail) v(xdut.pa_p) v(xdut.pa_n) v(outp) v(outn) v(xdut.xfront.g2) v(xdut.xfront.g1) v(vdd)
+save @n.xtail_twin.nsg13_lv_nmos[vds] @n.xtail_twin.nsg13_lv_nmos[vdss] @n.xfollower_twin.nsg13_lv_nmos[vds] @n.xfollower_twin.nsg13_lv_nmos[vdss] @n.xsink_p_twin.nsg13_lv_nmos[vds] @n.xsink_p_twin.nsg13_lv_nmos[vdss] @n.xsink_n_twin.nsg13_lv_nmos[vds] @n.xsink_n_twin.nsg13_lv_nmos[vdss] v(xdut.xfront.bst) v(in) v(xdut.out1) v(xdut.out1r) v(xdut.xpost.tail) v(xdut.pa_p) v(xdut.pa_n) v(outp) v(outn) v(xdut.xfront.g2) v(xdut.xfront.g1) v(xdut.sink) v(vdd)
 tran 0.5n 300n
 
 * MARGINS ABOVE SATURATION
@@ -122,7 +125,9 @@ meas tran level_g2 find v(xdut.xfront.g2) at=300n
 let level_g2_mv = 1e3 * level_g2
 meas tran level_g1 find v(xdut.xfront.g1) at=300n
 let level_g1_mv = 1e3 * level_g1
-print level_g1_mv
+meas tran level_sink find v(xdut.sink) at=300n
+let level_sink_mv = 1e3 * level_sink
+print level_g1_mv level_sink_mv
 print level_bst_mv level_in_mv level_out1_mv level_out1r_mv level_tail_mv level_pa_p_mv level_pa_n_mv level_outp_mv level_outn_mv level_g2_mv
 .endc
 .end

@@ -22,13 +22,16 @@ rhalf code_low half 100
 rsense code_low sense_on 100
 rswap code_low swap 100
 rstrobe code_low strobe 100
+* Awake, with the loop slow as while data flow
+rpd code_low pd 100
+rfast code_low fast 100
 
 * PHOTODIODE
 iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision pd fast afe
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 
@@ -36,6 +39,11 @@ xlimiter outp outn limiter_supply 0 la_input
 xresistor_check resistor_check 0 0 rppd w=0.5u l=3.8u b=0
 icheck 0 resistor_check dc 0 ac 1
 btemperature temperature 0 v=temper
+
+* LOOP SHUNT
+* Open for every run but the last, which holds M5's gate on 1 F so that the loop
+* adds nothing; it changes no DC level.
+cshunt xdut.sink 0 1e-18
 
 * START STATES
 .include afe_start.spice
@@ -104,5 +112,13 @@ let kelvin = v(temperature) + 273.15
 let rppd_thermal_nv = 1e9 * sqrt(4 * 1.380649e-23 * kelvin * {$resistor_plot}.rppd_ohm)
 let rppd_noise_ratio = {$resistor_noise_plot}.rppd_noise_nv / rppd_thermal_nv
 print rppd_thermal_nv rppd_noise_ratio
+
+* LOOP SHARE
+* The same integrated input noise with the loop's noise shunted at M5's gate
+alter cshunt = 1
+noise v(outp,outn) iphotodiode dec 20 1meg 3g 1
+let shunted_ua = 1e6 * inoise_total
+let loop_noise_pct = 100 * ({$output_plot}.irn_ua / shunted_ua - 1)
+print shunted_ua loop_noise_pct
 .endc
 .end

@@ -1,18 +1,24 @@
 * SUPPLY RAMP AND REFERENCE CURRENT
-* The reference current follows the supply ramp through its own 200 kohm. Every
-* figure is read after the ramp.
-.param ramp_end=100n clock_start=365n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
-+ trim_stop=700n trim_step=2n
+* The reference current follows the supply ramp through its own 200 kohm, and
+* stops while pd is high, as the chip's reference does. Every figure is read
+* after the ramp.
+.param ramp_end=100n clock_start=385n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
++ trim_stop=780n trim_step=2n pd_rise=1 pd_fall=2
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
-ireference vdd iref pwl(0 0 {ramp_end} 100u)
+ireference vdd iref pwl(0 0 {ramp_end} 100u {pd_rise} 100u {pd_rise+1n} 0 {pd_fall} 0 {pd_fall+1n} 100u)
 rreference vdd iref 200k
+
+* POWER-DOWN
+* Low unless a deck moves pd_rise and pd_fall into its run
+vpd pd_source 0 pwl(0 0 {pd_rise} 0 {pd_rise+100p} {vdd} {pd_fall} {vdd} {pd_fall+100p} 0)
+rpd pd_source pd 200
 
 * CLOCK AND RESET
 * 100 MHz with 50 ps edges; rising edges at 5 ns past each 10 ns, so the reset
-* release at 400 ns sits half a cycle from either edge. The clock starts a few
-* cycles before the release: every edge costs the transient small steps, and the
-* FSM waits in reset until then. A bench that trims more than once asserts reset
+* release at 400 ns sits half a cycle from either edge. The clock starts two
+* rising edges before the release: every edge costs the transient small steps,
+* and the FSM waits in reset until then. A bench that trims more than once asserts reset
 * again at rearm and rearm2, and releases it at rearm_release and rearm2_release.
 * benches/trim_control.spice runs to trim_stop with steps of at most trim_step.
 * A 2 ns limit binds only while nothing moves (after the ramp and between clock
@@ -33,7 +39,7 @@ vphotodiode photodiode_bias 0 {vdd}
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 
-xdut in outp outn vdd 0 iref clk rst_n done receiver
+xdut in outp outn vdd 0 iref clk rst_n pd done receiver
 
 * START STATES
 * The run starts with the supply at 0 V, where the SR latch, the comparator's
@@ -49,3 +55,5 @@ xdut in outp outn vdd 0 iref clk rst_n done receiver
 .csparam trim_stop={trim_stop}
 .csparam trim_step={trim_step}
 .csparam supply={vdd}
+.csparam pd_rise={pd_rise}
+.csparam pd_fall={pd_fall}

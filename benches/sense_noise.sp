@@ -20,13 +20,16 @@ rhalf logic_low half 100
 rsense logic_high sense_on 100
 rswap logic_low swap 100
 rstrobe logic_low strobe 100
+* Awake, with the loop fast as during a trim
+rpd logic_low pd 100
+rfast logic_high fast 100
 
 * DARK PHOTODIODE
 iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision afe
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision pd fast afe
 cload_p outp 0 100f
 cload_n outn 0 100f
 

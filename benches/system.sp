@@ -1,30 +1,41 @@
-ponrxtia system: power-up, trim, then 50 uA pp PRBS7 at 5 Gb/s
+ponrxtia system: power-up, trim, 10 uA pp PRBS7, power-down in 1 mA of light, wake, then 50 uA pp PRBS7
 .include ../cells/afe.spice
 .include ../cells/receiver.spice
 .include la_input.spice
 .include prbs7_source.spice
 .include receiver_stimulus.spice
 
-* DATA
-* The data start after done (near 676 ns), with the trim held.
-.param data_start=720n unit_interval=200p
+* SEQUENCE
+* done rises near 676 ns and the loop goes slow 80 ns later. The trimmed level is
+* read dark before the first data, the unit powers down with 1 mA of light, and
+* wakes dark. Its wake ends 32 cycles later, when the dark offset is read again
+* just before the second data. No trim runs after the wake.
+.param trimmed_from=760n low_start=780n low_amplitude=10u
++ pd_rise=835n pd_fall=935n light=1m
++ data_start=1300n unit_interval=200p
+
+* LIGHT
+xlow photodiode_bias in prbs7_source ipp={low_amplitude} start={low_start} ui={unit_interval} edge=8p
+isleep photodiode_bias in pwl(0 0 {pd_rise} 0 {pd_rise+1n} {light} {pd_fall-1n} {light} {pd_fall} 0)
 xphotodiode photodiode_bias in prbs7_source ipp=50u start={data_start} ui={unit_interval} edge=8p
+.csparam trimmed_from={trimmed_from}
+.csparam low_start={low_start}
 .csparam data_start={data_start}
 .csparam unit_interval={unit_interval}
+.csparam stop={data_start+256*unit_interval}
 
 .control
-save v(outp) v(outn) v(done)
+save v(outp) v(outn) v(done) v(xdut.fast) i(vsupply)
 * The data set their own steps near 17 ps, so the 2 ns limit binds only in the
-* power-up and the trim. Against 50 ps throughout, tt took 37 % less time with the
-* same bit errors and eye, and a dark offset 13 nV away.
-tran 50p 775n 0 2n
-let half_supply = supply / 2
-meas tran done_at when v(done)=$&half_supply rise=1
+* power-up, the trim and the wake. Against 50 ps throughout, tt took 37 % less
+* time with the same bit errors and eye, and a dark offset 13 nV away.
+tran 50p $&stop 0 2n
 let diff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 let done = v(done)
-wrdata system.txt diff done
-print data_start unit_interval supply
+let fast = v(xdut.fast)
+wrdata system.txt diff done fast
+print trimmed_from low_start pd_rise pd_fall data_start unit_interval supply
 .endc
 .end

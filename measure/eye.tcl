@@ -14,6 +14,19 @@ proc eye::prbs7 {} {
     return $bits
 }
 
+# One PRBS7 period, then a run of 72 ones and one of 72 zeros, each followed by
+# 24 alternating bits that start with the opposite bit
+proc eye::identical_bits {} {
+    set bits [eye::prbs7]
+    foreach {run first} {1 0 0 1} {
+        lappend bits {*}[lrepeat 72 $run]
+        for {set i 0} {$i < 24} {incr i} {
+            lappend bits [expr {$i % 2 ? 1 - $first : $first}]
+        }
+    }
+    return $bits
+}
+
 # Samples of bit k at start + k*ui + delay, for every bit of the list
 proc eye::samples {times values start ui bits delay} {
     set found {}
@@ -74,4 +87,15 @@ proc eye::errors {times values start ui bits delay dark} {
         }
     }
     return $errors
+}
+
+# How much an eye closes against a reference eye, in percent of the reference
+proc eye::closure {reference height} {
+    if {![string is double -strict $reference] || ![string is double -strict $height]} {
+        error "eye heights '$reference' and '$height' are not numbers"
+    }
+    if {$reference <= 0} {
+        error "the reference eye is closed ($reference V)"
+    }
+    return [expr {100.0 * (1.0 - $height / $reference)}]
 }

@@ -53,3 +53,11 @@ proc post::done_by {table t threshold} {
         error "the FSM had not raised done by [format %.1f [expr {1e9 * $t}]] ns"
     }
 }
+
+# The loop must have left its fast mode by time t, so that what a row reads
+# after it includes whatever the switch to slow changes
+proc post::slow_by {table t threshold} {
+    if {[waveform::at [waveform::column $table time] [waveform::column $table fast] $t] > $threshold} {
+        error "the loop was still fast at [format %.1f [expr {1e9 * $t}]] ns"
+    }
+}

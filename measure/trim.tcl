@@ -26,6 +26,28 @@ proc trim::startup {times signals tolerances ramp_end read} {
     return [expr {$last - $ramp_end}]
 }
 
+# Return time after a wake: the last time in [from, to] at which the signal lies
+# outside target +/- tolerance, counted from from. A signal still outside the band
+# over the last ns of the window has not returned, and the whole window is given.
+proc trim::return_time {times values target tolerance from to} {
+    if {$to <= $from + 1e-9} {
+        error "the window from $from to $to s is too short"
+    }
+    if {$tolerance <= 0} {
+        error "the tolerance must be positive"
+    }
+    if {abs([waveform::mean $times $values [expr {$to - 1e-9}] $to] - $target) > $tolerance} {
+        return [expr {$to - $from}]
+    }
+    set last $from
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to && abs($v - $target) > $tolerance} {
+            set last $t
+        }
+    }
+    return [expr {$last - $from}]
+}
+
 # The DAC adds unit * (63.5 - k) to outp - outn, where k = 2 code + half counts
 # half units on the outp side. Two readings at known k give the offset at the
 # balanced point k = 63.5 and the unit.

@@ -32,7 +32,7 @@ set dark_kept [reading [expr {$rearm - 20e-9}] [expr {$rearm - 10e-9}]]
 lassign [kept [expr {$rearm - 10e-9}]] dark_code dark_half
 set dark_k [expr {2 * $dark_code + $dark_half}]
 
-# LIT TRIMS
+# SHIFTED TRIMS
 set cases [list \
     first [reading [expr {$rearm_release - 10e-9}] $rearm_release] [expr {$rearm2 - 10e-9}] \
     second [reading [expr {$rearm2_release - 10e-9}] $rearm2_release] $end]

@@ -22,6 +22,7 @@ set before [waveform::mean $times $diff [expr {$release - 10e-9}] $release]
 set after [waveform::mean $times $diff [expr {$end - 10e-9}] $end]
 set threshold [expr {0.5 * [post::printed $log supply]}]
 post::done_by $table $end $threshold
+post::slow_by $table [expr {$end - 10e-9}] $threshold
 lassign [trim::code_at $table $end $threshold] code half
 set balance [trim::balanced_offset $before 0 $after [expr {2 * $code + $half}]]
 set offset [dict get $balance offset]

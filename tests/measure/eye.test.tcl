@@ -90,3 +90,35 @@ check "errors: a wrong phase is caught" {
     lassign [nrz $bits 200e-12 5e-3 70e-12] times values
     if {[eye::errors $times $values 0 200e-12 $bits 370e-12 0] == 0} { error "a bit late still decided cleanly" }
 }
+
+check "identical bits: one PRBS7 period, then each run and its alternating tail" {
+    set bits [eye::identical_bits]
+    if {[llength $bits] != 319} { error "[llength $bits] bits" }
+    if {[lrange $bits 0 126] ne [eye::prbs7]} { error "the pattern does not start with PRBS7" }
+    if {[lrange $bits 127 198] ne [lrepeat 72 1] || [lrange $bits 223 294] ne [lrepeat 72 0]} { error "runs misplaced" }
+    if {[join [lrange $bits 199 202] ""] ne "0101" || [join [lrange $bits 295 298] ""] ne "1010"} { error "tails do not start opposite their run" }
+}
+check "closure: a tenth lost, and the swapped order" {
+    near [eye::closure 20e-3 18e-3] 10.0 1e-9
+    near [eye::closure 18e-3 9e-3] 50.0 1e-9
+    near [eye::closure 18e-3 20e-3] -11.111111 1e-5
+}
+check "closure: a closed reference or a missing height fails" {
+    fails {eye::closure 0 1e-3} "*reference eye is closed*"
+    fails {eye::closure 20e-3 {}} "*not numbers*"
+}
+check "closure: a droop after a run of ones closes the eye by its depth" {
+    set bits [eye::identical_bits]
+    lassign [nrz $bits 200e-12 5e-3 70e-12] times values
+    # the last twenty ones of the run sag by 2 mV
+    set sagged {}
+    foreach t $times value $values {
+        if {$t >= 179 * 200e-12 && $t < 199 * 200e-12 + 70e-12} {
+            set value [expr {$value - 2e-3}]
+        }
+        lappend sagged $value
+    }
+    set reference [eye::widest $times $sagged [expr {8 * 200e-12}] 200e-12 [lrange $bits 8 126]]
+    set runs [eye::widest $times $sagged [expr {8 * 200e-12}] 200e-12 [lrange $bits 8 end]]
+    near [eye::closure [dict get $reference height] [dict get $runs height]] 20.0 0.5
+}

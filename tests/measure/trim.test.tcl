@@ -196,3 +196,23 @@ check "search codes: a bus without its LSB trial before done fails" {
     dict set table code0 [lreplace $bits 70 79 {*}[lrepeat 10 0.0]]
     fails {trim::search_codes $table 0.6 2.5e-9} "*not a trial of the LSB*"
 }
+
+check "return time: an exponential from 10 mV back within 1 mV" {
+    lassign [settle 20e-9 10e-3] times values
+    # from 100 ns: 10 mV to 1 mV takes tau ln 10; a 2 mV band takes tau ln 5
+    near [trim::return_time $times $values 0 1e-3 100e-9 400e-9] [expr {20e-9 * log(10)}] 0.2e-9
+    near [trim::return_time $times $values 0 2e-3 100e-9 400e-9] [expr {20e-9 * log(5)}] 0.2e-9
+}
+check "return time: an undershoot counts as much as an overshoot" {
+    lassign [settle 20e-9 -10e-3] times values
+    near [trim::return_time $times $values 0 1e-3 100e-9 400e-9] [expr {20e-9 * log(10)}] 0.2e-9
+}
+check "return time: a level that never comes back takes the whole window" {
+    lassign [settle 20e-9 10e-3] times values
+    near [trim::return_time $times $values 3e-3 1e-3 100e-9 400e-9] 300e-9 1e-15
+}
+check "return time: an empty window or no tolerance fails" {
+    lassign [settle 20e-9 10e-3] times values
+    fails {trim::return_time $times $values 0 1e-3 400e-9 100e-9} "*too short*"
+    fails {trim::return_time $times $values 0 0 100e-9 400e-9} "*positive*"
+}
