@@ -6,7 +6,8 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ireference vdd iref 100u
 rreference vdd iref 200k
-xdut iref nb pb gb vdd 0 bias
+vpower_down pd 0 0
+xdut iref nb pb gb vdd 0 pd bias
 
 * COPIES
 * Each copy is sized as its consumer in the receiver, with its drain held by a

@@ -8,14 +8,16 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ireference vdd iref 100u
 rreference vdd iref 200k
-xbias iref nb pb gb vdd 0 bias
+vpower_down pd 0 0
+xbias iref nb pb gb vdd 0 pd bias
 
 * PHOTODIODE
 iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
 * BLOCK AND ITS LOAD
-xdut in out outr vdd 0 nb gb frontend
+* The photocurrent loop holds sink near nb, so the bench ties the two.
+xdut in out outr vdd 0 nb gb nb pd frontend
 xload out outr load_p load_n vdd 0 nb postamp
 
 .control

@@ -1,14 +1,22 @@
-.subckt frontend in out outr vdd vss nb gb
+.subckt frontend in out outr vdd vss nb gb sink pd
 
 * SIGNAL STAGE: COMMON GATE
 xm1 out g1 in vss sg13_lv_nmos w=15u l=0.13u ng=3  ; 0.35 mA at 23 uA/um, narrow so that out carries little drain capacitance
 xrd vdd out vss rppd w=2u l=2.35u b=0  ; R_D 340 ohm sets the gain, out near 1.06 V at tt
-xm5 in nb vss vss sg13_lv_nmos w=35u l=0.5u ng=7  ; 0.35 mA from nb, 5 um fingers as in the nb diode
+xm5 in sink vss vss sg13_lv_nmos w=35u l=0.5u ng=7  ; 0.35 mA, gate held near nb by the photocurrent loop
 * M1's gate is coupled to bst and biased from vdd, so in sits at vdd minus V_GS1
 * whatever the drop on R_B. R_B can then be large without taking M5 out of
 * saturation.
 xcouple1 bst g1 cap_cmim w=20u l=20u  ; 0.6 pF against Cgs1 of 32 fF
-xrbias1 vdd g1 vss rppd w=0.5u l=38u b=0  ; 20 kohm
+xrbias1 g1_supply g1 vss rppd w=0.5u l=38u b=0  ; 20 kohm
+
+* SIGNAL STAGE: POWER-DOWN
+* The bias resistor's supply end is switched instead of g1 itself, so that no
+* junction lands on g1 (every fF there costs about 21 MHz). In power-down g1
+* discharges through the 20 kohm in about 12 ns, and the resistor carries no current.
+xsupply1 g1_supply pd vdd vdd sg13_lv_pmos w=2u l=0.13u  ; under 1 kohm in series with 20 kohm, no DC current
+xrelease1 g1_supply pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclamp in pd vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; 1 mA of light at 0.12 V at ss_hot, shared drain for the least junction on in
 
 * SIGNAL STAGE: BOOSTER
 * The booster sets the input pair near 5.5 GHz with Q near 1 at tt (booster bench,
@@ -28,7 +36,10 @@ xm1_replica replica_out replica_g1 replica_in vss sg13_lv_nmos w=15u l=0.13u ng=
 xrd_replica vdd replica_out vss rppd w=2u l=2.35u b=0
 xm5_replica replica_in nb vss vss sg13_lv_nmos w=35u l=0.5u ng=7
 xcouple1_replica replica_bst replica_g1 cap_cmim w=20u l=20u
-xrbias1_replica vdd replica_g1 vss rppd w=0.5u l=38u b=0
+xrbias1_replica replica_g1_supply replica_g1 vss rppd w=0.5u l=38u b=0
+xsupply1_replica replica_g1_supply pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrelease1_replica replica_g1_supply pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclamp_replica replica_in pd vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; keeps the two inputs' capacitance equal
 xm2_replica replica_bst replica_g2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 xm4_replica vdd replica_bst vss rppd w=2u l=21u b=0
 xcouple_replica replica_in replica_g2 cap_cmim w=25.8u l=25.8u
