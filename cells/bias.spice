@@ -2,7 +2,7 @@
 
 * POWER-DOWN INVERTER
 xinvert_p pd_n pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinvert_n pd_n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvert_n pd_n pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * REFERENCE DIODE
 * The switch stands in series with the reference current, so its drop lands on
@@ -27,7 +27,7 @@ xgbdiode gb gb vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2  ; M2 is 2.7 times wider
 xcgb gb vss cap_cmim w=36.5u l=36.5u  ; 2 pF keeps the two boosters from coupling through gb and their 5 kohm gate resistors
 
 * POWER-DOWN PULLS
-xnb_off nb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xgb_off gb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpb_off pb pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnb_off nb pd vss vss sg13_lv_nmos w=1u l=0.13u
+xgb_off gb pd vss vss sg13_lv_nmos w=1u l=0.13u
+xpb_off pb pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends bias

@@ -15,6 +15,11 @@ set filter_l 3.8
 set cfilter_side 25.8
 set cgb_side 36.5
 set cgb_parts 4            ;# the generator stops at 30 um a side
+set cut_w 5.0              ;# xcut, two fingers
+set cut_l 0.13
+set cut_nf 2
+set switch_w 1.0           ;# inverter and pulls, one finger each
+set switch_l 0.13
 
 # KIT AND SPACING
 set sd_pitch 0.38          ;# finger pitch is l plus this, from the kit's generator
@@ -22,6 +27,7 @@ set ring_margin 0.66       ;# guard ring's outer edge beyond the end terminal
 set ring_reach 0.74        ;# and beyond the diffusion, with contacts on both sides
 set ring_gap 0.5           ;# between neighbouring rings
 set row_gap 2.5            ;# between the NMOS and PMOS rings
+set well_gap 1.5           ;# between an NMOS ring and a PMOS ring in the switch row
 set cap_gap 3.0
 set strap_h 0.6
 
@@ -193,10 +199,10 @@ foreach y [list $end_y [expr {-$end_y}]] {
 }
 
 # SIGNAL ROUTES
-# iref on Metal2 from the resistor's top end to the diode's drain
-set iref_y $end_y
-rect metal2 [expr {$filter_x - 0.2}] [expr {$iref_y - 0.2}] [expr {[lindex $diode_t 1] + 0.2}] [expr {$iref_y + 0.2}]
-square via1 [lindex $diode_t 1] $iref_y 0.1
+# reference on Metal2 from the resistor's top end to the diode's drain
+set reference_y $end_y
+rect metal2 [expr {$filter_x - 0.2}] [expr {$reference_y - 0.2}] [expr {[lindex $diode_t 1] + 0.2}] [expr {$reference_y + 0.2}]
+square via1 [lindex $diode_t 1] $reference_y 0.1
 
 # nb on Metal2 from the resistor's bottom end to the mirror's lower gate row,
 # and on to the filter capacitor
@@ -287,13 +293,134 @@ rect metal3 [expr {$gb_x - 0.3}] [expr {$land_y - 0.3}] [expr {$gb_land_x + 0.3}
 square via3 $gb_land_x $land_y 0.15
 island $gb_land_x $land_y [expr {$cap_y1 + 4.0}]
 
+# SWITCH ROW
+# Below the islands, left to right: the reference switch, the nb and gb pulls
+# and the inverter's NMOS, then the inverter's PMOS and the pb pull in a well of
+# their own. The NMOS rings are joined in Metal1 and reach the diode's ring
+# through a bar between the two pulls. Each drain rises on Metal3 to its net,
+# with a Metal2 jog where the net's own vertical stands elsewhere.
+set switch_pitch [expr {$switch_l + $sd_pitch}]
+set switch_half [expr {$switch_pitch / 2.0 + $ring_margin}]
+set cut_half [expr {$cut_nf / 2.0 * ($cut_l + $sd_pitch) + $ring_margin}]
+set switch_y -7.0
+set gate_drop [expr {$switch_w / 2.0 + 0.22}]
+set nb_off_x [expr {$diode_x - $ring_gap / 2.0 - $switch_half}]
+set gb_off_x [expr {$diode_x + $ring_gap / 2.0 + $switch_half}]
+set invert_n_x [expr {$gb_off_x + 2 * $switch_half + $ring_gap}]
+set invert_p_x [expr {$invert_n_x + 2 * $switch_half + $well_gap}]
+set pb_off_x [expr {$invert_p_x + 2 * $switch_half + $ring_gap}]
+set cut_x [expr {$nb_off_x - $switch_half - $ring_gap - $cut_half}]
+
+set cut_t [mos sg13_lv_nmos xcut $cut_x $switch_y $cut_w $cut_l $cut_nf]
+foreach {name type x} [list xnb_off sg13_lv_nmos $nb_off_x xgb_off sg13_lv_nmos $gb_off_x \
+        xinvert_n sg13_lv_nmos $invert_n_x xinvert_p sg13_lv_pmos $invert_p_x xpb_off sg13_lv_pmos $pb_off_x] {
+    set switch_t($name) [mos $type $name $x $switch_y $switch_w $switch_l 1]
+    # source to the ring, clear of the gate rows
+    set source_x [lindex $switch_t($name) 0]
+    rect metal1 [expr {$x - $switch_half + 0.19}] [expr {$switch_y - 0.3}] [expr {$source_x + 0.13}] [expr {$switch_y + 0.3}]
+    # The unused upper gate row alone is under Metal1's least area.
+    rect metal1 [expr {$x - 0.255}] [expr {$switch_y + $gate_drop - 0.105}] [expr {$x + 0.255}] [expr {$switch_y + $gate_drop + 0.105}]
+}
+
+# ring joins: vss between the NMOS, vdd between the PMOS
+proc ring_join {left left_half right right_half y} {
+    rect metal1 [expr {$left + $left_half - 0.23}] [expr {$y - 0.5}] [expr {$right - $right_half + 0.23}] [expr {$y + 0.5}]
+}
+ring_join $cut_x $cut_half $nb_off_x $switch_half $switch_y
+ring_join $nb_off_x $switch_half $gb_off_x $switch_half $switch_y
+ring_join $gb_off_x $switch_half $invert_n_x $switch_half $switch_y
+ring_join $invert_p_x $switch_half $pb_off_x $switch_half $switch_y
+set diode_ring_bottom [expr {-$mirror_w / 2.0 - $ring_reach + 0.1}]
+rect metal1 [expr {$diode_x - 0.12}] [expr {$switch_y + 0.5}] [expr {$diode_x + 0.12}] $diode_ring_bottom
+
+# A gate contact with its via, on the row below the fingers
+proc gate_via {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    square via1 $x $y 0.1
+    square metal2 $x $y 0.2
+}
+
+# pd on Metal2 along the gate contacts
+set pd_y [expr {$switch_y - $gate_drop}]
+foreach name {xnb_off xgb_off xinvert_n xinvert_p} x [list $nb_off_x $gb_off_x $invert_n_x $invert_p_x] {
+    gate_via $x $pd_y
+}
+rect metal2 [expr {$nb_off_x - 0.2}] [expr {$pd_y - 0.2}] [expr {$invert_p_x + 0.2}] [expr {$pd_y + 0.2}]
+
+# pd_n on Metal3 below the row, from the inverter's drains to the gates of xcut and xpb_off
+set pd_n_y [expr {$switch_y - $cut_w / 2.0 - $ring_reach - 0.5}]
+set pd_n_xs {}
+foreach name {xinvert_n xinvert_p} {
+    set x [lindex $switch_t($name) 1]
+    stack $x $switch_y metal1 metal3
+    lappend pd_n_xs $x
+}
+set cut_gate_y [expr {$switch_y - $cut_w / 2.0 - 0.22}]
+gate_via $cut_x $cut_gate_y
+square via2 $cut_x $cut_gate_y 0.1
+square metal3 $cut_x $cut_gate_y 0.2
+gate_via $pb_off_x $pd_y
+square via2 $pb_off_x $pd_y 0.1
+square metal3 $pb_off_x $pd_y 0.2
+foreach x [list $cut_x $pb_off_x] y [list $cut_gate_y $pd_y] {
+    rect metal3 [expr {$x - 0.2}] [expr {$pd_n_y - 0.2}] [expr {$x + 0.2}] $y
+}
+foreach x $pd_n_xs {
+    rect metal3 [expr {$x - 0.2}] [expr {$pd_n_y - 0.2}] [expr {$x + 0.2}] $switch_y
+}
+rect metal3 [expr {$cut_x - 0.2}] [expr {$pd_n_y - 0.2}] [expr {$pb_off_x + 0.2}] [expr {$pd_n_y + 0.2}]
+
+# reference: xcut's sources joined in Metal2, up on Metal3 to the reference route
+set jog_reference [expr {$switch_y + 1.55}]
+set reference_x [expr {$filter_x + 0.6}]
+foreach t {0 2} {square via1 [lindex $cut_t $t] $jog_reference 0.1}
+rect metal2 [expr {[lindex $cut_t 0] - 0.2}] [expr {$jog_reference - 0.2}] [expr {$reference_x + 0.2}] [expr {$jog_reference + 0.2}]
+square via2 $reference_x $jog_reference 0.1
+square via2 $reference_x $reference_y 0.1
+rect metal3 [expr {$reference_x - 0.2}] [expr {$jog_reference - 0.2}] [expr {$reference_x + 0.2}] [expr {$reference_y + 0.2}]
+
+# iref on xcut's drain
+set iref_y [expr {$switch_y - 1.2}]
+square via1 [lindex $cut_t 1] $iref_y 0.1
+square metal2 [lindex $cut_t 1] $iref_y 0.2
+
+# nb straight down from its route to the nb pull's drain
+set x [lindex $switch_t(xnb_off) 1]
+stack $x $switch_y metal1 metal3
+square via2 $x $nb_y 0.1
+rect metal3 [expr {$x - 0.2}] $switch_y [expr {$x + 0.2}] [expr {$nb_y + 0.2}]
+
+# gb and pb through Metal2 jogs
+set jog_gb -4.15
+set jog_pb -5.5
+foreach {name net_x jog top} [list xgb_off $gb_x $jog_gb 0 xpb_off $pb_x $jog_pb 0] {
+    set x [lindex $switch_t($name) 1]
+    stack $x $switch_y metal1 metal3
+    rect metal3 [expr {$x - 0.2}] $switch_y [expr {$x + 0.2}] [expr {$jog + 0.2}]
+    square via2 $x $jog 0.1
+    rect metal2 [expr {min($x, $net_x) - 0.2}] [expr {$jog - 0.2}] [expr {max($x, $net_x) + 0.2}] [expr {$jog + 0.2}]
+    square via2 $net_x $jog 0.1
+    rect metal3 [expr {$net_x - 0.2}] [expr {$jog - 0.2}] [expr {$net_x + 0.2}] $top
+}
+
+# vdd: Metal4 from the PMOS rings' join up to the PMOS strap
+set vdd_join_x [expr {$invert_p_x + $switch_half + $ring_gap / 2.0}]
+set vdd_drop_x [expr {[lindex $pmos_t end] - 0.2}]
+stack $vdd_join_x $switch_y metal1 metal4
+rect metal4 [expr {$vdd_join_x - 0.3}] $switch_y [expr {$vdd_join_x + 0.3}] [expr {$vdd_y + 0.3}]
+rect metal4 [expr {$vdd_drop_x - 0.3}] [expr {$vdd_y - 0.3}] [expr {$vdd_join_x + 0.3}] [expr {$vdd_y + 0.3}]
+square via2 $vdd_drop_x $vdd_y 0.1
+square metal3 $vdd_drop_x $vdd_y 0.2
+square via3 $vdd_drop_x $vdd_y 0.1
+
 # PORTS
-port_label iref metal2 [expr {($filter_x + [lindex $diode_t 1]) / 2.0}] $iref_y 1
+port_label iref metal2 [lindex $cut_t 1] $iref_y 1
 port_label nb metal2 [expr {($filter_x + $nb_gate_x) / 2.0}] $nb_y 2
 port_label pb metal3 $pb_x [expr {$pmos_y / 2.0}] 3
 port_label gb metal3 $gb_x [expr {$gb_y / 2.0}] 4
 port_label vdd metal2 $pmos_x $vdd_y 5
 port_label vss metal1 [expr {$diode_x + $mirror_half + $ring_gap / 2.0}] -0.7 6
+port_label pd metal2 [expr {($gb_off_x + $invert_n_x) / 2.0}] $pd_y 7
 
 # GDS
 select top cell
