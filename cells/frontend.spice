@@ -15,7 +15,7 @@ xrbias1 g1_supply g1 vss rppd w=0.5u l=38u b=0  ; 20 kohm
 * junction lands on g1 (every fF there costs about 21 MHz). In power-down g1
 * discharges through the 20 kohm in about 12 ns, and the resistor carries no current.
 xsupply1 g1_supply pd vdd vdd sg13_lv_pmos w=2u l=0.13u  ; under 1 kohm in series with 20 kohm, no DC current
-xrelease1 g1_supply pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrelease1 g1_supply pd vss vss sg13_lv_nmos w=1u l=0.13u
 xclamp in pd vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; 1 mA of light at 0.12 V at ss_hot, shared drain for the least junction on in
 
 * SIGNAL STAGE: BOOSTER
@@ -38,7 +38,7 @@ xm5_replica replica_in nb vss vss sg13_lv_nmos w=35u l=0.5u ng=7
 xcouple1_replica replica_bst replica_g1 cap_cmim w=20u l=20u
 xrbias1_replica replica_g1_supply replica_g1 vss rppd w=0.5u l=38u b=0
 xsupply1_replica replica_g1_supply pd vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrelease1_replica replica_g1_supply pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrelease1_replica replica_g1_supply pd vss vss sg13_lv_nmos w=1u l=0.13u
 xclamp_replica replica_in pd vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; keeps the two inputs' capacitance equal
 xm2_replica replica_bst replica_g2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 xm4_replica vdd replica_bst vss rppd w=2u l=21u b=0

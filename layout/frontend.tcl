@@ -10,6 +10,12 @@ set m2_w 5.0          ;# booster
 set m2_l 0.13
 set m2_nf 4
 set dummy_nf 2
+set clamp_w 4.0       ;# input clamps, per finger
+set clamp_l 0.13
+set clamp_nf 2
+set supply_w 2.0      ;# PMOS switch of M1's bias resistor
+set release_w 1.0     ;# NMOS that grounds that resistor in power-down
+set switch_l 0.13
 # Source and drain contacts over half of each finger halve the Metal1 stripes' side
 # wall, which is most of the capacitance from out to in. Straps need 40 or more.
 set contact_cover 50
@@ -48,6 +54,8 @@ set channel_margin 0.8
 set column_width 1.2  ;# substrate tie at each end of the transistor rows
 set riser_pitch 1.6
 set via_grid 0.005
+set ring_gap 0.5      ;# between guard rings of the power-down switches
+set well_gap 1.5      ;# between an NMOS ring and a PMOS ring
 
 set out_gds build/layout/frontend.gds
 
@@ -403,11 +411,15 @@ set top [channel c0 $y {vss}]
 
 # input sinks M5
 set row_y [expr {$top + 0.4}]
-set m5_chunks [abba m5 $m5_nf $m5_l {vss in nb} {vss replica_in nb}]
+set m5_chunks [abba m5 $m5_nf $m5_l {vss in sink} {vss replica_in nb}]
 set row_a_bottom $row_y
 set row_a_top [expr {$row_y + $m5_w + 0.55}]
-set top [channel c1 [expr {$row_a_top + 0.4}] {in nb replica_in vss}]
-set row_a_right [mos_row m5 $band_left $m5_w $m5_l $m5_chunks c0 c1]
+set top [channel c1 [expr {$row_a_top + 0.4}] {in sink nb replica_in vss pd}]
+set m5_right [mos_row m5 $band_left $m5_w $m5_l $m5_chunks c0 c1]
+
+# input clamps beside the sinks, in the same order
+set clamp_chunks [abba clamp $clamp_nf $clamp_l {vss in pd} {vss replica_in pd}]
+set row_a_right [mos_row clamp [expr {$m5_right + 1.0}] $clamp_w $clamp_l $clamp_chunks c0 c1]
 
 # common gates M1, then boosters M2
 set row_y [expr {$top + 0.4}]
@@ -445,8 +457,8 @@ set x [expr {$group_right + $res_gap}]
 # plate, the bottom plate from inside.
 set x [res_chain rgate_a $rgate_w $rgate_l $rgate_segments gb g2 $x]
 set x [res_chain rgate_b $rgate_w $rgate_l $rgate_segments gb replica_g2 $x]
-set x [res_chain rbias_a $rbias_w $rbias_l $rbias_segments g1 vdd $x]
-set x [res_chain rbias_b $rbias_w $rbias_l $rbias_segments replica_g1 vdd $x]
+set x [res_chain rbias_a $rbias_w $rbias_l $rbias_segments g1 g1_supply $x]
+set x [res_chain rbias_b $rbias_w $rbias_l $rbias_segments replica_g1 replica_g1_supply $x]
 set x [expr {$x - $res_gap + 2.0}]
 foreach {side top_net bottom_net} {a bst g1 b replica_bst replica_g1} {
     lassign [cap couple1_$side $couple1_side $x [expr {$row_c_bottom + 3.0}]] x1 y1 x2 y2
@@ -461,8 +473,90 @@ foreach {side top_net bottom_net} {a bst g1 b replica_bst replica_g1} {
     set x [expr {$x2 + $cap_gap}]
 }
 
+# POWER-DOWN SWITCHES
+# Right of M1's couplings at the top of the resistor row: the NMOS that ground the
+# bias resistors' supply ends, then their PMOS in one well. Every terminal rises
+# to the top channel.
+proc ringed {type name x y w} {
+    set params [list w $w l 0.13 nf 1 conn_gates 1 guard 1 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0 diffcov 80]
+    set bbox [place $type $name $x $y $params]
+    # The generator's origin is not the ring's corner: place again so the outline starts at x.
+    set shift [expr {$x - [lindex $bbox 0]}]
+    if {abs($shift) > 0.001} {
+        select cell $name
+        delete
+        select clear
+        set bbox [place $type $name [expr {$x + $shift}] $y $params]
+    }
+    lassign $bbox x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set gate_drop [expr {$w / 2.0 + 0.22}]
+    # source to the ring, and Metal1 on the unused upper gate row for its least area
+    rect metal1 [expr {$cx - 0.725}] [expr {$cy - 0.3}] [expr {$cx - 0.125}] [expr {$cy + 0.3}]
+    rect metal1 [expr {$cx - 0.255}] [expr {$cy + $gate_drop - 0.105}] [expr {$cx + 0.255}] [expr {$cy + $gate_drop + 0.105}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$cy - $gate_drop - 0.105}] [expr {$cx + 0.15}] [expr {$cy - $gate_drop + 0.105}]
+    square via1 $cx [expr {$cy - $gate_drop}] 0.1
+    square metal2 $cx [expr {$cy - $gate_drop}] 0.2
+    return [list $cx $cy [expr {$cy - $gate_drop}] $x2 $y1]
+}
+
+proc up_to_metal3 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    square via1 $x $y 0.1
+    square metal2 $x $y 0.2
+    square via2 $x $y 0.1
+    square metal3 $x $y 0.2
+}
+
+set switch_half 0.915
+set switch_y [expr {$row_c_top - 5.0}]
+set switch_x [expr {$x - $cap_gap + 3.0}]
+set switches {}
+set switch_bottom $switch_y
+foreach {name type w net} {release_a sg13_lv_nmos 1.0 g1_supply release_b sg13_lv_nmos 1.0 replica_g1_supply \
+        supply_a sg13_lv_pmos 2.0 g1_supply supply_b sg13_lv_pmos 2.0 replica_g1_supply} {
+    lassign [ringed $type $name $switch_x $switch_y $w] cx cy gy x2 y1
+    lappend switches [list $name $cx $cy $gy $net]
+    set switch_bottom [expr {min($switch_bottom, $y1)}]
+    # The two wells abut and merge.
+    set switch_x [expr {$x2 + ($name eq "release_b" ? $well_gap : ($name eq "supply_a" ? 0.0 : $ring_gap))}]
+    set switch_top [expr {$cy + $w / 2.0 + 1.1}]
+}
+set switch_right $x2
+set row_c_top [expr {max($row_c_top, $switch_top)}]
+
 # top channel
-set top [channel c3 [expr {$row_c_top + 0.4}] {outr vss vdd}]
+set top [channel c3 [expr {$row_c_top + 0.4}] {outr vss vdd pd g1_supply replica_g1_supply}]
+
+# switch risers: drains, gates along Metal2, and the joined rings
+foreach switch $switches {
+    lassign $switch name cx cy gy net
+    set drain_x [expr {$cx + 0.255}]
+    up_to_metal3 $drain_x $cy
+    riser c3 $net $drain_x $drain_x $drain_x $cy
+}
+# pd: each gate down on Metal2 to a bar below the rings, then up and down on Metal3
+set pd_bar [expr {$switch_bottom - 0.5}]
+set pd_x [expr {$switch_right + 0.6}]
+foreach switch $switches {
+    lassign $switch name cx cy gy
+    rect metal2 [expr {$cx - 0.2}] [expr {$pd_bar - 0.2}] [expr {$cx + 0.2}] $gy
+}
+lassign [lindex $switches 0] - first_x
+rect metal2 [expr {$first_x - 0.2}] [expr {$pd_bar - 0.2}] [expr {$pd_x + 0.2}] [expr {$pd_bar + 0.2}]
+square via2 $pd_x $pd_bar 0.1
+riser c3 pd $pd_x $pd_x $pd_x $pd_bar
+# down to the clamps' gates in the channel above the sinks
+riser c1 pd $pd_x $pd_x $pd_x $pd_bar
+foreach {left right net} {0 1 vss 2 3 vdd} {
+    lassign [lindex $switches $left] - left_x y
+    lassign [lindex $switches $right] - right_x
+    rect metal1 [expr {$left_x + $switch_half - 0.23}] [expr {$y - 0.5}] [expr {$right_x - $switch_half + 0.23}] [expr {$y + 0.5}]
+    set join_x [expr {($left_x + $right_x) / 2.0}]
+    up_to_metal3 $join_x $y
+    riser c3 $net $join_x $join_x $join_x $y
+}
 foreach drop $top_drops {
     lassign $drop bbox net
     pad_drop $bbox top c3 $net
@@ -648,13 +742,13 @@ foreach key [array names taps] {
 
 # PORTS AND PROBED NETS
 set index 1
-foreach {net channel} {in c1 out c2 outr c3 vdd c3 vss c0 nb c1 gb c2 \
+foreach {net channel} {in c1 out c2 outr c3 vdd c3 vss c0 nb c1 gb c2 sink c1 pd c3 \
         bst c2 g1 c2 g2 c2 replica_in c1 replica_bst c2 replica_g1 c2 replica_g2 c2 replica_out c2} {
     set x [expr {[lindex [lsort -real $taps($channel,$net)] 0] - 0.1}]
     set y $track_y($channel,$net)
     box [snap $x] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.2}]] [snap [expr {$y + 0.1}]]
     label $net c metal2
-    if {$index <= 7} {port make $index}
+    if {$index <= 9} {port make $index}
     incr index
 }
 
