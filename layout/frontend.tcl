@@ -417,9 +417,11 @@ set row_a_top [expr {$row_y + $m5_w + 0.55}]
 set top [channel c1 [expr {$row_a_top + 0.4}] {in sink nb replica_in vss pd}]
 set m5_right [mos_row m5 $band_left $m5_w $m5_l $m5_chunks c0 c1]
 
-# input clamps beside the sinks, in the same order
-set clamp_chunks [abba clamp $clamp_nf $clamp_l {vss in pd} {vss replica_in pd}]
-set row_a_right [mos_row clamp [expr {$m5_right + 1.0}] $clamp_w $clamp_l $clamp_chunks c0 c1]
+# Input clamps right of the sinks, signal then replica, each two fingers about one
+# drain. Without dummies the row ends near M2's, so the channels above and below
+# grow little, and every um of them is capacitance on in.
+set x [expr {[mos clamp_a $clamp_w $clamp_l $clamp_nf [expr {$m5_right + $mos_gap}] vss in pd c0 c1] + $mos_gap}]
+set row_a_right [mos clamp_b $clamp_w $clamp_l $clamp_nf $x vss replica_in pd c0 c1]
 
 # common gates M1, then boosters M2
 set row_y [expr {$top + 0.4}]
