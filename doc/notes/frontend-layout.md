@@ -8,12 +8,12 @@ The transistors sit in two rows of 5 um fingers, with Metal2 channels between th
 
 - the coupling capacitors of M2's gate (xcouple, both sides) and the 250 fF dummy, below the rows
 - a channel with vss
-- the input sinks M5
-- a channel with in, nb, replica_in and vss
+- the input sinks M5, then the two power-down clamps
+- a channel with in, sink, nb, replica_in, vss and pd
 - the common gates M1, then the boosters M2
 - a channel with out, vss, g1, bst, g2, gb, replica_g2, replica_bst, replica_g1 and replica_out
-- a resistor row: R_D above M1, the low-pass resistor, M4 above M2, M2's gate resistors, M1's bias resistors and the two 0.6 pF couplings of M1's gate
-- a top channel with outr, vss and vdd (vdd 1 um wide)
+- a resistor row: R_D above M1, the low-pass resistor, M4 above M2, M2's gate resistors, M1's bias resistors, the two 0.6 pF couplings of M1's gate and the four switches of the bias resistors
+- a top channel with outr, vss, vdd (1 um wide), pd, g1_supply and replica_g1_supply
 - the ripple resistor, then the 1.86 pF low-pass capacitor in four 17.6 um parts, the 0.5 pF ripple capacitor and the 0.14 pF capacitor to vss
 
 Devices reach their channel through Metal2 straps and Metal3 verticals, and gates through Metal1 stubs. The bias resistor of M1 (38 um) is three segments in series, so that one end drops to g1 and the other rises to vdd. M2's gate resistor is two segments with both ends on the channel below.
@@ -24,6 +24,8 @@ The couplings of M2's gate sit below the rows, signal left and replica right of 
 
 The four low-pass parts share one bottom plate (ripple), joined in Metal5, and one top plate (outr), joined in TopMetal1. The ripple resistor (6 um by 0.65 um) lies between the top channel and the last low-pass column. Its vdd pad drops about 1 um to the vdd track through three vias, and its other pad stacks straight up to the low-pass bottom plate through three via stacks. A Metal5 band carries ripple on to the ripple capacitor's top plate. The ripple capacitor's bottom plate is joined in Metal5 to that of the 0.14 pF capacitor, whose top plate is joined in TopMetal1 to the low-pass top plate.
 
+The clamps stand right of the sinks, signal then replica, each one device of two 4 um fingers about a shared drain and without dummies, so that row A ends only 1 um past M2's row and the tracks on in grow little. The switches of M1's bias resistors (two NMOS, then two PMOS in one well) stand in their own guard rings at the top of the resistor row, right of M1's couplings, and every terminal rises to the top channel. pd reaches the clamps' gates through one Metal3 vertical at the right edge, from the top channel down to the channel above the sinks.
+
 Substrate ties run along both ends of the transistor rows. The left one's Metal1 joins the vss tracks of all four channels.
 
 ## Ports and labels
@@ -32,9 +34,10 @@ Every port and every probed inner net is labelled in the top cell:
 
 | Net | Layer | Where |
 |---|---|---|
-| in, nb, replica_in | Metal2 | channel above M5 |
+| in, sink, nb, replica_in | Metal2 | channel above M5, left end (sink at 6.57, 9.5) |
 | out, gb, bst, g1, g2, replica_bst, replica_g1, replica_g2, replica_out | Metal2 | channel above M1 and M2 |
 | outr, vdd | Metal2 | top channel |
+| pd | Metal3 | right edge, on the vertical that joins the top channel to the channel above M5 (106.2, 59.65) |
 | vss | Metal2 | bottom channel |
 | ripple | Metal5 | band between the ripple resistor and the ripple capacitor |
 
@@ -58,14 +61,14 @@ Source and drain contacts cover half of each finger (diffcov 50). This halves th
 
 ## Results
 
-`signoff run signoff/frontend.toml` gives zero DRC errors in the kit's KLayout deck and an LVS match, but it ends in SIGNOFF FAIL: the block row misses its 4.0 GHz limit at ss_hot on the extracted netlist. The block is 91.7 um by 148.9 um (13659 um2 by the sign-off's count). The extraction gives 245.9 fF of wiring capacitance in all (frontend.wiring_fF). Out has 8.2 fF, of which 3.5 fF goes to vss, 2.05 fF to in, 1.64 fF to replica_out and 0.41 fF to g1. Replica_out has 8.1 fF.
+`signoff run signoff/frontend.toml` on this branch gives zero DRC errors in the kit's KLayout deck, an LVS match and SIGNOFF PASS. The block is 16262 um2 by the sign-off's count and the extraction gives 289.5 fF of wiring capacitance in all (frontend.wiring_fF), of which 18.4 fF is on in.
 
-The row is the input stage's -3 dB bandwidth to out1 from the block bench (benches/frontend_block.sp), where the bias block feeds the stage, the post-amplifier loads out and outr, and a 250 fF photodiode drives in:
+The row is the input stage's -3 dB bandwidth to out1 from the block bench (benches/frontend_block.sp), where the bias block feeds the stage, the post-amplifier loads out and outr, a 250 fF photodiode drives in, pd is low and sink is tied to nb:
 
-| Corner | Schematic (GHz) | Extracted (GHz) | Schematic (dBohm) | Extracted (dBohm) |
-|---|---|---|---|---|
-| tt | 5.32 | 4.34 | 50.25 | 50.20 |
-| ss_hot | 4.86 | 3.94 | 51.05 | 51.00 |
-| ff_cold | 5.87 | 4.84 | 49.40 | 49.36 |
+| Corner | Schematic (GHz) | Extracted (GHz) |
+|---|---|---|
+| tt | 5.73 | 4.59 |
+| ss_hot | 5.19 | 4.13 |
+| ff_cold | 6.35 | 5.12 |
 
-The transimpedance is taken at 100 MHz. Out sits at 1.066 V at tt on both netlists. No mismatch run and no supply bench were run on the extracted block.
+The transimpedance at 100 MHz is 50.23 dBohm at tt and 51.02 dBohm at ss_hot on the schematic. The schematic column is `signoff sim signoff/frontend.toml block --schematic` at tt and ss_hot. The power-down rows of the same configuration are in the power-down note. No mismatch run and no supply bench were run on the extracted block.
