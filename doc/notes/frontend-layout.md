@@ -71,4 +71,4 @@ The row is the input stage's -3 dB bandwidth to out1 from the block bench (bench
 | ss_hot | 5.19 | 4.13 |
 | ff_cold | 6.35 | 5.12 |
 
-The transimpedance at 100 MHz is 50.23 dBohm at tt and 51.02 dBohm at ss_hot on the schematic. The schematic column is `signoff sim signoff/frontend.toml block --schematic` at tt and ss_hot. The power-down rows of the same configuration are in the power-down note. No mismatch run and no supply bench were run on the extracted block.
+The transimpedance at 100 MHz is 50.23 dBohm at tt and 51.02 dBohm at ss_hot on the schematic. The schematic column is `signoff sim signoff/frontend.toml block --schematic`. The power-down rows of the same configuration are in the power-down note. No mismatch run and no supply bench were run on the extracted block.
