@@ -14,7 +14,7 @@ xrbias1 g1_supply g1 vss rppd w=0.5u l=38u b=0  ; 20 kohm
 * The bias resistor's supply end is switched instead of g1 itself, so that no
 * junction lands on g1 (every fF there costs about 21 MHz). In power-down g1
 * discharges through the 20 kohm in about 12 ns, and the resistor carries no current.
-xsupply1 g1_supply pd vdd vdd sg13_lv_pmos w=2u l=0.13u  ; under 1 kohm in series with 20 kohm, no DC current
+xsupply1 g1_supply pd vdd vdd sg13_lv_pmos w=2u l=0.13u  ; 1.0 kohm at tt and 1.3 kohm at ss_hot in series with 20 kohm, which carries no DC current
 xrelease1 g1_supply pd vss vss sg13_lv_nmos w=1u l=0.13u
 xclamp in pd vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; 1 mA of light at 0.12 V at ss_hot, shared drain for the least junction on in
 
