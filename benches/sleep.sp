@@ -1,4 +1,4 @@
-ponrxtia power-down: supply current and levels while powered down in 1 mA of light
+ponrxtia sleep: the receiver's supply current and levels while powered down in 1 mA of light
 .include ../cells/afe.spice
 .include la_input.spice
 
