@@ -1,18 +1,14 @@
 .subckt afe in outp outn vdd vss iref b0 b1 b2 b3 b4 b5 half sense swap strobe decision pd fast
 
 * BIAS AND SIGNAL PATH
-xbias iref nb pb gb vdd vss pd_buffered bias
-xfront in out1 out1r vdd vss nb gb sink pd_buffered frontend
+xbias iref nb pb gb vdd vss pd bias
+xfront in out1 out1r vdd vss nb gb sink pd frontend
 xpost out1 out1r pa_p pa_n vdd vss nb postamp
 xfollow pa_p pa_n outp outn vdd vss nb buffer
 
 * AVERAGE-PHOTOCURRENT LOOP
 * It holds out1 on out1r at every light level by moving M5's gate (sink).
-xloop out1 out1r sink fast_buffered pd_buffered vdd vss nb loop
-
-* MODE DRIVERS
-xdrvpd pd_buffered pd vdd vss sg13g2_buf_1
-xdrvfast fast_buffered fast vdd vss sg13g2_buf_1
+xloop out1 out1r sink fast pd vdd vss nb loop
 
 * TRIM DAC AND ITS BIT DRIVERS
 xdac d0 d1 d2 d3 d4 d5 dhalf pa_p pa_n vdd vss nb trim_dac
