@@ -12,8 +12,10 @@ xdone done done_d vdd vss sg13g2_buf_1
 * because the XSPICE default of 1 ns would eat a tenth of the 100 MHz cycle. The
 * input bridges switch at one threshold: an unknown between two thresholds reads
 * as a second posedge in Verilog, and the FSM would step twice a clock.
-atrim_in [clk rst_n decision] [clk_l rst_n_l decision_l] trim_to_logic
-atrim [clk_l rst_n_l decision_l] [c5 c4 c3 c2 c1 c0 half_l sense_l swap_l strobe_en_l done_l] sar_fsm_cosim
+* pd is held at vss and fast left open, because the front end has neither pin yet.
+atrim_in [clk rst_n decision vss] [clk_l rst_n_l decision_l pd_l] trim_to_logic
+atrim [clk_l rst_n_l decision_l pd_l] [c5 c4 c3 c2 c1 c0 half_l sense_l swap_l strobe_en_l done_l fast_l]
++ sar_fsm_cosim
 atrim_out [c5 c4 c3 c2 c1 c0 half_l sense_l swap_l strobe_en_l done_l]
 + [code5 code4 code3 code2 code1 code0 half sense swap strobe_en done_d] trim_to_analog
 .ends receiver

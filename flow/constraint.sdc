@@ -27,6 +27,10 @@ set_input_delay -clock clk -min 0.3 [get_ports decision]
 # release is timed as recovery and removal against clk at the state flops.
 set_false_path -from [get_ports rst_n]
 
+# pd comes from the chip's power manager, untimed to clk, into its own two-flop
+# synchroniser.
+set_false_path -from [get_ports pd]
+
 # OUTPUTS
 # The code, half and sense drive buffers into the DAC switches and the sense gates.
 # The outputs and the 0.5 pF behind the gates need about 4 ns to settle before the
@@ -40,6 +44,7 @@ set_output_delay -clock clk -min 0.0 [get_ports {code[*] half sense}]
 set_output_delay -clock clk -max 0.6 [get_ports strobe_en]
 set_output_delay -clock clk -min -0.3 [get_ports strobe_en]
 
-# done leaves the receiver through one buffer.
-set_output_delay -clock clk -max 2.0 [get_ports done]
-set_output_delay -clock clk -min 0.0 [get_ports done]
+# done leaves the receiver through one buffer, and fast drives the loop's corner
+# switch in the front end.
+set_output_delay -clock clk -max 2.0 [get_ports {done fast}]
+set_output_delay -clock clk -min 0.0 [get_ports {done fast}]

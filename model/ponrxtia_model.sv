@@ -11,6 +11,12 @@ module ponrxtia_model #(
     parameter real    CMP_OFFSET_V = 0.0,      // comparator, input-referred
     parameter real    CMP_NOISE_V  = 0.0,      // comparator and sense path, rms a decision
     parameter real    SENSE_TAU_S  = 0.5e-9,   // sense gate against its hold capacitor
+    parameter real    PD_OUT_V     = 0.0,      // outp - outn while powered down
+    parameter real    WAKE_TAU_S   = 100e-9,   // return from the idle level after pd falls
+    parameter real    LOOP_SLOW_HZ = 300e3,    // high-pass corner of the average-photocurrent loop
+    parameter real    LOOP_FAST_HZ = 15e6,
+    parameter real    LOOP_RANGE_A = 0.0,      // largest average current the loop takes; 0 for no loop
+    parameter real    LOOP_START_A = 0.0,      // current the loop takes at time zero
     parameter real    STEP_S       = 1e-12,
     parameter integer SEED         = 1
 ) (
@@ -20,6 +26,8 @@ module ponrxtia_model #(
     input  logic       sense,
     input  logic       swap,          // sense gates crossed
     input  logic       strobe,
+    input  logic       pd,            // powered down
+    input  logic       fast,          // loop at its fast corner
     output real        out,           // outp - outn, V
     output logic       decision       // comparator's p input above its n input at the last strobe
 );
@@ -42,6 +50,10 @@ module ponrxtia_model #(
     real    velocity;   // its derivative, V/s
     real    trim;       // DAC at the output
     real    held;       // comparator input behind the sense gates, p less n
+    real    active;     // output of the running front end, V
+    real    asleep;     // share of the idle level in the output, 1 in power-down
+    real    removed;    // average photocurrent the loop takes out of in, A
+    real    corner_hz;
 
     // Zero-mean Gaussian sample of unit variance
     function automatic real gaussian();
@@ -52,6 +64,8 @@ module ponrxtia_model #(
         position = 0.0;
         velocity = 0.0;
         held     = 0.0;
+        asleep   = 0.0;
+        removed  = LOOP_START_A;
         decision = 1'b0;
     end
 
@@ -67,6 +81,8 @@ module ponrxtia_model #(
         position     = 0.0;
         velocity     = 0.0;
         held         = 0.0;
+        asleep       = 0.0;
+        removed      = LOOP_START_A;
         decision     = 1'b0;
         running      = 1'b1;
     endtask
@@ -84,13 +100,37 @@ module ponrxtia_model #(
         wait (running);
         #(STEP_S * 1e12);
         noise_current = noise_a_rthz == 0.0 ? 0.0 : noise_a_rthz * $sqrt(0.5 / STEP_S) * gaussian();
-        velocity += STEP_S * (OMEGA * OMEGA * (ZT_OHM * (photocurrent + noise_current) - position)
+
+        // Loop: d(removed)/dt = 2 pi fc (photocurrent - removed), within 0 to LOOP_RANGE_A,
+        // so the pair sees the photocurrent through a first-order high-pass at fc and
+        // any average beyond the range as offset. Its integrator holds in power-down.
+        if (!pd && LOOP_RANGE_A > 0.0) begin
+            corner_hz = fast ? LOOP_FAST_HZ : LOOP_SLOW_HZ;
+            removed  += 2.0 * PI * corner_hz * STEP_S * (photocurrent - removed);
+            if (removed > LOOP_RANGE_A)
+                removed = LOOP_RANGE_A;
+            if (removed < 0.0)
+                removed = 0.0;
+        end
+
+        velocity += STEP_S * (OMEGA * OMEGA * (ZT_OHM * (photocurrent - removed + noise_current) - position)
                               - OMEGA / Q * velocity);
         position += STEP_S * velocity;
 
         // k half units sit on the outp side, and each lowers outp - outn
-        trim = DAC_UNIT_V * (63.5 - (2 * code + half));
-        out  = position + offset + trim;
+        trim   = DAC_UNIT_V * (63.5 - (2 * code + half));
+        active = position + offset + trim;
+
+        // Power-down: out = asleep PD_OUT_V + (1 - asleep) active, with asleep held at 1
+        // while pd is high and falling as exp(-t / WAKE_TAU_S) after it. Below 1e-9 it
+        // is taken as zero, so the usual step costs no more than before.
+        if (pd)
+            asleep = 1.0;
+        else if (asleep > 1e-9)
+            asleep -= STEP_S / WAKE_TAU_S * asleep;
+        else
+            asleep = 0.0;
+        out = asleep == 0.0 ? active : asleep * PD_OUT_V + (1.0 - asleep) * active;
 
         if (sense)
             held += STEP_S / SENSE_TAU_S * ((swap ? -out : out) - held);

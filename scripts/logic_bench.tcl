@@ -28,9 +28,10 @@ proc simulate {name top sources args} {
 
 # TRIMS AND RESETS
 set failures 0
-foreach group {0 1} {
+foreach group {0 1 2} {
     set output [simulate logic_tb_$group logic_tb \
-        [list [file join $root tb logic_tb.sv] [file join $root tb logic_case.sv] $gate $model $fsm] \
+        [list [file join $root tb logic_tb.sv] [file join $root tb logic_case.sv] \
+            [file join $root tb power_case.sv] $gate $model $fsm] \
         -P logic_tb.GROUP=$group]
     incr failures [logic::bench_failures $output]
 }

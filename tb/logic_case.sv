@@ -24,7 +24,7 @@ module logic_case #(
     localparam integer CODE = 0, KNOWN = 1, SWAP = 2, DONE_ONCE = 3, DONE_AFTER = 4,
                        DONE_STAYS = 5, SENSE_SEARCH = 6, SENSE_AFTER = 7, STROBES = 8,
                        STROBES_AFTER = 9, HELD = 10, RESET_VALUES = 11, STROBE_IN_RESET = 12,
-                       RESIDUAL = 13, RELEASE = 14, CHECK_COUNT = 15;
+                       RESIDUAL = 13, RELEASE = 14, FAST = 15, CHECK_COUNT = 16;
 
     function automatic string check_name(input integer check);
         case (check)
@@ -43,6 +43,7 @@ module logic_case #(
             STROBE_IN_RESET: return "no strobe in reset";
             RESIDUAL:        return "residual within half a step and the noise allowance";
             RELEASE:         return "every output leaves reset on the third edge after release";
+            FAST:            return "fast high through the trim and eight cycles after done";
             default:         return "unknown check";
         endcase
     endfunction
@@ -96,12 +97,12 @@ module logic_case #(
     // DEVICES
     logic       rst_n;
     logic [5:0] code;
-    logic       half, sense, swap, strobe_en, done, strobe, decision;
+    logic       half, sense, swap, strobe_en, done, fast, strobe, decision;
     real        out;
     real        photocurrent;
 
     sar_fsm fsm (
-        .clk, .rst_n, .decision, .code, .half, .sense, .swap, .strobe_en, .done
+        .clk, .rst_n, .decision, .pd(1'b0), .code, .half, .sense, .swap, .strobe_en, .done, .fast
     );
 
     strobe_gate gate (.clk, .enable(strobe_en), .strobe);
@@ -110,7 +111,7 @@ module logic_case #(
         .ZT_OHM(ZT_OHM), .F0_HZ(F0_HZ), .Q(Q), .DAC_UNIT_V(UNIT_V), .SENSE_TAU_S(SENSE_TAU_S),
         .STEP_S(STEP_S)
     ) model (
-        .photocurrent, .code, .half, .sense, .swap, .strobe, .out, .decision
+        .photocurrent, .code, .half, .sense, .swap, .strobe, .pd(1'b0), .fast, .out, .decision
     );
 
     // RESULTS OF THE LAST CASE
@@ -134,6 +135,7 @@ module logic_case #(
     logic       watching;
     logic       holding;
     integer     strobes, strobes_after_done, strobes_at_done, done_rises;
+    integer     cycles_after_done;
     integer     release_edges;     // clk edges after the release of rst_n
     logic       started;           // the FSM has left reset
     logic       release_on_edge;   // released exactly at an edge, where RTL order decides
@@ -154,9 +156,9 @@ module logic_case #(
 
     task automatic check_reset_values(input string moment);
         if (code !== 6'd0 || half !== 1'b0 || sense !== 1'b0 || swap !== 1'b0 || strobe_en !== 1'b0
-            || done !== 1'b0)
-            fail(RESET_VALUES, $sformatf("%s: code %b, half %b, sense %b, swap %b, strobe_en %b, done %b",
-                                         moment, code, half, sense, swap, strobe_en, done));
+            || done !== 1'b0 || fast !== 1'b1)
+            fail(RESET_VALUES, $sformatf("%s: code %b, half %b, sense %b, swap %b, strobe_en %b, done %b, fast %b",
+                                         moment, code, half, sense, swap, strobe_en, done, fast));
     endtask
 
     task automatic clear_counts();
@@ -164,6 +166,7 @@ module logic_case #(
         strobes_after_done = 0;
         strobes_at_done    = 0;
         done_rises         = 0;
+        cycles_after_done  = 0;
         release_edges      = 0;
         started            = 1'b0;
         holding            = 1'b0;
@@ -234,6 +237,11 @@ module logic_case #(
     // Outputs are read at the falling edge, half a cycle clear of the FSM's updates
     always @(negedge clk)
         if (watching && rst_n) begin
+            if (done === 1'b1)
+                cycles_after_done++;
+            if (fast !== (cycles_after_done <= 8))
+                fail(FAST, $sformatf("fast %b at %0.1f ns, %0d cycles after done", fast, $realtime,
+                                     cycles_after_done));
             if (done !== 1'b1) begin
                 if (started && sense !== 1'b1)
                     fail(SENSE_SEARCH, $sformatf("sense %b at %0.1f ns", sense, $realtime));

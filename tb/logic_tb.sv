@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module logic_tb #(
-    parameter integer GROUP = 0    // 0 for the trims, 1 for the reset cases, which run longer
+    parameter integer GROUP = 0    // 0 for the trims, 1 for the reset cases, 2 for power-down
 );
 
     // CLOCK
@@ -11,18 +11,24 @@ module logic_tb #(
 
     // SETS
     localparam integer SWEEP = 0, ENDS = 1, FINE_STEP = 2, OUTPUT_NOISE = 3, DECISION_NOISE = 4,
-                       LIGHT = 5, RESET = 6, RELEASE = 7, SET_COUNT = 8;
+                       LIGHT = 5, RESET = 6, RELEASE = 7, PD_SEARCH = 8, PD_RELEASE = 9,
+                       PD_RESET = 10, PD_CLOCK = 11, PD_SETTLING = 12, PD_ORDINARY = 13,
+                       SET_COUNT = 14;
 
     localparam integer SWEEP_CASES = 1321;   // -66.0 to +66.0 mV in 0.1 mV
     localparam integer NOISE_CASES = 121;    // -60 to +60 mV in 1 mV, for each sign of offset
     localparam integer RESET_CASES = 30;
     localparam integer NEAR_EDGE_CASES = 7;  // within 0.1 ns of an edge
     localparam integer PHASE_CASES = 20;     // across the period
+    localparam integer PD_SEARCH_CASES = 31; // pd from the release cycle to three cycles after done
     localparam integer CASES = GROUP == 0 ? SWEEP_CASES + 4 + 5 + 4 * NOISE_CASES + 9
-                                          : RESET_CASES + NEAR_EDGE_CASES + PHASE_CASES;
+                             : GROUP == 1 ? RESET_CASES + NEAR_EDGE_CASES + PHASE_CASES
+                                          : PD_SEARCH_CASES + 4 + 4 + 2 + 1 + 3;
 
     localparam real CMP_SIGMA_V = 1.3e-3;   // the specification's limit
     localparam real TIMEOUT_NS  = 1000.0;    // a case
+    localparam real POWER_TIMEOUT_NS = 3000.0;
+    localparam integer DONE_EDGE = 28;       // of a trim released in cycle 0
 
     string  set_names [SET_COUNT];
     integer set_cases [SET_COUNT];
@@ -56,7 +62,8 @@ module logic_tb #(
 
     initial begin
         set_names = '{"r5 sweep", "ends", "1 ps step", "r6 output noise", "r6 decision noise",
-                      "light", "reset", "release"};
+                      "light", "reset", "release", "pd in the search", "pd at release", "pd with reset",
+                      "clock stopped in pd", "wake settling", "ordinary wake"};
         for (int set = 0; set < SET_COUNT; set++) begin
             set_cases[set]    = 0;
             set_failures[set] = 0;
@@ -130,6 +137,7 @@ module logic_tb #(
     // CASES
     logic_case #(.STEP_S(10e-12)) trim (.clk);
     logic_case #(.STEP_S(1e-12))  fine (.clk);
+    power_case #(.STEP_S(10e-12)) power (.clk);
 
     // Settings of the next case
     string  label;
@@ -160,6 +168,32 @@ module logic_tb #(
                  reset_cycle, release_ns, known_code);
         check_time(start, label, offset_v);
         tally(set, trim.failures, trim.residual, trim.in_range, trim.noise_squares, trim.noise_samples);
+    endtask
+
+    // pd_rise and pd_fall are cycles after the release, and pd is seen by the state two
+    // edges later, so hold_from is pd_rise + 2 unless a reset comes after it.
+    task automatic run_power(input integer set, input string name, input integer pd_rise,
+                             input integer pd_fall, input integer reset_from, input integer reset_to,
+                             input integer stop_cycle, input real stop_ns, input integer hold_from);
+        realtime start;
+        logic    ordinary;
+        string   full_name;
+        if (clk !== 1'b0 || $realtime != 10.0 * $floor($realtime / 10.0))
+            @(negedge clk);
+        start     = $realtime;
+        ordinary  = reset_from < 0 && hold_from >= DONE_EDGE;
+        full_name = $sformatf("%s pd cycles %0d to %0d", name, pd_rise, pd_fall);
+        if (reset_from >= 0)
+            full_name = {full_name, $sformatf(" reset cycles %0d to %0d", reset_from, reset_to)};
+        if (stop_cycle >= 0)
+            full_name = {full_name, $sformatf(" clock stopped %0.0f ns in cycle %0d", stop_ns, stop_cycle)};
+        power.run(full_name, pd_rise, pd_fall, reset_from, reset_to, stop_cycle, stop_ns, hold_from,
+                  ordinary);
+        if ($realtime - start > POWER_TIMEOUT_NS) begin
+            $display("FAIL bench: %s took %0.0f ns", full_name, $realtime - start);
+            failures++;
+        end
+        tally(set, power.failures, 0.0, 1'b0, 0.0, 0);
     endtask
 
     task automatic check_time(input realtime start, input string name, input real offset);
@@ -246,7 +280,7 @@ module logic_tb #(
                 run_case(LIGHT);
             end
 
-        end else begin
+        end else if (GROUP == 1) begin
             // RESET IN THE SEARCH
             // Reset is asserted again 1 to 30 cycles after release: in the synchroniser, in
             // every state of both searches, at the cycle that raises done, and after it.
@@ -269,6 +303,44 @@ module logic_tb #(
                 release_ns = i < NEAR_EDGE_CASES ? near_edge_release(i) : 5.25 + 0.5 * (i - NEAR_EDGE_CASES);
                 run_case(RELEASE);
             end
+
+        end else begin
+            // PD IN EVERY STATE
+            // pd for six cycles, from the release cycle (within the reset synchroniser),
+            // through START, TRIAL and DECIDE of both searches and the edge that raises
+            // done, into HOLD
+            for (int i = 0; i < PD_SEARCH_CASES; i++)
+                run_power(PD_SEARCH, "pd in the search", i, i + 6, -1, -1, -1, 0.0, i + 2);
+
+            // RESET RELEASED IN POWER-DOWN
+            run_power(PD_RELEASE, "pd at release", -1, 1, -1, -1, -1, 0.0, 2);
+            run_power(PD_RELEASE, "pd at release", -1, 3, -1, -1, -1, 0.0, 2);
+            run_power(PD_RELEASE, "pd at release", -1, 10, -1, -1, -1, 0.0, 2);
+            run_power(PD_RELEASE, "pd at release", -1, 40, -1, -1, -1, 0.0, 2);
+
+            // PD AND RESET TOGETHER
+            // Asserted together in the search and after done, a reset within power-down,
+            // and pd falling one cycle after the release
+            run_power(PD_RESET, "pd with reset", 10, 20, 10, 14, -1, 0.0, 16);
+            run_power(PD_RESET, "pd with reset", 40, 50, 40, 44, -1, 0.0, 46);
+            run_power(PD_RESET, "pd with reset", 10, 25, 15, 18, -1, 0.0, 20);
+            run_power(PD_RESET, "pd with reset", 10, 15, 10, 14, -1, 0.0, 16);
+
+            // CLOCK STOPPED IN POWER-DOWN
+            // pd falls while the clock is stopped, in the search and after done
+            run_power(PD_CLOCK, "clock stopped in pd", 10, 14, -1, -1, 14, 300.0, 12);
+            run_power(PD_CLOCK, "clock stopped in pd", 35, 39, -1, -1, 39, 300.0, 37);
+
+            // WAKE SETTLING
+            // A long pd in the search. The model's output leaves its idle level with a
+            // 100 ns time constant, so a trim started early would keep a wrong code.
+            run_power(PD_SETTLING, "wake settling", 10, 60, -1, -1, -1, 0.0, 12);
+
+            // ORDINARY WAKE
+            // A one-cycle pd, a pd in the fast window after done, and a long one
+            run_power(PD_ORDINARY, "ordinary wake", 40, 41, -1, -1, -1, 0.0, 42);
+            run_power(PD_ORDINARY, "ordinary wake", 28, 34, -1, -1, -1, 0.0, 30);
+            run_power(PD_ORDINARY, "ordinary wake", 40, 140, -1, -1, -1, 0.0, 42);
         end
 
         // SUMMARY
@@ -279,7 +351,10 @@ module logic_tb #(
         end
 
         for (int set = 0; set < SET_COUNT; set++)
-            if (set_cases[set] > 0)
+            if (set_cases[set] > 0 && set >= PD_SEARCH)
+                $display("%s: %0d cases, %0d failed checks", set_names[set], set_cases[set],
+                         set_failures[set]);
+            else if (set_cases[set] > 0)
                 $display("%s: %0d cases, %0d failed checks; %0d in the DAC's range, worst residual %0.3f mV, %0d above 5 mV; output noise %0.3f mV rms measured",
                          set_names[set], set_cases[set], set_failures[set], set_in_range[set],
                          set_worst[set] * 1e3, set_over_5mv[set], set_samples[set] > 0 ? $sqrt(set_squares[set] / set_samples[set]) * 1e3 : 0.0);

@@ -3,18 +3,19 @@
 
 module reset_tb;
 
-    localparam integer OUTPUTS = 11;
+    localparam integer OUTPUTS = 12;
 
     logic clk = 1'b0;
     always #5 clk = ~clk;
 
     logic       rst_n    = 1'b1;
     logic       decision = 1'bx;
+    logic       pd       = 1'b0;
     logic [5:0] code;
-    logic       half, sense, swap, strobe_en, done, strobe;
+    logic       half, sense, swap, strobe_en, done, fast, strobe;
 
     sar_fsm fsm (
-        .clk, .rst_n, .decision, .code, .half, .sense, .swap, .strobe_en, .done
+        .clk, .rst_n, .decision, .pd, .code, .half, .sense, .swap, .strobe_en, .done, .fast
     );
 
     strobe_gate gate (.clk, .enable(strobe_en), .strobe);
@@ -27,17 +28,18 @@ module reset_tb;
         #2 decision = $random(seed) & 1;
 
     // SAMPLING
-    wire [OUTPUTS-1:0] outputs = {code, half, sense, swap, strobe_en, done};
+    wire [OUTPUTS-1:0] outputs = {code, half, sense, swap, strobe_en, done, fast};
 
     function automatic string output_name(input integer index);
-        if (index >= 5)
-            return $sformatf("code[%0d]", index - 5);
+        if (index >= 6)
+            return $sformatf("code[%0d]", index - 6);
         case (index)
-            4:       return "half";
-            3:       return "sense";
-            2:       return "swap";
-            1:       return "strobe_en";
-            default: return "done";
+            5:       return "half";
+            4:       return "sense";
+            3:       return "swap";
+            2:       return "strobe_en";
+            1:       return "done";
+            default: return "fast";
         endcase
     endfunction
 
@@ -65,7 +67,8 @@ module reset_tb;
 
     // SEQUENCE
     // Registers start unknown with the clock running. Reset is then asserted between
-    // edges, released, asserted again once the code is held and again in mid-search.
+    // edges, released, asserted again once the code is held and again in mid-search,
+    // this time with pd high from before the reset to after its release.
     integer unknown_count;
 
     initial begin
@@ -84,12 +87,15 @@ module reset_tb;
         #2 rst_n = 1'b1;
         repeat (6) @(posedge clk);
 
-        #3 rst_n = 1'b0;
+        #1 pd = 1'b1;
+        #2 rst_n = 1'b0;
         #0.01 sample();
         repeat (2) @(posedge clk);
         @(negedge clk);
         #2 rst_n = 1'b1;
-        repeat (30) @(posedge clk);
+        repeat (5) @(posedge clk);
+        #2 pd = 1'b0;
+        repeat (100) @(posedge clk);
 
         unknown_count = 0;
         for (int index = 0; index < OUTPUTS; index++)
