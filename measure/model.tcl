@@ -223,3 +223,215 @@ proc model::frequencies {from_hz to_hz per_decade} {
     }
     return $grid
 }
+
+# Low -3 dB frequency of a high-pass: the first point below the reference where
+# the magnitude falls through the reference's, less 3.01 dB, going down. The
+# crossing is interpolated in dB against log frequency.
+proc model::low_corner {freqs mags reference_hz} {
+    set threshold [expr {20.0 * log10([model::at $freqs $mags $reference_hz]) - 10.0 * log10(2.0)}]
+    set previous_f {}
+    foreach f [lreverse $freqs] mag [lreverse $mags] {
+        set level [expr {20.0 * log10($mag)}]
+        if {$f < $reference_hz && $previous_f ne "" && $previous_level >= $threshold && $level < $threshold} {
+            set share [expr {($previous_level - $threshold) / ($previous_level - $level)}]
+            return [expr {$previous_f * pow($f / $previous_f, $share)}]
+        }
+        if {$f <= $reference_hz} {
+            set previous_f $f
+            set previous_level $level
+        }
+    }
+    error "the response never falls 3 dB below its value at $reference_hz Hz on the low side"
+}
+
+proc model::check_record {times values} {
+    if {[llength $times] < 10 || [llength $times] != [llength $values]} {
+        error "a record needs ten or more samples, each with a time"
+    }
+    set previous -Inf
+    foreach t $times value $values {
+        if {![model::number $t] || ![model::number $value]} {
+            error "'$t $value' is not a pair of numbers"
+        }
+        if {$t <= $previous} {
+            error "times must rise, $t follows $previous"
+        }
+        set previous $t
+    }
+}
+
+proc model::mean_after {times values from} {
+    set sum 0.0
+    set count 0
+    foreach t $times value $values {
+        if {$t >= $from} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no sample after $from s"
+    }
+    return [expr {$sum / $count}]
+}
+
+# Return of the output after pd falls at fall_s, fitted as
+#   v(t) = final + (idle - final) exp(-(t - fall_s) / tau)
+# with idle the last sample before the fall and final the mean of the record's
+# last tenth. tau is the least-squares slope of ln|v - final| against t over the
+# part of the return between 80 % and 5 % of the whole step, which leaves out
+# the first slewing and the noise at the end.
+# Returns a dict: tau, idle, final, points.
+proc model::wake_tau {times values fall_s} {
+    model::check_record $times $values
+    set end [lindex $times end]
+    if {$fall_s <= [lindex $times 0] || $fall_s >= $end} {
+        error "pd falls at $fall_s s, outside the record"
+    }
+    set idle {}
+    foreach t $times value $values {
+        if {$t < $fall_s} {
+            set idle $value
+        }
+    }
+    set final [model::mean_after $times $values [expr {$end - 0.1 * ($end - $fall_s)}]]
+    set step [expr {$idle - $final}]
+    if {abs($step) < 1e-4} {
+        error "the output moves [expr {abs($step) * 1e3}] mV over the wake, too little to fit"
+    }
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach t $times value $values {
+        if {$t <= $fall_s} {
+            continue
+        }
+        set share [expr {($value - $final) / $step}]
+        if {$share < 0.8 && $share > 0.05} {
+            set x [expr {$t - $fall_s}]
+            set y [expr {log($share)}]
+            incr n
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+            set sxx [expr {$sxx + $x * $x}]
+            set sxy [expr {$sxy + $x * $y}]
+        }
+    }
+    if {$n < 5} {
+        error "$n samples on the return between 80 % and 5 % of the step, too few for a fit"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    if {$slope >= 0} {
+        error "the output moves away from its final level after pd falls"
+    }
+    # The final level is only as good as the return is complete where it is read
+    set tau [expr {-1.0 / $slope}]
+    set left [expr {exp(-0.9 * ($end - $fall_s) / $tau)}]
+    if {$left > 0.02} {
+        error "the output is still [format %.1f [expr {100.0 * $left}]] % of the step from its final level where that is read"
+    }
+    return [dict create tau $tau idle $idle final $final points $n]
+}
+
+# Largest average photocurrent at which the output stays within tolerance_v of
+# its dark value, interpolated between the last point inside and the first one
+# outside. The sweep starts in the dark.
+proc model::loop_range {currents outputs tolerance_v} {
+    if {[llength $currents] < 3 || [llength $currents] != [llength $outputs]} {
+        error "a current sweep needs three or more points, each with an output"
+    }
+    set previous -Inf
+    foreach current $currents output $outputs {
+        if {![model::number $current] || ![model::number $output]} {
+            error "'$current $output' is not a pair of numbers"
+        }
+        if {$current <= $previous} {
+            error "currents must rise, $current follows $previous"
+        }
+        set previous $current
+    }
+    if {[lindex $currents 0] != 0} {
+        error "the sweep starts at [lindex $currents 0] A, not in the dark"
+    }
+    set dark [lindex $outputs 0]
+    set last_current 0.0
+    set last_move 0.0
+    foreach current [lrange $currents 1 end] output [lrange $outputs 1 end] {
+        set move [expr {abs($output - $dark)}]
+        if {$move >= $tolerance_v} {
+            set share [expr {($tolerance_v - $last_move) / ($move - $last_move)}]
+            return [expr {$last_current + $share * ($current - $last_current)}]
+        }
+        set last_current $current
+        set last_move $move
+    }
+    error "the output stays within [expr {$tolerance_v * 1e3}] mV up to [lindex $currents end] A, the end of the sweep"
+}
+
+# Time from step_s until the output stays within tolerance_v of its final level,
+# the mean of the record's last twentieth. The output must have settled well
+# before the record ends.
+proc model::settling_time {times values step_s tolerance_v} {
+    model::check_record $times $values
+    set end [lindex $times end]
+    if {$step_s < [lindex $times 0] || $step_s >= $end} {
+        error "the step at $step_s s lies outside the record"
+    }
+    set final [model::mean_after $times $values [expr {$end - 0.05 * ($end - $step_s)}]]
+    set last_outside {}
+    foreach t $times value $values {
+        if {$t >= $step_s && abs($value - $final) > $tolerance_v} {
+            set last_outside $t
+        }
+    }
+    if {$last_outside eq ""} {
+        error "the output never leaves [expr {$tolerance_v * 1e3}] mV of its final level after the step"
+    }
+    if {$last_outside > $step_s + 0.8 * ($end - $step_s)} {
+        error "the output has not settled within the record's first 80 % after the step"
+    }
+    return [expr {$last_outside - $step_s}]
+}
+
+# Pins of a subcircuit, from its .subckt line and any continuation lines
+proc model::subckt_pins {text name} {
+    set lines [split $text "\n"]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $name]\\s+(.*)$" $line -> rest]} {
+            while {[regexp {^\s*\+(.*)$} [lindex $lines [expr {$i + 1}]] -> more]} {
+                append rest " $more"
+                incr i
+            }
+            return [lsearch -all -inline -not -regexp [regexp -all -inline {\S+} $rest] {=}]
+        }
+    }
+    error "no .subckt $name in the netlist"
+}
+
+# Vertical eye against a fixed threshold: twice the nearer distance of the ones'
+# lowest and the zeros' highest sample from it. A wander of the baseline, which
+# the plain opening does not see, closes this eye.
+proc model::threshold_eye {samples bits threshold} {
+    if {[llength $samples] != [llength $bits]} {
+        error "[llength $samples] samples for [llength $bits] bits"
+    }
+    set ones {}
+    set zeros {}
+    foreach value $samples bit $bits {
+        if {![model::number $value]} {
+            error "sample '$value' is not a number"
+        }
+        if {$bit} {
+            lappend ones $value
+        } else {
+            lappend zeros $value
+        }
+    }
+    if {![llength $ones] || ![llength $zeros]} {
+        error "the pattern needs both ones and zeros"
+    }
+    return [expr {2.0 * min([tcl::mathfunc::min {*}$ones] - $threshold, $threshold - [tcl::mathfunc::max {*}$zeros])}]
+}

@@ -162,3 +162,115 @@ check "grid: ends and points a decade" {
     near [lindex $grid end] 10e9 10
     fails {model::frequencies 1e9 1e9 50} "*no frequency grid*"
 }
+
+# A first-order high-pass at corner under a pole at 4 GHz
+proc high_pass {freqs corner} {
+    return [lmap f $freqs {expr {($f / $corner) / sqrt(1.0 + ($f / $corner) ** 2) / sqrt(1.0 + ($f / 4e9) ** 2)}}]
+}
+
+# Exponential from idle to final with tau, from fall on, sampled every step
+proc wake_record {idle final tau fall stop step} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + $step}]} {
+        lappend times $t
+        lappend values [expr {$t < $fall ? $idle : $final + ($idle - $final) * exp(-($t - $fall) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+check "low corner: slow and fast corners recovered within 1 %" {
+    set freqs [model::frequencies 1e3 10e9 20]
+    foreach corner {300e3 15e6} {
+        near [model::low_corner $freqs [high_pass $freqs $corner] 300e6] $corner [expr {0.01 * $corner}]
+    }
+}
+check "low corner: the first dip below -3 dB going down wins, in either order" {
+    set freqs [model::frequencies 1e3 10e9 100]
+    set near_first [lmap a [dip $freqs 1e6 6.0] b [dip $freqs 1e4 2.0] {expr {$a * $b}}]
+    set far_first [lmap a [dip $freqs 1e6 2.0] b [dip $freqs 1e4 6.0] {expr {$a * $b}}]
+    set high [model::low_corner $freqs $near_first 300e6]
+    set low [model::low_corner $freqs $far_first 300e6]
+    if {$high < 1e6 || $high > 1.2e6} { error "deep dip near the reference: $high" }
+    if {$low < 1e4 || $low > 1.2e4} { error "deep dip far from the reference: $low" }
+}
+check "low corner: a flat response, a garbled value or a reference off the sweep fails" {
+    set freqs [model::frequencies 1e3 10e9 20]
+    fails {model::low_corner $freqs [lmap f $freqs {expr {1.0}}] 300e6} "*never falls*"
+    fails {model::low_corner $freqs [lreplace [high_pass $freqs 300e3] 5 5 x] 300e6} "*not a pair of numbers*"
+    fails {model::low_corner $freqs [high_pass $freqs 300e3] 20e9} "*outside the sweep*"
+}
+
+check "wake: tau 80 ns on a rising and on a falling return" {
+    foreach {idle final} {-40e-3 2e-3 60e-3 0.0} {
+        lassign [wake_record $idle $final 80e-9 100e-9 1.1e-6 1e-9] times values
+        set fit [model::wake_tau $times $values 100e-9]
+        near [dict get $fit tau] 80e-9 0.8e-9
+        near [dict get $fit idle] $idle 1e-12
+        near [dict get $fit final] $final 1e-5
+    }
+}
+check "wake: tau 160 ns is told from 80 ns" {
+    lassign [wake_record -40e-3 0.0 160e-9 100e-9 2.1e-6 1e-9] times values
+    near [dict get [model::wake_tau $times $values 100e-9] tau] 160e-9 1.6e-9
+}
+check "wake: no move, no end of the return, a fall off the record or a garbled sample fails" {
+    lassign [wake_record 1e-3 1e-3 80e-9 100e-9 1.1e-6 1e-9] times values
+    fails {model::wake_tau $times $values 100e-9} "*too little*"
+    lassign [wake_record -40e-3 0.0 800e-9 100e-9 1.1e-6 1e-9] times values
+    fails {model::wake_tau $times $values 100e-9} "*still*"
+    lassign [wake_record -40e-3 0.0 80e-9 100e-9 1.1e-6 1e-9] times values
+    fails {model::wake_tau $times $values 2e-6} "*outside the record*"
+    fails {model::wake_tau $times [lreplace $values 3 3 nan] 100e-9} "*not a pair of numbers*"
+    fails {model::wake_tau [lrange $times 0 5] [lrange $values 0 5] 100e-9} "*ten or more*"
+}
+
+check "range: a loop that takes 1 mA, the output moving either way beyond it" {
+    set currents [lmap i [lrange [model::frequencies 1 201 1000] 0 end] {expr {round($i - 1) * 10e-6}}]
+    set currents [lsort -unique -real $currents]
+    foreach sign {1.0 -1.0} {
+        set outputs [lmap i $currents {expr {3e-3 + ($i > 1e-3 ? $sign * 450.0 * ($i - 1e-3) : 0.0)}}]
+        near [model::loop_range $currents $outputs 5e-3] [expr {1e-3 + 5e-3 / 450.0}] 1e-9
+    }
+}
+check "range: a sweep not from the dark, one the loop takes whole, or a garbled point fails" {
+    fails {model::loop_range {1e-6 2e-6 3e-6} {0 0 0} 5e-3} "*not in the dark*"
+    fails {model::loop_range {0 1e-3 2e-3} {0 1e-3 2e-3} 5e-3} "*end of the sweep*"
+    fails {model::loop_range {0 1e-3 2e-3} {0 x 2e-3} 5e-3} "*not a pair of numbers*"
+    fails {model::loop_range {0 2e-3 1e-3} {0 0 1} 5e-3} "*must rise*"
+}
+
+check "settling: 450 mV with tau 1 us takes ln 90 tau to 5 mV, either sign" {
+    foreach start {0.45 -0.45} {
+        lassign [wake_record [expr {$start + 0.002}] 0.002 1e-6 1e-6 30e-6 10e-9] times values
+        near [model::settling_time $times $values 1e-6 5e-3] [expr {1e-6 * log(90.0)}] 20e-9
+    }
+}
+check "settling: a record that ends unsettled or never moves fails" {
+    lassign [wake_record 0.45 0.0 10e-6 1e-6 12e-6 10e-9] times values
+    fails {model::settling_time $times $values 1e-6 5e-3} "*not settled*"
+    lassign [wake_record 1e-3 1e-3 1e-6 1e-6 12e-6 10e-9] times values
+    fails {model::settling_time $times $values 1e-6 5e-3} "*never leaves*"
+    fails {model::settling_time $times $values 20e-6 5e-3} "*outside the record*"
+}
+
+check "pins: a subcircuit line with a continuation, and a missing one" {
+    set text ".subckt la_input a b\n.ends\n.SUBCKT afe in outp outn vdd vss iref b0 b1 b2 b3 b4 b5 half\n+ sense swap strobe decision pd fast\nm1 a b c d x\n.ends"
+    set pins [model::subckt_pins $text afe]
+    if {[llength $pins] != 19 || [lindex $pins end] ne "fast" || [lindex $pins 0] ne "in"} { error "pins: $pins" }
+    fails {model::subckt_pins $text frontend} "*no .subckt frontend*"
+}
+
+check "threshold eye: centred, then moved either way" {
+    set bits {1 0 1 1 0 0 1 0}
+    set samples [lmap bit $bits {expr {$bit ? 10e-3 : -10e-3}}]
+    near [model::threshold_eye $samples $bits 0.0] 20e-3 1e-12
+    near [model::threshold_eye [lmap v $samples {expr {$v + 3e-3}}] $bits 0.0] 14e-3 1e-12
+    near [model::threshold_eye [lmap v $samples {expr {$v - 3e-3}}] $bits 0.0] 14e-3 1e-12
+    near [model::threshold_eye [lreplace $samples 0 0 4e-3] $bits 0.0] 8e-3 1e-12
+}
+check "threshold eye: no zeros, unequal lengths or a garbled sample fails" {
+    fails {model::threshold_eye {1e-3 2e-3} {1 1} 0.0} "*both ones and zeros*"
+    fails {model::threshold_eye {1e-3 2e-3} {1 0 1} 0.0} "*samples for*"
+    fails {model::threshold_eye {1e-3 x} {1 0} 0.0} "*not a number*"
+}
