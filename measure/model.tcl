@@ -395,22 +395,6 @@ proc model::settling_time {times values step_s tolerance_v} {
     return [expr {$last_outside - $step_s}]
 }
 
-# Pins of a subcircuit, from its .subckt line and any continuation lines
-proc model::subckt_pins {text name} {
-    set lines [split $text "\n"]
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        if {[regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $name]\\s+(.*)$" $line -> rest]} {
-            while {[regexp {^\s*\+(.*)$} [lindex $lines [expr {$i + 1}]] -> more]} {
-                append rest " $more"
-                incr i
-            }
-            return [lsearch -all -inline -not -regexp [regexp -all -inline {\S+} $rest] {=}]
-        }
-    }
-    error "no .subckt $name in the netlist"
-}
-
 # Vertical eye against a fixed threshold: twice the nearer distance of the ones'
 # lowest and the zeros' highest sample from it. A wander of the baseline, which
 # the plain opening does not see, closes this eye.

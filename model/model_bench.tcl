@@ -18,36 +18,10 @@ if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNO
     set seed $::env(SIGNOFF_SEED)
 }
 
-# FRONT END MODES
-# The loop and wake runs need the afe's pd and fast pins, and the deck's afe line
-# must match the pins that the netlist gives it.
-proc netlist_text {path {depth 0}} {
-    if {$depth > 4} {
-        error "includes nest deeper than four files at $path"
-    }
-    if {![file readable $path]} {
-        error "netlist $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach {line include} [regexp -all -inline -line -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?} $text] {
-        if {[file pathtype $include] eq "relative"} {
-            set include [file join [file dirname $path] $include]
-        }
-        append text "\n" [netlist_text $include [expr {$depth + 1}]]
-    }
-    return $text
-}
-set afe_pins [model::subckt_pins [netlist_text [setting SIGNOFF_NETLIST]] afe]
-set modes [expr {"pd" in $afe_pins && "fast" in $afe_pins}]
-set mode_pins [expr {$modes ? "pd_pin fast_pin" : ""}]
-set mode_sources [expr {$modes ? "vpd pd_pin 0 dc 0 pwl(0 0 1u 0)\nvfast fast_pin 0 0" : ""}]
-
 # TRANSISTOR DECK
 # Surroundings as in the ac bench. The sense gates stay open except for the last
 # runs, because closed they load the outputs with the hold capacitors.
-set surroundings [string map [list @MODE_PINS@ $mode_pins @MODE_SOURCES@ $mode_sources] {
+set surroundings {
 
 * SUPPLY AND BIAS
 vsupply supply 0 {vdd}
@@ -82,11 +56,12 @@ iphotodiode 0 in dc 0 ac 1
 cphotodiode in 0 250f
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision @MODE_PINS@ afe
-@MODE_SOURCES@
+xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision pd_pin fast_pin afe
+vpd pd_pin 0 dc 0 pwl(0 0 1u 0)
+vfast fast_pin 0 0
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
-}]
+}
 set includes {.include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/la_input.spice
@@ -291,64 +266,60 @@ foreach {name current} {eye_10ua 10e-6 eye_100ua 100e-6} {
 # 72 identical ones in PRBS7 at 50 uA pp with the loop settled at the data's
 # mean. The run and the 127 bits after it are read at the plain eye's phase and
 # against its middle, as a decision threshold that does not follow the wander.
-if {$modes} {
-    run_deck loop $loop_deck
+run_deck loop $loop_deck
 
-    set table [waveform::read loop_slow.txt]
-    set loop_slow [model::low_corner [waveform::column $table frequency] [waveform::column $table zt_ohm] 300e6]
-    set table [waveform::read loop_fast.txt]
-    set loop_fast [model::low_corner [waveform::column $table frequency] [waveform::column $table zt_ohm] 300e6]
-    set table [waveform::read loop_range.txt]
-    set loop_range [model::loop_range [dict get $table [lindex [dict keys $table] 0]] \
-        [waveform::column $table diff] 5e-3]
-    set table [waveform::read wake.txt]
-    set wake [model::wake_tau [waveform::column $table time] [waveform::column $table diff] 300.1e-9]
+set table [waveform::read loop_slow.txt]
+set loop_slow [model::low_corner [waveform::column $table frequency] [waveform::column $table zt_ohm] 300e6]
+set table [waveform::read loop_fast.txt]
+set loop_fast [model::low_corner [waveform::column $table frequency] [waveform::column $table zt_ohm] 300e6]
+set table [waveform::read loop_range.txt]
+set loop_range [model::loop_range [dict get $table [lindex [dict keys $table] 0]] \
+    [waveform::column $table diff] 5e-3]
+set table [waveform::read wake.txt]
+set wake [model::wake_tau [waveform::column $table time] [waveform::column $table diff] 300.1e-9]
 
-    set loop_parameters [concat $parameters NOISE_A_RTHZ 0.0 PD_OUT_V [dict get $wake idle] \
-        WAKE_TAU_S [dict get $wake tau] LOOP_SLOW_HZ $loop_slow LOOP_FAST_HZ $loop_fast \
-        LOOP_RANGE_A $loop_range]
+set loop_parameters [concat $parameters NOISE_A_RTHZ 0.0 PD_OUT_V [dict get $wake idle] \
+    WAKE_TAU_S [dict get $wake tau] LOOP_SLOW_HZ $loop_slow LOOP_FAST_HZ $loop_fast \
+    LOOP_RANGE_A $loop_range]
 
-    set step_at 1e-6
-    set settle_stop [expr {$step_at + 10.0 / (2.0 * acos(-1.0) * $loop_slow)}]
-    build settle [concat $loop_parameters LOOP_START_A [expr {min(1e-3, $loop_range)}] STEP_S 20e-12]
-    simulate settle +table=settle.txt +dc +amplitude=1e-3 +step_at=$step_at +step_to=0 \
-        +write_from=0 +sample=10e-9 +stop=$settle_stop
-    set record [waveform::read settle.txt]
-    set settle [model::settling_time [waveform::column $record time] [waveform::column $record diff] $step_at 5e-3]
+set step_at 1e-6
+set settle_stop [expr {$step_at + 10.0 / (2.0 * acos(-1.0) * $loop_slow)}]
+build settle [concat $loop_parameters LOOP_START_A [expr {min(1e-3, $loop_range)}] STEP_S 20e-12]
+simulate settle +table=settle.txt +dc +amplitude=1e-3 +step_at=$step_at +step_to=0 \
+    +write_from=0 +sample=10e-9 +stop=$settle_stop
+set record [waveform::read settle.txt]
+set settle [model::settling_time [waveform::column $record time] [waveform::column $record diff] $step_at 5e-3]
 
-    set prbs_mean [expr {50e-6 * [tcl::mathop::+ {*}$bits] / double([llength $bits])}]
-    build identical [concat $loop_parameters LOOP_START_A [expr {min($prbs_mean, $loop_range)}]]
-    set run_bits [concat $bits $bits [lrepeat 72 1] $bits $bits]
-    set channel [open run_bits.txt w]
-    puts $channel [join $run_bits "\n"]
-    close $channel
-    set plain_start [expr {127 * $ui}]
-    set run_start [expr {(2 * 127 + 72) * $ui}]
-    simulate identical +table=identical.txt +bits=run_bits.txt +bit_count=[llength $run_bits] \
-        +unit_interval=$ui +edge=8e-12 +amplitude=50e-6 +write_from=[expr {$plain_start - $ui}] \
-        +stop=[expr {$run_start + 131 * $ui}]
-    set record [waveform::read identical.txt]
-    set times [waveform::column $record time]
-    set values [waveform::column $record diff]
-    set plain_eye [eye::widest $times $values $plain_start $ui $bits]
-    set delay [dict get $plain_eye delay]
-    set plain [dict get $plain_eye height]
-    if {$plain <= 0} {
-        error "the plain PRBS7 eye at 50 uA pp is closed on the model"
-    }
-    set ones {}
-    set zeros {}
-    foreach value [eye::samples $times $values $plain_start $ui $bits $delay] bit $bits {
-        lappend [expr {$bit ? "ones" : "zeros"}] $value
-    }
-    set threshold [expr {0.5 * ([tcl::mathfunc::min {*}$ones] + [tcl::mathfunc::max {*}$zeros])}]
-    set run_read [concat [lrepeat 72 1] $bits]
-    set after_run [model::threshold_eye [eye::samples $times $values [expr {$run_start - 72 * $ui}] $ui \
-        $run_read $delay] $run_read $threshold]
-    set closure [expr {100.0 * ($plain - $after_run) / $plain}]
-} else {
-    puts "model: the afe has no pd and fast pins, so the loop and wake were not fitted"
+set prbs_mean [expr {50e-6 * [tcl::mathop::+ {*}$bits] / double([llength $bits])}]
+build identical [concat $loop_parameters LOOP_START_A [expr {min($prbs_mean, $loop_range)}]]
+set run_bits [concat $bits $bits [lrepeat 72 1] $bits $bits]
+set channel [open run_bits.txt w]
+puts $channel [join $run_bits "\n"]
+close $channel
+set plain_start [expr {127 * $ui}]
+set run_start [expr {(2 * 127 + 72) * $ui}]
+simulate identical +table=identical.txt +bits=run_bits.txt +bit_count=[llength $run_bits] \
+    +unit_interval=$ui +edge=8e-12 +amplitude=50e-6 +write_from=[expr {$plain_start - $ui}] \
+    +stop=[expr {$run_start + 131 * $ui}]
+set record [waveform::read identical.txt]
+set times [waveform::column $record time]
+set values [waveform::column $record diff]
+set plain_eye [eye::widest $times $values $plain_start $ui $bits]
+set delay [dict get $plain_eye delay]
+set plain [dict get $plain_eye height]
+if {$plain <= 0} {
+    error "the plain PRBS7 eye at 50 uA pp is closed on the model"
 }
+set ones {}
+set zeros {}
+foreach value [eye::samples $times $values $plain_start $ui $bits $delay] bit $bits {
+    lappend [expr {$bit ? "ones" : "zeros"}] $value
+}
+set threshold [expr {0.5 * ([tcl::mathfunc::min {*}$ones] + [tcl::mathfunc::max {*}$zeros])}]
+set run_read [concat [lrepeat 72 1] $bits]
+set after_run [model::threshold_eye [eye::samples $times $values [expr {$run_start - 72 * $ui}] $ui \
+    $run_read $delay] $run_read $threshold]
+set closure [expr {100.0 * ($plain - $after_run) / $plain}]
 
 # FIGURES
 post::say zt_ohm $zt_ohm
@@ -369,12 +340,10 @@ post::say peaking_db $model_peaking
 post::say eye_10ua_mv [expr {1e3 * $height(eye_10ua)}]
 post::say eye_100ua_mv [expr {1e3 * $height(eye_100ua)}]
 
-if {$modes} {
-    post::say loop_slow_khz [expr {$loop_slow / 1e3}]
-    post::say loop_fast_mhz [expr {$loop_fast / 1e6}]
-    post::say loop_range_ua [expr {$loop_range * 1e6}]
-    post::say wake_tau_ns [expr {[dict get $wake tau] * 1e9}]
-    post::say pd_out_mv [expr {[dict get $wake idle] * 1e3}]
-    post::say settle_us [expr {$settle * 1e6}]
-    post::say identical_bits_closure_pct $closure
-}
+post::say loop_slow_khz [expr {$loop_slow / 1e3}]
+post::say loop_fast_mhz [expr {$loop_fast / 1e6}]
+post::say loop_range_ua [expr {$loop_range * 1e6}]
+post::say wake_tau_ns [expr {[dict get $wake tau] * 1e9}]
+post::say pd_out_mv [expr {[dict get $wake idle] * 1e3}]
+post::say settle_us [expr {$settle * 1e6}]
+post::say identical_bits_closure_pct $closure

@@ -254,13 +254,6 @@ check "settling: a record that ends unsettled or never moves fails" {
     fails {model::settling_time $times $values 20e-6 5e-3} "*outside the record*"
 }
 
-check "pins: a subcircuit line with a continuation, and a missing one" {
-    set text ".subckt la_input a b\n.ends\n.SUBCKT afe in outp outn vdd vss iref b0 b1 b2 b3 b4 b5 half\n+ sense swap strobe decision pd fast\nm1 a b c d x\n.ends"
-    set pins [model::subckt_pins $text afe]
-    if {[llength $pins] != 19 || [lindex $pins end] ne "fast" || [lindex $pins 0] ne "in"} { error "pins: $pins" }
-    fails {model::subckt_pins $text frontend} "*no .subckt frontend*"
-}
-
 check "threshold eye: centred, then moved either way" {
     set bits {1 0 1 1 0 0 1 0}
     set samples [lmap bit $bits {expr {$bit ? 10e-3 : -10e-3}}]
