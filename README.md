@@ -98,6 +98,8 @@ Six planted faults stand in the configurations, and the run above caught each on
 
 That .ci/run, pinned to two cores (`taskset -c 0,1 bash .ci/run`), printed `ci time: real 2852 s, user 5449 s, sys 63 s`: 47 min 32 s and 91 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2456 s and its fault runs 160 s of the real time. The crossings ran on the other cores during it. The same .ci/run on all eight cores, in a fresh clone of commit 5354aec (which moves the three benches' start states into one include, with the same figures at tt), printed `ci time: real 1098 s, user 5930 s, sys 69 s`: 18 min 18 s and 99 CPU-minutes, higher because the simulations then share the machine, with every configuration ending SIGNOFF PASS. doc/notes/signoff-cpu-cost.md gives each bench's cost.
 
+A seventh planted fault was added after those runs. M1's power-down supply switch has its gate on its own drain in the schematic and the layout alike, so the extracted frontend still matches and the PMOS conducts against the release NMOS in power-down (row power_down_current, signoff/frontend.toml). `signoff run signoff/frontend.toml`, pinned to two cores, caught it at 154 to 333 uA over tt, ss_hot and ff_cold (extracted frontend, schematic bias and post-amplifier) and ended SIGNOFF PASS in 23 s of real time and 34 s of user time. The fault run took 9 s of the real time.
+
 ## Interface
 
 The receiver (cells/receiver.spice) has these ports.
