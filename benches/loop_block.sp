@@ -32,7 +32,7 @@ foreach mode 0 1
 end
 let gm_slow_us = transconductance[0] * 1e6
 let gm_fast_us = transconductance[1] * 1e6
-let gm_ratio = gm_fast_us / gm_slow_us
-print gm_slow_us gm_fast_us gm_ratio
+let gm_change_pct = abs(gm_fast_us / gm_slow_us - 1) * 100
+print gm_slow_us gm_fast_us gm_change_pct
 .endc
 .end

@@ -6,7 +6,8 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ireference vdd iref 100u
 rreference vdd iref 200k
-xbias iref nb pb gb vdd 0 bias
+vpd pd 0 0
+xbias iref nb pb gb vdd 0 pd bias
 
 * PHOTODIODE
 iphotodiode 0 in pwl(0 1m 0.5u 1m 0.501u 0 12.5u 0 12.501u 1m)
@@ -14,8 +15,8 @@ cphotodiode in 0 250f
 
 * BLOCKS
 vfast fast 0 0
-vpd pd 0 0
-xfront in out1 out1r vdd 0 nb gb sink frontend
+
+xfront in out1 out1r vdd 0 nb gb sink pd frontend
 xdut out1 out1r sink fast pd vdd 0 nb loop
 
 .tran 1n 24.5u 0 2n

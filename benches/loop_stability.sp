@@ -6,19 +6,20 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ireference vdd iref 100u
 rreference vdd iref 200k
-xbias iref nb pb gb vdd 0 bias
+vpd pd 0 0
+xbias iref nb pb gb vdd 0 pd bias
 
 * PHOTODIODE AND MODE
 .param light=0 fast_mode=0
 iphotodiode 0 in dc {light}
 cphotodiode in 0 250f
 vfast fast 0 {fast_mode*vdd}
-vpd pd 0 0
+
 
 * BLOCKS
 * The loop is opened at out1, where R_D drives a follower gate of a few fF, so
 * voltage injection alone reads the loop gain.
-xfront in out1 out1r vdd 0 nb gb sink frontend
+xfront in out1 out1r vdd 0 nb gb sink pd frontend
 vinject out1_sense out1 dc 0 ac 1
 xdut out1_sense out1r sink fast pd vdd 0 nb loop
 

@@ -1,50 +1,72 @@
 .subckt loop out1 out1r sink fast pd vdd vss nb
 
 * CONTROL
+* track is high while fast is high and pd is low. The hold capacitor then follows
+* integ through the buffer instead of loading it, so that integ carries only M5's gate.
 xpd_inv_p pd_n pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; local pd_n, so the cell needs no second control pin
 xpd_inv_n pd_n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xfast_inv_p fast_n fast vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xfast_inv_n fast_n fast vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtrack_nand_p track_n fast vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xtrack_nand_p_pd track_n pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xtrack_nand_n track_n fast track_mid vss sg13_lv_nmos w=0.5u l=0.13u
+xtrack_nand_n_pd track_mid pd_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtrack_inv_p track track_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xtrack_inv_n track track_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* MIRROR GATES
-xslow_pass nb pd_n slow_gate vss sg13_lv_nmos w=0.5u l=0.13u  ; mirrors release nb and fall to vss in power-down
-xslow_off slow_gate pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xfast_pass nb fast fast_mid vss sg13_lv_nmos w=0.5u l=0.13u  ; fast current only while fast is high and pd is low
-xfast_pass_pd fast_mid pd_n fast_gate vss sg13_lv_nmos w=0.5u l=0.13u
-xfast_off fast_gate fast_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xfast_off_pd fast_gate pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* MIRROR GATE
+xbias_pass nb pd_n bias_gate vss sg13_lv_nmos w=0.5u l=0.13u  ; every sink releases nb and falls to vss in power-down
+xbias_off bias_gate pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * FOLLOWERS
-xfollow vdd out1 shift vss sg13_lv_nmos w=2u l=0.5u  ; small gate, about 2 fF on out1
-xfollow_r vdd out1r shift_r vss sg13_lv_nmos w=2u l=0.5u
-xshift_slow shift slow_gate vss vss sg13_lv_nmos w=0.3u l=2u  ; about 1 uA, long so that it mirrors a small current from nb
-xshift_slow_r shift_r slow_gate vss vss sg13_lv_nmos w=0.3u l=2u
-xshift_fast shift fast_gate vss vss sg13_lv_nmos w=1u l=0.5u  ; about 10 uA more while fast
-xshift_fast_r shift_r fast_gate vss vss sg13_lv_nmos w=1u l=0.5u
+xfollow vdd out1 shift vss sg13_lv_nmos w=4u l=0.5u  ; weak inversion, about 2 fF on out1
+xfollow_r vdd out1r shift_r vss sg13_lv_nmos w=4u l=0.5u
+xshift shift bias_gate vss vss sg13_lv_nmos w=0.5u l=0.5u  ; 4 uA, keeps the follower pole near 1 GHz
+xshift_r shift_r bias_gate vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * PAIR
-xpair diode shift tail vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion in slow mode, large for offset
+xpair diode shift tail vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion, large for offset
 xpair_r diode_r shift_r tail vss sg13_lv_nmos w=10u l=1u ng=2
-xtail_slow tail slow_gate vss vss sg13_lv_nmos w=0.3u l=7u  ; about 0.5 uA, sets the slow corner near 250 kHz at tt
-xtail_fast tail fast_gate vss vss sg13_lv_nmos w=10u l=0.5u ng=2  ; about 90 uA while fast, about 60 times the slow transconductance
+xtail tail bias_gate vss vss sg13_lv_nmos w=1u l=0.5u  ; 8 uA in both modes
 
 * MIRRORS
-xload diode diode vdd vdd sg13_lv_pmos w=16u l=2u ng=4  ; 2 um long for output resistance in slow mode
-xload_r diode_r diode_r vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xsource integ diode vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xsource_r turn diode_r vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xturn_cascode turn turn turn_low vss sg13_lv_nmos w=32u l=0.5u ng=8  ; cascoded return mirror, the slow-mode offset was 6 mV without it
-xturn turn_low turn_low vss vss sg13_lv_nmos w=16u l=2u ng=4
-xdrain_cascode integ turn drain_low vss sg13_lv_nmos w=32u l=0.5u ng=8
-xdrain drain_low turn_low vss vss sg13_lv_nmos w=16u l=2u ng=4
+* The cascode gates sit on tail and shift_r, which move only with the common mode,
+* so both outputs keep their drains fixed and the light moves the held offset by
+* under 1 mV.
+xload diode diode vdd vdd sg13_lv_pmos w=5u l=0.5u  ; short, so that the diode pole stays above 150 MHz
+xload_r diode_r diode_r vdd vdd sg13_lv_pmos w=5u l=0.5u
+xsource source_low diode vdd vdd sg13_lv_pmos w=1.4u l=0.5u  ; 1.4 to 5 sets the transconductance for the fast corner
+xsource_r source_low_r diode_r vdd vdd sg13_lv_pmos w=1.4u l=0.5u
+xsource_cascode integ tail source_low vdd sg13_lv_pmos w=1.4u l=0.5u
+xsource_cascode_r turn tail source_low_r vdd sg13_lv_pmos w=1.4u l=0.5u
+xturn turn_low turn vss vss sg13_lv_nmos w=1u l=0.5u
+xturn_cascode turn shift_r turn_low vss sg13_lv_nmos w=1u l=0.5u
+xdrain drain_low turn vss vss sg13_lv_nmos w=1u l=0.5u
+xdrain_cascode integ shift_r drain_low vss sg13_lv_nmos w=1u l=0.5u
 xload_off diode pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xload_off_r diode_r pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xturn_off turn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* INTEGRATOR AND SINK
-xhold integ vss cap_cmim w=44.7u l=44.7u  ; 3 pF, held through power-down
-xswitch_n integ pd_n sink vss sg13_lv_nmos w=16u l=0.13u ng=4  ; wide, so that the pole of integ to sink stays far above the fast corner
-xswitch_p integ pd sink vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xsink_cap sink vss cap_cmim w=31.6u l=31.6u  ; 1.5 pF keeps M5's gate on a large capacitance above the loop's corner
+* SINK SWITCH
+xswitch_n integ pd_n sink vss sg13_lv_nmos w=4u l=0.13u  ; pole with M5's gate near 1 GHz
+xswitch_p integ pd sink vdd sg13_lv_pmos w=8u l=0.13u
 xsink_off sink pd vss vss sg13_lv_nmos w=0.5u l=0.13u  ; M5 off in power-down
+
+* BUFFER
+* The load's cascodes hold both lower drains equal, so the copy stays within
+* 0.4 mV of integ in the dark, where the loop returns to slow.
+xbuffer_sink buffer_gate bias_gate vss vss sg13_lv_nmos w=1u l=0.5u
+xbuffer_diode buffer_gate buffer_gate vdd vdd sg13_lv_pmos w=4u l=0.5u
+xbuffer_tail buffer_tail buffer_gate vdd vdd sg13_lv_pmos w=4u l=0.5u  ; 7 uA
+xbuffer_pair buffer_mirror integ buffer_tail vdd sg13_lv_pmos w=4u l=2u  ; small gate on integ
+xbuffer_pair_r copy copy buffer_tail vdd sg13_lv_pmos w=4u l=2u
+xbuffer_mirror buffer_low buffer_mirror vss vss sg13_lv_nmos w=1u l=2u
+xbuffer_mirror_r buffer_low_r buffer_mirror vss vss sg13_lv_nmos w=1u l=2u
+xbuffer_cascode buffer_mirror shift_r buffer_low vss sg13_lv_nmos w=1u l=0.5u
+xbuffer_cascode_r copy shift_r buffer_low_r vss sg13_lv_nmos w=1u l=0.5u
+
+* HOLD
+xhold_n integ track_n hold vss sg13_lv_nmos w=4u l=0.13u  ; low enough that slow mode has no second crossing near 20 MHz
+xhold_p integ track hold vdd sg13_lv_pmos w=8u l=0.13u
+xtrack_n copy track hold vss sg13_lv_nmos w=1u l=0.13u
+xtrack_p copy track_n hold vdd sg13_lv_pmos w=2u l=0.13u
+xhold hold vss cap_cmim w=105u l=105u  ; 16.5 pF, 75 times integ and M5's gate, sets the slow corner
 .ends loop

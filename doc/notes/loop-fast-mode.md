@@ -1,28 +1,58 @@
 # Loop fast mode: corner, phase margin and offset step
 
-The loop senses out1 against out1r through two NMOS followers into a current-mirror OTA (NMOS pair, PMOS mirrors, a cascoded NMOS mirror for the return path) that charges a 3 pF cap_cmim on integ. A transmission gate joins integ to sink, which carries a further 1.5 pF so that M5's gate sees a large capacitance at every frequency and the switch's noise stays small. Fast mode raises the tail from about 0.5 uA to about 90 uA and the follower sinks from about 1 uA to about 10 uA, so the same devices carry the signal in both modes.
+The loop senses out1 against out1r through two NMOS followers into a current-mirror OTA (NMOS pair, PMOS mirrors with cascoded outputs, a cascoded NMOS return mirror) whose output integ drives M5's gate through a transmission gate. The OTA's currents and transconductance are the same in both modes. Only the capacitance on integ changes:
 
-Slow mode meets its targets on the schematic at all four corners. Fast mode does not yet.
+- Fast (fast high, pd low): integ carries M5's gate, the switches and the OTA's drains, about 0.22 pF. A buffer copies integ onto the 16.5 pF hold capacitor, which therefore follows the loop without loading it.
+- Slow (fast low): the hold capacitor is joined to integ, 75 times the fast-mode capacitance.
+- Power-down: the OTA and buffer are off, sink is pulled to vss and the hold capacitor stays joined to integ.
+
+Because the loop's DC balance is set by the same devices at the same currents in both modes, the held offset cannot move at the switch, with or without mismatch. Only the buffer's error and the switches' charge land on integ, and the slow loop removes them.
+
+## First cut and its cause
+
+The first cut raised the tail from 0.5 uA to 90 uA for fast mode. Three things went wrong:
+
+- At the fast current the stacked cascode of the return mirror fell into triode at integ's 0.45 V, so the two PMOS outputs saw different drains and the held offset moved by 1.9 to 4.3 mV at the switch.
+- The fast tail had only 0.11 V at ss_hot, which left the fast corner at 8.4 MHz.
+- The PMOS mirror nodes at the fast current, with 2 um long devices, put poles between 50 and 100 MHz and cost the phase margin (41.9 deg at ff_cold).
+
+## Why not source degeneration
+
+A degenerated pair (a tail on each side and a resistor between the sources, shorted in fast mode) keeps the currents too, but it turns any mismatch between the two tails into an offset of R dI/2 in slow mode only. For a ratio of 50 in transconductance this is (gm R/2) nVt dI/I, about 1.7 V times the tails' relative mismatch, so 0.3 % of mismatch gives 5 mV at the switch. A change of capacitance has no such term, so we switched the capacitance instead.
+
+## Phase margin
+
+With 8 uA in the pair and 1 to 5 mirrors the OTA gives 17 to 30 uS, so every internal node is small. What sets the fast-mode phase margin, in order:
+
+- The PMOS diode nodes (5u/0.5u diode with two 1.4u outputs). At l = 1u the least margin was 56 deg at ff_cold with 1 mA, and at 0.5 um it is 63.6 deg.
+- The cascodes' source nodes and the return mirror's turn node, each near 0.5 to 1 GHz.
+- The sink transmission gate against M5's gate, near 1 GHz.
+
+The followers at 4 uA sit above 1 GHz. In slow mode the switch to the hold capacitor must be wide (4u NMOS, 8u PMOS): with a 1u switch its resistance brought the slow-mode loop gain back to 0 dB near 19 MHz at ss_cold.
 
 ## Results
 
-Figures from benches/loop_stability.sp and benches/loop_settle.sp through a scratch configuration (bias, the frontend with M5's gate on a sink pin, and the loop), schematic.
+Schematic, bias and frontend of the power-down branch (scratch copies) with the loop and a 250 fF photodiode. Benches: loop_stability (slow and fast corners, phase margin, offsets), loop_settle, loop_wake and loop_startup.
 
-| Corner | Slow corner, dark to 1 mA | Fast corner, dark | Least phase margin | Offset step, fast to slow (out1 - out1r) | Settling, 1 mA to dark |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
-| tt | 234 to 450 kHz | 14.3 MHz | 53.5 deg | 3.0 mV | 3.2 us |
-| ss_hot | 140 to 262 kHz | 8.4 MHz | 66.4 deg | 4.3 mV | 5.3 us |
-| ss_cold | 326 to 630 kHz | 15.3 MHz | 47.2 deg | 2.7 mV | 2.7 us |
-| ff_cold | 465 to 884 kHz | 23.5 MHz | 41.9 deg | 1.9 mV | 1.7 us |
+| Slow corner, 0 to 1 mA (kHz) | 239 to 471 | 153 to 292 | 254 to 517 | 421 to 829 | 100 to 1000 |
+| Fast corner, dark (MHz) | 18.4 | 12.8 | 21.5 | 27.8 | at least 12 |
+| Least phase margin, both modes (deg) | 71.4 | 76.5 | 65.3 | 63.6 | at least 60 |
+| Held offset change at the switch (mV, out1 - out1r) | 0.0001 | 0.004 | 0.002 | 0.001 | under 0.5 |
+| Residual step after the switch (mV) | 0.02 | 0.24 | 0.58 | 0.11 | |
+| Spike at the switch, about 1 ns (mV) | 9.2 | 8.2 | 9.8 | 10.2 | |
+| Offset change, dark to 250 uA (mV) | 0.21 | 0.27 | 0.11 | 0.64 | under 2 |
+| Settling, 1 mA to dark and back (us) | 2.9 | 4.6 | 3.3 | 1.7 | at most 10 |
+| Wake to within 0.7 mV (ns) | 941 | 1810 | 1278 | 464 | 500 |
+| Start-up to within 0.35 mV (ns) | 144 | 196 | 223 | 173 | about 150 at ss_cold |
 
-The least phase margin is always a fast-mode case at 250 uA or 1 mA. Slow mode keeps at least 76 deg.
+The slow-mode offset change with light and the dark offset (1.2 to 3.7 mV on out1 - out1r) are systematic and the same in both modes, so the trim removes the dark part.
 
-## Cause
+## Open points
 
-- At the fast current the stacked NMOS cascode mirror needs more than integ's 0.45 V at tt, so the output cascode falls into triode (0.10 V across it at tt against 0.21 V needed). The PMOS output of the direct path then sees 0.7 V while the one of the return path sees 0.45 V, and their mismatch in current is read as 2 to 4 mV of input offset. In slow mode both mirrors work in weak inversion with room to spare, and the offset is under 1 mV.
-- The fast tail sits on nb's overdrive (about 0.2 V for every mirror on nb), and at ss_hot the followers and the pair leave it only 0.11 V.
-- The PMOS mirror nodes and the cascode's input node add poles between 50 and 100 MHz at the fast current, which cost the phase margin at ss_cold and ff_cold.
-
-## Fix (open)
-
-We will try a low-voltage cascode on the return mirror biased from its own fast- and slow-scaled branch, so that the return node sits at integ's level and both PMOS outputs see the same drain voltage. The fast tail needs either more room (wider followers) or a tail on a mirror of lower overdrive. A trial with 4 um followers and a 20 um pair reached 10.8 MHz at ss_hot but lost phase margin (29 deg at ff_cold), so it was not kept.
+- Wake misses at three corners. At wake, sink comes back from vss and takes integ down to about 0.27 V, because integ carries only M5's gate in fast mode. The buffer copies that dip onto the hold capacitor and has not caught up (2.7 mV behind at ss_hot) when fast falls 320 ns later, so out1 - out1r steps by about 3 mV and settles with the slow corner. A 40 uA buffer was tried: its copy error in the dark grew to 0.9 mV and the hold still lagged by 6 mV at ss_hot, so it was not kept. Holding the capacitor through the wake, instead of tracking, would suit the wake but not the start-up, where it begins at 0 V, and the loop has no input that tells the two apart.
+- Start-up takes 223 ns at ss_cold against about 150 ns, and 196 ns at ss_hot.
+- The buffer's own offset (0.1 to 0.3 mV in the dark, 1 to 2 mV at 1 mA) adds a slow transient at the switch. Under mismatch it will be larger; no mismatch run was made.
+- The noise of the loop in slow mode was not simulated.
+- Power is now constant: about 30 uA in both modes.
