@@ -1,14 +1,26 @@
 .subckt loop out1 out1r sink fast pd vdd vss nb
 
 * CONTROL
-* track is high while fast is high and pd is low. The hold capacitor then follows
-* integ through the buffer instead of loading it, so that integ carries only M5's gate.
+* The hold capacitor leaves integ whenever fast is high and pd low. The buffer
+* drives it only once armed has risen, about 150 ns after pd falls, so that the
+* dip of integ at a wake never reaches the held value. The arming capacitor sits
+* on vdd, so armed rises with the supply at power-up and the hold capacitor starts
+* charging at once.
 xpd_inv_p pd_n pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; local pd_n, so the cell needs no second control pin
 xpd_inv_n pd_n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xfree_nand_p free_n fast vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xfree_nand_p_pd free_n pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xfree_nand_n free_n fast free_mid vss sg13_lv_nmos w=0.5u l=0.13u
+xfree_nand_n_pd free_mid pd_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xfree_inv_p free free_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xfree_inv_n free free_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xarm_source armed buffer_gate vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; about 1.4 uA from the buffer's bias
+xarm_reset armed pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xarm_cap vdd armed cap_cmim w=14.5u l=14.5u  ; 0.3 pF
 xtrack_nand_p track_n fast vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xtrack_nand_p_pd track_n pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xtrack_nand_p_arm track_n armed vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xtrack_nand_n track_n fast track_mid vss sg13_lv_nmos w=0.5u l=0.13u
-xtrack_nand_n_pd track_mid pd_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtrack_nand_n_arm track_mid armed vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtrack_inv_p track track_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xtrack_inv_n track track_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -33,10 +45,10 @@ xtail tail bias_gate vss vss sg13_lv_nmos w=1u l=0.5u  ; 8 uA in both modes
 * under 1 mV.
 xload diode diode vdd vdd sg13_lv_pmos w=5u l=0.5u  ; short, so that the diode pole stays above 150 MHz
 xload_r diode_r diode_r vdd vdd sg13_lv_pmos w=5u l=0.5u
-xsource source_low diode vdd vdd sg13_lv_pmos w=1.4u l=0.5u  ; 1.4 to 5 sets the transconductance for the fast corner
-xsource_r source_low_r diode_r vdd vdd sg13_lv_pmos w=1.4u l=0.5u
-xsource_cascode integ tail source_low vdd sg13_lv_pmos w=1.4u l=0.5u
-xsource_cascode_r turn tail source_low_r vdd sg13_lv_pmos w=1.4u l=0.5u
+xsource source_low diode vdd vdd sg13_lv_pmos w=1.5u l=0.5u  ; 1.5 to 5 sets the transconductance for the fast corner
+xsource_r source_low_r diode_r vdd vdd sg13_lv_pmos w=1.5u l=0.5u
+xsource_cascode integ tail source_low vdd sg13_lv_pmos w=1.5u l=0.5u
+xsource_cascode_r turn tail source_low_r vdd sg13_lv_pmos w=1.5u l=0.5u
 xturn turn_low turn vss vss sg13_lv_nmos w=1u l=0.5u
 xturn_cascode turn shift_r turn_low vss sg13_lv_nmos w=1u l=0.5u
 xdrain drain_low turn vss vss sg13_lv_nmos w=1u l=0.5u
@@ -51,22 +63,25 @@ xswitch_p integ pd sink vdd sg13_lv_pmos w=8u l=0.13u
 xsink_off sink pd vss vss sg13_lv_nmos w=0.5u l=0.13u  ; M5 off in power-down
 
 * BUFFER
-* The load's cascodes hold both lower drains equal, so the copy stays within
-* 0.4 mV of integ in the dark, where the loop returns to slow.
-xbuffer_sink buffer_gate bias_gate vss vss sg13_lv_nmos w=1u l=0.5u
+* The buffer must bring the hold capacitor from 0 V to integ within the trim and
+* follow integ again within a 320 ns wake, hence its 57 uA. The lower load
+* devices run at M5's own density and length, so the diode side sits at integ's
+* dark level at every corner and both pair drains match.
+xbuffer_sink buffer_gate bias_gate vss vss sg13_lv_nmos w=1.5u l=0.5u
 xbuffer_diode buffer_gate buffer_gate vdd vdd sg13_lv_pmos w=4u l=0.5u
-xbuffer_tail buffer_tail buffer_gate vdd vdd sg13_lv_pmos w=4u l=0.5u  ; 7 uA
-xbuffer_pair buffer_mirror integ buffer_tail vdd sg13_lv_pmos w=4u l=2u  ; small gate on integ
-xbuffer_pair_r copy copy buffer_tail vdd sg13_lv_pmos w=4u l=2u
-xbuffer_mirror buffer_low buffer_mirror vss vss sg13_lv_nmos w=1u l=2u
-xbuffer_mirror_r buffer_low_r buffer_mirror vss vss sg13_lv_nmos w=1u l=2u
-xbuffer_cascode buffer_mirror shift_r buffer_low vss sg13_lv_nmos w=1u l=0.5u
-xbuffer_cascode_r copy shift_r buffer_low_r vss sg13_lv_nmos w=1u l=0.5u
+xbuffer_tail buffer_tail buffer_gate vdd vdd sg13_lv_pmos w=20u l=0.5u  ; 57 uA, wide for headroom
+xbuffer_pair buffer_mirror integ buffer_tail vdd sg13_lv_pmos w=20u l=0.5u  ; wide for headroom under the tail, short for a small gate on integ
+xbuffer_pair_r copy copy buffer_tail vdd sg13_lv_pmos w=20u l=0.5u
+xbuffer_mirror buffer_low buffer_mirror vss vss sg13_lv_nmos w=2.8u l=0.5u
+xbuffer_mirror_r buffer_low_r buffer_mirror vss vss sg13_lv_nmos w=2.8u l=0.5u
+xbuffer_cascode buffer_mirror shift_r buffer_low vss sg13_lv_nmos w=2.8u l=0.5u
+xbuffer_cascode_r copy shift_r buffer_low_r vss sg13_lv_nmos w=2.8u l=0.5u
+xcopy copy vss cap_cmim w=18u l=18u  ; 0.5 pF keeps the buffer stable while the hold capacitor is away
 
 * HOLD
-xhold_n integ track_n hold vss sg13_lv_nmos w=4u l=0.13u  ; low enough that slow mode has no second crossing near 20 MHz
-xhold_p integ track hold vdd sg13_lv_pmos w=8u l=0.13u
-xtrack_n copy track hold vss sg13_lv_nmos w=1u l=0.13u
-xtrack_p copy track_n hold vdd sg13_lv_pmos w=2u l=0.13u
+xhold_n integ free_n hold vss sg13_lv_nmos w=4u l=0.13u  ; low enough that slow mode has no second crossing near 20 MHz
+xhold_p integ free hold vdd sg13_lv_pmos w=8u l=0.13u
+xtrack_n copy track hold vss sg13_lv_nmos w=4u l=0.13u
+xtrack_p copy track_n hold vdd sg13_lv_pmos w=8u l=0.13u
 xhold hold vss cap_cmim w=105u l=105u  ; 16.5 pF, 75 times integ and M5's gate, sets the slow corner
 .ends loop
