@@ -26,7 +26,7 @@ flow:
 # Drawn blocks: one Magic script each, layout/CELL.tcl writing build/layout/CELL.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := frontend postamp trim_dac buffer bias comparator sense
+LEAVES := frontend postamp trim_dac buffer bias comparator sense loop
 LAYOUTS := $(LEAVES) afe
 
 layout: $(LAYOUTS:%=build/layout/%.gds)

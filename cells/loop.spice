@@ -35,8 +35,10 @@ xshift shift bias_gate vss vss sg13_lv_nmos w=0.5u l=0.5u  ; 4 uA, keeps the fol
 xshift_r shift_r bias_gate vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * PAIR
-xpair diode shift tail vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion, large for offset
-xpair_r diode_r shift_r tail vss sg13_lv_nmos w=10u l=1u ng=2
+xpair_1 diode shift tail vss sg13_lv_nmos w=5u l=1u  ; weak inversion, large for offset, drawn A B B A
+xpair_2 diode shift tail vss sg13_lv_nmos w=5u l=1u
+xpair_r_1 diode_r shift_r tail vss sg13_lv_nmos w=5u l=1u
+xpair_r_2 diode_r shift_r tail vss sg13_lv_nmos w=5u l=1u
 xtail tail bias_gate vss vss sg13_lv_nmos w=1u l=0.5u  ; 8 uA in both modes
 
 * MIRRORS
@@ -59,7 +61,8 @@ xturn_off turn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * SINK SWITCH
 xswitch_n integ pd_n sink vss sg13_lv_nmos w=4u l=0.13u  ; pole with M5's gate near 1 GHz
-xswitch_p integ pd sink vdd sg13_lv_pmos w=8u l=0.13u
+xswitch_p_1 integ pd sink vdd sg13_lv_pmos w=4u l=0.13u
+xswitch_p_2 integ pd sink vdd sg13_lv_pmos w=4u l=0.13u
 xsink_off sink pd vss vss sg13_lv_nmos w=0.5u l=0.13u  ; M5 off in power-down
 
 * BUFFER
@@ -69,9 +72,18 @@ xsink_off sink pd vss vss sg13_lv_nmos w=0.5u l=0.13u  ; M5 off in power-down
 * dark level at every corner and both pair drains match.
 xbuffer_sink buffer_gate bias_gate vss vss sg13_lv_nmos w=1.5u l=0.5u
 xbuffer_diode buffer_gate buffer_gate vdd vdd sg13_lv_pmos w=4u l=0.5u
-xbuffer_tail buffer_tail buffer_gate vdd vdd sg13_lv_pmos w=20u l=0.5u  ; 57 uA, wide for headroom
-xbuffer_pair buffer_mirror integ buffer_tail vdd sg13_lv_pmos w=20u l=0.5u  ; wide for headroom under the tail, short for a small gate on integ
-xbuffer_pair_r copy copy buffer_tail vdd sg13_lv_pmos w=20u l=0.5u
+xbuffer_tail_1 buffer_tail buffer_gate vdd vdd sg13_lv_pmos w=5u l=0.5u  ; 57 uA in all four, wide for headroom
+xbuffer_tail_2 buffer_tail buffer_gate vdd vdd sg13_lv_pmos w=5u l=0.5u
+xbuffer_tail_3 buffer_tail buffer_gate vdd vdd sg13_lv_pmos w=5u l=0.5u
+xbuffer_tail_4 buffer_tail buffer_gate vdd vdd sg13_lv_pmos w=5u l=0.5u
+xbuffer_pair_1 buffer_mirror integ buffer_tail vdd sg13_lv_pmos w=5u l=0.5u  ; wide for headroom under the tail, short for a small gate on integ
+xbuffer_pair_2 buffer_mirror integ buffer_tail vdd sg13_lv_pmos w=5u l=0.5u
+xbuffer_pair_3 buffer_mirror integ buffer_tail vdd sg13_lv_pmos w=5u l=0.5u
+xbuffer_pair_4 buffer_mirror integ buffer_tail vdd sg13_lv_pmos w=5u l=0.5u
+xbuffer_pair_r_1 copy copy buffer_tail vdd sg13_lv_pmos w=5u l=0.5u
+xbuffer_pair_r_2 copy copy buffer_tail vdd sg13_lv_pmos w=5u l=0.5u
+xbuffer_pair_r_3 copy copy buffer_tail vdd sg13_lv_pmos w=5u l=0.5u
+xbuffer_pair_r_4 copy copy buffer_tail vdd sg13_lv_pmos w=5u l=0.5u
 xbuffer_mirror buffer_low buffer_mirror vss vss sg13_lv_nmos w=2.8u l=0.5u
 xbuffer_mirror_r buffer_low_r buffer_mirror vss vss sg13_lv_nmos w=2.8u l=0.5u
 xbuffer_cascode buffer_mirror shift_r buffer_low vss sg13_lv_nmos w=2.8u l=0.5u
@@ -80,8 +92,29 @@ xcopy copy vss cap_cmim w=18u l=18u  ; 0.5 pF keeps the buffer stable while the 
 
 * HOLD
 xhold_n integ free_n hold vss sg13_lv_nmos w=4u l=0.13u  ; low enough that slow mode has no second crossing near 20 MHz
-xhold_p integ free hold vdd sg13_lv_pmos w=8u l=0.13u
+xhold_p_1 integ free hold vdd sg13_lv_pmos w=4u l=0.13u
+xhold_p_2 integ free hold vdd sg13_lv_pmos w=4u l=0.13u
 xtrack_n copy track hold vss sg13_lv_nmos w=4u l=0.13u
-xtrack_p copy track_n hold vdd sg13_lv_pmos w=8u l=0.13u
-xhold hold vss cap_cmim w=105u l=105u  ; 16.5 pF, 75 times integ and M5's gate, sets the slow corner
+xtrack_p_1 copy track_n hold vdd sg13_lv_pmos w=4u l=0.13u
+xtrack_p_2 copy track_n hold vdd sg13_lv_pmos w=4u l=0.13u
+xhold_1 hold vss cap_cmim w=23.5u l=23.5u  ; 20 squares of 0.83 pF, 16.6 pF, the generator's limit is 30 um
+xhold_2 hold vss cap_cmim w=23.5u l=23.5u
+xhold_3 hold vss cap_cmim w=23.5u l=23.5u
+xhold_4 hold vss cap_cmim w=23.5u l=23.5u
+xhold_5 hold vss cap_cmim w=23.5u l=23.5u
+xhold_6 hold vss cap_cmim w=23.5u l=23.5u
+xhold_7 hold vss cap_cmim w=23.5u l=23.5u
+xhold_8 hold vss cap_cmim w=23.5u l=23.5u
+xhold_9 hold vss cap_cmim w=23.5u l=23.5u
+xhold_10 hold vss cap_cmim w=23.5u l=23.5u
+xhold_11 hold vss cap_cmim w=23.5u l=23.5u
+xhold_12 hold vss cap_cmim w=23.5u l=23.5u
+xhold_13 hold vss cap_cmim w=23.5u l=23.5u
+xhold_14 hold vss cap_cmim w=23.5u l=23.5u
+xhold_15 hold vss cap_cmim w=23.5u l=23.5u
+xhold_16 hold vss cap_cmim w=23.5u l=23.5u
+xhold_17 hold vss cap_cmim w=23.5u l=23.5u
+xhold_18 hold vss cap_cmim w=23.5u l=23.5u
+xhold_19 hold vss cap_cmim w=23.5u l=23.5u
+xhold_20 hold vss cap_cmim w=23.5u l=23.5u
 .ends loop
