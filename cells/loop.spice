@@ -31,8 +31,8 @@ xbias_off bias_gate pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 * FOLLOWERS
 xfollow vdd out1 shift vss sg13_lv_nmos w=4u l=0.5u  ; weak inversion, about 2 fF on out1
 xfollow_r vdd out1r shift_r vss sg13_lv_nmos w=4u l=0.5u
-xshift shift bias_gate vss vss sg13_lv_nmos w=0.5u l=0.5u  ; 4 uA, keeps the follower pole near 1 GHz
-xshift_r shift_r bias_gate vss vss sg13_lv_nmos w=0.5u l=0.5u
+xshift shift bias_gate vss vss sg13_lv_nmos w=1u l=0.5u  ; 8 uA, keeps the follower pole above 500 MHz with the pair's wiring
+xshift_r shift_r bias_gate vss vss sg13_lv_nmos w=1u l=0.5u
 
 * PAIR
 xpair_1 diode shift tail vss sg13_lv_nmos w=5u l=1u  ; weak inversion, large for offset, drawn A B B A
@@ -47,10 +47,10 @@ xtail tail bias_gate vss vss sg13_lv_nmos w=1u l=0.5u  ; 8 uA in both modes
 * under 1 mV.
 xload diode diode vdd vdd sg13_lv_pmos w=5u l=0.5u  ; short, so that the diode pole stays above 150 MHz
 xload_r diode_r diode_r vdd vdd sg13_lv_pmos w=5u l=0.5u
-xsource source_low diode vdd vdd sg13_lv_pmos w=1.5u l=0.5u  ; 1.5 to 5 sets the transconductance for the fast corner
-xsource_r source_low_r diode_r vdd vdd sg13_lv_pmos w=1.5u l=0.5u
-xsource_cascode integ tail source_low vdd sg13_lv_pmos w=1.5u l=0.5u
-xsource_cascode_r turn tail source_low_r vdd sg13_lv_pmos w=1.5u l=0.5u
+xsource source_low diode vdd vdd sg13_lv_pmos w=2.2u l=0.5u  ; 2.2 to 5 sets the transconductance for the fast corner
+xsource_r source_low_r diode_r vdd vdd sg13_lv_pmos w=2.2u l=0.5u
+xsource_cascode integ tail source_low vdd sg13_lv_pmos w=2.2u l=0.5u
+xsource_cascode_r turn tail source_low_r vdd sg13_lv_pmos w=2.2u l=0.5u
 xturn turn_low turn vss vss sg13_lv_nmos w=1u l=0.5u
 xturn_cascode turn shift_r turn_low vss sg13_lv_nmos w=1u l=0.5u
 xdrain drain_low turn vss vss sg13_lv_nmos w=1u l=0.5u
@@ -58,6 +58,11 @@ xdrain_cascode integ shift_r drain_low vss sg13_lv_nmos w=1u l=0.5u
 xload_off diode pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xload_off_r diode_r pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xturn_off turn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* LEAD
+* A zero near 60 MHz from shift straight onto integ keeps the fast-mode phase
+* margin against the mirror and wiring poles. It adds under 0.3 % in slow mode.
+xlead shift integ cap_cmim w=5.5u l=5.5u  ; 47 fF
 
 * SINK SWITCH
 xswitch_n integ pd_n sink vss sg13_lv_nmos w=4u l=0.13u  ; pole with M5's gate near 1 GHz
@@ -97,24 +102,28 @@ xhold_p_2 integ free hold vdd sg13_lv_pmos w=4u l=0.13u
 xtrack_n copy track hold vss sg13_lv_nmos w=4u l=0.13u
 xtrack_p_1 copy track_n hold vdd sg13_lv_pmos w=4u l=0.13u
 xtrack_p_2 copy track_n hold vdd sg13_lv_pmos w=4u l=0.13u
-xhold_1 hold vss cap_cmim w=23.5u l=23.5u  ; 20 squares of 0.83 pF, 16.6 pF, the generator's limit is 30 um
-xhold_2 hold vss cap_cmim w=23.5u l=23.5u
-xhold_3 hold vss cap_cmim w=23.5u l=23.5u
-xhold_4 hold vss cap_cmim w=23.5u l=23.5u
-xhold_5 hold vss cap_cmim w=23.5u l=23.5u
-xhold_6 hold vss cap_cmim w=23.5u l=23.5u
-xhold_7 hold vss cap_cmim w=23.5u l=23.5u
-xhold_8 hold vss cap_cmim w=23.5u l=23.5u
-xhold_9 hold vss cap_cmim w=23.5u l=23.5u
-xhold_10 hold vss cap_cmim w=23.5u l=23.5u
-xhold_11 hold vss cap_cmim w=23.5u l=23.5u
-xhold_12 hold vss cap_cmim w=23.5u l=23.5u
-xhold_13 hold vss cap_cmim w=23.5u l=23.5u
-xhold_14 hold vss cap_cmim w=23.5u l=23.5u
-xhold_15 hold vss cap_cmim w=23.5u l=23.5u
-xhold_16 hold vss cap_cmim w=23.5u l=23.5u
-xhold_17 hold vss cap_cmim w=23.5u l=23.5u
-xhold_18 hold vss cap_cmim w=23.5u l=23.5u
-xhold_19 hold vss cap_cmim w=23.5u l=23.5u
-xhold_20 hold vss cap_cmim w=23.5u l=23.5u
+xhold_1 hold vss cap_cmim w=25u l=25u  ; 24 squares of 0.94 pF, 22.6 pF, the generator's limit is 30 um
+xhold_2 hold vss cap_cmim w=25u l=25u
+xhold_3 hold vss cap_cmim w=25u l=25u
+xhold_4 hold vss cap_cmim w=25u l=25u
+xhold_5 hold vss cap_cmim w=25u l=25u
+xhold_6 hold vss cap_cmim w=25u l=25u
+xhold_7 hold vss cap_cmim w=25u l=25u
+xhold_8 hold vss cap_cmim w=25u l=25u
+xhold_9 hold vss cap_cmim w=25u l=25u
+xhold_10 hold vss cap_cmim w=25u l=25u
+xhold_11 hold vss cap_cmim w=25u l=25u
+xhold_12 hold vss cap_cmim w=25u l=25u
+xhold_13 hold vss cap_cmim w=25u l=25u
+xhold_14 hold vss cap_cmim w=25u l=25u
+xhold_15 hold vss cap_cmim w=25u l=25u
+xhold_16 hold vss cap_cmim w=25u l=25u
+xhold_17 hold vss cap_cmim w=25u l=25u
+xhold_18 hold vss cap_cmim w=25u l=25u
+xhold_19 hold vss cap_cmim w=25u l=25u
+xhold_20 hold vss cap_cmim w=25u l=25u
+xhold_21 hold vss cap_cmim w=25u l=25u
+xhold_22 hold vss cap_cmim w=25u l=25u
+xhold_23 hold vss cap_cmim w=25u l=25u
+xhold_24 hold vss cap_cmim w=25u l=25u
 .ends loop

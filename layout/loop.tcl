@@ -3,8 +3,8 @@ set sd_pitch 0.38          ;# finger pitch is l plus this
 set pad_shift 0.095        ;# a cell with one contact row is centred with it, off its diffusion
 set strip_gap 0.8          ;# between the facing strips of two neighbours
 set track_pitch 0.8        ;# Metal3 tracks in both channels
-set spine_pitch 0.8        ;# Metal4 spines right of the row
-set cap_side 23.5
+set spine_pitch 0.8        ;# Metal4 spines over the row
+set cap_side 25.0
 set cap_pitch [expr {$cap_side + 1.2}]   ;# bottom plates abut
 
 set out_dir build/layout
@@ -105,30 +105,11 @@ snap internal
 set nmos {
     follow 4 0.5 shift out1 vdd
     follow_r 4 0.5 shift_r out1r vdd
-    shift 0.5 0.5 vss bias_gate shift
-    shift_r 0.5 0.5 vss bias_gate shift_r
-    pair_1 5 1 tail shift diode
-    pair_r_1 5 1 tail shift_r diode_r
-    pair_r_2 5 1 tail shift_r diode_r
-    pair_2 5 1 tail shift diode
-    tail 1 0.5 vss bias_gate tail
-    turn 1 0.5 vss turn turn_low
-    drain 1 0.5 vss turn drain_low
-    turn_cascode 1 0.5 turn_low shift_r turn
-    drain_cascode 1 0.5 drain_low shift_r integ
-    buffer_mirror 2.8 0.5 vss buffer_mirror buffer_low
-    buffer_mirror_r 2.8 0.5 vss buffer_mirror buffer_low_r
-    buffer_cascode 2.8 0.5 buffer_low shift_r buffer_mirror
-    buffer_cascode_r 2.8 0.5 buffer_low_r shift_r copy
-    buffer_sink 1.5 0.5 vss bias_gate buffer_gate
-    switch_n 4 0.13 sink pd_n integ
-    sink_off 0.5 0.13 vss pd sink
-    hold_n 4 0.13 hold free_n integ
-    track_n 4 0.13 hold track copy
+    shift 1 0.5 vss bias_gate shift
+    shift_r 1 0.5 vss bias_gate shift_r
     pd_inv_n 0.5 0.13 vss pd pd_n
     bias_pass 0.5 0.13 bias_gate pd_n nb
     bias_off 0.5 0.13 vss pd bias_gate
-    turn_off 0.5 0.13 vss pd turn
     arm_reset 0.5 0.13 vss pd armed
     free_nand_n_pd 0.5 0.13 vss pd_n free_mid
     free_nand_n 0.5 0.13 free_mid fast free_n
@@ -136,35 +117,41 @@ set nmos {
     track_nand_n_arm 0.5 0.13 vss armed track_mid
     track_nand_n 0.5 0.13 track_mid fast track_n
     track_inv_n 0.5 0.13 vss track_n track
+    buffer_sink 1.5 0.5 vss bias_gate buffer_gate
+    buffer_mirror 2.8 0.5 vss buffer_mirror buffer_low
+    buffer_mirror_r 2.8 0.5 vss buffer_mirror buffer_low_r
+    buffer_cascode 2.8 0.5 buffer_low shift_r buffer_mirror
+    buffer_cascode_r 2.8 0.5 buffer_low_r shift_r copy
+    tail 1 0.5 vss bias_gate tail
+    pair_1 5 1 tail shift diode
+    pair_r_1 5 1 tail shift_r diode_r
+    pair_r_2 5 1 tail shift_r diode_r
+    pair_2 5 1 tail shift diode
+    turn_off 0.5 0.13 vss pd turn
+    turn 1 0.5 vss turn turn_low
+    drain 1 0.5 vss turn drain_low
+    turn_cascode 1 0.5 turn_low shift_r turn
+    drain_cascode 1 0.5 drain_low shift_r integ
+    sink_off 0.5 0.13 vss pd sink
+    switch_n 4 0.13 sink pd_n integ
+    hold_n 4 0.13 hold free_n integ
+    track_n 4 0.13 hold track copy
 }
 set pmos {
-    pd_inv_p 0.5 0.13 vdd pd pd_n
-    load_off 0.5 0.13 vdd pd_n diode
-    load_off_r 0.5 0.13 vdd pd_n diode_r
-    free_nand_p 0.5 0.13 vdd fast free_n
-    free_nand_p_pd 0.5 0.13 vdd pd_n free_n
-    free_inv_p 0.5 0.13 vdd free_n free
-    track_nand_p 0.5 0.13 vdd fast track_n
-    track_nand_p_arm 0.5 0.13 vdd armed track_n
-    track_inv_p 0.5 0.13 vdd track_n track
-    arm_source 0.3 0.5 vdd buffer_gate armed
     switch_p_1 4 0.13 sink pd integ
     switch_p_2 4 0.13 sink pd integ
     hold_p_1 4 0.13 hold free integ
     hold_p_2 4 0.13 hold free integ
     track_p_1 4 0.13 hold track_n copy
     track_p_2 4 0.13 hold track_n copy
+    source_cascode 2.2 0.5 source_low tail integ
+    source 2.2 0.5 vdd diode source_low
+    load_off 0.5 0.13 vdd pd_n diode
     load 5 0.5 vdd diode diode
     load_r 5 0.5 vdd diode_r diode_r
-    source 1.5 0.5 vdd diode source_low
-    source_r 1.5 0.5 vdd diode_r source_low_r
-    source_cascode 1.5 0.5 source_low tail integ
-    source_cascode_r 1.5 0.5 source_low_r tail turn
-    buffer_diode 4 0.5 vdd buffer_gate buffer_gate
-    buffer_tail_1 5 0.5 vdd buffer_gate buffer_tail
-    buffer_tail_2 5 0.5 vdd buffer_gate buffer_tail
-    buffer_tail_3 5 0.5 vdd buffer_gate buffer_tail
-    buffer_tail_4 5 0.5 vdd buffer_gate buffer_tail
+    load_off_r 0.5 0.13 vdd pd_n diode_r
+    source_r 2.2 0.5 vdd diode_r source_low_r
+    source_cascode_r 2.2 0.5 source_low_r tail turn
     buffer_pair_1 5 0.5 buffer_tail integ buffer_mirror
     buffer_pair_r_1 5 0.5 buffer_tail copy copy
     buffer_pair_r_2 5 0.5 buffer_tail copy copy
@@ -173,6 +160,19 @@ set pmos {
     buffer_pair_r_3 5 0.5 buffer_tail copy copy
     buffer_pair_r_4 5 0.5 buffer_tail copy copy
     buffer_pair_4 5 0.5 buffer_tail integ buffer_mirror
+    buffer_tail_1 5 0.5 vdd buffer_gate buffer_tail
+    buffer_tail_2 5 0.5 vdd buffer_gate buffer_tail
+    buffer_tail_3 5 0.5 vdd buffer_gate buffer_tail
+    buffer_tail_4 5 0.5 vdd buffer_gate buffer_tail
+    buffer_diode 4 0.5 vdd buffer_gate buffer_gate
+    arm_source 0.3 0.5 vdd buffer_gate armed
+    pd_inv_p 0.5 0.13 vdd pd pd_n
+    free_nand_p 0.5 0.13 vdd fast free_n
+    free_nand_p_pd 0.5 0.13 vdd pd_n free_n
+    free_inv_p 0.5 0.13 vdd free_n free
+    track_nand_p 0.5 0.13 vdd fast track_n
+    track_nand_p_arm 0.5 0.13 vdd armed track_n
+    track_inv_p 0.5 0.13 vdd track_n track
 }
 
 set y_row 0.0
@@ -274,11 +274,20 @@ foreach {net x y side} $terminals {
 }
 
 # SPINES
-# A net in both channels joins its two tracks on a Metal4 spine right of the row.
+# A net in both channels joins its two tracks on a Metal4 spine at the middle
+# of its terminals, moved right past any spine already there.
 set spines {}
-set x_spine [expr {$x_end + 1.0}]
+set taken {}
 foreach net [dict keys [dict get $tracks low]] {
     if {[dict exists $tracks high $net]} {
+        set xs [lsort -real [concat [dict get $reach low.$net] [dict get $reach high.$net]]]
+        set x_spine [lindex $xs [expr {[llength $xs] / 2}]]
+        foreach other [lsort -real $taken] {
+            if {$other > $x_spine - $spine_pitch + 0.001 && $other < $x_spine + $spine_pitch - 0.001} {
+                set x_spine [expr {$other + $spine_pitch}]
+            }
+        }
+        lappend taken $x_spine
         dict set spines $net $x_spine
         set y1 [dict get $tracks low $net]
         set y2 [dict get $tracks high $net]
@@ -287,15 +296,14 @@ foreach net [dict keys [dict get $tracks low]] {
         via via3 metal3 metal4 $x_spine $y2
         dict lappend reach low.$net $x_spine
         dict lappend reach high.$net $x_spine
-        set x_spine [expr {$x_spine + $spine_pitch}]
     }
 }
-set x_spine_end $x_spine
+set x_spine_end [expr {max($x_end, [tcl::mathfunc::max {*}$taken]) + 1.0}]
 
 # CAPACITORS
-# The hold capacitor is twenty squares over the row, its bottom plates abutting
+# The hold capacitor is 24 squares over the row, its bottom plates abutting
 # on vss. A strap from the top plates' sheet reaches an island right of the array.
-set columns 5
+set columns 6
 set rows 4
 set y_array [expr {$y_low_last - 1.0}]
 set x_array 0.0
@@ -327,37 +335,38 @@ set y_vss [dict get $tracks low vss]
 via via3 metal3 metal4 1.0 $y_vss
 to_metal5 1.0 $y_vss
 
-# Small capacitors in a column right of the array: armed on vdd, copy on vss
-set x_small [expr {$x_hold_island + 8.0}]
-set arm_side 14.5
-set copy_side 18.0
-set y_arm [expr {$y_array + $arm_side / 2.0 + 0.6}]
-set y_copy [expr {$y_arm + $arm_side / 2.0 + 0.6 + 1.0 + $copy_side / 2.0 + 0.6}]
-set x_arm [expr {$x_small + $copy_side / 2.0 + 0.6}]
-cap arm_cap $arm_side $x_arm $y_arm
-cap copy $copy_side $x_arm $y_copy
-set x_small_end [expr {$x_arm + $copy_side / 2.0 + 0.6}]
+# Small capacitors in a column right of the array, each given as name, side,
+# top plate and bottom plate
+set x_small [expr {$x_hold_island + 9.5}]
+set x_column [expr {$x_small + 9.6}]
+set y_cap $y_array
+set k 0
+foreach {name side top bottom} {arm_cap 14.5 vdd armed copy 18.0 copy vss lead 5.5 shift integ} {
+    set yc [expr {$y_cap + $side / 2.0 + 0.6}]
+    cap $name $side $x_column $yc
+    set y_cap [expr {$yc + $side / 2.0 + 0.6 + 1.0}]
 
-# Each small capacitor: top plate by a TopMetal1 strap from an island left of
-# it, bottom plate by a via from a Metal4 riser beneath it
-foreach {top bottom yc side x_top_island} [list vdd armed $y_arm $arm_side [expr {$x_small - 1.5}] copy vss $y_copy $copy_side [expr {$x_small - 4.0}]] {
-    set xi $x_top_island
-    set yi [expr {$yc + 1.5}]
+    # Top plate by a TopMetal1 strap from an island left of the column
+    set xi [expr {$x_small - 1.5 - 2.5 * $k}]
+    set yi [expr {$yc + 1.5 - $side / 4.0}]
     island $xi $yi
-    rect metal6 [expr {$xi - 0.9}] [expr {$yi - 0.9}] $x_arm [expr {$yi + 0.9}]
-    if {[dict exists $tracks low $top]} {set yt [dict get $tracks low $top]} else {set yt [dict get $tracks high $top]}
+    rect metal6 [expr {$xi - 0.9}] [expr {$yi - 0.9}] $x_column [expr {$yi + 0.9}]
+    if {[dict exists $tracks low $top]} {set side_t low} else {set side_t high}
+    set yt [dict get $tracks $side_t $top]
     rect metal4 [expr {$xi - 0.15}] [expr {min($yt, $yi)}] [expr {$xi + 0.15}] [expr {max($yt, $yi)}]
     via via3 metal3 metal4 $xi $yt
-    if {[dict exists $tracks low $top]} {dict lappend reach low.$top $xi} else {dict lappend reach high.$top $xi}
+    dict lappend reach $side_t.$top $xi
 
-    set xb [expr {$x_arm - $side / 2.0 + 0.3}]
-    set yb [expr {$yc - 1.5}]
+    # Bottom plate by a via from a Metal4 riser beneath its left edge
+    set xb [expr {$x_column - $side / 2.0 + 0.3 + 0.9 * $k}]
+    set yb [expr {$yc - $side / 4.0}]
     if {[dict exists $tracks low $bottom]} {set side_b low} else {set side_b high}
     set yt [dict get $tracks $side_b $bottom]
     rect metal4 [expr {$xb - 0.15}] [expr {min($yt, $yb)}] [expr {$xb + 0.15}] [expr {max($yt, $yb)}]
     via via3 metal3 metal4 $xb $yt
     to_metal5 $xb $yb
     dict lappend reach $side_b.$bottom $xb
+    incr k
 }
 
 # TRACKS
@@ -366,7 +375,9 @@ foreach side {high low} {
     dict for {net y} [dict get $tracks $side] {
         set xs [dict get $reach $side.$net]
         if {$net in $pins} {lappend xs 0.0}
-        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+        rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
 }
 
