@@ -91,8 +91,10 @@ xbuffer_pair_r_3 copy copy buffer_tail vdd sg13_lv_pmos w=5u l=0.5u
 xbuffer_pair_r_4 copy copy buffer_tail vdd sg13_lv_pmos w=5u l=0.5u
 xbuffer_mirror buffer_low buffer_mirror vss vss sg13_lv_nmos w=2.8u l=0.5u
 xbuffer_mirror_r buffer_low_r buffer_mirror vss vss sg13_lv_nmos w=2.8u l=0.5u
-xbuffer_cascode buffer_mirror shift_r buffer_low vss sg13_lv_nmos w=2.8u l=0.5u
-xbuffer_cascode_r copy shift_r buffer_low_r vss sg13_lv_nmos w=2.8u l=0.5u
+xbuffer_cascode_1 buffer_mirror shift_r buffer_low vss sg13_lv_nmos w=4u l=0.5u  ; wide, so that the lower devices keep their drains up with 8 uA in the followers
+xbuffer_cascode_2 buffer_mirror shift_r buffer_low vss sg13_lv_nmos w=4u l=0.5u
+xbuffer_cascode_r_1 copy shift_r buffer_low_r vss sg13_lv_nmos w=4u l=0.5u
+xbuffer_cascode_r_2 copy shift_r buffer_low_r vss sg13_lv_nmos w=4u l=0.5u
 xcopy copy vss cap_cmim w=18u l=18u  ; 0.5 pF keeps the buffer stable while the hold capacitor is away
 
 * HOLD

@@ -120,8 +120,10 @@ set nmos {
     buffer_sink 1.5 0.5 vss bias_gate buffer_gate
     buffer_mirror 2.8 0.5 vss buffer_mirror buffer_low
     buffer_mirror_r 2.8 0.5 vss buffer_mirror buffer_low_r
-    buffer_cascode 2.8 0.5 buffer_low shift_r buffer_mirror
-    buffer_cascode_r 2.8 0.5 buffer_low_r shift_r copy
+    buffer_cascode_1 4 0.5 buffer_low shift_r buffer_mirror
+    buffer_cascode_r_1 4 0.5 buffer_low_r shift_r copy
+    buffer_cascode_r_2 4 0.5 buffer_low_r shift_r copy
+    buffer_cascode_2 4 0.5 buffer_low shift_r buffer_mirror
     tail 1 0.5 vss bias_gate tail
     pair_1 5 1 tail shift diode
     pair_r_1 5 1 tail shift_r diode_r
