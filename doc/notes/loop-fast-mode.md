@@ -80,7 +80,7 @@ Every pin is on Metal3 at the left edge, x = 0, given from the cell's lower edge
 
 ## Open points
 
-- Noise is 25 to 48 % over the held reference, against at most 5 %. In slow mode M5's gate reaches the hold capacitor through two transmission gates in series (integ to sink, integ to hold), and their thermal noise reaches M5's gate unfiltered up to about 2 GHz, where 0.15 pF of gate ends it. Both experiments were run on the schematic at tt and ss_cold. With 1.33 pF of cap_cmim on sink the noise added fell to 4.2 and 5.2 %, and with the integ-to-sink gate ten times wider it fell only to 17 and 28 %, because the gate to the hold capacitor stays in series. A fixed capacitor of about 1.5 pF on sink would need a fast-mode transconductance about 6 times larger and, to keep the slow corner, either a hold capacitor of about 120 pF or a transconductance switch of about 8 to 1, whose tail mismatch would move the held offset by about 2 mV (one sigma) at the switch. We have not chosen between them.
+- Noise is 25 to 48 % over the held reference, against at most 5 %. In slow mode M5's gate reaches the hold capacitor through two transmission gates in series (integ to sink, integ to hold), and their thermal noise reaches M5's gate unfiltered up to about 2 GHz, where 0.15 pF of gate ends it. Both experiments were run on the schematic at tt and ss_cold. With 1.33 pF of cap_cmim on sink the noise added fell to 4.2 and 5.2 %, and with the integ-to-sink gate ten times wider it fell only to 17 and 28 %, because the gate to the hold capacitor stays in series. A fixed capacitor of about 1.5 pF on sink would need a fast-mode transconductance about 5 times larger and, to keep the slow corner, either a hold capacitor of about 120 pF or a transconductance switch of about 5 to 1, whose tail mismatch would move the held offset by about 1 mV (one sigma, for 0.8 % between the tails) at the switch. We have not chosen between them.
 - Start-up misses about 150 ns at ss_cold (293 ns schematic, 338 ns extracted) and ss_hot. The hold capacitor charges through the buffer while the loop starts, and the buffer's input device on integ disturbs the loop by about 1 mV until it leaves slewing. After start-up the hold capacitor is still 6 mV behind at ss_cold when fast falls, which leaves 0.25 mV on out1 - out1r 2.3 us later.
 - A 40 uA buffer without the arming delay was tried first: its copy error in the dark grew to 0.9 mV and the hold capacitor still lagged by 6 mV at ss_hot when fast fell after a wake, so the wake took 2.6 us.
 - The buffer draws 57 uA at tt in both modes, so the loop takes about 90 uA.
