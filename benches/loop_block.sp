@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ireference vdd iref 100u
 rreference vdd iref 200k
-xbias iref nb pb gb vdd 0 bias
+xbias iref nb pb gb vdd 0 0 bias
 
 * INPUTS AT THE OUT1 LEVEL
 .param difference=0 fast_mode=0
@@ -18,7 +18,7 @@ vpd pd 0 0
 * The source takes the integrator's output current, so its slope against the
 * input difference is the transconductance that sets the loop's corner.
 vsink sink 0 0.55
-xdut out1 out1r sink fast pd vdd 0 nb loop
+xdut out1 out1r sink fast vdd 0 nb loop
 
 .control
 let transconductance = vector(2)

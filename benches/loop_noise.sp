@@ -1,5 +1,5 @@
 ponrxtia loop noise: input-referred noise from 1 MHz to 3 GHz with the loop slow, against sink held on 1 F
-.include ../scratch/frontend.spice
+.include ../cells/frontend.spice
 
 * SUPPLY AND BIAS
 vsupply supply 0 {vdd}
@@ -18,7 +18,7 @@ vfast fast 0 0
 * The 1 F capacitor on sink, when it is switched in, removes the loop's noise and
 * leaves the operating point alone.
 xfront in out1 out1r vdd 0 nb gb sink pd frontend
-xdut out1 out1r sink fast pd vdd 0 nb loop
+xdut out1 out1r sink fast vdd 0 nb loop
 csink sink 0 1e-18
 
 .control

@@ -1,5 +1,5 @@
 ponrxtia loop settling: average photocurrent stepped from 1 mA to dark and back, loop slow
-.include ../scratch/frontend.spice
+.include ../cells/frontend.spice
 
 * SUPPLY AND BIAS
 vsupply supply 0 {vdd}
@@ -17,7 +17,7 @@ cphotodiode in 0 250f
 vfast fast 0 0
 
 xfront in out1 out1r vdd 0 nb gb sink pd frontend
-xdut out1 out1r sink fast pd vdd 0 nb loop
+xdut out1 out1r sink fast vdd 0 nb loop
 
 .tran 1n 24.5u 0 2n
 .save v(out1) v(out1r) v(sink)

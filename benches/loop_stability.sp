@@ -1,5 +1,5 @@
 ponrxtia loop stability: loop gain at 0, 25 uA, 250 uA and 1 mA of average photocurrent, slow and fast
-.include ../scratch/frontend.spice
+.include ../cells/frontend.spice
 
 * SUPPLY AND BIAS
 vsupply supply 0 {vdd}
@@ -21,7 +21,7 @@ vfast fast 0 {fast_mode*vdd}
 * voltage injection alone reads the loop gain.
 xfront in out1 out1r vdd 0 nb gb sink pd frontend
 vinject out1_sense out1 dc 0 ac 1
-xdut out1_sense out1r sink fast pd vdd 0 nb loop
+xdut out1_sense out1r sink fast vdd 0 nb loop
 
 .control
 save v(out1) v(out1_sense) v(out1r) v(sink)

@@ -1,5 +1,5 @@
 ponrxtia loop start-up: supply ramp with the hold capacitor at 0 V and the loop fast, then slow
-.include ../scratch/frontend.spice
+.include ../cells/frontend.spice
 
 * SUPPLY AND BIAS
 vsupply supply 0 pwl(0 0 100n {vdd})
@@ -18,7 +18,7 @@ vpd pd 0 0
 
 * BLOCKS
 xfront in out1 out1r vdd 0 nb gb sink pd frontend
-xdut out1 out1r sink fast pd vdd 0 nb loop
+xdut out1 out1r sink fast vdd 0 nb loop
 
 .tran 1n 3u 0 2n
 .save v(out1) v(out1r) v(sink) v(xdut.hold)

@@ -1,5 +1,5 @@
 ponrxtia loop switch and wake: fast to slow in the dark, then 100 ns of power-down under 1 mA and a wake
-.include ../scratch/frontend.spice
+.include ../cells/frontend.spice
 
 * SUPPLY AND BIAS
 vsupply supply 0 {vdd}
@@ -20,7 +20,7 @@ vpd pd 0 pwl(0 0 5u 0 5.001u {vdd} 5.1u {vdd} 5.101u 0)
 
 * BLOCKS
 xfront in out1 out1r vdd 0 nb gb sink pd frontend
-xdut out1 out1r sink fast pd vdd 0 nb loop
+xdut out1 out1r sink fast vdd 0 nb loop
 
 .tran 1n 8u 0 2n
 .save v(out1) v(out1r) v(sink)

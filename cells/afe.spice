@@ -8,7 +8,7 @@ xfollow pa_p pa_n outp outn vdd vss nb buffer
 
 * AVERAGE-PHOTOCURRENT LOOP
 * It holds out1 on out1r at every light level by moving M5's gate (sink).
-xloop out1 out1r sink fast pd vdd vss nb loop
+xloop out1 out1r sink fast vdd vss nb loop
 
 * TRIM DAC AND ITS BIT DRIVERS
 xdac d0 d1 d2 d3 d4 d5 dhalf pa_p pa_n vdd vss nb trim_dac
