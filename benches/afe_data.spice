@@ -15,8 +15,9 @@ vcode_low code_low 0 0
 
 * LOOP SPEED
 * The light's average arrives at light_on and the loop runs fast for 80 ns, as the
-* FSM holds it for eight cycles after done; the data follow in slow mode.
-.param light_on=5n fast_end={light_on+80n} data_start={fast_end+10n} unit_interval=200p amplitude=50u
+* FSM holds it for eight cycles after done. The data follow in slow mode once the
+* loop has settled from its change of speed, which takes about 2 us.
+.param light_on=5n fast_end={light_on+80n} data_start={fast_end+2u} unit_interval=200p amplitude=50u
 vfast fast_source 0 pwl(0 {vdd} {fast_end} {vdd} {fast_end+100p} 0)
 rfast fast_source fast 100
 rpd code_low pd 100
@@ -35,8 +36,8 @@ xlimiter outp outn limiter_supply 0 la_input
 
 * STEP PACING
 * A breakpoint every 10 ps from the first bit holds the data to the steps of at
-* most 10 ps that the eye needs, while the dark start and the fast window take
-* the simulator's own steps.
+* most 10 ps that the eye needs, while the dark start, the fast window and the
+* loop's settling take steps of up to 5 ns.
 vpace pace 0 pulse(0 1 {data_start} 10p 10p 0 20p)
 rpace pace 0 1k
 

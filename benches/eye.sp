@@ -11,7 +11,7 @@ xphotodiode photodiode_bias in prbs7_source ipp={amplitude} start={data_start} u
 
 .control
 save v(outp) v(outn) i(vsupply)
-tran 5p $&stop 0 1n
+tran 5p $&stop 0 5n
 meas tran supply_current avg i(vsupply) from=$&read_from to=$&read_to
 let power_mw = abs(supply_current) * supply * 1e3
 let diff = v(outp) - v(outn)

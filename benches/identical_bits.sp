@@ -9,7 +9,7 @@ xphotodiode photodiode_bias in identical_bits_source ipp={amplitude} start={data
 
 .control
 save v(outp) v(outn)
-tran 5p $&stop 0 1n
+tran 5p $&stop 0 5n
 let diff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -3,7 +3,7 @@
 * stops while pd is high, as the chip's reference does. Every figure is read
 * after the ramp.
 .param ramp_end=100n clock_start=385n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
-+ trim_stop=780n trim_step=2n pd_rise=1 pd_fall=2
++ trim_stop=4.1u trim_step=5n pd_rise=1 pd_fall=2 clock_stop=792n clock_restart=1 clock_stop2=2
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u {pd_rise} 100u {pd_rise+1n} 0 {pd_fall} 0 {pd_fall+1n} 100u)
@@ -20,14 +20,23 @@ rpd pd_source pd 200
 * rising edges before the release: every edge costs the transient small steps,
 * and the FSM waits in reset until then. A bench that trims more than once asserts reset
 * again at rearm and rearm2, and releases it at rearm_release and rearm2_release.
+* rst_n starts with a 1 ns pulse: Icarus clears the FSM only on a falling edge,
+* where the chip's power-on reset clears it by level, and the loop must run fast
+* from the start.
+* The clock stops in a low phase at clock_stop, once the loop has gone slow,
+* and a deck may run it again from clock_restart to clock_stop2: the FSM holds
+* its setting without it, and the loop needs about 3 us to settle after the
+* change of speed, which would cost the transient 300 cycles of clock edges.
 * benches/trim_control.spice runs to trim_stop with steps of at most trim_step.
-* A 2 ns limit binds only while nothing moves (after the ramp and between clock
-* edges). Against 0.5 ns, trim sample 1 at tt took 5 % less time, its offsets
-* moved by under 1 uV and its start-up by 0.25 ns.
-vclock clock_source 0 pulse(0 {vdd} {clock_start} 50p 50p 4.95n 10n)
+* The limit binds only while nothing moves (after the ramp, between clock edges
+* and after the clock stops).
+vclock clock_raw 0 pulse(0 {vdd} {clock_start} 50p 50p 4.95n 10n)
+vclock_run clock_run 0 pwl(0 1 {clock_stop} 1 {clock_stop+1n} 0 {clock_restart} 0 {clock_restart+1n} 1
++ {clock_stop2} 1 {clock_stop2+1n} 0)
+bclock clock_source 0 v = v(clock_raw) * v(clock_run)
 rclock clock_source clock_in 200
 xclock clk clock_in vdd 0 sg13g2_buf_2
-vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+100p} {vdd} {rearm} {vdd} {rearm+100p} 0
+vreset reset_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {reset_release} 0 {reset_release+100p} {vdd} {rearm} {vdd} {rearm+100p} 0
 + {rearm_release} 0 {rearm_release+100p} {vdd} {rearm2} {vdd} {rearm2+100p} 0 {rearm2_release} 0
 + {rearm2_release+100p} {vdd})
 rreset reset_source rst_n 200

@@ -6,13 +6,14 @@ ponrxtia system: power-up, trim, 10 uA pp PRBS7, power-down in 1 mA of light, wa
 .include receiver_stimulus.spice
 
 * SEQUENCE
-* done rises near 676 ns and the loop goes slow 80 ns later. The trimmed level is
-* read dark before the first data, the unit powers down with 1 mA of light, and
-* wakes dark. Its wake ends 32 cycles later, when the dark offset is read again
-* just before the second data. No trim runs after the wake.
-.param trimmed_from=760n low_start=780n low_amplitude=10u
-+ pd_rise=835n pd_fall=935n light=1m
-+ data_start=1300n unit_interval=200p
+* done rises near 676 ns and the loop goes slow 80 ns later, after which the
+* clock stops while the loop settles. The trimmed level is read dark before the
+* first data. The clock runs again for the power-down, which has 1 mA of light,
+* and the unit wakes dark and slow. The dark offset is read again 500 ns after
+* pd falls, just before the second data. No trim runs after the wake.
+.param trimmed_from=4.0u low_start=4.05u low_amplitude=10u
++ clock_restart=4.111u pd_rise=4.13u pd_fall=4.23u clock_stop2=4.292u light=1m
++ data_start=4.73u unit_interval=200p
 
 * LIGHT
 xlow photodiode_bias in prbs7_source ipp={low_amplitude} start={low_start} ui={unit_interval} edge=8p
@@ -26,10 +27,9 @@ xphotodiode photodiode_bias in prbs7_source ipp=50u start={data_start} ui={unit_
 
 .control
 save v(outp) v(outn) v(done) v(xdut.fast) i(vsupply)
-* The data set their own steps near 17 ps, so the 2 ns limit binds only in the
-* power-up, the trim and the wake. Against 50 ps throughout, tt took 37 % less
-* time with the same bit errors and eye, and a dark offset 13 nV away.
-tran 50p $&stop 0 2n
+* The data set their own steps near 17 ps, so the 5 ns limit binds only where
+* nothing moves.
+tran 50p $&stop 0 5n
 let diff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -17,6 +17,7 @@ ponrxtia trim_dc: kept DAC setting against the predicted null, two known output 
 .include receiver_stimulus.spice
 
 .param shift=20u shift2=23u rearm=720n rearm_release=840n rearm2=1150n rearm2_release=1270n trim_stop=1580n
++ trim_step=2n clock_stop=20u clock_restart=21u clock_stop2=22u
 iphotodiode photodiode_bias in 0
 ishift outn 0 pwl(0 0 {rearm} 0 {rearm+100p} {shift} {rearm2} {shift} {rearm2+100p} {shift2})
 .include trim_control.spice

@@ -22,9 +22,6 @@ module sar_fsm (
     // The loop's fast corner (10 to 20 MHz) has a time constant near 10 ns: 80 ns
     // after done lets it settle to the trimmed point before it goes slow.
     localparam int FAST_DONE_CYCLES = 8;
-    // After an ordinary wake the loop takes the light back at its fast corner
-    // within the front end's own 500 ns wake.
-    localparam int FAST_WAKE_CYCLES = 32;
 
     typedef enum logic [1:0] {START, TRIAL, DECIDE, HOLD} state_t;
 
@@ -98,12 +95,14 @@ module sar_fsm (
             fast       <= 1'b1;
             count      <= '0;
         end else if (asleep) begin
-            // Power-down: the state, code and done hold, and the count is loaded
-            // for the wake
+            // Power-down: the state, code and done hold. The loop keeps its
+            // integrator through an ordinary sleep and wakes slow, because a change
+            // of speed moves its output for about a microsecond; a trim that pd
+            // interrupts is loaded with the wake delay and runs fast again.
             sense_set  <= 1'b0;
             strobe_set <= 1'b0;
-            fast       <= 1'b1;
-            count      <= done ? FAST_WAKE_CYCLES - 1 : WAKE_CYCLES - 1;
+            fast       <= !done;
+            count      <= done ? '0 : WAKE_CYCLES - 1;
         end else if (!done && count != 0) begin
             // Wake delay, then a whole new trim
             count <= count - 1'b1;

@@ -24,7 +24,6 @@ module power_case #(
     localparam integer TRIM_EDGES = 25;   // from the edge that runs START to the one that raises done
     localparam integer WAKE       = 64;
     localparam integer FAST_DONE  = 8;
-    localparam integer FAST_WAKE  = 32;
     localparam integer MAX_EDGES  = 256;
 
     // CHECKS
@@ -156,8 +155,8 @@ module power_case #(
         asleep_to = pd_fall + 2;
         start_edge = asleep_to + WAKE;
         done_edge  = start_edge + TRIM_EDGES;
-        fast_edge  = ordinary ? asleep_to + FAST_WAKE : done_edge + FAST_DONE;
-        last_edge  = fast_edge + 4;
+        fast_edge  = ordinary ? hold_from + 1 : done_edge + FAST_DONE;
+        last_edge  = (fast_edge > asleep_to ? fast_edge : asleep_to) + 4;
         if (last_edge >= MAX_EDGES) begin
             fail(PLAN, $sformatf("%0d edges, more than the record holds", last_edge));
             return;

@@ -7,7 +7,7 @@ When asleep falls, done decides what follows:
 - done high (an ordinary wake): the setting and done are kept and no trim runs.
 - done low (a trim that pd interrupted, or a reset released while pd was high): a wake delay of WAKE_CYCLES is counted on clk, and then a whole new trim runs from START with swap cleared. done stays low until that trim ends.
 
-fast is a flop, high in reset, through the trim and any wake delay, and while asleep. It falls FAST_DONE_CYCLES after done rises, or FAST_WAKE_CYCLES after asleep falls in an ordinary wake.
+fast is a flop, high in reset, through the trim and any wake delay, and while asleep with done low. It falls FAST_DONE_CYCLES after done rises. Through an ordinary sleep and wake it stays low: the loop keeps its integrator, and each fall of fast moves the loop's output for about a microsecond while its currents ramp down (doc/notes/loop-fast-mode.md), which the 500 ns wake could not absorb.
 
 ## Timing
 
@@ -17,17 +17,16 @@ Edges are counted on clk. A pd change between edges n and n + 1 is synchronised 
 |---|---|
 | asleep rises or falls | second edge after pd changes |
 | sense and strobe_en low | the edge on which asleep rises |
-| fast high | the edge after asleep rises |
+| fast high | the edge after asleep rises, when done is low |
 | START of the new trim | 64 edges after asleep falls |
 | done of the new trim | 89 edges after asleep falls |
 | fast low after done | 8 edges after done rises |
-| fast low after an ordinary wake | 32 edges after asleep falls |
+| fast low in an ordinary sleep | the edge after asleep rises, and it stays low after the wake |
 
 | Parameter | Value | Reason |
 |---|---|---|
 | WAKE_CYCLES | 64 | 640 ns at 100 MHz covers the front end's 500 ns wake |
 | FAST_DONE_CYCLES | 8 | 5 to 10 time constants of the loop's fast corner (10 to 20 MHz) |
-| FAST_WAKE_CYCLES | 32 | the loop takes the light back at its fast corner within the wake |
 
 ## Limits of the scheme
 
