@@ -12,7 +12,6 @@ xbias iref nb pb gb vdd 0 0 bias
 vreplica out1r 0 {vdd-0.12}
 vsignal out1 out1r {difference}
 vfast fast 0 {fast_mode*vdd}
-vpd pd 0 0
 
 * SINK HELD AT MID RANGE
 * The source takes the integrator's output current, so its slope against the
