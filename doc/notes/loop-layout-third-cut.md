@@ -49,11 +49,11 @@ Bias and frontend schematics from cells/, with the loop's schematic or its extra
 | Offset change with the mode, DC, schematic (mV) | 0.28 | 0.16 | 0.35 | 0.22 | under 0.5 |
 | Offset change with the mode, DC, extracted (mV) | 0.33 | 0.14 | 0.34 | 0.25 | under 0.5 |
 
-The layout costs about 8 % of the slow corner and 2 % of the fast corner, and at most 1.7 degrees of margin. The extracted block transconductance is 6 to 7 % under the schematic's at every corner, which accounts for most of the slow corner's drop.
+The layout costs about 8 % of the slow corner and 2 % of the fast corner, and at most 1.7 degrees of margin. The extracted block transconductance is about 7 % under the schematic's at every corner, which accounts for most of the slow corner's drop.
 
 ## Open points
 
 - The slow corner at ff_cold reaches 1.36 MHz on the schematic and 1.25 MHz extracted, over 1 MHz. The cause is the circuit's spread of transconductance over the corners, not the drawing.
-- The fast corner misses 12 MHz at tt, ss_hot and ss_cold, on the schematic as well as extracted.
+- The fast corner misses 12 MHz at tt and ss_hot on the schematic and extracted, and at ss_cold on the extracted loop (11.80 MHz).
 - The cell is 7.6 um taller than the 110 um aimed at, because the ramp capacitor stands above the array. Four columns of three leave no place for a thirteenth square within 140 um of width.
 - No settling, wake, start-up, noise or mismatch run was made on the extracted loop.
