@@ -1,6 +1,6 @@
 # SETTINGS
 set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-set leaves {frontend postamp trim_dac buffer bias comparator sense}
+set leaves {frontend postamp trim_dac buffer bias comparator sense loop}
 set out_dir build/layout
 
 set signal_w 0.24          ;# Metal4 and Metal5 signal wires
@@ -332,6 +332,13 @@ set bias_x [expr {[left xcomp] - $channel_w - $bias_w}]
 set bias_y [expr {[bottom xdac] - $gap - $bias_h}]
 place xbias bias R270 $bias_x $bias_y
 
+# Loop under the frontend, its pins on its left edge facing the column, which
+# carries out1, out1r, sink and nb down to them
+lassign [turned_size loop N] loop_w loop_h
+set loop_x [left xfront]
+set loop_y [expr {[bottom xfront] - $gap - $loop_h}]
+place xloop loop N $loop_x $loop_y
+
 # Bit drivers in one row above the DAC, in the order of their bit inputs. Each
 # driver's output lies at or right of its input, so every bit jogs left once in
 # the band under the row.
@@ -379,9 +386,12 @@ proc kit_xy {inst pin} {
 }
 
 # MACRO OUTLINE
+# pd runs along the bottom under the loop and up the right side to the frontend.
+set pd_bus_y [expr {[bottom xloop] - 1.5}]
+set pd_riser_x [expr {[right xloop] + 1.5}]
 set macro_x1 [expr {min([left xbias], [left xdac]) - $edge_margin}]
-set macro_x2 [expr {[right xfront] + $edge_margin}]
-set macro_y1 [expr {min([bottom xsense], [bottom xbias], [bottom xfront]) - $rail_w - 2 * $edge_margin}]
+set macro_x2 [expr {max([right xfront], $pd_riser_x + 1.0) + $edge_margin}]
+set macro_y1 [expr {min([bottom xsense], [bottom xbias], $pd_bus_y - 1.0) - $rail_w - 2 * $edge_margin}]
 set macro_y2 [expr {max([top xfront], $bit_row_y + $cell_h) + $rail_w + 2 * $edge_margin}]
 set pin_w 0.4
 
@@ -506,7 +516,7 @@ lassign [xy xfollow nb] - y_follow
 tap xfollow nb metal5 [list 0 [expr {$y_follow - $y_post}]]
 
 set nb_column_x [expr {$column_x - 1.0}]
-lassign [tap xfront nb metal4] x1 y1
+lassign [tap xfront nb metal4 {1.0 0}] x1 y1  ;# along its track, clear of replica_in's Metal3 under the label
 stack $x_post $y_post metal4 metal5
 path metal4 [list $x1 $y1 $nb_column_x $y1 $nb_column_x $y_post $x_post $y_post]
 
@@ -523,6 +533,78 @@ stack $dip_x1 $band_y metal3 metal4
 path metal3 [list $dip_x1 $band_y $dip_x2 $band_y]
 stack $dip_x2 $band_y metal3 metal4
 path metal4 [list $dip_x2 $band_y $x2 $band_y $x2 $y2]
+
+# LOOP
+# out1r goes on down the column on Metal5, out1 drops to Metal4 beside it where
+# it leaves the frontend, sink comes across on Metal4 above nb's run and down on
+# Metal2, and nb's Metal4 riser goes on down. Each meets its pin on a Metal3 jog,
+# and vdd jogs left to a strap of its own (SUPPLY).
+set out1_drop_x [expr {$column_x + 0.92}]
+set sink_drop_x [expr {$column_x - 0.38}]
+proc loop_jog {net x from} {
+    lassign [xy xloop $net] px py
+    if {$from eq "metal2"} {
+        stack $x $py metal2 metal3
+    } else {
+        stack $x $py metal3 $from
+    }
+    path metal3 [list $x $py $px $py]
+    return $py
+}
+lassign [xy xfront outr] - outr_y
+lassign [xy xloop out1r] - y
+path metal5 [list $column_x $outr_y $column_x $y]
+loop_jog out1r $column_x metal5
+
+lassign [xy xfront out] - out_y
+stack $out1_drop_x $out_y metal4 metal5
+lassign [xy xloop out1] - y
+path metal4 [list $out1_drop_x $out_y $out1_drop_x $y]
+loop_jog out1 $out1_drop_x metal4
+
+lassign [tap xfront sink metal4] x1 y1
+stack $sink_drop_x $y1 metal2 metal4
+path metal4 [list $x1 $y1 $sink_drop_x $y1]
+lassign [xy xloop sink] - y
+path metal2 [list $sink_drop_x $y1 $sink_drop_x $y]
+loop_jog sink $sink_drop_x metal2
+
+lassign [xy xloop nb] - y
+path metal4 [list $nb_column_x $y_post $nb_column_x $y]
+loop_jog nb $nb_column_x metal4
+
+set loop_vdd_x [expr {$nb_column_x - 5.5}]
+set loop_vss_x [expr {$loop_vdd_x - 4.0}]
+loop_jog vdd $loop_vdd_x metal3
+loop_jog vss $loop_vss_x metal3
+
+# FAST AND PD
+# fast rises on Metal4 from the bottom edge to the loop's pin. pd rises from the
+# bottom edge to a Metal5 run along the bottom, under the loop, which climbs the
+# right side to the frontend and the channel beside the bias to the bias, where
+# it crosses in on Metal4, over the bias's own Metal3 tracks.
+set fast_x [expr {$loop_vdd_x + 2.0}]
+set pd_x [expr {$loop_vdd_x + 3.0}]
+lassign [xy xloop fast] - y
+path metal4 [list $fast_x $edge_y1 $fast_x $y]
+loop_jog fast $fast_x metal4
+pin fast metal4 [expr {$fast_x - $pin_w / 2}] $macro_y1 [expr {$fast_x + $pin_w / 2}] [expr {$macro_y1 + $pin_w}]
+
+path metal4 [list $pd_x $edge_y1 $pd_x $pd_bus_y]
+pin pd metal4 [expr {$pd_x - $pin_w / 2}] $macro_y1 [expr {$pd_x + $pin_w / 2}] [expr {$macro_y1 + $pin_w}]
+
+set bias_pd_x [expr {$channel_x + 3.7}]
+stack $pd_x $pd_bus_y metal4 metal5
+path metal5 [list $bias_pd_x $pd_bus_y $pd_riser_x $pd_bus_y]
+lassign [xy xfront pd] x1 y1
+path metal5 [list $pd_riser_x $pd_bus_y $pd_riser_x $y1]
+stack $pd_riser_x $y1 metal3 metal5
+path metal3 [list $pd_riser_x $y1 $x1 $y1]
+lassign [xy xbias pd] x1 y1
+path metal5 [list $bias_pd_x $pd_bus_y $bias_pd_x $y1]
+stack $bias_pd_x $y1 metal4 metal5
+path metal4 [list $bias_pd_x $y1 $x1 $y1]
+stack $x1 $y1 metal2 metal4
 
 # STROBE AND DECISION
 # From the comparator's clock input and latch output on Metal4 into the channel
@@ -638,6 +720,14 @@ lassign [supply vdd xcomp {0 6.5}] comparator_vdd_x -  ;# on the riser, clear of
 
 # Comparator vss
 supply vss xcomp {0 0}
+
+# Loop: vdd and vss each on a strap of its own from the end of its jog
+lassign [xy xloop vss] - y
+stack $loop_vss_x $y metal3 metal6
+down $loop_vss_x $y
+lassign [xy xloop vdd] - y
+stack $loop_vdd_x $y metal3 metal6
+up $loop_vdd_x $y
 
 # DAC: vdd joins the postamp's strap, vss is tapped along its bottom bar between
 # the comparator's and the buffer's vdd straps

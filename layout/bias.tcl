@@ -58,14 +58,16 @@ proc stack {x y from to} {
     }
 }
 
-# The generator's cell with its origin at x y. Magic writes no EXTBlock for rppd,
-# so each resistor's outline gets a mask hint.
+# The generator's cell with its origin at x y, renamed after its device so that
+# no cell of another leaf's GDS shares its name in the macro. Magic writes no
+# EXTBlock for rppd, so each resistor's outline gets a mask hint.
 set extblock {}
 proc device {type name x y params} {
     global extblock
     box 0 0 0 0
     magic::gencell sg13g2::$type $name {*}[dict merge [sg13g2::${type}_defaults] $params]
-    set def [instance list celldef $name]
+    set def bias_$name
+    cellname rename [instance list celldef $name] $def
     select cell $name
     delete
     box 0 0 0 0
