@@ -79,6 +79,7 @@ let margin_least_deg = min(vecmin(margin_slow), vecmin(margin_fast))
 let offset_light_mv = abs(offset_slow[2] - offset_slow[0]) * 1e3
 let offset_mode_mv = abs(offset_fast[0] - offset_slow[0]) * 1e3
 let sink_greatest_v = vecmax(sink_slow)
-print slow_least_khz slow_greatest_khz slow_dark_khz fast_least_mhz fast_dark_mhz margin_least_deg offset_light_mv offset_mode_mv sink_greatest_v
+let held_mv = 1e3 * max(vecmax(abs(offset_slow)), vecmax(abs(offset_fast)))
+print slow_least_khz slow_greatest_khz slow_dark_khz fast_least_mhz fast_dark_mhz margin_least_deg offset_light_mv offset_mode_mv sink_greatest_v held_mv
 .endc
 .end

@@ -574,9 +574,7 @@ path metal4 [list $nb_column_x $y_post $nb_column_x $y]
 loop_jog nb $nb_column_x metal4
 
 set loop_vdd_x [expr {$nb_column_x - 5.5}]
-set loop_vss_x [expr {$loop_vdd_x - 4.0}]
 loop_jog vdd $loop_vdd_x metal3
-loop_jog vss $loop_vss_x metal3
 
 # FAST AND PD
 # fast rises on Metal4 from the bottom edge to the loop's pin. pd rises from the
@@ -721,10 +719,12 @@ lassign [supply vdd xcomp {0 6.5}] comparator_vdd_x -  ;# on the riser, clear of
 # Comparator vss
 supply vss xcomp {0 0}
 
-# Loop: vdd and vss each on a strap of its own from the end of its jog
+# Loop: vss jogs on to the postamp's vss strap, which runs down past it, and
+# vdd rises on a strap of its own from the end of its jog
+loop_jog vss $postamp_vss_x metal3
 lassign [xy xloop vss] - y
-stack $loop_vss_x $y metal3 metal6
-down $loop_vss_x $y
+stack $postamp_vss_x $y metal3 metal6
+down $postamp_vss_x $y
 lassign [xy xloop vdd] - y
 stack $loop_vdd_x $y metal3 metal6
 up $loop_vdd_x $y
