@@ -47,12 +47,20 @@ foreach current 0 25u 250u 1m
       let offset_fast[index] = v(out1) - v(out1r)
       let sink_fast[index] = v(sink)
     end
-    ac dec 40 1k 1g
-    let gain = -v(out1) / v(out1_sense)
-    let gain_db = db(gain)
-    let phase_deg = 180 / pi * cph(gain)
-    meas ac unity_hz when gain_db=0
-    meas ac phase_unity find phase_deg at=$&unity_hz
+    * A loop that has not held out1 on out1r has no margin to read, so it scores
+    * none instead of leaving a measure without a value.
+    let held_here = abs(v(out1) - v(out1r))
+    if held_here lt 0.05
+      ac dec 40 1k 1g
+      let gain = -v(out1) / v(out1_sense)
+      let gain_db = db(gain)
+      let phase_deg = 180 / pi * cph(gain)
+      meas ac unity_hz when gain_db=0
+      meas ac phase_unity find phase_deg at=$&unity_hz
+    else
+      let unity_hz = 0
+      let phase_unity = -180
+    end
     if $mode = 0
       let unity_slow[index] = unity_hz
       let margin_slow[index] = 180 + phase_unity
