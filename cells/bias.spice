@@ -8,7 +8,7 @@ xinvert_n pd_n pd vss vss sg13_lv_nmos w=1u l=0.13u
 * The switch stands in series with the reference current, so its drop lands on
 * the iref pin and never between the diode and its mirrors. Off, it leaves iref to
 * rise to vdd through the reference's own source resistance with no current.
-xcut iref pd_n reference vss sg13_lv_nmos w=10u l=0.13u ng=2  ; 23 mV at tt and 73 mV at ss_hot, on iref alone
+xcut reference pd iref vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; gate at vss while awake, so no supply ripple reaches the diode through it
 xdiode reference reference vss vss sg13_lv_nmos w=10u l=0.5u ng=2  ; 100 uA at 10 uA/um, 5 um fingers
 * Every mirror hangs its gate on nb behind this filter. Without it the diode's
 * own noise reaches each input sink multiplied by the mirror ratio.
