@@ -18,9 +18,12 @@ Every leaf of the receiver is drawn in Magic from the PDK's device generators an
 | iref | input | 100 uA into the pin | reference current for every mirror |
 | clk | input | 0 to vdd, 100 MHz, high for at least 5 ns | trim clock. The comparator is strobed from it only during the trim, and decides within the high phase |
 | rst_n | input | 0 to vdd, asynchronous | asserted low. Its release is synchronised to clk inside the FSM and starts the trim, which needs the input dark |
+| pd | input | 0 to vdd, asynchronous | high: powered down. Every current stops, the trim setting and the loop's integrator are kept, and in is clamped near vss so that light still has a path |
 | done | output | 0 to vdd | asserted once the trim code is held |
 
-The pins of the afe macro lie on metal at its edge: in, b0 to b5 and half on Metal5 at the top edge, outp, outn, iref, sense, swap, strobe and decision on Metal4 at the bottom edge, vdd on a TopMetal2 rail along the top edge and vss on one along the bottom edge. build/layout/afe.lef is its abstract.
+The FSM drives the afe macro's fast pin, which sets the average-photocurrent loop's speed. The afe macro's pd and fast pins are on Metal4 at the bottom edge, beside the loop.
+
+The pins of the afe macro lie on metal at its edge: in, b0 to b5 and half on Metal5 at the top edge, outp, outn, iref, sense, swap, strobe, decision, pd and fast on Metal4 at the bottom edge, vdd on a TopMetal2 rail along the top edge and vss on one along the bottom edge. build/layout/afe.lef is its abstract.
 
 The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (@FACT:levels_run@).
 
@@ -33,7 +36,7 @@ The levels of in and of the outputs are from the levels bench, 300 ns after a 10
 | Reference current | 100 uA into iref, which may follow the supply ramp |
 | Trim clock | 100 MHz, rising edges clock the FSM. The high phase must last at least 5 ns, because each comparator decision must end within it (decision on q for 1 mV either side of the trip point: @RANGE:comparator_decision@ ns at tt and ff_cold, @RANGE:comparator_decision_low_supply@ ns at 1.14 V; for 0.25 mV: @RANGE:comparator_decision_quarter_low_supply@ ns at 1.14 V) |
 | Photodiode | 250 fF. The benches drive it with 8 ps edges |
-| Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, and 400 uA pp without a bit error (row overload). The model gives 10 and 100 uA pp |
+| Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, 10 uA pp and 600 uA pp without a bit error (rows low_amplitude and overload). The model gives 10 and 100 uA pp |
 | Load | the limiting amplifier's PMOS input pair, about 100 fF on each output |
 
 The figures are held at the following corners. Mismatch rows take 8 fixed-seed samples at each corner (20 for the comparator).
@@ -44,7 +47,37 @@ The figures are held at the following corners. Mismatch rows take 8 fixed-seed s
 
 The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. rst_n clears the FSM at once, but its release passes two flops on clk, so the FSM leaves reset on the third rising edge after it. The FSM then closes the sense gates and searches the six bits from the MSB, with the half unit on the side that raises outp minus outn. It searches a second time with the comparator's inputs crossed, so that the comparator's offset enters with the opposite sign. It keeps the sum of the two codes plus one as a setting in half units, opens the gates, holds the setting and asserts done. At 100 MHz this takes about 276 ns from the release (two cycles of synchroniser and 26 of search, system bench at tt). The comparator's offset cancels, so the residual offset is within half a step (one DAC unit) plus the effect of noise and of the DAC's mismatch.
 
-One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt. The offset that the average photocurrent causes is left to the limiting amplifier's own offset loop.
+One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt.
+
+## Average-photocurrent loop
+
+A loop takes the average photocurrent out of in, so that M1 keeps its 0.35 mA on average at any optical power and the output stays centred. Two NMOS followers sense out1 and out1r, a folded-cascode transconductor integrates their difference on 15 pF, and the integrator drives the gate of the input sink M5 directly. The replica's sink stays on nb, so the loop holds out1 on out1r in the dark too, and the trim removes what the loop leaves.
+
+The loop is fast while rst_n is low, through the trim and for eight clock cycles after done, so that start-up stays within 200 ns and light present after the trim is taken within 80 ns. It is slow while data flow. The currents of the transconductor change with the mode, and they leave over about 1 us when fast falls, so that the loop follows its own change of offset rather than taking a step. Its output then settles within about 2 us, which the benches wait out before they read the trimmed offset or send data.
+
+| Figure | Value | Row |
+|---|---|---|
+| Phase margin over 0 to 1 mA of average light, both modes | @RANGE:loop_phase_margin@ deg | loop_phase_margin |
+| Settling after a step from 1 mA to dark and back, to 5 mV at the output | @RANGE:loop_settling@ us | loop_settling |
+| Closure of the 50 uA pp eye by 72 identical bits | @RANGE:identical_bits@ % | identical_bits |
+| Noise that the loop adds to the input-referred noise | @RANGE:loop_noise@ % | loop_noise |
+| Output mean at 600 uA pp against the dark level | @RANGE:overload_output_mean@ mV | overload_output_mean |
+| Slow corner, 0 to 1 mA of average light | @FACT:loop_slow_khz@ kHz | printed by loop_stability |
+| Fast corner in the dark | @FACT:loop_fast_mhz@ MHz | printed by loop_stability |
+
+The loop re-centres the input and no more, so a one still takes half the peak-to-peak photocurrent from M1: the loop takes the light up to about twice M1's current in peak-to-peak, about 0.7 mA pp. The largest amplitude received with no bit error at each corner is @FACT:largest_amplitude@ (curve below).
+
+## Power-down
+
+pd stops every current path. The bias cuts the reference diode and pulls nb and gb to vss and pb to vdd, M1's gate falls to vss through its bias resistor, and a switch clamps in near vss so that light arriving in power-down is sunk without current from vdd. M5's gate stays on the loop's integrator, which keeps its voltage, and M5 then carries only photocurrent, because M1 is off. The outputs rise to about @FACT:pd_out_mv@ mV, both alike, so the limiting amplifier sees no difference. The reference current into iref must stop with pd, as the benches' source does.
+
+The FSM takes pd through a two-flop synchroniser. While pd is high it holds and strobes nothing. After an ordinary wake it keeps its setting and done, and the loop wakes slow with its integrator as it was. A trim that pd interrupts, or a reset released in power-down, starts again 64 cycles after pd falls, with done low until it ends.
+
+| Figure | Value | Row |
+|---|---|---|
+| Supply current in power-down with 1 mA of light, tt | @VALUE:powerdown_current:tt@ uA | powerdown_current |
+| Wake, pd falling to a dark output within 1 mV of its trimmed level | @RANGE:wake@ ns | wake |
+| Dark offset after the wake, no new trim | @RANGE:function_dark_offset@ mV | function_dark_offset |
 
 ## Results
 
@@ -78,6 +111,10 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 
 @FIGURE:eye_model_100ua@
 
+### Eye against input amplitude
+
+@FIGURE:eye_amplitude@
+
 ### Offset over the mismatch samples
 
 @FIGURE:offsets@
@@ -99,6 +136,8 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 @FIGURE:comparator_layout@
 
 @FIGURE:sense_layout@
+
+@FIGURE:loop_layout@
 
 ## What changed from the published 90 nm design, and why
 
