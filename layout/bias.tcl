@@ -296,11 +296,11 @@ square via3 $gb_land_x $land_y 0.15
 island $gb_land_x $land_y [expr {$cap_y1 + 4.0}]
 
 # SWITCH ROW
-# Below the islands, left to right: the reference switch, the nb and gb pulls
-# and the inverter's NMOS, then the inverter's PMOS and the pb pull in a well of
-# their own. The NMOS rings are joined in Metal1 and reach the diode's ring
-# through a bar between the two pulls. Each drain rises on Metal3 to its net,
-# with a Metal2 jog where the net's own vertical stands elsewhere.
+# Below the islands, left to right: the reference switch in a well of its own,
+# the nb and gb pulls and the inverter's NMOS, then the inverter's PMOS and the
+# pb pull in a shared well. The NMOS rings are joined in Metal1 and reach the
+# diode's ring through a bar between the two pulls. Each drain rises on Metal3
+# to its net, with a Metal2 jog where the net's own vertical stands elsewhere.
 set switch_pitch [expr {$switch_l + $sd_pitch}]
 set switch_half [expr {$switch_pitch / 2.0 + $ring_margin}]
 set cut_half [expr {$cut_nf / 2.0 * ($cut_l + $sd_pitch) + $ring_margin}]
@@ -311,9 +311,9 @@ set gb_off_x [expr {$diode_x + $ring_gap / 2.0 + $switch_half}]
 set invert_n_x [expr {$gb_off_x + 2 * $switch_half + $ring_gap}]
 set invert_p_x [expr {$invert_n_x + 2 * $switch_half + $well_gap}]
 set pb_off_x [expr {$invert_p_x + 2 * $switch_half + $ring_gap}]
-set cut_x [expr {$nb_off_x - $switch_half - $ring_gap - $cut_half}]
+set cut_x [expr {$nb_off_x - $switch_half - $well_gap - $cut_half}]
 
-set cut_t [mos sg13_lv_nmos xcut $cut_x $switch_y $cut_w $cut_l $cut_nf]
+set cut_t [mos sg13_lv_pmos xcut $cut_x $switch_y $cut_w $cut_l $cut_nf]
 foreach {name type x} [list xnb_off sg13_lv_nmos $nb_off_x xgb_off sg13_lv_nmos $gb_off_x \
         xinvert_n sg13_lv_nmos $invert_n_x xinvert_p sg13_lv_pmos $invert_p_x xpb_off sg13_lv_pmos $pb_off_x] {
     set switch_t($name) [mos $type $name $x $switch_y $switch_w $switch_l 1]
@@ -328,7 +328,6 @@ foreach {name type x} [list xnb_off sg13_lv_nmos $nb_off_x xgb_off sg13_lv_nmos 
 proc ring_join {left left_half right right_half y} {
     rect metal1 [expr {$left + $left_half - 0.23}] [expr {$y - 0.5}] [expr {$right - $right_half + 0.23}] [expr {$y + 0.5}]
 }
-ring_join $cut_x $cut_half $nb_off_x $switch_half $switch_y
 ring_join $nb_off_x $switch_half $gb_off_x $switch_half $switch_y
 ring_join $gb_off_x $switch_half $invert_n_x $switch_half $switch_y
 ring_join $invert_p_x $switch_half $pb_off_x $switch_half $switch_y
@@ -349,30 +348,27 @@ foreach name {xnb_off xgb_off xinvert_n xinvert_p} x [list $nb_off_x $gb_off_x $
 }
 rect metal2 [expr {$nb_off_x - 0.2}] [expr {$pd_y - 0.2}] [expr {$invert_p_x + 0.2}] [expr {$pd_y + 0.2}]
 
-# pd_n on Metal3 below the row, from the inverter's drains to the gates of xcut and xpb_off
-set pd_n_y [expr {$switch_y - $cut_w / 2.0 - $ring_reach - 0.5}]
-set pd_n_xs {}
+# pd on Metal2 from xcut's lower gate row, under the nb pull and up to its gate
+set cut_gate_y [expr {$switch_y - $cut_w / 2.0 - 0.22}]
+gate_via $cut_x $cut_gate_y
+rect metal2 [expr {$cut_x - 0.2}] [expr {$cut_gate_y - 0.2}] [expr {$nb_off_x + 0.2}] [expr {$cut_gate_y + 0.2}]
+rect metal2 [expr {$nb_off_x - 0.2}] [expr {$cut_gate_y - 0.2}] [expr {$nb_off_x + 0.2}] $pd_y
+
+# pd_n on Metal3 just under the small rings, from the inverter's drains to the
+# gate of xpb_off
+set pd_n_y [expr {$switch_y - $switch_w / 2.0 - $ring_reach - 1.0}]
 foreach name {xinvert_n xinvert_p} {
     set x [lindex $switch_t($name) 1]
     stack $x $switch_y metal1 metal3
-    lappend pd_n_xs $x
+    rect metal3 [expr {$x - 0.2}] [expr {$pd_n_y - 0.2}] [expr {$x + 0.2}] $switch_y
 }
-set cut_gate_y [expr {$switch_y - $cut_w / 2.0 - 0.22}]
-gate_via $cut_x $cut_gate_y
-square via2 $cut_x $cut_gate_y 0.1
-square metal3 $cut_x $cut_gate_y 0.2
 gate_via $pb_off_x $pd_y
 square via2 $pb_off_x $pd_y 0.1
 square metal3 $pb_off_x $pd_y 0.2
-foreach x [list $cut_x $pb_off_x] y [list $cut_gate_y $pd_y] {
-    rect metal3 [expr {$x - 0.2}] [expr {$pd_n_y - 0.2}] [expr {$x + 0.2}] $y
-}
-foreach x $pd_n_xs {
-    rect metal3 [expr {$x - 0.2}] [expr {$pd_n_y - 0.2}] [expr {$x + 0.2}] $switch_y
-}
-rect metal3 [expr {$cut_x - 0.2}] [expr {$pd_n_y - 0.2}] [expr {$pb_off_x + 0.2}] [expr {$pd_n_y + 0.2}]
+rect metal3 [expr {$pb_off_x - 0.2}] [expr {$pd_n_y - 0.2}] [expr {$pb_off_x + 0.2}] $pd_y
+rect metal3 [expr {[lindex $switch_t(xinvert_n) 1] - 0.2}] [expr {$pd_n_y - 0.2}] [expr {$pb_off_x + 0.2}] [expr {$pd_n_y + 0.2}]
 
-# reference: xcut's sources joined in Metal2, up on Metal3 to the reference route
+# reference: xcut's drains joined in Metal2, up on Metal3 to the reference route
 set jog_reference [expr {$switch_y + 1.55}]
 set reference_x [expr {$filter_x + 0.6}]
 foreach t {0 2} {square via1 [lindex $cut_t $t] $jog_reference 0.1}
@@ -381,10 +377,13 @@ square via2 $reference_x $jog_reference 0.1
 square via2 $reference_x $reference_y 0.1
 rect metal3 [expr {$reference_x - 0.2}] [expr {$jog_reference - 0.2}] [expr {$reference_x + 0.2}] [expr {$reference_y + 0.2}]
 
-# iref on xcut's drain
+# iref on xcut's source
+# The pin is carried 1 um right of the source to where the macro's iref riser
+# lands, which was fixed before the switch needed a well.
 set iref_y [expr {$switch_y - 1.2}]
+set iref_x [expr {$cut_x + 1.0}]
 square via1 [lindex $cut_t 1] $iref_y 0.1
-square metal2 [lindex $cut_t 1] $iref_y 0.2
+rect metal2 [expr {[lindex $cut_t 1] - 0.2}] [expr {$iref_y - 0.2}] [expr {$iref_x + 0.2}] [expr {$iref_y + 0.2}]
 
 # nb straight down from its route to the nb pull's drain
 set x [lindex $switch_t(xnb_off) 1]
@@ -405,18 +404,26 @@ foreach {name net_x jog top} [list xgb_off $gb_x $jog_gb 0 xpb_off $pb_x $jog_pb
     rect metal3 [expr {$net_x - 0.2}] [expr {$jog - 0.2}] [expr {$net_x + 0.2}] $top
 }
 
-# vdd: Metal4 from the PMOS rings' join up to the PMOS strap
+# vdd: Metal4 from the PMOS rings' join up to the PMOS strap, and down to a
+# rail under the row that reaches xcut's ring from the left. The rail stays on
+# Metal3 because the macro's risers cross the row on Metal4.
 set vdd_join_x [expr {$invert_p_x + $switch_half + $ring_gap / 2.0}]
 set vdd_drop_x [expr {[lindex $pmos_t end] - 0.2}]
+set vdd_rail_y [expr {$switch_y - $cut_w / 2.0 - $ring_reach - 0.5}]
+set cut_ring_x [expr {$cut_x - $cut_half + 0.19}]
 stack $vdd_join_x $switch_y metal1 metal4
-rect metal4 [expr {$vdd_join_x - 0.3}] $switch_y [expr {$vdd_join_x + 0.3}] [expr {$vdd_y + 0.3}]
+rect metal4 [expr {$vdd_join_x - 0.3}] [expr {$vdd_rail_y - 0.2}] [expr {$vdd_join_x + 0.3}] [expr {$vdd_y + 0.3}]
+square via3 $vdd_join_x $vdd_rail_y 0.1
+stack $cut_ring_x $switch_y metal1 metal3
+rect metal3 [expr {$cut_ring_x - 0.2}] [expr {$vdd_rail_y - 0.2}] [expr {$cut_ring_x + 0.2}] $switch_y
+rect metal3 [expr {$cut_ring_x - 0.2}] [expr {$vdd_rail_y - 0.2}] [expr {$vdd_join_x + 0.2}] [expr {$vdd_rail_y + 0.2}]
 rect metal4 [expr {$vdd_drop_x - 0.3}] [expr {$vdd_y - 0.3}] [expr {$vdd_join_x + 0.3}] [expr {$vdd_y + 0.3}]
 square via2 $vdd_drop_x $vdd_y 0.1
 square metal3 $vdd_drop_x $vdd_y 0.2
 square via3 $vdd_drop_x $vdd_y 0.1
 
 # PORTS
-port_label iref metal2 [lindex $cut_t 1] $iref_y 1
+port_label iref metal2 $iref_x $iref_y 1
 port_label nb metal2 [expr {($filter_x + $nb_gate_x) / 2.0}] $nb_y 2
 port_label pb metal3 $pb_x [expr {$pmos_y / 2.0}] 3
 port_label gb metal3 $gb_x [expr {$gb_y / 2.0}] 4
