@@ -35,6 +35,8 @@ xdut in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decisio
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 
+.include afe_start.spice
+
 .control
 save v(outp) v(outn) v(vdd)
 ac dec 50 1meg 1g

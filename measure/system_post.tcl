@@ -32,7 +32,12 @@ set low_errors [eye::errors $times $diff $start $ui $bits [dict get $low_eye del
 set dark_from [expr {$data_start - 20e-9}]
 post::done_by $table $dark_from $threshold
 post::slow_by $table $dark_from $threshold
-set wake [trim::return_time $times $diff $trimmed 1e-3 $pd_fall $data_start]
+# A level that has not returned by the data prints no wake_ns, so the row fails
+# as not measured while the bench's other figures are still printed.
+if {[catch {trim::return_time $times $diff $trimmed 1e-3 $pd_fall $data_start} wake]} {
+    puts "wake: $wake"
+    set wake {}
+}
 set dark [waveform::mean $times $diff $dark_from $data_start]
 
 # 50 UA PP AFTER THE WAKE
@@ -43,7 +48,9 @@ set errors [eye::errors $times $diff $start $ui $bits [dict get $eye delay] $dar
 post::say trimmed_level_mv [expr {1e3 * $trimmed}]
 post::say low_bit_errors $low_errors
 post::say low_height_mv [expr {1e3 * [dict get $low_eye height]}]
-post::say wake_ns [expr {1e9 * $wake}]
+if {$wake ne {}} {
+    post::say wake_ns [expr {1e9 * $wake}]
+}
 post::say bit_errors $errors
 post::say dark_offset_mv [expr {1e3 * abs($dark)}]
 post::say system_height_mv [expr {1e3 * [dict get $eye height]}]

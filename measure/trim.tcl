@@ -28,7 +28,8 @@ proc trim::startup {times signals tolerances ramp_end read} {
 
 # Return time after a wake: the last time in [from, to] at which the signal lies
 # outside target +/- tolerance, counted from from. A signal still outside the band
-# over the last ns of the window has not returned, and the whole window is given.
+# over the last ns of the window has not returned, and has no return time: that
+# is an error, since the whole window would read as a time within it.
 proc trim::return_time {times values target tolerance from to} {
     if {$to <= $from + 1e-9} {
         error "the window from $from to $to s is too short"
@@ -36,8 +37,9 @@ proc trim::return_time {times values target tolerance from to} {
     if {$tolerance <= 0} {
         error "the tolerance must be positive"
     }
-    if {abs([waveform::mean $times $values [expr {$to - 1e-9}] $to] - $target) > $tolerance} {
-        return [expr {$to - $from}]
+    set end [waveform::mean $times $values [expr {$to - 1e-9}] $to]
+    if {abs($end - $target) > $tolerance} {
+        error "the signal has not returned within $tolerance of $target by $to s: it ends at $end"
     }
     set last $from
     foreach t $times v $values {

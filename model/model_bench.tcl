@@ -142,7 +142,9 @@ let zt_ohm = mag(v(outp) - v(outn))
 wrdata loop_fast.txt zt_ohm
 
 * LOOP RANGE
-dc iphotodiode 0 2m 20u
+* M5's gate reaches the top of the transconductor's output near 6 mA at tt,
+* so the sweep runs to 8 mA.
+dc iphotodiode 0 8m 50u
 let diff = v(outp) - v(outn)
 wrdata loop_range.txt diff
 

@@ -207,9 +207,9 @@ check "return time: an undershoot counts as much as an overshoot" {
     lassign [settle 20e-9 -10e-3] times values
     near [trim::return_time $times $values 0 1e-3 100e-9 400e-9] [expr {20e-9 * log(10)}] 0.2e-9
 }
-check "return time: a level that never comes back takes the whole window" {
+check "return time: a level that never comes back has no return time" {
     lassign [settle 20e-9 10e-3] times values
-    near [trim::return_time $times $values 3e-3 1e-3 100e-9 400e-9] 300e-9 1e-15
+    fails {trim::return_time $times $values 3e-3 1e-3 100e-9 400e-9} "*not returned*"
 }
 check "return time: an empty window or no tolerance fails" {
     lassign [settle 20e-9 10e-3] times values
