@@ -87,6 +87,9 @@ datasheet: all layout pictures
 	$(SIGNOFF) sim $(CONFIG) booster --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/booster
 	$(SIGNOFF) sim $(CONFIG) eye --corner tt --out build/datasheet/eye
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model
+	$(SIGNOFF) sim $(CONFIG) loop_stability --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/loop_stability
+	$(SIGNOFF) sim $(CONFIG) sleep --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/sleep
+	$(SIGNOFF) sim sweeps/amplitudes.toml eye --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/amplitudes
 	tclsh scripts/curves.tcl -runs build/datasheet -values $(VALUES) -run "$(RUN)" \
 		-version "$(lastword $(shell $(SIGNOFF) --version))" -commit "$$(git describe --always --dirty)"
 	tclsh scripts/datasheet.tcl -values $(VALUES) -run "$(RUN)" -version "$(RUN_VERSION)"

@@ -17,7 +17,8 @@ iphotodiode 0 in pwl(0 0 400n 0 401n 1m 1300n 1m 1301n 0)
 cphotodiode in 0 250f
 
 * BLOCK AND ITS LOAD
-* The photocurrent loop holds sink near nb, and pulls it to vss in power-down.
+* sink stands on nb, where the photocurrent loop holds it in the receiver; here
+* it falls to vss with nb in power-down.
 xdut in out outr vdd 0 nb gb nb pd frontend
 xload out outr load_p load_n vdd 0 nb postamp
 
@@ -34,11 +35,22 @@ meas tran clamped_v find v(in) at=1250n
 
 * WAKE
 * From pd falling until the post-amplifier's dark output stays within 1 mV of
-* its level before power-down
+* its level before power-down. An output that never left the band woke at once;
+* one still outside it at the end has no wake time, and wake_ns is not printed.
 meas tran dark_mv find difference_mv at=280n
 let wake_error_mv = abs(difference_mv - dark_mv)
-meas tran wake_end when wake_error_mv = 1 cross=last
-let wake_ns = (wake_end - 1500n) * 1e9
-print awake_ua power_down_ua clamped_v wake_ns
+meas tran peak_error_mv max wake_error_mv from=1500n to=2500n
+meas tran end_error_mv avg wake_error_mv from=2490n to=2500n
+print awake_ua power_down_ua clamped_v peak_error_mv end_error_mv
+if peak_error_mv < 1
+  let wake_ns = 0
+  print wake_ns
+else
+  if end_error_mv < 1
+    meas tran wake_end when wake_error_mv = 1 cross=last
+    let wake_ns = (wake_end - 1500n) * 1e9
+    print wake_ns
+  end
+end
 .endc
 .end

@@ -288,9 +288,93 @@ foreach name {booster_q booster_f0_ghz booster_gain booster_rin_ohm} {
 }
 lappend manifest [list fact booster_run "[run_name booster]; $core" ""]
 
+# LOOP CORNERS
+# loop_stability simulates the bias, frontend and loop leaves, each extracted.
+set slow {}
+set fast {}
+foreach corner $corners {
+    set log [file join [corner_folder loop_stability $corner] run.log]
+    lappend slow [post::printed $log slow_least_khz] [post::printed $log slow_greatest_khz]
+    lappend fast [post::printed $log fast_dark_mhz]
+}
+lappend manifest [list fact loop_slow_khz "[format %.0f [tcl::mathfunc::min {*}$slow]] to [format %.0f [tcl::mathfunc::max {*}$slow]]" [run_name loop_stability]]
+lappend manifest [list fact loop_fast_mhz "[format %.1f [tcl::mathfunc::min {*}$fast]] to [format %.1f [tcl::mathfunc::max {*}$fast]]" [run_name loop_stability]]
+
+# OUTPUT LEVEL IN POWER-DOWN
+set levels {}
+foreach corner $corners {
+    set log [file join [corner_folder sleep $corner] run.log]
+    lappend levels [post::printed $log pd_outp_mv] [post::printed $log pd_outn_mv]
+}
+lappend manifest [list fact pd_out_mv "[format %.0f [tcl::mathfunc::min {*}$levels]] to [format %.0f [tcl::mathfunc::max {*}$levels]]" [run_name sleep]]
+
+# EYE AGAINST AMPLITUDE
+# The sweep's runs are named corner_amplitude_VALUE, VALUE in SPICE units of A.
+proc amplitude_ua {text} {
+    if {![regexp {^([0-9.]+)([um])$} $text - number unit]} {
+        error "amplitude '$text' is not a number in u or m"
+    }
+    return [expr {$number * ($unit eq "m" ? 1000.0 : 1.0)}]
+}
+set sweep [file join $runs amplitudes spec eye]
+if {![file isdirectory $sweep]} {
+    error "no amplitude sweep in $sweep: make datasheet starts it"
+}
+set sweep_run "signoff sim sweeps/amplitudes.toml eye, [clock format [file mtime $sweep] -format %Y-%m-%d], signoff [dict get $options -version], commit [dict get $options -commit]"
+set lines {}
+set largest {}
+foreach corner $corners colour $colours {
+    set points {}
+    foreach folder [glob -nocomplain -directory $sweep -type d ${corner}_amplitude_*] {
+        set amplitude [amplitude_ua [string range [file tail $folder] [string length ${corner}_amplitude_] end]]
+        set log [file join $folder run.log]
+        lappend points [list $amplitude [post::printed $log height_mv] [post::printed $log bit_errors]]
+    }
+    if {[llength $points] < 3} {
+        error "the amplitude sweep has [llength $points] runs at $corner"
+    }
+    set points [lsort -real -index 0 $points]
+    set clean [file join $plots amplitude_${corner}_clean.dat]
+    set errored [file join $plots amplitude_${corner}_errors.dat]
+    set clean_channel [open $clean w]
+    set errored_channel [open $errored w]
+    set best {}
+    foreach point $points {
+        lassign $point amplitude height errors
+        if {$errors == 0} {
+            puts $clean_channel "$amplitude $height"
+            set best $amplitude
+        } else {
+            puts $errored_channel "$amplitude $height"
+        }
+    }
+    close $clean_channel
+    close $errored_channel
+    lappend largest "[expr {$best eq {} ? {none} : "[format %.0f $best] uA pp"}] at $corner"
+    lappend lines "'$clean' using 1:2 with linespoints pt 7 lw 2 lc rgb '$colour' title [quoted $corner]"
+    if {[file size $errored] > 0} {
+        lappend lines "'$errored' using 1:2 with points pt 6 ps 1.5 lc rgb '$colour' notitle"
+    }
+}
+set footer [footer $sweep_run "Transistors: $core"]
+gnuplot eye_amplitude "$terminal
+set output '[file join $out eye_amplitude.png]'
+set logscale x
+set xrange \[8:1200\]
+set xtics (10, 20, 50, 100, 200, 500, 1000)
+set xlabel 'PRBS7 amplitude (uA pp)'
+set ylabel 'Vertical differential eye (mV)'
+set grid
+set key top left
+set bmargin 6
+$footer
+plot [join $lines ", \\\n    "]"
+lappend manifest [list fact largest_amplitude [join $largest ", "] $sweep_run]
+lappend manifest [list figure eye_amplitude eye_amplitude.png "Vertical eye against the PRBS7 amplitude at each corner, the light's average taken by the loop in its fast window and the trim code at mid scale; filled points had no bit error, open points had errors ($sweep_run; eye bench, $core)."]
+
 # LAYOUTS
 # make pictures draws them from the GDS that make layout has just built.
-foreach block {afe frontend postamp trim_dac buffer bias comparator sense} {
+foreach block {afe frontend postamp trim_dac buffer bias comparator sense loop} {
     set picture [file join $out ${block}_layout.png]
     if {![file readable $picture]} {
         error "$picture is missing: run make pictures"
