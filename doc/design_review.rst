@@ -243,6 +243,86 @@ The design with every leaf drawn (wires between blocks still estimated) was revi
      - The model bench's cell list names afe and the kit cells, and its deck takes afe from the netlist alone.
      - model_bandwidth: 4.1 to 4.8 % at the four corners against the whole macro.
 
+Review of the plan for the modes
+--------------------------------
+
+The plan for power-down and the average-photocurrent loop was read once against the design with the whole macro drawn, and the cases R26 to R30 were worked out before the design. R42 to R49 were found while it was built. Unless a row says otherwise, the figures come from `signoff sim signoff/ponrxtia.toml` runs of the named bench at the four corners on the whole extracted afe macro (capacitance only), the loop benches on the extracted bias, frontend and loop leaves; the README gives the sign-off run itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R26
+     - The loop only re-centres, so a one still takes half the peak-to-peak current from M1, and M1 cuts off on every one above about 0.7 mA pp.
+     - blocker for a 2 mA pp row
+     - The overload row is 600 uA pp, acquired in the loop's fast window with the trim code at mid scale. No 2 mA pp row was made. Above 0.7 mA pp M1 does cut off and out1 clips, but the eye stays open, because the clipped level is still a one: what moves is the output's mean.
+     - Rows overload (0 errors at 600 uA pp at every corner) and overload_output_mean (at most 5 mV, 4.86 mV worst at ff_cold). The datasheet's amplitude sweep (sweeps/amplitudes.toml, eye bench, 10 uA to 1 mA pp at the four corners) had 0 errors at every point; the output mean moved by 8.3 to 13.5 mV at 1 mA pp.
+   * - R27
+     - Power-down left current paths (M1's gate at vdd, M5 on the loop) and an undriven input under light.
+     - major
+     - M1's gate is fed through a PMOS supply switch and falls to vss through its bias resistor; the bias cuts its reference with a PMOS switch and pulls nb and gb to vss and pb to vdd; an NMOS clamp on in (and on the replica's input) takes the photocurrent. M5's gate stays on the integrator: with M1 off, M5 has no path from vdd and carries only photocurrent, and the integrator needs no charge back at the wake (doc/notes/power-down.md). Planted fault tests/faults/supply_switch_diode.patch leaves M1's supply switch conducting.
+     - Row powerdown_current (at most 10 uA at tt, from a transient with 1 mA of light): 2.62 uA at tt, 1.62 to 3.44 uA over the corners. Row wake (at most 500 ns): 127 to 251 ns. frontend.toml rows power_down_current, power_down_clamp and power_down_wake; the fault is caught there at 154 to 333 uA.
+   * - R28
+     - The FSM would trim a front end that is off or still settling.
+     - major
+     - pd passes a two-flop synchroniser; the FSM holds with no strobes while pd is high; a trim that pd interrupts, or a reset released in power-down, restarts 64 cycles after the wake with done low until it ends (doc/notes/fsm-power-down.md).
+     - Logic bench group 2 (tb/power_case.sv): pd in every state, in the reset synchroniser, with reset, with the clock stopped and in ordinary wakes, each case checking the cycle counts and the new trim's code. With WAKE_CYCLES at 4 in a copy of the RTL, 36 cases failed. The system bench sleeps 100 ns under 1 mA of light after the trim and receives 50 uA pp without a new trim: 0 errors and at most 1.87 mV of dark offset.
+   * - R29
+     - A slow corner of at most 100 kHz cannot settle in 10 us, and the corner moves with M5's current and the process.
+     - major
+     - The slow corner sits in the window that both rows allow: a folded-cascode transconductor with 2 uA currents on 15 pF, fast currents of 150 uA switched in behind a 1 us ramp (doc/notes/loop-fast-mode.md, three cuts). The loop block's row bands the slow transconductance at 10 to 70 uS.
+     - loop_stability: slow corner 192 to 1228 kHz over 0 to 1 mA of light and the corners, fast corner 6.1 to 16.8 MHz dark, least phase margin 68.5 deg (ff_cold). Rows loop_settling (at most 10 us): 1.30 to 3.92 us; loop_ringing: under 0.001 mV; identical_bits (at most 10 %): 0 to 0.35 %.
+   * - R30
+     - The light rows would cost many times the sign-off budget.
+     - major
+     - Light is acquired in the loop's fast window and each light row reads under 1 us of data; the 10 us settling runs on the bias, frontend and loop alone with DC light steps; the long slow-mode records (settling, 72 identical bits) run on the model.
+     - CPU seconds of each new bench at tt, one run pinned to one core (`signoff sim signoff/ponrxtia.toml BENCH --corner tt`): eye (50 uA and 600 uA pp) 61 s for the two runs (44 s a run before the modes), identical_bits 25 s, system 255 s (116 s before the modes), loop_settle 24 s, loop_stability 9.4 s, sleep 8.8 s. The whole .ci/run's user time is in the README.
+   * - R42
+     - In the macro the frontend's nb tap joined replica_in, so the replica's input sat on nb.
+     - major
+     - The tap moved 1 um along nb's track (doc/notes/afe-macro-nb-tap-replica-in.md).
+     - signoff/afe.toml: LVS match and zero DRC errors.
+   * - R43
+     - The bias's NMOS reference switch ran out of overdrive at ss_cold and carried supply ripple onto nb.
+     - major
+     - The switch is a PMOS with its gate on pd, in its own well (cells/bias.spice, layout/bias.tcl).
+     - signoff/bias.toml: SIGNOFF PASS. Supply rejection from -13.7 to -17.0 dB at ss_cold (R44).
+   * - R44
+     - With M5's gate on the loop's integrator, nb's ripple (40 mV per volt at 26 MHz, from the gate-drain capacitance of the post-amplifier's tail and the buffer's sinks) reaches the replica's M5 alone: supply rejection -17.0 dB at ss_cold against -20.
+     - major, open
+     - Four attempts (doc/notes/supply-rejection-modes.md). Returning the integrator to nb met the row (-21.4 dB) but left the wake unreturned at every corner and the 600 uA pp output mean at 6.4 mV, so it was not kept. The row stands on signoff/pending with its best figure.
+     - Row supply_rejection: -17.0 dB at ss_cold, -18.0 at tt, -18.6 at ss_hot, -17.5 at ff_cold.
+   * - R45
+     - The loop's first cut moved its held offset by 1.9 to 4.3 mV when its tail current switched, and its second cut's hold switch added 24 to 39 % to the noise.
+     - major
+     - Third cut: every current of the transconductor switches together behind a ramp, and 15 pF sits on M5's gate with no switch in series (doc/notes/loop-fast-mode.md).
+     - Row loop_noise (at most 5 %): at most 1.07 % (ff_cold). Row loop_hold (at most 10 mV): at most 4.67 mV (ss_hot). Planted fault tests/faults/loop_sense_swapped.patch: 127 mV against 2.9 mV clean.
+   * - R46
+     - The wake figure of a level that never came back was the whole 500 ns window, which the 500 ns row passed.
+     - major
+     - trim::return_time fails for a signal still outside the band at the window's end, and system_post then prints no wake_ns, so the row fails as not measured. The frontend's power_down bench prints no wake_ns for an output still outside the band at its end.
+     - tests/measure/trim.test.tcl: "a level that never comes back has no return time". In the run of R44's fourth attempt the row failed as not measured at all four corners.
+   * - R47
+     - The supply bench had no start states, so its operating point failed at ss_cold on the extracted macro and the row read as not measured.
+     - minor
+     - benches/supply.sp includes benches/afe_start.spice like ac and noise.
+     - supply bench at the four corners: operating point found directly.
+   * - R48
+     - The model's loop-range sweep ended at 2 mA, inside the third cut's range, so the model bench failed.
+     - minor
+     - The sweep runs to 8 mA (model/model_bench.tcl).
+     - model bench at tt: loop_range_ua 3144, model_bandwidth 4.6 %.
+   * - R49
+     - The plan asks the loop to run fast for a set time after every wake; the built FSM keeps it slow through an ordinary sleep.
+     - minor, deliberate
+     - A change of speed moves the loop's output for about 1 us while the fast currents ramp away, which the 500 ns wake row cannot absorb, while a wake in slow mode returns within 127 to 251 ns. The loop does run fast after a wake that restarts the trim (doc/notes/fsm-power-down.md).
+     - Row wake on the system bench; logic bench group 2 checks fast after each kind of wake.
+
 Margins
 -------
 

@@ -323,12 +323,13 @@ if {![file isdirectory $sweep]} {
 set sweep_run "signoff sim sweeps/amplitudes.toml eye, [clock format [file mtime $sweep] -format %Y-%m-%d], signoff [dict get $options -version], commit [dict get $options -commit]"
 set lines {}
 set largest {}
+set shifts {}
 foreach corner $corners colour $colours {
     set points {}
     foreach folder [glob -nocomplain -directory $sweep -type d ${corner}_amplitude_*] {
         set amplitude [amplitude_ua [string range [file tail $folder] [string length ${corner}_amplitude_] end]]
         set log [file join $folder run.log]
-        lappend points [list $amplitude [post::printed $log height_mv] [post::printed $log bit_errors]]
+        lappend points [list $amplitude [post::printed $log height_mv] [post::printed $log bit_errors] [post::printed $log mean_shift_mv]]
     }
     if {[llength $points] < 3} {
         error "the amplitude sweep has [llength $points] runs at $corner"
@@ -350,7 +351,15 @@ foreach corner $corners colour $colours {
     }
     close $clean_channel
     close $errored_channel
-    lappend largest "[expr {$best eq {} ? {none} : "[format %.0f $best] uA pp"}] at $corner"
+    set last [lindex $points end 0]
+    lappend shifts [lindex $points end 3]
+    if {$best eq {}} {
+        lappend largest "none at $corner"
+    } elseif {$best == $last} {
+        lappend largest "[format %.0f $best] uA pp or more (the sweep's end) at $corner"
+    } else {
+        lappend largest "[format %.0f $best] uA pp at $corner"
+    }
     lappend lines "'$clean' using 1:2 with linespoints pt 7 lw 2 lc rgb '$colour' title [quoted $corner]"
     if {[file size $errored] > 0} {
         lappend lines "'$errored' using 1:2 with points pt 6 ps 1.5 lc rgb '$colour' notitle"
@@ -370,6 +379,7 @@ set bmargin 6
 $footer
 plot [join $lines ", \\\n    "]"
 lappend manifest [list fact largest_amplitude [join $largest ", "] $sweep_run]
+lappend manifest [list fact largest_amplitude_mean_shift_mv "[results::number [tcl::mathfunc::min {*}$shifts]] to [results::number [tcl::mathfunc::max {*}$shifts]]" $sweep_run]
 lappend manifest [list figure eye_amplitude eye_amplitude.png "Vertical eye against the PRBS7 amplitude at each corner, the light's average taken by the loop in its fast window and the trim code at mid scale; filled points had no bit error, open points had errors ($sweep_run; eye bench, $core)."]
 
 # LAYOUTS

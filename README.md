@@ -1,6 +1,6 @@
 # ponrxtia
 
-ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It takes a 250 fF photodiode and drives the chip's limiting amplifier differentially with at least 50 dBohm of transimpedance. The input is an active-feedforward common-gate stage (a regulated cascode whose booster gives inductive peaking against the photodiode), with a matched replica as the pseudo-differential reference. A resistively loaded post-amplifier with a 6-bit current-steering trim DAC at its loads drives source followers. At start-up a SystemVerilog successive-approximation FSM nulls the output offset through the DAC, reading a StrongARM comparator on the outputs. It searches twice, the second time with the comparator's inputs crossed by the sense gates, and keeps the sum of the two codes in half units, so the comparator's own offset cancels. Every leaf is drawn in Magic from the kit's device generators and standard cells: the two common-gate stages with the replica's 250 fF and its low-pass (frontend), the post-amplifier, the trim DAC, the followers, the bias, the comparator and the sense gates. The analog front end (afe) is drawn whole as one macro of 214.5 um by 171.2 um, which places those leaves and the kit's bit and gate drivers and draws the wires between them, with its pins at the edge and a LEF abstract.
+ponrxtia is a 5 Gb/s optical receiver front end on IHP SG13G2 for the receive path of a passive-optical-network transceiver. It takes a 250 fF photodiode and drives the chip's limiting amplifier differentially with at least 50 dBohm of transimpedance. The input is an active-feedforward common-gate stage (a regulated cascode whose booster gives inductive peaking against the photodiode), with a matched replica as the pseudo-differential reference. A resistively loaded post-amplifier with a 6-bit current-steering trim DAC at its loads drives source followers. At start-up a SystemVerilog successive-approximation FSM nulls the output offset through the DAC, reading a StrongARM comparator on the outputs. It searches twice, the second time with the comparator's inputs crossed by the sense gates, and keeps the sum of the two codes in half units, so the comparator's own offset cancels. For an optical network unit it has two modes more: a pin pd powers it down to a few microamperes with light present and keeps the trim for the wake, and an average-photocurrent loop holds the signal stage's output on the replica's by steering the input sink M5, fast through start-up and the trim and slow while data flow, so that the output stays centred to 600 uA pp. Every leaf is drawn in Magic from the kit's device generators and standard cells: the two common-gate stages with the replica's 250 fF and its low-pass (frontend), the post-amplifier, the trim DAC, the followers, the bias, the comparator, the sense gates and the loop. The analog front end (afe) is drawn whole as one macro of 255.0 um by 286.8 um, which places those leaves and the kit's bit and gate drivers and draws the wires between them, with its pins at the edge and a LEF abstract.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operating conditions, the results of the last sign-off run, the main curves, the layouts, and what changed from the published 90 nm design. A real-number SystemVerilog model of the receiver (model/) is fitted at every corner from that corner's transistor runs and gives the eyes at 10 and 100 uA.
 
@@ -16,8 +16,11 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operatin
                                                  ▲                  comparator ◄── strobe
   iref ──► bias (nb, pb, gb)                     │ code, half            │ decision
                                           ┌──────┴─────┐                 │
-                           clk, rst_n ──► │  sar_fsm   │◄────────────────┘
+                       clk, rst_n, pd ──► │  sar_fsm   │◄────────────────┘
                                           └────────────┘ ── strobe_en ──► lgcp(clk)
+                                                 │ fast
+  out1, out1r ──► loop (followers, transconductor, 15 pF) ──► sink: gate of the input sink M5
+  pd ──► bias, frontend (M1's gate to vss, in clamped), sar_fsm (holds)
 ```
 
 ## Results
@@ -112,13 +115,14 @@ The receiver (cells/receiver.spice) has these ports.
 | iref | input | 100 uA reference current into the pin |
 | clk | input | 100 MHz trim clock, high for at least 5 ns, in which each comparator decision must end |
 | rst_n | input | asynchronous, asserted low; its release is synchronised to clk inside the FSM and starts the offset trim, with the input dark |
+| pd | input | high: powered down. Every current path stops, in is clamped near vss so that light has a path, and the outputs rise together; the FSM holds its setting and done, and after the wake the receiver needs no new trim. iref's current must stop with pd. |
 | done | output | asserted once the trim code is held |
 
 The output common mode is 0.26 to 0.46 V over the corners (row output_common_mode), so the limiting amplifier must have a PMOS input pair. An NMOS pair would be cut off. The benches load each output with such a pair of about 100 fF (benches/la_input.spice). During the trim, with the code at 0, one output falls to about 0.22 V at ss_cold, which only the comparator sees. The comparator resolves over 0.25 to 0.45 V at 1.14 V and 0.25 to 0.5 V at 1.2 and 1.26 V.
 
 ## Use
 
-Two commands do all set-up on a fresh machine of this project's kind. The main job powers the receiver up, trims its offset through the FSM and receives 50 uA pp PRBS7 at 5 Gb/s at the typical corner, printing the eye height and the bit errors:
+Two commands do all set-up on a fresh machine of this project's kind. The main job powers the receiver up, trims its offset through the FSM, receives 10 uA pp PRBS7 at 5 Gb/s, sleeps 100 ns under 1 mA of light, wakes without a new trim and receives 50 uA pp, at the typical corner, printing the eye heights, the bit errors, the wake time and the dark offset:
 
     bash scripts/setup.sh && make system
 
@@ -138,8 +142,8 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` is i
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: frontend (signal and replica input stages), bias, postamp, trim_dac, buffer, comparator, sense (the sense gates and hold capacitors), and the hierarchy afe and receiver |
-| layout/ | one Magic Tcl script a drawn block (frontend, postamp, trim_dac, buffer, bias, comparator, sense) and afe.tcl, which places them as one macro with its LEF abstract, run by `make layout` into build/layout |
+| cells/ | one SPICE subcircuit a block: frontend (signal and replica input stages), bias, postamp, trim_dac, buffer, comparator, sense (the sense gates and hold capacitors), loop (the average-photocurrent loop), and the hierarchy afe and receiver |
+| layout/ | one Magic Tcl script a drawn block (frontend, postamp, trim_dac, buffer, bias, comparator, sense, loop) and afe.tcl, which places them as one macro with its LEF abstract, run by `make layout` into build/layout |
 | rtl/ | sar_fsm.sv, run inside ngspice through d_cosim |
 | model/ | the real-number model of the receiver, its testbench, and the model bench that fits it |
 | tb/ | the FSM's SystemVerilog benches: the self-checking bench around the model and the reset test |
@@ -147,6 +151,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` is i
 | benches/ | ngspice decks, one a figure group, and the bench models of the photodiode source and the limiting amplifier's input pair |
 | measure/ | Tcl measurement code for the eye, bit decisions, start-up and offsets, the model's fit, the logic bench's and the flow's reports, and the datasheet's readings |
 | signoff/ | the receiver's configuration, the locked limits, one configuration a drawn block, and the pending list |
+| sweeps/ | the configuration of the datasheet's amplitude sweep, run by `make datasheet` outside CI |
 | crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
 | scripts/ | set-up, the FSM build, the PRBS7 source, the logic and flow benches, the layout pictures (`make pictures`) and the datasheet's generator and plots (`make datasheet`) |
 | tests/ | the measurement code's tests, and tests/faults with the planted faults |

@@ -4,7 +4,7 @@ A pin pd (high: powered down) stops every current path in the frontend and the b
 
 ## Design
 
-In the bias, an inverter of two transistors makes pd_n. The reference current reaches the diode through an NMOS switch (xcut, gate pd_n) that stands between the iref pin and the diode, so its drop lands on the pin and never between the diode and its mirrors. With pd high the switch is off, iref rises to vdd through the reference's source resistance and carries no current. Small pulls then hold nb and gb at vss and pb at vdd, which turns off every mirror in the receiver.
+In the bias, an inverter of two transistors makes pd_n. The reference current reaches the diode through a PMOS switch (xcut, gate pd) that stands between the iref pin and the diode, so its drop lands on the pin and never between the diode and its mirrors. The first cut used an NMOS with its gate on pd_n: at ss_cold it ran out of overdrive and carried supply ripple onto nb, and the supply rejection fell to -13.7 dB on the extracted macro (doc/notes/supply-rejection-modes.md). With pd high the switch is off, iref rises to vdd through the reference's source resistance and carries no current. Small pulls then hold nb and gb at vss and pb at vdd, which turns off every mirror in the receiver.
 
 In the frontend:
 
