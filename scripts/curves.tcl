@@ -184,7 +184,7 @@ foreach current {10 100} {
     set window [curves::last_period $times 200e-12]
     set eye [curves::phase $times $values 200e-12 [dict get $window start] [dict get $window count]]
     set traces [curves::fold $times $values 200e-12 [dict get $window start] [dict get $window count] [dict get $eye phase]]
-    set printed [file join $model run.log]
+    set printed [file join $model command.log]
     if {![catch {post::printed $printed eye_${current}ua_mv} height]} {
         set said "eye height [format %.2f $height] mV from the model bench"
     } else {
@@ -299,6 +299,12 @@ foreach corner $corners {
 }
 lappend manifest [list fact loop_slow_khz "[format %.0f [tcl::mathfunc::min {*}$slow]] to [format %.0f [tcl::mathfunc::max {*}$slow]]" [run_name loop_stability]]
 lappend manifest [list fact loop_fast_mhz "[format %.1f [tcl::mathfunc::min {*}$fast]] to [format %.1f [tcl::mathfunc::max {*}$fast]]" [run_name loop_stability]]
+
+# LOOP RANGE
+# The model bench's DC sweep of light at tt, loop fast, read where the output has
+# moved 5 mV from the dark.
+set log [file join $runs model spec model tt command.log]
+lappend manifest [list fact loop_range_ma [format %.1f [expr {[post::printed $log loop_range_ua] / 1e3}]] [run_name model]]
 
 # OUTPUT LEVEL IN POWER-DOWN
 set levels {}
