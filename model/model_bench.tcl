@@ -61,6 +61,12 @@ vpd pd_pin 0 dc 0 pwl(0 0 1u 0)
 vfast fast_pin 0 0
 vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
+
+* The loop's integrator makes the operating point ill-conditioned: at ss_cold and
+* ff_cold the solve with every DAC bit high fails unless M5's gate starts near
+* its level and the first Newton solve has more than 100 iterations.
+.nodeset v(xdut.sink)=0.45
+.options itl1=500
 }
 set includes {.include @HEADER@
 .include @NETLIST@
@@ -120,9 +126,11 @@ wrdata sense.txt sense_gain
 .end
 }]"]
 
-# The loop's corners from 1 kHz with pd low and fast low then high, its range
-# from a sweep of dark to 2 mA, and the wake from a transient with pd high from
-# 200 to 300 ns and the loop fast, as the FSM holds it after a wake
+# The loop's corners from 1 kHz with pd low and fast low then high; its range,
+# loop fast, from a sweep of dark to 8 mA; and the wake, loop slow as after an
+# ordinary wake, from a transient with pd high from 200 to 300 ns, read for 3 us
+# after it so that the loop's slow return is complete where the fit reads the
+# final level.
 set loop_deck [string map [list @HEADER@ [setting SIGNOFF_HEADER] @NETLIST@ [setting SIGNOFF_NETLIST] \
     @ROOT@ $root @VDD@ $vdd] "ponrxtia model: loop and wake runs for the real-number model
 $includes$surroundings
@@ -142,15 +150,18 @@ let zt_ohm = mag(v(outp) - v(outn))
 wrdata loop_fast.txt zt_ohm
 
 * LOOP RANGE
-* M5's gate reaches the top of the transconductor's output near 6 mA at tt,
-* so the sweep runs to 8 mA.
+* The output leaves the 5 mV band near 3 mA at tt, so the sweep runs to 8 mA.
 dc iphotodiode 0 8m 50u
 let diff = v(outp) - v(outn)
 wrdata loop_range.txt diff
 
 * WAKE
+alter vfast dc = 0
 alter @vpd[pwl] = [ 0 0 200n 0 200.1n @VDD@ 300n @VDD@ 300.1n 0 ]
-tran 0.5n 1.3u 0 1n
+tran 0.1n 3.3u 0 1n
+* At some corners the front end returns within a few ns, so the record is
+* interpolated on to a 0.1 ns grid for the fit to find its samples there.
+linearize v(outp) v(outn)
 let diff = v(outp) - v(outn)
 wrdata wake.txt diff
 .endc
