@@ -313,10 +313,10 @@ The plan for power-down and the average-photocurrent loop was read once against 
      - benches/supply.sp includes benches/afe_start.spice like ac and noise.
      - supply bench at the four corners: operating point found directly.
    * - R48
-     - The model's loop-range sweep ended at 2 mA, inside the third cut's range, so the model bench failed.
-     - minor
-     - The sweep runs to 8 mA (model/model_bench.tcl).
-     - model bench at tt: loop_range_ua 3144, model_bandwidth 4.6 %.
+     - The model bench failed: its loop-range sweep ended at 2 mA, inside the third cut's range; at ss_cold and ff_cold the operating point with every DAC bit high did not converge once the loop's integrator held M5's gate; and its wake record, 1 us with the loop fast, was too short for the fit at ss_hot.
+     - major
+     - The sweep runs to 8 mA; the model's deck starts M5's gate at 0.45 V and allows 500 iterations; the wake is read with the loop slow, as after an ordinary wake, for 3 us on a 0.1 ns grid (model/model_bench.tcl).
+     - model bench at the four corners: model_bandwidth 3.9 to 5.2 %, model_pair_q 0.80 to 0.81, loop_range_ua 1242 to 6829 (loop fast), wake_tau_ns 0.28 to 8.7.
    * - R49
      - The plan asks the loop to run fast for a set time after every wake; the built FSM keeps it slow through an ordinary sleep.
      - minor, deliberate

@@ -64,7 +64,7 @@ The loop is fast while rst_n is low, through the trim and for eight clock cycles
 | Output mean at 600 uA pp against the dark level | @RANGE:overload_output_mean@ mV | overload_output_mean |
 | Slow corner, 0 to 1 mA of average light | @FACT:loop_slow_khz@ kHz | printed by loop_stability |
 | Fast corner in the dark | @FACT:loop_fast_mhz@ MHz | printed by loop_stability |
-| Average light that the loop takes with the output within 5 mV of dark, tt | @FACT:loop_range_ma@ mA | printed by the model bench |
+| Average light that the loop takes, fast, with the output within 5 mV of dark, tt | @FACT:loop_range_ma@ mA | printed by the model bench |
 
 The loop re-centres the input and no more, so a one still takes half the peak-to-peak photocurrent from M1, and above about twice M1's current in peak-to-peak (about 0.7 mA pp) M1 cuts off on the ones and out1 clips. The eye stays open, because a clipped one is still a one, but the output's mean moves away from the dark level: the row overload_output_mean holds it within 5 mV at 600 uA pp, and at the sweep's largest amplitude it moved by @FACT:largest_amplitude_mean_shift_mv@ mV over the corners. The largest amplitude received with no bit error is @FACT:largest_amplitude@ (curve below).
 
