@@ -3,7 +3,7 @@
 * stops while pd is high, as the chip's reference does. Every figure is read
 * after the ramp.
 .param ramp_end=100n clock_start=385n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
-+ trim_stop=4.1u trim_step=5n pd_rise=1 pd_fall=2 clock_stop=792n clock_restart=1 clock_stop2=2
++ trim_stop=4.1u trim_step=20n pd_rise=1 pd_fall=2 clock_stop=792n clock_restart=1 clock_stop2=2
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u {pd_rise} 100u {pd_rise+1n} 0 {pd_fall} 0 {pd_fall+1n} 100u)
@@ -27,13 +27,18 @@ rpd pd_source pd 200
 * and a deck may run it again from clock_restart to clock_stop2: the FSM holds
 * its setting without it, and the loop needs about 3 us to settle after the
 * change of speed, which would cost the transient 300 cycles of clock edges.
+* Two pulse trains of a set number of pulses, in series, make the clock, so no
+* edge source stays behind while it is stopped: each edge is a breakpoint that
+* restarts the step small, and a source gated off still cost a stopped clock
+* about 2.6 time points a ns. The second train starts on the first's grid.
 * benches/trim_control.spice runs to trim_stop with steps of at most trim_step.
 * The limit binds only while nothing moves (after the ramp, between clock edges
 * and after the clock stops).
-vclock clock_raw 0 pulse(0 {vdd} {clock_start} 50p 50p 4.95n 10n)
-vclock_run clock_run 0 pwl(0 1 {clock_stop} 1 {clock_stop+1n} 0 {clock_restart} 0 {clock_restart+1n} 1
-+ {clock_stop2} 1 {clock_stop2+1n} 0)
-bclock clock_source 0 v = v(clock_raw) * v(clock_run)
+.param clock_pulses={floor((clock_stop - clock_start) / 10n) + 1}
+.param clock_again={clock_start + ceil((clock_restart - clock_start) / 10n) * 10n}
+.param clock_again_pulses={floor((clock_stop2 - clock_again) / 10n) + 1}
+vclock clock_first 0 pulse(0 {vdd} {clock_start} 50p 50p 4.95n 10n {clock_pulses})
+vclock_again clock_source clock_first pulse(0 {vdd} {clock_again} 50p 50p 4.95n 10n {clock_again_pulses})
 rclock clock_source clock_in 200
 xclock clk clock_in vdd 0 sg13g2_buf_2
 vreset reset_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {reset_release} 0 {reset_release+100p} {vdd} {rearm} {vdd} {rearm+100p} 0
@@ -49,6 +54,12 @@ vlimiter limiter_supply 0 {vdd}
 xlimiter outp outn limiter_supply 0 la_input
 
 xdut in outp outn vdd 0 iref clk rst_n pd done receiver
+
+* TOLERANCE
+* 3e-4 rather than the project's 1e-4: the same trim codes and offsets to
+* 0.1 uV at tt in a quarter less time (doc/notes/signoff-cpu-cost.md). 1e-3 has
+* stopped runs on timestep too small.
+.options reltol=3e-4
 
 * START STATES
 * The run starts with the supply at 0 V, where the SR latch, the comparator's
