@@ -322,6 +322,11 @@ The plan for power-down and the average-photocurrent loop was read once against 
      - minor, deliberate
      - A change of speed moves the loop's output for about 1 us while the fast currents ramp away, which the 500 ns wake row cannot absorb, while a wake in slow mode returns within 127 to 251 ns. The loop does run fast after a wake that restarts the trim (doc/notes/fsm-power-down.md).
      - Row wake on the system bench; logic bench group 2 checks fast after each kind of wake.
+   * - R50
+     - Start-up at ss_cold: the loop slews M5's gate from vss after the supply ramp, and the booster's AC couplings ring for about 200 ns after in steps down, so the output still drifts when reset is released.
+     - major, open
+     - Four attempts (doc/notes/startup-with-the-loop.md): the integrator returned to nb, the fast currents doubled with and without wider switches, and M5 split between nb and the loop. None settled the output within 200 ns at ss_cold, and doubling the fast currents raised the trimmed offset to 4.3 mV at ss_hot. The row stands on signoff/pending; the integrator must start at M5's working gate voltage.
+     - Row startup: 7 of 8 samples at ss_cold read the whole 300 ns window, the eighth 209 ns; 165 to 181 ns at ss_hot, 145 to 151 ns at tt, 105 to 114 ns at ff_cold (trim bench, extracted macro, four corners, eight samples).
 
 Margins
 -------
