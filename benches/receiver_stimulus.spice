@@ -56,10 +56,11 @@ xlimiter outp outn limiter_supply 0 la_input
 xdut in outp outn vdd 0 iref clk rst_n pd done receiver
 
 * TOLERANCE
-* 3e-4 rather than the project's 1e-4: the same trim codes and offsets to
-* 0.1 uV at tt in a quarter less time (doc/notes/signoff-cpu-cost.md). 1e-3 has
-* stopped runs on timestep too small.
-.options reltol=3e-4
+* The project's reltol of 1e-4 (doc/notes/trim-tolerance-timestep.md): 3e-4
+* stopped the trim at ff_cold sample 8 on timestep too small at a clock edge,
+* and 1e-3 a crossing before it. ngspice cuts trtol from 7 to 1 for the FSM's
+* d_cosim; xtrtol=7 would save a third of a trim run, but it moved the start-up
+* reading at ss_hot by up to 38 ns, so trtol stays at 1.
 
 * START STATES
 * The run starts with the supply at 0 V, where the SR latch, the comparator's

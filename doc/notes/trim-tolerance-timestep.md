@@ -26,3 +26,21 @@ At ss_hot the comparator's slowest decisions come close to the end of the strobe
 | ngspice user time (s) | 89.7 | 159.2 |
 
 The kept setting and the offsets agree within 10 nV. The coarse limit reads the decisions up to 58 ps early, and the latest of them ends about 0.8 ns before the clock falls. The 0.5 ns limit stays. Start-up moves by 0.3 ns, which is within the step.
+
+## 3e-4 and trtol, with the modes
+
+With the loop and power-down in the receiver, the trim, trim_dc and system benches ran at 3e-4 for a quarter less time. In the .ci/run of commit 28d7a2f, and in the CI run before it, the trim at ff_cold sample 8 stopped with "Timestep too small" at 555 ns, on a rising clock edge in the middle of the search. That run's deck was repeated with ngspice alone, to 650 ns where only the failure was asked about:
+
+| Deck | Result | ngspice user time (s), to 4.1 us |
+|---|---|---|
+| reltol 3e-4, 20 ns step limit (as in CI) | timestep too small at 555 ns | |
+| reltol 3e-4, 5 ns step limit | timestep too small at 555 ns | |
+| reltol 3e-4, itl4 20, to 650 ns | timestep too small at 555 ns | |
+| reltol 3e-4, itl4 50, to 650 ns | timestep too small at 555 ns | |
+| reltol 1e-4 | code 37, 1.72866 mV after trim, start-up 111.56 ns | 119 |
+| reltol 1e-4, xtrtol 7 | code 37, 1.72866 mV, start-up 116.92 ns | 73 |
+| reltol 3e-4, xtrtol 7 | code 37, 1.72866 mV, start-up 117.55 ns | 53 |
+
+ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device (here the FSM's d_cosim and its bridges), and `set xtrtol=7` keeps the 7 of every other bench. Over the other 31 samples at reltol 1e-4 with xtrtol 7, against the CI run at 3e-4, every straight, crossed and kept code was the same and every offset after trim agreed within 1 uV, at 71 to 111 s a run. The start-up reading did not hold: at ss_hot it moved from 167.8 to 205.7 ns (sample 4) and from 164.9 to 199.6 ns (sample 3), and at ss_cold three samples went from 300 to near 210 ns. For ss_hot sample 4 alone, to 450 ns with trtol 1, start-up read 167.8 ns at 3e-4, 171.3 ns at 1e-4 and 178.0 ns at 2e-5: the output crosses the edge of its 0.5 mV band at about 0.14 mV a ns, so a few tenths of a millivolt of integration error move the reading by tens of nanoseconds, and trtol 7 leaves more.
+
+The three benches are back at the project's 1e-4 with trtol 1.
