@@ -3,7 +3,7 @@
 * stops while pd is high, as the chip's reference does. Every figure is read
 * after the ramp.
 .param ramp_end=100n clock_start=385n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
-+ trim_stop=4.1u trim_step=20n pd_rise=1 pd_fall=2 clock_stop=792n clock_restart=1 clock_stop2=2
++ trim_stop=4.1u trim_step=20n pd_rise=1 pd_fall=2 clock_stop=772n clock_restart=1 clock_stop2=2 search_trtol=1
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u {pd_rise} 100u {pd_rise+1n} 0 {pd_fall} 0 {pd_fall+1n} 100u)
@@ -23,7 +23,8 @@ rpd pd_source pd 200
 * rst_n starts with a 1 ns pulse: Icarus clears the FSM only on a falling edge,
 * where the chip's power-on reset clears it by level, and the loop must run fast
 * from the start.
-* The clock stops in a low phase at clock_stop, once the loop has gone slow,
+* The clock stops in a low phase at clock_stop, once the loop has gone slow
+* (on the rising edge at 755 ns, which every corner shares) and one more edge,
 * and a deck may run it again from clock_restart to clock_stop2: the FSM holds
 * its setting without it, and the loop needs about 3 us to settle after the
 * change of speed, which would cost the transient 300 cycles of clock edges.
@@ -59,8 +60,8 @@ xdut in outp outn vdd 0 iref clk rst_n pd done receiver
 * The project's reltol of 1e-4 (doc/notes/trim-tolerance-timestep.md): 3e-4
 * stopped the trim at ff_cold sample 8 on timestep too small at a clock edge,
 * and 1e-3 a crossing before it. ngspice cuts trtol from 7 to 1 for the FSM's
-* d_cosim; xtrtol=7 would save a third of a trim run, but it moved the start-up
-* reading at ss_hot by up to 38 ns, so trtol stays at 1.
+* d_cosim; trim.sp takes it back to 7 after the start-up reading, through
+* search_trtol (benches/trim_control.spice).
 
 * START STATES
 * The run starts with the supply at 0 V, where the SR latch, the comparator's
@@ -69,6 +70,7 @@ xdut in outp outn vdd 0 iref clk rst_n pd done receiver
 .nodeset v(xdut.xafe.xcomp.qb)=0 v(xdut.decision)=0 v(xdut.xafe.xcomp.tail)=0 v(xdut.xafe.cmp_p)=0 v(xdut.xafe.cmp_n)=0
 .csparam ramp_end={ramp_end}
 .csparam reset_release={reset_release}
+.csparam search_trtol={search_trtol}
 .csparam rearm={rearm}
 .csparam rearm_release={rearm_release}
 .csparam rearm2={rearm2}

@@ -1,6 +1,22 @@
 .control
 save v(outp) v(outn) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.half) v(xdut.swap) v(xdut.decision) v(xdut.fast) v(done)
+* TOLERANCE BY PHASE
+* ngspice sets trtol to 1 for the FSM's XSPICE devices. Start-up, read from the
+* ramp's end to the reset's release, keeps it: its 0.5 mV band is crossed at
+* about 0.14 mV a ns, so trtol 7 moved the reading by up to 38 ns. A deck that
+* sets search_trtol to 7 runs the search and the held setting at trtol 7 from
+* the release on, as every bench without XSPICE devices runs: in the trim, the
+* codes and offsets stayed within 0.01 uV over the 32 samples for about 40 %
+* fewer time points (doc/notes/trim-tolerance-timestep.md).
+if search_trtol > 1.5
+  stop when time > $&reset_release
+end
 tran 50p $&trim_stop 0 $&trim_step
+if search_trtol > 1.5
+  set xtrtol=7
+  delete all
+  resume
+end
 let diff = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 let code5 = v(xdut.code5)

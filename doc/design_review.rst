@@ -246,7 +246,7 @@ The design with every leaf drawn (wires between blocks still estimated) was revi
 Review of the plan for the modes
 --------------------------------
 
-The plan for power-down and the average-photocurrent loop was read once against the design with the whole macro drawn, and the cases R26 to R30 were worked out before the design. R42 to R49 were found while it was built. Unless a row says otherwise, the figures come from `signoff sim signoff/ponrxtia.toml` runs of the named bench at the four corners on the whole extracted afe macro (capacitance only), the loop benches on the extracted bias, frontend and loop leaves; the README gives the sign-off run itself.
+The plan for power-down and the average-photocurrent loop was read once against the design with the whole macro drawn, and the cases R26 to R30 were worked out before the design. R42 to R52 were found while it was built. Unless a row says otherwise, the figures come from `signoff sim signoff/ponrxtia.toml` runs of the named bench at the four corners on the whole extracted afe macro (capacitance only), the loop benches on the extracted bias, frontend and loop leaves; the README gives the sign-off run itself.
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +327,16 @@ The plan for power-down and the average-photocurrent loop was read once against 
      - major, open
      - Four attempts (doc/notes/startup-with-the-loop.md): the integrator returned to nb, the fast currents doubled with and without wider switches, and M5 split between nb and the loop. None settled the output within 200 ns at ss_cold, and doubling the fast currents raised the trimmed offset to 4.3 mV at ss_hot. The row stands on signoff/pending; the integrator must start at M5's working gate voltage.
      - Row startup: 7 of 8 samples at ss_cold read the whole 300 ns window, the eighth 209 ns; 165 to 181 ns at ss_hot, 145 to 151 ns at tt, 105 to 114 ns at ff_cold (trim bench, extracted macro, four corners, eight samples).
+   * - R51
+     - At reltol 3e-4 the trim stopped at ff_cold sample 8 with timestep too small at 555 ns, on a clock edge in the search, in two CI runs, so offset_trimmed had 31 of its 32 values and failed.
+     - major
+     - The trim, trim_dc and system benches are back at the project's 1e-4. Neither a 5 ns step limit nor 20 or 50 Newton iterations a step (itl4) carried 3e-4 past 555 ns. xtrtol 7 (ngspice's trtol of 7 kept with the FSM's XSPICE devices) ran every sample with the same codes and offsets within 1 uV, but moved the start-up reading at ss_hot by up to 38 ns, so it was not kept (doc/notes/trim-tolerance-timestep.md).
+     - The failing deck repeated with ngspice alone at 1e-4: code 37, 1.72866 mV after trim, in 119 s. The README's sign-off run has all 32 trim values.
+   * - R52
+     - The planted fault replica_lowpass_return is aimed at supply_rejection, which fails at ss_cold without it (R44), so signoff judges that the fault can catch nothing and fails the faults check.
+     - major, open
+     - The fault stays as it is, aimed at the row that its circuit change moves, and stands on signoff/pending beside supply_rejection until that row passes.
+     - signoff's faults check in the README's sign-off run.
 
 Margins
 -------

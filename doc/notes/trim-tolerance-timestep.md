@@ -43,4 +43,13 @@ With the loop and power-down in the receiver, the trim, trim_dc and system bench
 
 ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device (here the FSM's d_cosim and its bridges), and `set xtrtol=7` keeps the 7 of every other bench. Over the other 31 samples at reltol 1e-4 with xtrtol 7, against the CI run at 3e-4, every straight, crossed and kept code was the same and every offset after trim agreed within 1 uV, at 71 to 111 s a run. The start-up reading did not hold: at ss_hot it moved from 167.8 to 205.7 ns (sample 4) and from 164.9 to 199.6 ns (sample 3), and at ss_cold three samples went from 300 to near 210 ns. For ss_hot sample 4 alone, to 450 ns with trtol 1, start-up read 167.8 ns at 3e-4, 171.3 ns at 1e-4 and 178.0 ns at 2e-5: the output crosses the edge of its 0.5 mV band at about 0.14 mV a ns, so a few tenths of a millivolt of integration error move the reading by tens of nanoseconds, and trtol 7 leaves more.
 
-The three benches are back at the project's 1e-4 with trtol 1.
+The three benches are back at the project's 1e-4.
+
+## trtol by phase in the trim
+
+Start-up is read only up to the reset's release at 400 ns, and nothing after it bears on that reading. The trim deck (benches/trim.sp through benches/trim_control.spice) therefore stops its transient at the first time point after the release (`stop when`), sets `xtrtol=7` and resumes, so start-up runs at trtol 1 and the search and the held setting at 7. The whole trim at the four corners and eight samples (`signoff sim signoff/ponrxtia.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 8`, with the clock stopped at 772 ns) was compared with the .ci/run of commit 09821b8 (reltol 1e-4, trtol 1 throughout, clock stopped at 792 ns), at the samples that run had finished (tt and ss_hot, 16 of 32): every start-up reading, offset before trim and code was the same, and every offset after trim agreed within 0.01 uV. A run had 4,630 to 5,020 time points against 8,943 (tt sample 1), and took 74 to 95 s with six runs sharing the machine.
+
+The same switch does not serve the other two receiver benches, which keep trtol 1 throughout:
+
+- trim_dc with the switch stopped at tt with "Timestep too small" at 576 ns, in its first search.
+- system with a switch to 7 at the release and back to 1 at 4.0 us, before its dark reading, data, power-down and wake (the wake's 1 mV band is crossed slowly, like start-up's): from 14 ns into the 10 uA pp data the run had a quarter of the time points of the plain run, and tt read 1 bit error and a closed eye (-1.93 mV against 4.62 mV). The cause was not found; a single resume in a small deck kept its PWL source's breakpoints.
