@@ -326,11 +326,11 @@ The plan for power-down and the average-photocurrent loop was read once against 
      - Start-up at ss_cold: the loop slews M5's gate from vss after the supply ramp, and the booster's AC couplings ring for about 200 ns after in steps down, so the output still drifts when reset is released.
      - major, open
      - Four attempts (doc/notes/startup-with-the-loop.md): the integrator returned to nb, the fast currents doubled with and without wider switches, and M5 split between nb and the loop. None settled the output within 200 ns at ss_cold, and doubling the fast currents raised the trimmed offset to 4.3 mV at ss_hot. The row stands on signoff/pending; the integrator must start at M5's working gate voltage.
-     - Row startup: 7 of 8 samples at ss_cold read the whole 300 ns window, the eighth 209 ns; 165 to 181 ns at ss_hot, 145 to 151 ns at tt, 105 to 114 ns at ff_cold (trim bench, extracted macro, four corners, eight samples).
+     - Row startup at reltol 1e-4: all 8 samples at ss_cold read the whole 300 ns window; 167 to 183 ns at ss_hot, 146 to 152 ns at tt, 106 to 112 ns at ff_cold (trim bench, extracted macro, four corners, eight samples). At 3e-4 one ss_cold sample read 209 ns.
    * - R51
      - At reltol 3e-4 the trim stopped at ff_cold sample 8 with timestep too small at 555 ns, on a clock edge in the search, in two CI runs, so offset_trimmed had 31 of its 32 values and failed.
      - major
-     - The trim, trim_dc and system benches are back at the project's 1e-4. Neither a 5 ns step limit nor 20 or 50 Newton iterations a step (itl4) carried 3e-4 past 555 ns. xtrtol 7 (ngspice's trtol of 7 kept with the FSM's XSPICE devices) ran every sample with the same codes and offsets within 1 uV, but moved the start-up reading at ss_hot by up to 38 ns, so it was not kept (doc/notes/trim-tolerance-timestep.md).
+     - The trim, trim_dc and system benches are back at the project's 1e-4. Neither a 5 ns step limit nor 20 or 50 Newton iterations a step (itl4) carried 3e-4 past 555 ns. xtrtol 7 (ngspice's trtol of 7 kept with the FSM's XSPICE devices) over the whole run gave the same codes and offsets within 1 uV but moved the start-up reading at ss_hot by up to 38 ns. The trim deck now runs start-up at trtol 1 and switches to 7 at the reset's release, after the start-up reading, which gave the same readings as trtol 1 throughout, with about 40 % fewer time points; trim_dc and system keep trtol 1 (doc/notes/trim-tolerance-timestep.md).
      - The failing deck repeated with ngspice alone at 1e-4: code 37, 1.72866 mV after trim, in 119 s. The README's sign-off run has all 32 trim values.
    * - R52
      - The planted fault replica_lowpass_return is aimed at supply_rejection, which fails at ss_cold without it (R44), so signoff judges that the fault can catch nothing and fails the faults check.

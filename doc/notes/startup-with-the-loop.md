@@ -1,6 +1,6 @@
 # Start-up with the photocurrent loop: still missed at ss_cold
 
-Row startup (settling after the supply ramp, before reset is released, at most 200 ns) held 164 ns at its worst before the modes. With the loop it is missed at ss_cold.
+Row startup (settling after the supply ramp, before reset is released, at most 200 ns) held 164 ns at its worst before the modes. With the loop it is missed at ss_cold: at the project's reltol of 1e-4 every one of the eight samples reads the whole 300 ns window (at 3e-4, which the trim used for a while, one read 209 ns).
 
 ## Cause
 

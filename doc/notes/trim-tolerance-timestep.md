@@ -47,7 +47,7 @@ The three benches are back at the project's 1e-4.
 
 ## trtol by phase in the trim
 
-Start-up is read only up to the reset's release at 400 ns, and nothing after it bears on that reading. The trim deck (benches/trim.sp through benches/trim_control.spice) therefore stops its transient at the first time point after the release (`stop when`), sets `xtrtol=7` and resumes, so start-up runs at trtol 1 and the search and the held setting at 7. The whole trim at the four corners and eight samples (`signoff sim signoff/ponrxtia.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 8`, with the clock stopped at 772 ns) was compared with the .ci/run of commit 09821b8 (reltol 1e-4, trtol 1 throughout, clock stopped at 792 ns), at the samples that run had finished (tt and ss_hot, 16 of 32): every start-up reading, offset before trim and code was the same, and every offset after trim agreed within 0.01 uV. A run had 4,630 to 5,020 time points against 8,943 (tt sample 1), and took 74 to 95 s with six runs sharing the machine.
+Start-up is read only up to the reset's release at 400 ns, and nothing after it bears on that reading. The trim deck (benches/trim.sp through benches/trim_control.spice) therefore stops its transient at the first time point after the release (`stop when`), sets `xtrtol=7` and resumes, so start-up runs at trtol 1 and the search and the held setting at 7. The whole trim at the four corners and eight samples (`signoff sim signoff/ponrxtia.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 8`, with the clock stopped at 772 ns) was compared with the .ci/run of commit 09821b8 (reltol 1e-4, trtol 1 throughout, clock stopped at 792 ns) over all 32 samples: every start-up reading, offset before trim and code was the same, and every offset after trim agreed within 0.01 uV. A run had 4,630 to 5,020 time points against 8,943 (tt sample 1), and took 74 to 95 s with six runs sharing the machine.
 
 The same switch does not serve the other two receiver benches, which keep trtol 1 throughout:
 
