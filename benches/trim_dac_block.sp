@@ -9,7 +9,8 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ireference vdd iref 100u
 rreference vdd iref 200k
-xbias iref nb pb gb vdd 0 bias
+* pd low: the bias runs
+xbias iref nb pb gb vdd 0 0 bias
 
 * POST-AMPLIFIER AND FOLLOWERS
 * Each input sits where out1 does: R_D from vdd carrying M1's 0.35 mA, drawn here

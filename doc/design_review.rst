@@ -246,7 +246,7 @@ The design with every leaf drawn (wires between blocks still estimated) was revi
 Review of the plan for the modes
 --------------------------------
 
-The plan for power-down and the average-photocurrent loop was read once against the design with the whole macro drawn, and the cases R26 to R30 were worked out before the design. R42 to R52 were found while it was built. Unless a row says otherwise, the figures come from `signoff sim signoff/ponrxtia.toml` runs of the named bench at the four corners on the whole extracted afe macro (capacitance only), the loop benches on the extracted bias, frontend and loop leaves; the README gives the sign-off run itself.
+The plan for power-down and the average-photocurrent loop was read once against the design with the whole macro drawn, and the cases R26 to R30 were worked out before the design. R42 to R53 were found while it was built. Unless a row says otherwise, the figures come from `signoff sim signoff/ponrxtia.toml` runs of the named bench at the four corners on the whole extracted afe macro (capacitance only), the loop benches on the extracted bias, frontend and loop leaves; the README gives the sign-off run itself.
 
 .. list-table::
    :header-rows: 1
@@ -337,6 +337,11 @@ The plan for power-down and the average-photocurrent loop was read once against 
      - major, open
      - The fault stays as it is, aimed at the row that its circuit change moves, and stands on signoff/pending beside supply_rejection until that row passes.
      - signoff's faults check in the README's sign-off run.
+   * - R53
+     - The trim_dac block's bench still instantiated bias without its pd pin, so every run of signoff/trim_dac.toml stopped on "Too few parameters for subcircuit type bias" and its fault could catch nothing. Earlier CI runs stopped at the receiver's failure before they reached it.
+     - major
+     - pd tied low in benches/trim_dac_block.sp, as in the other block benches.
+     - `signoff run signoff/trim_dac.toml`: SIGNOFF PASS, the fault msb_unit_drain_via caught.
 
 Margins
 -------
