@@ -49,7 +49,18 @@ The three benches are back at the project's 1e-4.
 
 Start-up is read only up to the reset's release at 400 ns, and nothing after it bears on that reading. The trim deck (benches/trim.sp through benches/trim_control.spice) therefore stops its transient at the first time point after the release (`stop when`), sets `xtrtol=7` and resumes, so start-up runs at trtol 1 and the search and the held setting at 7. The whole trim at the four corners and eight samples (`signoff sim signoff/ponrxtia.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 8`, with the clock stopped at 772 ns) was compared with the .ci/run of commit 09821b8 (reltol 1e-4, trtol 1 throughout, clock stopped at 792 ns) over all 32 samples: every start-up reading, offset before trim and code was the same, and every offset after trim agreed within 0.01 uV. A run had 4,630 to 5,020 time points against 8,943 (tt sample 1), and took 74 to 95 s with six runs sharing the machine.
 
-The same switch does not serve the other two receiver benches, which keep trtol 1 throughout:
+The system bench switches the same way, and stays at trtol 7 to its end (`signoff sim signoff/ponrxtia.toml system` at the four corners, against the same runs with trtol 1 throughout, both with the clock stopped at 772 ns):
 
-- trim_dc with the switch stopped at tt with "Timestep too small" at 576 ns, in its first search.
-- system with a switch to 7 at the release and back to 1 at 4.0 us, before its dark reading, data, power-down and wake (the wake's 1 mV band is crossed slowly, like start-up's): from 14 ns into the 10 uA pp data the run had a quarter of the time points of the plain run, and tt read 1 bit error and a closed eye (-1.93 mV against 4.62 mV). The cause was not found; a single resume in a small deck kept its PWL source's breakpoints.
+| Corner | Bit errors, 10 and 50 uA pp | Wake (ns) | Dark offset (mV) | Eye height at 50 uA pp (mV) | Time points |
+|---|---|---|---|---|---|
+| tt | 0, 0 / 0, 0 | 158.00 / 158.19 | 0.17976 / 0.17763 | 23.30 / 22.81 | 16037 / 10626 |
+| ss_hot | 0, 0 / 0, 0 | 123.91 / 125.60 | 0.63227 / 0.63099 | 25.35 / 24.13 | 15614 / 10305 |
+| ss_cold | 0, 0 / 0, 0 | 249.91 / 249.54 | 1.8730 / 1.8706 | 27.83 / 27.73 | 16532 / 10842 |
+| ff_cold | 0, 0 / 0, 0 | 164.80 / 163.88 | 0.59753 / 0.59954 | 20.88 / 21.14 | 16235 / 10806 |
+
+(trtol 1 throughout / switched.) The bit errors and the rows' figures hold; the eye heights, which no row judges, read up to 5 % lower at trtol 7, as the eye bench reads them.
+
+Two switches did not serve:
+
+- trim_dc with the switch stopped at tt with "Timestep too small" at 576 ns, in its first search, so it keeps trtol 1 throughout.
+- system with a switch to 7 at the release and back to 1 at 4.0 us, before its dark reading, data, power-down and wake: from 14 ns into the 10 uA pp data the run had a quarter of the time points of the plain run, and tt read 1 bit error and a closed eye (-1.93 mV against 4.62 mV). The cause was not found; a small deck resumed twice kept its PWL source's breakpoints.
