@@ -79,17 +79,20 @@ VALUES ?= build/signoff/ponrxtia/spec/values.csv
 RUN ?= signoff run $(CONFIG)
 RUN_VERSION ?= $(lastword $(shell $(SIGNOFF) --version))
 DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+# A curve run judges every row at corners that are not the row's own, so its
+# exit status is not the datasheet's: the leading - lets the target go on, and
+# curves.tcl fails on any run or corner that it needs and does not find.
 datasheet: all layout pictures
 	rm -rf build/datasheet
-	$(SIGNOFF) sim $(CONFIG) ac --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/ac
-	$(SIGNOFF) sim $(CONFIG) noise --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/noise
-	$(SIGNOFF) sim $(CONFIG) levels --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/levels
-	$(SIGNOFF) sim $(CONFIG) booster --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/booster
-	$(SIGNOFF) sim $(CONFIG) eye --corner tt --out build/datasheet/eye
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model
-	$(SIGNOFF) sim $(CONFIG) loop_stability --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/loop_stability
-	$(SIGNOFF) sim $(CONFIG) sleep --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/sleep
-	$(SIGNOFF) sim sweeps/amplitudes.toml eye --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/amplitudes
+	-$(SIGNOFF) sim $(CONFIG) ac --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/ac
+	-$(SIGNOFF) sim $(CONFIG) noise --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/noise
+	-$(SIGNOFF) sim $(CONFIG) levels --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/levels
+	-$(SIGNOFF) sim $(CONFIG) booster --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/booster
+	-$(SIGNOFF) sim $(CONFIG) eye --corner tt --out build/datasheet/eye
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model
+	-$(SIGNOFF) sim $(CONFIG) loop_stability --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/loop_stability
+	-$(SIGNOFF) sim $(CONFIG) sleep --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/sleep
+	-$(SIGNOFF) sim sweeps/amplitudes.toml eye --corner $(DATASHEET_CORNERS) -j 2 --out build/datasheet/amplitudes
 	tclsh scripts/curves.tcl -runs build/datasheet -values $(VALUES) -run "$(RUN)" \
 		-version "$(lastword $(shell $(SIGNOFF) --version))" -commit "$$(git describe --always --dirty)"
 	tclsh scripts/datasheet.tcl -values $(VALUES) -run "$(RUN)" -version "$(RUN_VERSION)"

@@ -281,7 +281,7 @@ The plan for power-down and the average-photocurrent loop was read once against 
      - The light rows would cost many times the sign-off budget.
      - major
      - Light is acquired in the loop's fast window and each light row reads under 1 us of data; the 10 us settling runs on the bias, frontend and loop alone with DC light steps; the long slow-mode records (settling, 72 identical bits) run on the model.
-     - CPU seconds of each new bench at tt, one run pinned to one core (`signoff sim signoff/ponrxtia.toml BENCH --corner tt`): eye (50 uA and 600 uA pp) 61 s for the two runs (44 s a run before the modes), identical_bits 25 s, system 255 s (116 s before the modes), loop_settle 24 s, loop_stability 9.4 s, sleep 8.8 s. The whole .ci/run's user time is in the README.
+     - CPU seconds of each new bench's run at tt in the .ci/run of commit 10eb136, pinned to two cores, from its run folder: eye 24 s at 50 uA and 40 s at 600 uA pp, identical_bits 20 s, system 114 s (power-up, trim, both data runs, power-down and wake), loop_settle 23 s, loop_stability 7 s, sleep 5 s. That .ci/run took 5670 s of user time, 94.5 CPU-minutes against the budget of 100 (doc/notes/signoff-cpu-cost.md).
    * - R42
      - In the macro the frontend's nb tap joined replica_in, so the replica's input sat on nb.
      - major
@@ -330,7 +330,7 @@ The plan for power-down and the average-photocurrent loop was read once against 
    * - R51
      - At reltol 3e-4 the trim stopped at ff_cold sample 8 with timestep too small at 555 ns, on a clock edge in the search, in two CI runs, so offset_trimmed had 31 of its 32 values and failed.
      - major
-     - The trim, trim_dc and system benches are back at the project's 1e-4. Neither a 5 ns step limit nor 20 or 50 Newton iterations a step (itl4) carried 3e-4 past 555 ns. xtrtol 7 (ngspice's trtol of 7 kept with the FSM's XSPICE devices) over the whole run gave the same codes and offsets within 1 uV but moved the start-up reading at ss_hot by up to 38 ns. The trim deck now runs start-up at trtol 1 and switches to 7 at the reset's release, after the start-up reading, which gave the same readings as trtol 1 throughout, with about 40 % fewer time points; trim_dc and system keep trtol 1 (doc/notes/trim-tolerance-timestep.md).
+     - The trim, trim_dc and system benches are back at the project's 1e-4. Neither a 5 ns step limit nor 20 or 50 Newton iterations a step (itl4) carried 3e-4 past 555 ns. xtrtol 7 (ngspice's trtol of 7 kept with the FSM's XSPICE devices) over the whole run gave the same codes and offsets within 1 uV but moved the start-up reading at ss_hot by up to 38 ns. The trim deck now runs start-up at trtol 1 and switches to 7 at the reset's release, after the start-up reading, which gave the same readings as trtol 1 throughout, with about 40 % fewer time points. The system bench switches the same way (same bit errors and row figures at the four corners); trim_dc keeps trtol 1, because with the switch it stopped on timestep too small (doc/notes/trim-tolerance-timestep.md).
      - The failing deck repeated with ngspice alone at 1e-4: code 37, 1.72866 mV after trim, in 119 s. The README's sign-off run has all 32 trim values.
    * - R52
      - The planted fault replica_lowpass_return is aimed at supply_rejection, which fails at ss_cold without it (R44), so signoff judges that the fault can catch nothing and fails the faults check.
@@ -346,4 +346,4 @@ The plan for power-down and the average-photocurrent loop was read once against 
 Margins
 -------
 
-With the whole afe macro extracted (CI run of commit df170ad), the binding row with the least margin is transimpedance at ff_cold (53.05 dBohm against 50, and against the project's budget of 53), then bandwidth, 3.53 GHz at ss_hot against 3.0 GHz (17.7 %), 3.37 GHz with a 300 fF photodiode. The project rows closest to their limits are the output common mode at ss_cold (260 mV against 250 mV), the comparator's 0.25 mV decision at ss_hot (4.63 ns against the 5 ns high phase) and start-up at ss_cold (164 ns against 200 ns, sample 1). The stretch row of 4 GHz is missed at ss_hot, after the attempts in doc/notes/bandwidth-four-gigahertz.md.
+With the whole afe macro extracted and the modes built (.ci/run of commit 10eb136), two rows are missed and stand on signoff/pending: start-up at ss_cold (R50) and supply rejection at ss_cold (R44). Of the binding rows, bandwidth has the least margin, 3.17 GHz at ss_hot against 3.0 GHz (5.8 %, 3.53 GHz before the modes, doc/notes/bandwidth-with-the-modes.md), then transimpedance at ff_cold (53.21 dBohm against 50, and against the project's budget of 53). The project rows closest to their limits are bandwidth with a 300 fF photodiode (3.06 GHz against 3.0 GHz at ss_hot), the output's mean at 600 uA pp (4.86 mV against 5 mV at ff_cold), the output common mode at ss_cold (262 mV against 250 mV) and the comparator's 0.25 mV decision at ss_hot (4.63 ns against the 5 ns high phase). The stretch row of 4 GHz is missed at ss_hot, after the attempts in doc/notes/bandwidth-four-gigahertz.md.

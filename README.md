@@ -25,62 +25,74 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operatin
 
 ## Results
 
-The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/run made on 2026-12-23 in a fresh clone of commit df170ad, with an empty HOME, pinned to two cores (signoff 1.6c, `signoff run signoff/ponrxtia.toml`, ending SIGNOFF PASS). The analog front end is drawn whole as one macro (layout/afe.tcl, `make layout`), which places the drawn leaves (frontend, postamp, trim_dac, buffer, bias, comparator and sense) and the kit's bit and gate drivers and draws the wires between them. Every bench that holds afe simulates the whole extracted macro (capacitance only), so no wire load is estimated; the comparator's bench simulates the extracted comparator. Status "on the schematic" marks benches that also hold kit standard cells outside the macro (the benches' clock buffer and the strobe's latch clock gate). The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each, the comparator's offset rows 20. The last rows are the project's own, on the design figures that the specification's rows rest on.
+The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/run made on 2026-12-24 in a fresh clone of commit 10eb136, with an empty HOME, pinned to two cores (signoff 1.6c, `signoff run signoff/ponrxtia.toml`, ending SIGNOFF OPEN: what failed is what stands on signoff/pending, described below the table). The analog front end is drawn whole as one macro (layout/afe.tcl, `make layout`), which places the drawn leaves (frontend, postamp, trim_dac, buffer, bias, comparator, sense and loop) and the kit's bit and gate drivers and draws the wires between them. Every bench that holds afe simulates the whole extracted macro (capacitance only), so no wire load is estimated; the comparator's bench simulates the extracted comparator. Status "on the schematic" marks benches that also hold kit standard cells outside the macro (the benches' clock buffer and the strobe's latch clock gate). The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each, the comparator's offset rows 20. The last rows are the project's own, on the design figures that the specification's rows rest on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance, midband | at least 50 | 53.054 | dBohm | ff_cold | 53.054 | 55.388 | met |
-| Differential -3 dB bandwidth | at least 3 | 3.5319 | GHz | ss_hot | 3.5319 | 4.3693 | met |
-| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.24714 | dB | ss_cold | 0.20303 | 0.24714 | met |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.8088 | uA | ss_hot | 0.64839 | 0.8088 | met |
-| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.926 | mV | ff_cold | 21.926 | 28.055 | met |
-| Supply power while receiving | at most 18 | 8.3413 | mW | tt | 8.3413 | 8.3413 | met |
+| Differential transimpedance, midband | at least 50 | 53.214 | dBohm | ff_cold | 53.214 | 55.553 | met |
+| Differential -3 dB bandwidth | at least 3 | 3.1749 | GHz | ss_hot | 3.1749 | 3.9085 | met |
+| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.322 | dB | ff_cold | 0.18283 | 0.322 | met |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.82536 | uA | ss_hot | 0.66197 | 0.82536 | met |
+| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.996 | mV | ff_cold | 21.996 | 28.722 | met |
+| Supply power while receiving | at most 18 | 8.3395 | mW | tt | 8.3395 | 8.3395 | met |
 | Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Settling after the supply ramp, before reset is released | at most 200 | 163.69 | ns | ss_cold sample 1 | 75.059 | 163.69 | met on the schematic |
-| Differential output offset after trim, magnitude | at most 5 | 0.91149 | mV | ss_cold sample 1 | 0.024949 | 0.91149 | met on the schematic |
-| Differential output offset before trim, signed | no limit | -5.2203 | mV | tt sample 1 | -10.309 | 8.2424 | measured on the schematic (stretch) |
+| Settling after the supply ramp, before reset is released | at most 200 | 300 | ns | ss_cold sample 1 | 105.92 | 300 | missed on the schematic |
+| Differential output offset after trim, magnitude | at most 5 | 1.8257 | mV | ss_hot sample 5 | 0.07666 | 1.8257 | met on the schematic |
+| Differential output offset before trim, signed | no limit | 20.762 | mV | tt sample 1 | -3.6992 | 22.227 | measured on the schematic (stretch) |
 | Comparator input-referred offset, sigma | at most 1.3 | 0.95384 | mV | ff_cold, sigma of 20 samples | 0.77574 | 0.95384 | met on the schematic |
-| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.0525 | mV | tt | 2.0525 | 2.0525 | met |
-| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.655 | mV | tt | 64.655 | 64.655 | met |
-| Model bandwidth against the transistors, magnitude of the error | at most 10 | 4.7878 | % | ss_cold | 4.1233 | 4.7878 | met on the schematic |
+| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.0354 | mV | tt | 2.0354 | 2.0354 | met |
+| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.116 | mV | tt | 64.116 | 64.116 | met |
+| Model bandwidth against the transistors, magnitude of the error | at most 10 | 5.2236 | % | ss_cold | 3.9263 | 5.2236 | met on the schematic |
 | Failed checks of the FSM's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown FSM outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.5274 | ns | tt | 2.5274 | 2.5274 | met |
-| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.0675 | ns | tt | 0.0675 | 0.0675 | met |
+| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.7661 | ns | tt | 2.7661 | 2.7661 | met |
+| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | 0.08 | met |
 | Routing and DRC violations of the routed FSM | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Differential output offset after trim, magnitude (stretch) | at most 2 | 0.91149 | mV | ss_cold sample 1 | 0.024949 | 0.91149 | met on the schematic (stretch) |
-| Differential -3 dB bandwidth (stretch) | at least 4 | 3.5319 | GHz | ss_hot | 3.5319 | 4.3693 | missed (stretch) |
-| Model eye height, 10 uA pp PRBS7 | no limit | 2.8647 | mV | tt | 2.6663 | 3.8192 | measured on the schematic (stretch) |
-| Model eye height, 100 uA pp PRBS7 | no limit | 45.795 | mV | tt | 42.599 | 56.068 | measured on the schematic (stretch) |
-| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.3748 | GHz | ss_hot photodiode=300f | 3.3748 | 4.1872 | met |
-| Differential transimpedance, midband, with margin for the bandwidth trades | at least 53 | 53.054 | dBohm | ff_cold | 53.054 | 55.388 | met |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.8088 | uA | ss_hot | 0.64839 | 0.8088 | met |
-| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.24714 | dB | ss_cold | 0.20303 | 0.24714 | met |
-| Supply power while receiving, budget for the bandwidth and the modes | at most 12 | 8.3413 | mW | tt | 8.3413 | 8.3413 | met |
-| Transimpedance in ohm times bandwidth in GHz over dark supply power in mW | at least 199 | 226.23 |  | tt | 226.23 | 226.23 | met |
-| Q of the input pair set by the booster loop | at most 1.3 | 0.98592 |  | ss_cold | 0.89333 | 0.98592 | met |
-| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28.382 | dB | ss_cold | -33.262 | -28.382 | met |
-| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 259.84 | mV | ss_cold | 259.84 | 455.55 | met |
-| M1 drain-source voltage above saturation, from power-up | at least 0 | 333.86 | mV | ff_cold | 333.86 | 424.69 | met |
-| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 238.76 | mV | ss_hot | 238.76 | 451.02 | met |
-| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 80.458 | mV | ss_hot | 80.458 | 297.79 | met |
-| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 88.769 | mV | ss_hot | 88.769 | 298.37 | met |
-| Bit errors in a PRBS7 period at 400 uA pp, trim code fixed at mid scale (a peak above M1's 0.35 mA cuts M1 off) | at most 0 | 0 |  | tt amplitude=400u | 0 | 0 | met |
-| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.55281 | mV | ff_cold | 0.52699 | 0.55281 | met on the schematic |
-| Kept DAC setting against the null predicted from dark readings, half units beyond one, 20 uA and a case three quarters between codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.8257 | mV | ss_hot sample 5 | 0.07666 | 1.8257 | met on the schematic (stretch) |
+| Differential -3 dB bandwidth (stretch) | at least 4 | 3.1749 | GHz | ss_hot | 3.1749 | 3.9085 | missed (stretch) |
+| Model eye height, 10 uA pp PRBS7 | no limit | 3.0792 | mV | tt | 2.8984 | 4.0888 | measured on the schematic (stretch) |
+| Model eye height, 100 uA pp PRBS7 | no limit | 46.952 | mV | tt | 43.714 | 57.773 | measured on the schematic (stretch) |
+| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.0574 | GHz | ss_hot photodiode=300f | 3.0574 | 3.782 | met |
+| Differential transimpedance, midband, with margin for the bandwidth trades | at least 53 | 53.214 | dBohm | ff_cold | 53.214 | 55.553 | met |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.82536 | uA | ss_hot | 0.66197 | 0.82536 | met |
+| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.015417 | dB | ss_hot | 0 | 0.015417 | met |
+| Supply power while receiving, budget for the bandwidth and the modes | at most 12 | 8.3395 | mW | tt | 8.3395 | 8.3395 | met |
+| Transimpedance in ohm times bandwidth in GHz over dark supply power in mW | at least 199 | 205.92 |  | tt | 205.92 | 205.92 | met |
+| Q of the input pair set by the booster loop | at most 1.3 | 0.98758 |  | ss_cold | 0.89463 | 0.98758 | met |
+| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -16.974 | dB | ss_cold | -18.645 | -16.974 | missed |
+| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 262.23 | mV | ss_cold | 262.23 | 458.43 | met |
+| M1 drain-source voltage above saturation, from power-up | at least 0 | 333.06 | mV | tt | 333.06 | 417.18 | met |
+| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 243.18 | mV | ss_hot | 243.18 | 451.5 | met |
+| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 83.863 | mV | ss_hot | 83.863 | 300.18 | met |
+| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 93.426 | mV | ss_hot | 93.426 | 301.78 | met |
+| Bit errors in a PRBS7 period at 600 uA pp, the light's average taken by the loop in its fast window, trim code fixed at mid scale (the loop keeps M1 at 0.35 mA on average, so a one takes M1 to 0.05 mA) | at most 0 | 0 |  | tt amplitude=600u | 0 | 0 | met |
+| Output mean during PRBS7 at 600 uA pp against the dark level before the light, with the loop slow | at most 5 | 4.864 | mV | ff_cold amplitude=600u | 0.013743 | 4.864 | met |
+| Bit errors in a PRBS7 period at 10 uA pp after start-up and trim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Closure of the 50 uA pp eye by runs of 72 ones and 72 zeros against the PRBS7 eye before them, with the loop slow | at most 10 | 0.34761 | % | ff_cold | 0 | 0.34761 | met |
+| Input-referred noise added by the loop, against the same receiver with M5's gate held on 1 F | at most 5 | 1.0675 | % | ff_cold | 0.16693 | 1.0675 | met |
+| Least phase margin of the photocurrent loop over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast | at least 45 | 68.475 | deg | ff_cold | 68.475 | 81.958 | met |
+| Largest out1 - out1r that the loop holds over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast; a loop that feeds back the wrong way rails instead | at most 10 | 4.6711 | mV | ss_hot | 0.80906 | 4.6711 | met |
+| Settling of out1 - out1r to within 3.5 mV (5 mV at the output) after a step of average light from 1 mA to dark and back, loop slow | at most 10 | 3.9191 | us | ss_hot | 1.3041 | 3.9191 | met |
+| Overshoot of out1 - out1r past its final value after those steps, within the settling band | at most 3.5 | 2.3e-05 | mV | ss_hot | 0 | 2.3e-05 | met |
+| Supply current in power-down with 1 mA of light, from a transient | at most 10 | 2.6209 | uA | tt | 2.6209 | 2.6209 | met |
+| From pd falling to a dark output within 1 mV of its trimmed level, with no new trim | at most 500 | 249.54 | ns | ss_cold | 125.6 | 249.54 | met on the schematic |
+| Differential output offset held by the trim, dark, just before the data, after a power-down and its wake | at most 5 | 1.8706 | mV | ss_cold | 0.17763 | 1.8706 | met on the schematic |
+| Kept DAC setting against the null predicted from dark readings, half units beyond one, two known currents drawn from outn, one of them three quarters between codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.117 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.6935 | 1.117 | met on the schematic |
 | Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.0526 | ns | ss_hot common_mode=0.25 timing=1 | 3.4748 | 4.0526 | met on the schematic |
 | Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; a decision left on the wrong side voids the run | at most 5 | 4.6276 | ns | ss_hot common_mode=0.25 timing=1 | 3.8961 | 4.6276 | met on the schematic |
 | Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 2.9657 | ns | tt common_mode=0.25 timing=1 | 2.0847 | 2.9657 | met on the schematic |
 | Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.3218 | ns | tt common_mode=0.25 timing=1 | 2.3286 | 3.3218 | met on the schematic |
-| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.16738 | mV | ss_hot | 0.15176 | 0.16738 | met |
+| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.20117 | mV | ss_hot | 0.19298 | 0.20117 | met |
 | Noise density of a bench rppd in .noise against sqrt(4kTR) at its own resistance and temperature, 10 to 20 MHz | at least 0.8 | 1 |  | ss_hot | 1 | 1 | met |
-| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.87653 |  | tt | 0.87653 | 0.89518 | met on the schematic |
+| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.79674 |  | ss_hot | 0.79674 | 0.8079 | met on the schematic |
 
-The stretch row of 4 GHz is missed at ss_hot (3.53 GHz). doc/notes/bandwidth-four-gigahertz.md has the four recorded attempts and what limits the three poles at 1.14 V. The binding bandwidth row keeps 17.7 % margin at its worst corner, and 3.37 GHz with a 300 fF photodiode. FOM1 (transimpedance in ohm times bandwidth in GHz over dark supply power in mW, ac bench) is 226 at tt, against 161 for the published 90 nm stage and 199 for this receiver with the leaves joined by estimated wires.
+Two rows are missed, and stand on signoff/pending with their best figures after four recorded attempts each. Start-up is missed at ss_cold, where all 8 samples read the whole 300 ns window against 200 ns: the loop slews M5's gate from vss after the supply ramp and the booster's couplings ring for about 200 ns after it (doc/notes/startup-with-the-loop.md). Supply rejection is -17.0 dB at ss_cold against -20 dB: nb's ripple reaches the replica's M5 but no longer the signal's M5, whose gate is the loop's integrator (doc/notes/supply-rejection-modes.md). The planted fault replica_lowpass_return is aimed at that row, and signoff cannot count it as caught while the row fails without it, so it stands on signoff/pending too. Both rows held before the modes.
 
-`signoff run signoff/ponrxtia.toml --release` was not run: two rows stand open on signoff/pending, and a release admits none.
+The stretch row of 4 GHz is missed at ss_hot (3.17 GHz). doc/notes/bandwidth-four-gigahertz.md has the four recorded attempts and what limits the three poles at 1.14 V. With the modes the binding bandwidth row keeps 5.8 % margin at its worst corner (3.53 GHz before them) and 3.06 GHz with a 300 fF photodiode: the loop's followers load out1 and out1r, and the macro's wires grew (doc/notes/bandwidth-with-the-modes.md). FOM1 (transimpedance in ohm times bandwidth in GHz over dark supply power in mW, ac bench) is 206 at tt, against 161 for the published 90 nm stage and 226 for this receiver before the modes.
+
+`signoff run signoff/ponrxtia.toml --release` was not run: two rows and a fault stand open on signoff/pending, and a release admits none.
 
 The macro and each drawn leaf have a configuration of their own, of kind analog, with zero DRC errors, an LVS match and their own rows on the block alone at tt, ss_hot and ff_cold. afe's configuration also checks its LEF abstract (build/layout/afe.lef). In the same .ci/run every one ended SIGNOFF PASS.
 
@@ -98,9 +110,9 @@ The macro and each drawn leaf have a configuration of their own, of kind analog,
 
 The crossings of corner and passives were run once more outside CI on the whole macro (the benches of `make crossings`, with the trim over the 8 fixed-seed samples at each crossing). doc/notes/crossings.md has the results. Every specification row holds at every crossing; the listed misses are project budgets and nominal DAC figures at the crossings with fast passives, and one comparator decision at 0.5 V.
 
-Eight planted faults stand in the configurations, and the run above caught each one: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the loop's followers on each other's input (row loop_hold), the two searches summed without their centring half unit (row logic_bench), M1's power-down supply switch with its gate on its own drain (row power_down_current, signoff/frontend.toml), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
+Eight planted faults stand in the configurations, and the run above caught seven of them; the first, below, stands on signoff/pending with its row: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the loop's followers on each other's input (row loop_hold), the two searches summed without their centring half unit (row logic_bench), M1's power-down supply switch with its gate on its own drain (row power_down_current, signoff/frontend.toml), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
 
-That .ci/run, pinned to two cores (`taskset -c 0,1 bash .ci/run`), printed `ci time: real 2852 s, user 5449 s, sys 63 s`: 47 min 32 s and 91 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2456 s and its fault runs 160 s of the real time. The crossings ran on the other cores during it. The same .ci/run on all eight cores, in a fresh clone of commit 5354aec (which moves the three benches' start states into one include, with the same figures at tt), printed `ci time: real 1098 s, user 5930 s, sys 69 s`: 18 min 18 s and 99 CPU-minutes, higher because the simulations then share the machine, with every configuration ending SIGNOFF PASS. doc/notes/signoff-cpu-cost.md gives each bench's cost.
+That .ci/run, pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else running on the machine, printed `ci time: real 2997 s, user 5670 s, sys 62 s`: 49 min 57 s and 94.5 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2478 s and its fault runs 260 s of the real time; every other configuration ended SIGNOFF PASS. doc/notes/signoff-cpu-cost.md gives each bench's cost, and doc/notes/trim-tolerance-timestep.md how the trim and system benches run their search at ngspice's usual trtol after the start-up reading.
 
 ## Interface
 

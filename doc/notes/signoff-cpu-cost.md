@@ -72,3 +72,37 @@ The trim's before column at ss_cold and ff_cold is the CI run of commit 7d03aab,
 ## Expected total
 
 The receiver's benches fall by about 940 CPU-seconds (16 CPU-minutes), so the last 96 CPU-minutes become about 80. That leaves about 20 CPU-minutes for the macro's checks, its rows and its fault, the top of the expected 8 to 20.
+
+## With the modes
+
+Power-down and the loop added the benches identical_bits, sleep, loop_stability and loop_settle, a 600 uA pp run to the eye, and to the system bench a 10 uA pp data run, a power-down under light and a wake. The .ci/run of commit 28d7a2f was expected to exceed the budget, and its trim at reltol 3e-4 stopped at ff_cold sample 8 (doc/notes/trim-tolerance-timestep.md). Three changes, each compared against the plain run at the four corners before it was kept:
+
+- **Clock as two pulse trains.** A clock gated by a B-source kept its edge breakpoints while stopped, at about 2.6 time points a ns. Two PULSE sources of a set number of pulses in series leave none: a trim run at tt went from 17,762 to 9,435 time points with the same codes and offsets.
+- **trtol by phase.** ngspice cuts trtol from 7 to 1 for the whole circuit when it holds the FSM's XSPICE devices. The trim and system benches keep 1 up to the reset's release, where the start-up reading ends, and run the rest at 7: a trim run at tt went from 8,943 to 5,017 time points, with the same start-up readings and codes and offsets within 0.01 uV over the 32 samples, and the system bench from about 16,000 to 10,600, with the same bit errors and row figures. trim_dc keeps trtol 1, because with the switch it stopped on timestep too small.
+- **Clock stop.** The clock stops one edge after the loop goes slow (772 ns rather than 792 ns): 8,943 to 8,701 time points in the trim at tt, the same figures.
+
+The .ci/run of commit 10eb136, pinned to two cores with nothing else running, took 5670 s of user time (94.5 CPU-minutes). Each bench's time in it, read from its run folders (each ngspice run is one thread, so a run's real time is its CPU time):
+
+| Bench | Runs in CI | CPU s a run at tt | CPU s in CI |
+|---|---|---|---|
+| trim | 4 corners x 8 samples | 69 to 78 | 2430 |
+| system | 4 corners | 114 | 477 |
+| trim_dc | tt | 332 | 332 |
+| comparator | 168 runs | 2 to 4 | 327 |
+| eye | 4 corners x 2 amplitudes (50 and 600 uA pp) | 24 and 40 | 302 |
+| model | 4 corners | 46 | 224 |
+| logic | once | 171 | 171 |
+| flow | once | 151 | 151 |
+| identical_bits | 4 corners | 20 | 99 |
+| loop_settle | 4 corners | 23 | 92 |
+| ac | 4 corners x 2 photodiodes | 8 | 61 |
+| loop_stability | 4 corners | 7 | 30 |
+| noise | 4 corners | 5 | 29 |
+| levels | 4 corners | 7 | 26 |
+| dac | tt | 19 | 19 |
+| sense_noise | 4 corners | 3 | 14 |
+| supply | 4 corners | 3 | 13 |
+| sleep | tt | 5 | 5 |
+| booster | 4 corners | 1 | 3 |
+
+The model, logic and flow figures are the spans of their folders' file times, which hold set-up and reading as well. The receiver's fault runs took 260 s of real time and the receiver's spec check 2478 s; the other nine configurations, the measurement tests and the layouts took the rest.
