@@ -334,7 +334,7 @@ foreach corner $corners colour $colours {
     set points {}
     foreach folder [glob -nocomplain -directory $sweep -type d ${corner}_amplitude_*] {
         set amplitude [amplitude_ua [string range [file tail $folder] [string length ${corner}_amplitude_] end]]
-        set log [file join $folder run.log]
+        set log [file join $folder post.log]
         lappend points [list $amplitude [post::printed $log height_mv] [post::printed $log bit_errors] [post::printed $log mean_shift_mv]]
     }
     if {[llength $points] < 3} {
@@ -360,11 +360,11 @@ foreach corner $corners colour $colours {
     set last [lindex $points end 0]
     lappend shifts [lindex $points end 3]
     if {$best eq {}} {
-        lappend largest "none at $corner"
+        dict set largest $corner "none"
     } elseif {$best == $last} {
-        lappend largest "[format %.0f $best] uA pp or more (the sweep's end) at $corner"
+        dict set largest $corner "[format %.0f $best] uA pp or more (the sweep's end)"
     } else {
-        lappend largest "[format %.0f $best] uA pp at $corner"
+        dict set largest $corner "[format %.0f $best] uA pp"
     }
     lappend lines "'$clean' using 1:2 with linespoints pt 7 lw 2 lc rgb '$colour' title [quoted $corner]"
     if {[file size $errored] > 0} {
@@ -384,7 +384,13 @@ set key top left
 set bmargin 6
 $footer
 plot [join $lines ", \\\n    "]"
-lappend manifest [list fact largest_amplitude [join $largest ", "] $sweep_run]
+# One phrase for every corner when the corners agree
+if {[llength [lsort -unique [dict values $largest]]] == 1} {
+    set largest_text "[lindex [dict values $largest] 0] at every corner"
+} else {
+    set largest_text [join [lmap {corner text} $largest {string cat $text " at " $corner}] ", "]
+}
+lappend manifest [list fact largest_amplitude $largest_text $sweep_run]
 lappend manifest [list fact largest_amplitude_mean_shift_mv "[results::number [tcl::mathfunc::min {*}$shifts]] to [results::number [tcl::mathfunc::max {*}$shifts]]" $sweep_run]
 lappend manifest [list figure eye_amplitude eye_amplitude.png "Vertical eye against the PRBS7 amplitude at each corner, the light's average taken by the loop in its fast window and the trim code at mid scale; filled points had no bit error, open points had errors ($sweep_run; eye bench, $core)."]
 

@@ -12,17 +12,20 @@ Every leaf of the receiver is drawn in Magic from the PDK's device generators an
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| in | input | 412 to 608 mV, set by the IP | photodiode anode. The photocurrent flows into the pin, so outp rises against outn with light |
-| outp, outn | output | common mode 260 to 456 mV | differential output, DC coupled to the limiting amplifier, whose input pair must be PMOS |
+| in | input | 420 to 608 mV, set by the IP | photodiode anode. The photocurrent flows into the pin, so outp rises against outn with light |
+| outp, outn | output | common mode 263 to 458 mV | differential output, DC coupled to the limiting amplifier, whose input pair must be PMOS |
 | vdd, vss | supply | 1.14 to 1.26 V | from the on-chip regulator |
 | iref | input | 100 uA into the pin | reference current for every mirror |
 | clk | input | 0 to vdd, 100 MHz, high for at least 5 ns | trim clock. The comparator is strobed from it only during the trim, and decides within the high phase |
 | rst_n | input | 0 to vdd, asynchronous | asserted low. Its release is synchronised to clk inside the FSM and starts the trim, which needs the input dark |
+| pd | input | 0 to vdd, asynchronous | high: powered down. Every current stops, the trim setting and the loop's integrator are kept, and in is clamped near vss so that light still has a path |
 | done | output | 0 to vdd | asserted once the trim code is held |
 
-The pins of the afe macro lie on metal at its edge: in, b0 to b5 and half on Metal5 at the top edge, outp, outn, iref, sense, swap, strobe and decision on Metal4 at the bottom edge, vdd on a TopMetal2 rail along the top edge and vss on one along the bottom edge. build/layout/afe.lef is its abstract.
+The FSM drives the afe macro's fast pin, which sets the average-photocurrent loop's speed. The afe macro's pd and fast pins are on Metal4 at the bottom edge, beside the loop.
 
-The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-23, signoff 1.6c, commit 29ada53; whole afe macro extracted).
+The pins of the afe macro lie on metal at its edge: in, b0 to b5 and half on Metal5 at the top edge, outp, outn, iref, sense, swap, strobe, decision, pd and fast on Metal4 at the bottom edge, vdd on a TopMetal2 rail along the top edge and vss on one along the bottom edge. build/layout/afe.lef is its abstract.
+
+The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-24, signoff 1.6c, commit 10eb136; whole afe macro extracted).
 
 ## Operating conditions
 
@@ -33,7 +36,7 @@ The levels of in and of the outputs are from the levels bench, 300 ns after a 10
 | Reference current | 100 uA into iref, which may follow the supply ramp |
 | Trim clock | 100 MHz, rising edges clock the FSM. The high phase must last at least 5 ns, because each comparator decision must end within it (decision on q for 1 mV either side of the trip point: 2.08 to 2.97 ns at tt and ff_cold, 3.47 to 4.05 ns at 1.14 V; for 0.25 mV: 3.9 to 4.63 ns at 1.14 V) |
 | Photodiode | 250 fF. The benches drive it with 8 ps edges |
-| Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, and 400 uA pp without a bit error (row overload). The model gives 10 and 100 uA pp |
+| Data | 5 Gb/s NRZ. The rows hold 50 uA pp PRBS7, 10 uA pp and 600 uA pp without a bit error (rows low_amplitude and overload). The model gives 10 and 100 uA pp |
 | Load | the limiting amplifier's PMOS input pair, about 100 fF on each output |
 
 The figures are held at the following corners. Mismatch rows take 8 fixed-seed samples at each corner (20 for the comparator).
@@ -49,64 +52,105 @@ The figures are held at the following corners. Mismatch rows take 8 fixed-seed s
 
 The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. rst_n clears the FSM at once, but its release passes two flops on clk, so the FSM leaves reset on the third rising edge after it. The FSM then closes the sense gates and searches the six bits from the MSB, with the half unit on the side that raises outp minus outn. It searches a second time with the comparator's inputs crossed, so that the comparator's offset enters with the opposite sign. It keeps the sum of the two codes plus one as a setting in half units, opens the gates, holds the setting and asserts done. At 100 MHz this takes about 276 ns from the release (two cycles of synchroniser and 26 of search, system bench at tt). The comparator's offset cancels, so the residual offset is within half a step (one DAC unit) plus the effect of noise and of the DAC's mismatch.
 
-One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt. The offset that the average photocurrent causes is left to the limiting amplifier's own offset loop.
+One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt.
+
+## Average-photocurrent loop
+
+A loop takes the average photocurrent out of in, so that M1 keeps its 0.35 mA on average at any optical power and the output stays centred. Two NMOS followers sense out1 and out1r, a folded-cascode transconductor integrates their difference on 15 pF, and the integrator drives the gate of the input sink M5 directly. The replica's sink stays on nb, so the loop holds out1 on out1r in the dark too, and the trim removes what the loop leaves.
+
+The loop is fast while rst_n is low, through the trim and for eight clock cycles after done, so that start-up stays within 200 ns and light present after the trim is taken within 80 ns. It is slow while data flow. The currents of the transconductor change with the mode, and they leave over about 1 us when fast falls, so that the loop follows its own change of offset rather than taking a step. Its output then settles within about 2 us, which the benches wait out before they read the trimmed offset or send data.
+
+| Figure | Value | Row |
+|---|---|---|
+| Phase margin over 0 to 1 mA of average light, both modes | 68.5 to 82 deg | loop_phase_margin |
+| Settling after a step from 1 mA to dark and back, to 5 mV at the output | 1.3 to 3.92 us | loop_settling |
+| Closure of the 50 uA pp eye by 72 identical bits | 0 to 0.348 % | identical_bits |
+| Noise that the loop adds to the input-referred noise | 0.167 to 1.07 % | loop_noise |
+| Output mean at 600 uA pp against the dark level | 0.0137 to 4.86 mV | overload_output_mean |
+| Slow corner, 0 to 1 mA of average light | 192 to 1228 kHz | printed by loop_stability |
+| Fast corner in the dark | 6.1 to 16.8 MHz | printed by loop_stability |
+| Average light that the loop takes, fast, with the output within 5 mV of dark, tt | 3.1 mA | printed by the model bench |
+
+The loop re-centres the input and no more, so a one still takes half the peak-to-peak photocurrent from M1, and above about twice M1's current in peak-to-peak (about 0.7 mA pp) M1 cuts off on the ones and out1 clips. The eye stays open, because a clipped one is still a one, but the output's mean moves away from the dark level: the row overload_output_mean holds it within 5 mV at 600 uA pp, and at the sweep's largest amplitude it moved by 8.33 to 13.5 mV over the corners. The largest amplitude received with no bit error is 1000 uA pp or more (the sweep's end) at every corner (curve below).
+
+## Power-down
+
+pd stops every current path. The bias cuts the reference diode and pulls nb and gb to vss and pb to vdd, M1's gate falls to vss through its bias resistor, and a switch clamps in near vss so that light arriving in power-down is sunk without current from vdd. M5's gate stays on the loop's integrator, which keeps its voltage, and M5 then carries only photocurrent, because M1 is off. The outputs rise to about 806 to 1032 mV, both alike, so the limiting amplifier sees no difference. The reference current into iref must stop with pd, as the benches' source does.
+
+The FSM takes pd through a two-flop synchroniser. While pd is high it holds and strobes nothing. After an ordinary wake it keeps its setting and done, and the loop wakes slow with its integrator as it was. A trim that pd interrupts, or a reset released in power-down, starts again 64 cycles after pd falls, with done low until it ends.
+
+| Figure | Value | Row |
+|---|---|---|
+| Supply current in power-down with 1 mA of light, tt | 2.62 uA | powerdown_current |
+| Wake, pd falling to a dark output within 1 mV of its trimmed level | 126 to 250 ns | wake |
+| Dark offset after the wake, no new trim | 0.178 to 1.87 mV | function_dark_offset |
 
 ## Results
 
-The figures below are those of the run ".ci/run pinned to two cores, fresh clone of commit df170ad, empty HOME (signoff run signoff/ponrxtia.toml)" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-23, signoff 1.6c). Its verdict was SIGNOFF PASS.
+The figures below are those of the run ".ci/run pinned to two cores, fresh clone of commit 10eb136, empty HOME (signoff run signoff/ponrxtia.toml)" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-24, signoff 1.6c). Its verdict was SIGNOFF OPEN.
 
 In the last column, "whole extracted receiver" means that the bench simulates the extracted afe macro with every leaf and wire in it, "model" the real-number model fitted from that corner's transistor runs, and "RTL in Icarus" and "routed FSM" the logic. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
 
 | Figure | Limit | Worst | Unit | Where | Range over the run | Status | Simulated from |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance, midband | at least 50 | 53.1 | dBohm | ff_cold | 53.1 to 55.4 | met | whole extracted receiver |
-| Differential -3 dB bandwidth | at least 3 | 3.53 | GHz | ss_hot | 3.53 to 4.37 | met | whole extracted receiver |
-| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.247 | dB | ss_cold | 0.203 to 0.247 | met | whole extracted receiver |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.809 | uA | ss_hot | 0.648 to 0.809 | met | whole extracted receiver |
-| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.9 | mV | ff_cold | 21.9 to 28.1 | met | whole extracted receiver |
+| Differential transimpedance, midband | at least 50 | 53.2 | dBohm | ff_cold | 53.2 to 55.6 | met | whole extracted receiver |
+| Differential -3 dB bandwidth | at least 3 | 3.17 | GHz | ss_hot | 3.17 to 3.91 | met | whole extracted receiver |
+| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.322 | dB | ff_cold | 0.183 to 0.322 | met | whole extracted receiver |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.825 | uA | ss_hot | 0.662 to 0.825 | met | whole extracted receiver |
+| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 22 | mV | ff_cold | 22 to 28.7 | met | whole extracted receiver |
 | Supply power while receiving | at most 18 | 8.34 | mW | tt | 8.34 | met | whole extracted receiver |
 | Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
 | Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
-| Settling after the supply ramp, before reset is released | at most 200 | 164 | ns | ss_cold sample 1 | 75.1 to 164 | met | whole extracted receiver |
-| Differential output offset after trim, magnitude | at most 5 | 0.911 | mV | ss_cold sample 1 | 0.0249 to 0.911 | met | whole extracted receiver |
-| Differential output offset before trim, signed | no limit | -10.3 | mV | ss_cold sample 6 | -10.3 to 8.24 | measured (stretch) | whole extracted receiver |
+| Settling after the supply ramp, before reset is released | at most 200 | 300 | ns | ss_cold sample 1 | 106 to 300 | missed | whole extracted receiver |
+| Differential output offset after trim, magnitude | at most 5 | 1.83 | mV | ss_hot sample 5 | 0.0767 to 1.83 | met | whole extracted receiver |
+| Differential output offset before trim, signed | no limit | 22.2 | mV | ss_cold sample 1 | -3.7 to 22.2 | measured (stretch) | whole extracted receiver |
 | Comparator input-referred offset, sigma | at most 1.3 | 0.954 | mV | ff_cold, sigma of 20 samples | 0.776 to 0.954 | met | extracted leaves |
-| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.05 | mV | tt | 2.05 | met | whole extracted receiver |
-| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.7 | mV | tt | 64.7 | met | whole extracted receiver |
-| Model bandwidth against the transistors, magnitude of the error | at most 10 | 4.79 | % | ss_cold | 4.12 to 4.79 | met | model |
+| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.04 | mV | tt | 2.04 | met | whole extracted receiver |
+| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.1 | mV | tt | 64.1 | met | whole extracted receiver |
+| Model bandwidth against the transistors, magnitude of the error | at most 10 | 5.22 | % | ss_cold | 3.93 to 5.22 | met | model |
 | Failed checks of the FSM's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
 | Unknown FSM outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
-| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.53 | ns | tt | 2.53 | met | routed FSM |
-| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.0675 | ns | tt | 0.0675 | met | routed FSM |
+| Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.77 | ns | tt | 2.77 | met | routed FSM |
+| Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | met | routed FSM |
 | Routing and DRC violations of the routed FSM | at most 0 | 0 |  | tt | 0 | met | routed FSM |
-| Differential output offset after trim, magnitude (stretch) | at most 2 | 0.911 | mV | ss_cold sample 1 | 0.0249 to 0.911 | met (stretch) | whole extracted receiver |
-| Differential -3 dB bandwidth (stretch) | at least 4 | 3.53 | GHz | ss_hot | 3.53 to 4.37 | missed (stretch) | whole extracted receiver |
-| Model eye height, 10 uA pp PRBS7 | no limit | 3.82 | mV | ss_cold | 2.67 to 3.82 | measured (stretch) | model |
-| Model eye height, 100 uA pp PRBS7 | no limit | 56.1 | mV | ss_cold | 42.6 to 56.1 | measured (stretch) | model |
-| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.37 | GHz | ss_hot photodiode=300f | 3.37 to 4.19 | met | whole extracted receiver |
-| Differential transimpedance, midband, with margin for the bandwidth trades | at least 53 | 53.1 | dBohm | ff_cold | 53.1 to 55.4 | met | whole extracted receiver |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.809 | uA | ss_hot | 0.648 to 0.809 | met | whole extracted receiver |
-| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.247 | dB | ss_cold | 0.203 to 0.247 | met | whole extracted receiver |
+| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.83 | mV | ss_hot sample 5 | 0.0767 to 1.83 | met (stretch) | whole extracted receiver |
+| Differential -3 dB bandwidth (stretch) | at least 4 | 3.17 | GHz | ss_hot | 3.17 to 3.91 | missed (stretch) | whole extracted receiver |
+| Model eye height, 10 uA pp PRBS7 | no limit | 4.09 | mV | ss_cold | 2.9 to 4.09 | measured (stretch) | model |
+| Model eye height, 100 uA pp PRBS7 | no limit | 57.8 | mV | ss_cold | 43.7 to 57.8 | measured (stretch) | model |
+| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.06 | GHz | ss_hot photodiode=300f | 3.06 to 3.78 | met | whole extracted receiver |
+| Differential transimpedance, midband, with margin for the bandwidth trades | at least 53 | 53.2 | dBohm | ff_cold | 53.2 to 55.6 | met | whole extracted receiver |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.825 | uA | ss_hot | 0.662 to 0.825 | met | whole extracted receiver |
+| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.0154 | dB | ss_hot | 0 to 0.0154 | met | whole extracted receiver |
 | Supply power while receiving, budget for the bandwidth and the modes | at most 12 | 8.34 | mW | tt | 8.34 | met | whole extracted receiver |
-| Transimpedance in ohm times bandwidth in GHz over dark supply power in mW | at least 199 | 226 |  | tt | 226 | met | whole extracted receiver |
-| Q of the input pair set by the booster loop | at most 1.3 | 0.986 |  | ss_cold | 0.893 to 0.986 | met | whole extracted receiver |
-| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -28.4 | dB | ss_cold | -33.3 to -28.4 | met | whole extracted receiver |
-| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 260 | mV | ss_cold | 260 to 456 | met | whole extracted receiver |
-| M1 drain-source voltage above saturation, from power-up | at least 0 | 334 | mV | ff_cold | 334 to 425 | met | whole extracted receiver |
-| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 239 | mV | ss_hot | 239 to 451 | met | whole extracted receiver |
-| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 80.5 | mV | ss_hot | 80.5 to 298 | met | whole extracted receiver |
-| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 88.8 | mV | ss_hot | 88.8 to 298 | met | whole extracted receiver |
-| Bit errors in a PRBS7 period at 400 uA pp, trim code fixed at mid scale (a peak above M1's 0.35 mA cuts M1 off) | at most 0 | 0 |  | tt amplitude=400u | 0 | met | whole extracted receiver |
-| Differential output offset held by the trim, dark, just before the data | at most 5 | 0.553 | mV | ff_cold | 0.527 to 0.553 | met | whole extracted receiver |
-| Kept DAC setting against the null predicted from dark readings, half units beyond one, 20 uA and a case three quarters between codes | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
+| Transimpedance in ohm times bandwidth in GHz over dark supply power in mW | at least 199 | 206 |  | tt | 206 | met | whole extracted receiver |
+| Q of the input pair set by the booster loop | at most 1.3 | 0.988 |  | ss_cold | 0.895 to 0.988 | met | whole extracted receiver |
+| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -17 | dB | ss_cold | -18.6 to -17 | missed | whole extracted receiver |
+| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 262 | mV | ss_cold | 262 to 458 | met | whole extracted receiver |
+| M1 drain-source voltage above saturation, from power-up | at least 0 | 333 | mV | tt | 333 to 417 | met | whole extracted receiver |
+| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 243 | mV | ss_hot | 243 to 452 | met | whole extracted receiver |
+| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 83.9 | mV | ss_hot | 83.9 to 300 | met | whole extracted receiver |
+| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 93.4 | mV | ss_hot | 93.4 to 302 | met | whole extracted receiver |
+| Bit errors in a PRBS7 period at 600 uA pp, the light's average taken by the loop in its fast window, trim code fixed at mid scale (the loop keeps M1 at 0.35 mA on average, so a one takes M1 to 0.05 mA) | at most 0 | 0 |  | tt amplitude=600u | 0 | met | whole extracted receiver |
+| Output mean during PRBS7 at 600 uA pp against the dark level before the light, with the loop slow | at most 5 | 4.86 | mV | ff_cold amplitude=600u | 0.0137 to 4.86 | met | whole extracted receiver |
+| Bit errors in a PRBS7 period at 10 uA pp after start-up and trim | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
+| Closure of the 50 uA pp eye by runs of 72 ones and 72 zeros against the PRBS7 eye before them, with the loop slow | at most 10 | 0.348 | % | ff_cold | 0 to 0.348 | met | whole extracted receiver |
+| Input-referred noise added by the loop, against the same receiver with M5's gate held on 1 F | at most 5 | 1.07 | % | ff_cold | 0.167 to 1.07 | met | whole extracted receiver |
+| Least phase margin of the photocurrent loop over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast | at least 45 | 68.5 | deg | ff_cold | 68.5 to 82 | met | extracted leaves |
+| Largest out1 - out1r that the loop holds over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast; a loop that feeds back the wrong way rails instead | at most 10 | 4.67 | mV | ss_hot | 0.809 to 4.67 | met | extracted leaves |
+| Settling of out1 - out1r to within 3.5 mV (5 mV at the output) after a step of average light from 1 mA to dark and back, loop slow | at most 10 | 3.92 | us | ss_hot | 1.3 to 3.92 | met | extracted leaves |
+| Overshoot of out1 - out1r past its final value after those steps, within the settling band | at most 3.5 | 0.000023 | mV | ss_hot | 0 to 0.000023 | met | extracted leaves |
+| Supply current in power-down with 1 mA of light, from a transient | at most 10 | 2.62 | uA | tt | 2.62 | met | whole extracted receiver |
+| From pd falling to a dark output within 1 mV of its trimmed level, with no new trim | at most 500 | 250 | ns | ss_cold | 126 to 250 | met | whole extracted receiver |
+| Differential output offset held by the trim, dark, just before the data, after a power-down and its wake | at most 5 | 1.87 | mV | ss_cold | 0.178 to 1.87 | met | whole extracted receiver |
+| Kept DAC setting against the null predicted from dark readings, half units beyond one, two known currents drawn from outn, one of them three quarters between codes | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
 | Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.12 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.694 to 1.12 | met | extracted leaves |
 | Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.05 | ns | ss_hot common_mode=0.25 timing=1 | 3.47 to 4.05 | met | extracted leaves |
 | Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; a decision left on the wrong side voids the run | at most 5 | 4.63 | ns | ss_hot common_mode=0.25 timing=1 | 3.9 to 4.63 | met | extracted leaves |
 | Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 2.97 | ns | tt common_mode=0.25 timing=1 | 2.08 to 2.97 | met | extracted leaves |
 | Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.32 | ns | tt common_mode=0.25 timing=1 | 2.33 to 3.32 | met | extracted leaves |
-| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.167 | mV | ss_hot | 0.152 to 0.167 | met | whole extracted receiver |
+| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.201 | mV | ss_hot | 0.193 to 0.201 | met | whole extracted receiver |
 | Noise density of a bench rppd in .noise against sqrt(4kTR) at its own resistance and temperature, 10 to 20 MHz | at least 0.8 | 1 |  | ss_hot | 1 | met | whole extracted receiver |
-| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.877 |  | tt | 0.877 to 0.895 | met | model |
+| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.797 |  | ss_hot | 0.797 to 0.808 | met | model |
 
 ## Curves
 
@@ -116,13 +160,13 @@ The curves come from bench runs that `make datasheet` starts afresh, at the corn
 
 ![transimpedance](transimpedance.png)
 
-Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml ac, 2026-12-23, signoff 1.6c, commit 29ada53).
+Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml ac, 2026-12-24, signoff 1.6c, commit 10eb136).
 
 ### Input-referred noise
 
 ![input_noise](input_noise.png)
 
-Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml noise, 2026-12-23, signoff 1.6c, commit 29ada53).
+Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml noise, 2026-12-24, signoff 1.6c, commit 10eb136).
 
 The noise is from .noise. ngspice's devices are silent in a transient, so the eyes below carry no noise.
 
@@ -130,77 +174,87 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 
 ![eye_tt](eye_tt.png)
 
-Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.2 mV (eye bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml eye, 2026-12-23, signoff 1.6c, commit 29ada53).
+Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.4 mV (eye bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml eye, 2026-12-24, signoff 1.6c, commit 10eb136).
 
 ### Eyes from the model
 
 ![eye_model_10ua](eye_model_10ua.png)
 
-Eye of the real-number model at tt for 10 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 3.02 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit 29ada53).
+Eye of the real-number model at tt for 10 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, eye height 3.08 mV from the model bench (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-24, signoff 1.6c, commit 10eb136).
 
 ![eye_model_100ua](eye_model_100ua.png)
 
-Eye of the real-number model at tt for 100 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, opening at the widest phase of this record 45.99 mV (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-23, signoff 1.6c, commit 29ada53).
+Eye of the real-number model at tt for 100 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, eye height 46.95 mV from the model bench (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-24, signoff 1.6c, commit 10eb136).
+
+### Eye against input amplitude
+
+![eye_amplitude](eye_amplitude.png)
+
+Vertical eye against the PRBS7 amplitude at each corner, the light's average taken by the loop in its fast window and the trim code at mid scale; filled points had no bit error, open points had errors (signoff sim sweeps/amplitudes.toml eye, 2026-12-24, signoff 1.6c, commit 10eb136; eye bench, whole afe macro extracted).
 
 ### Offset over the mismatch samples
 
 ![offsets](offsets.png)
 
-Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, whole afe macro extracted; .ci/run pinned to two cores, fresh clone of commit df170ad, empty HOME (signoff run signoff/ponrxtia.toml)).
+Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, whole afe macro extracted; .ci/run pinned to two cores, fresh clone of commit 10eb136, empty HOME (signoff run signoff/ponrxtia.toml)).
 
 ### Layout
 
 ![afe_layout](afe_layout.png)
 
-Drawn layout of afe (layout/afe.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
+Drawn layout of afe (layout/afe.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
 
 ![frontend_layout](frontend_layout.png)
 
-Drawn layout of frontend (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
+Drawn layout of frontend (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
 
 ![postamp_layout](postamp_layout.png)
 
-Drawn layout of postamp (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
+Drawn layout of postamp (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
 
 ![trim_dac_layout](trim_dac_layout.png)
 
-Drawn layout of trim_dac (layout/trim_dac.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
+Drawn layout of trim_dac (layout/trim_dac.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
 
 ![buffer_layout](buffer_layout.png)
 
-Drawn layout of buffer (layout/buffer.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
+Drawn layout of buffer (layout/buffer.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
 
 ![bias_layout](bias_layout.png)
 
-Drawn layout of bias (layout/bias.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
+Drawn layout of bias (layout/bias.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
 
 ![comparator_layout](comparator_layout.png)
 
-Drawn layout of comparator (layout/comparator.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
+Drawn layout of comparator (layout/comparator.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
 
 ![sense_layout](sense_layout.png)
 
-Drawn layout of sense (layout/sense.tcl in Magic, make layout and make pictures, 2026-12-23, commit 29ada53).
+Drawn layout of sense (layout/sense.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+
+![loop_layout](loop_layout.png)
+
+Drawn layout of loop (layout/loop.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
 
 ## What changed from the published 90 nm design, and why
 
 The input stage follows M. Dolatshahi, S. M. Mirsanei, M. Amirkhan Dehkordi and S. Zohoori, "Investigation of the Effect of Adding an Active Feedforward Network with an Inductive Behavior to a Common-Gate Topology as a Transimpedance Amplifier for Wide-Band and Low-Power Communication Applications", Journal of Nonlinear Systems in Electrical Engineering, vol. 6, no. 2, 2019 (the paper's own English title; its body is in Persian, and its section titles are given here in translation). Section 2, "Proposed circuit", derives the booster's inductance L = (Cgs1/gm1)[(ro2||ro4) - 1/gm1], where ro2||ro4 is the booster's load R_B. Section 3, "Simulation results", gives the 90 nm figures quoted below.
 
-The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-23, signoff 1.6c, commit 29ada53; whole afe macro extracted).
+The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-24, signoff 1.6c, commit 10eb136; whole afe macro extracted).
 
 | Figure | Published, 90 nm (Section 3) | ponrxtia |
 |---|---|---|
 | Process | 90 nm CMOS, BSIM4 models in HSPICE | IHP SG13G2, sg13_lv devices |
 | Supply | 1 V | 1.14 to 1.26 V (1.2 V at tt) |
 | Photodiode | 250 fF | 250 fF |
-| Transimpedance | 41 dBohm, one stage | 53.7 dBohm differential at tt |
-| Bandwidth | 8.75 GHz | 3.53 to 4.37 GHz |
+| Transimpedance | 41 dBohm, one stage | 53.8 dBohm differential at tt |
+| Bandwidth | 8.75 GHz | 3.17 to 3.91 GHz |
 | Power | 5.8 mW | 8.34 mW at tt, whole receiver |
-| Input-referred noise | 1.44 uA rms up to 10 GHz | 0.764 uA rms from 1 MHz to 3 GHz at tt |
-| Input resistance | 39.8 ohm | 46.6 to 61.2 ohm at 100 MHz |
-| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.203 to 0.247 dB, above 200 MHz 0.203 to 0.247 dB (see below) |
-| FOM1, transimpedance in ohm times bandwidth in GHz over power in mW | 161 | 226 at tt, whole receiver, dark power |
-| Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of 0.893 to 0.986, f0 of 4.47 to 5.38 GHz |
+| Input-referred noise | 1.44 uA rms up to 10 GHz | 0.778 uA rms from 1 MHz to 3 GHz at tt |
+| Input resistance | 39.8 ohm | 46.9 to 61.5 ohm at 100 MHz |
+| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.183 to 0.322 dB, above 200 MHz 0 to 0.0154 dB (see below) |
+| FOM1, transimpedance in ohm times bandwidth in GHz over power in mW | 161 | 206 at tt, whole receiver, dark power |
+| Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of 0.895 to 0.988, f0 of 4.39 to 5.29 GHz |
 
 The paper's comparison table (Section 3) also lists an inductorless 130 nm CMOS receiver with a 250 fF photodiode at 50.1 dBohm, 7 GHz and 7.5 mW, which is FOM1 299. Our FOM1 counts the replica, post-amplifier, followers and bias in the power, and the 100 fF limiting-amplifier load in the bandwidth.
 
@@ -222,7 +276,7 @@ The Q of the published pair is our reading of those poles (the magnitude over tw
 
 ### Bandwidth
 
-The out1 node sets the bandwidth, since it carries the post-amplifier pair's gate on R_D. M1 was narrowed from 25 to 15 um, which takes its drain capacitance off out1 and costs nothing in gain, and the whole macro replaced the 30 fF wire estimate on out1 by 2.5 fF of drawn wire. Together these took the bandwidth at ss_hot from 3.08 to 3.53 GHz. The 4 GHz stretch row is still missed at ss_hot: the note "Bandwidth toward 4 GHz at every corner" gives the four attempts and why the three poles of input stage, post-amplifier and followers cannot all move up at 1.14 V within the transimpedance, output level and power rows. With a 300 fF photodiode the bandwidth is at least 3.37 GHz (row bandwidth_300ff).
+The out1 node sets the bandwidth, since it carries the post-amplifier pair's gate on R_D. M1 was narrowed from 25 to 15 um, which takes its drain capacitance off out1 and costs nothing in gain, and the whole macro replaced the 30 fF wire estimate on out1 by 2.5 fF of drawn wire. Together these took the bandwidth at ss_hot from 3.08 to 3.53 GHz before the modes. The loop's followers on out1 and out1r and the wires of the larger macro then took it to 3.17 GHz (note "Bandwidth with the modes"). The 4 GHz stretch row is still missed at ss_hot: the note "Bandwidth toward 4 GHz at every corner" gives the four attempts and why the three poles of input stage, post-amplifier and followers cannot all move up at 1.14 V within the transimpedance, output level and power rows. With a 300 fF photodiode the bandwidth is at least 3.06 GHz (row bandwidth_300ff).
 
 ### Supply
 
@@ -230,6 +284,6 @@ The published stage runs from 1 V. ponrxtia takes 1.14 to 1.26 V from the chip's
 
 ### Peaking and the booster's Q
 
-In the published design R_B is ro2||ro4 of two saturated transistors. The design review worked out that in this kit such a load makes R_B several kilohms, the pair's Q 2 to 5 and the peaking 5 to 10 dB (design review, R1). Here R_B is a 2.8 kohm rppd and M2 carries 0.27 mA, so the booster's gain A is 4.93 to 5.95 and the input pair sits at 4.47 to 5.38 GHz with Q of 0.893 to 0.986. The booster bench reads the pair de-embedded from the out1 pole, as the note "Booster Q below its target" describes. The pair's rise holds the response up near the out1 pole (design review, R11), rather than extending a single stage to 8.75 GHz.
+In the published design R_B is ro2||ro4 of two saturated transistors. The design review worked out that in this kit such a load makes R_B several kilohms, the pair's Q 2 to 5 and the peaking 5 to 10 dB (design review, R1). Here R_B is a 2.8 kohm rppd and M2 carries 0.27 mA, so the booster's gain A is 4.95 to 5.96 and the input pair sits at 4.39 to 5.29 GHz with Q of 0.895 to 0.988. The booster bench reads the pair de-embedded from the out1 pole, as the note "Booster Q below its target" describes. The pair's rise holds the response up near the out1 pole (design review, R11), rather than extending a single stage to 8.75 GHz.
 
-The peaking row reads 0.203 to 0.247 dB. Below 200 MHz the response has a shelf near 14.5 to 20.9 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz it rises 0.203 to 0.247 dB above midband (row peaking_high_frequency), and at most 0.247 dB in the curve runs, so the booster loop is well damped with the photodiode and the post-amplifier's load.
+The peaking row reads 0.183 to 0.322 dB. Below 200 MHz the response has a shelf near 14.5 to 20 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz it rises 0 to 0.0154 dB above midband (row peaking_high_frequency), and at most 0.0154 dB in the curve runs, so the booster loop is well damped with the photodiode and the post-amplifier's load.

@@ -180,7 +180,7 @@ The Q of the published pair is our reading of those poles (the magnitude over tw
 
 ### Bandwidth
 
-The out1 node sets the bandwidth, since it carries the post-amplifier pair's gate on R_D. M1 was narrowed from 25 to 15 um, which takes its drain capacitance off out1 and costs nothing in gain, and the whole macro replaced the 30 fF wire estimate on out1 by 2.5 fF of drawn wire. Together these took the bandwidth at ss_hot from 3.08 to @VALUE:bandwidth:ss_hot@ GHz. The 4 GHz stretch row is still missed at ss_hot: the note "Bandwidth toward 4 GHz at every corner" gives the four attempts and why the three poles of input stage, post-amplifier and followers cannot all move up at 1.14 V within the transimpedance, output level and power rows. With a 300 fF photodiode the bandwidth is at least @VALUE:bandwidth_300ff:ss_hot@ GHz (row bandwidth_300ff).
+The out1 node sets the bandwidth, since it carries the post-amplifier pair's gate on R_D. M1 was narrowed from 25 to 15 um, which takes its drain capacitance off out1 and costs nothing in gain, and the whole macro replaced the 30 fF wire estimate on out1 by 2.5 fF of drawn wire. Together these took the bandwidth at ss_hot from 3.08 to 3.53 GHz before the modes. The loop's followers on out1 and out1r and the wires of the larger macro then took it to @VALUE:bandwidth:ss_hot@ GHz (note "Bandwidth with the modes"). The 4 GHz stretch row is still missed at ss_hot: the note "Bandwidth toward 4 GHz at every corner" gives the four attempts and why the three poles of input stage, post-amplifier and followers cannot all move up at 1.14 V within the transimpedance, output level and power rows. With a 300 fF photodiode the bandwidth is at least @VALUE:bandwidth_300ff:ss_hot@ GHz (row bandwidth_300ff).
 
 ### Supply
 
