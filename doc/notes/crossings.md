@@ -119,3 +119,30 @@ Every row of the specification holds at every crossing, and the booster's Q is a
 - The DAC's step and range follow the resistor corner as before (1.73 mV and 54.5 mV at ss_fast_passives, 2.47 mV at ff_slow_passives). The trim still ends within 1.19 mV.
 - The project's budgets of 53 dBohm and 0.9 uA, set for the bandwidth work at the sign-off corners, are missed with fast passives on slow or hot transistors: 51.33 and 51.60 dBohm at ss_fast_passives and ff_hot_low, and 0.903 uA at ss_fast_passives. The specification's 50 dBohm and 1.5 uA hold there.
 - The comparator's 0.25 mV decision at 0.5 V common mode takes 5.04 ns at ss_fast_passives, as in the earlier run. The outputs sit at 0.35 V there.
+
+## With the modes
+
+With power-down and the loop built, the same benches were run once more at the five crossings on commit 10eb136 (`signoff sim crossings/crossings.toml booster ac noise supply levels dac comparator --samples 0`, and trim with `--samples 8`, run folders under build/crossings and build/crossings_trim). Every bench holding afe simulated the whole extracted macro, and the trim ran its search at trtol 7 after the start-up reading, as in the sign-off.
+
+| Figure (bench) | ss_fast_passives | ff_slow_passives | ff_hot_low | ss_hot_high | ss_cold_high | Limit |
+|---|---|---|---|---|---|---|
+| Transimpedance, dBohm (ac) | 51.43 | 56.07 | 51.71 | 54.64 | 55.87 | at least 50 |
+| Bandwidth, GHz (ac) | 3.41 | 3.55 | 3.41 | 3.28 | 3.62 | at least 3.0 |
+| Bandwidth with 300 fF, GHz (ac) | 3.27 | 3.47 | 3.27 | 3.16 | 3.52 | at least 3.0 |
+| Input noise, uA (noise) | 0.918 | 0.662 | 0.899 | 0.817 | 0.659 | at most 1.5 |
+| Noise added by the loop, % (noise) | 0.21 | 0.84 | 0.28 | 0.19 | 0.58 | at most 5 |
+| Supply rejection, dB (supply) | -19.4 | -15.9 | -18.7 | -18.4 | -16.5 | at most -20 |
+| Booster Q (booster) | 0.85 | 1.00 | 0.85 | 0.92 | 1.02 | at most 1.3 |
+| Post-amplifier tail margin, mV (levels) | 103 | 279 | 180 | 181 | 210 | at least 50 |
+| DAC step, mV (dac) | 1.71 | 2.46 | 1.88 | 2.18 | 2.22 | 1.9 to 2.1 at tt |
+| DAC range, mV (dac) | 54.0 | 77.3 | 59.2 | 68.5 | 70.0 | at least 63 at tt |
+| Worst start-up over 8 samples, ns (trim) | 187 | 162 | 125 | 183 | 300 | at most 200 |
+| Offset after trim over 8 samples, mV (trim) | 0.06 to 1.61 | 0.08 to 1.66 | 6.61 to 8.25 | 0.04 to 1.74 | 0.01 to 1.93 | at most 5 |
+
+The output common mode stays within 349 to 421 mV. Against the run before the modes, three specification rows are now missed at crossings:
+
+- Supply rejection at every crossing (-15.9 dB worst, at ff_slow_passives), as at the sign-off corners (R44, on signoff/pending).
+- Start-up at ss_cold_high, where all 8 samples read the whole window, as at ss_cold (R50, on signoff/pending).
+- Offset after trim at ff_hot_low: 6.61 to 8.25 mV over the 8 samples, against 5 mV. The search ends within 0.3 mV (sample 1: -0.26 mV 50 ns after done), and the output then moves by about 7 mV once the loop goes slow at 756 ns, and holds there to 4.1 us. The same sample with trtol 1 throughout read 6.92 mV as well, so it is not the tolerance. The loop in its slow mode holds out1 - out1r about 3.5 mV from where it held it fast at this crossing (fast silicon, 1.14 V, 85 C). Its cause was not found in this run: leakage into the 15 pF integrator against the slow mode's 2 uA currents is the first suspect. It is listed here, not mended; the sign-off corners hold the row (1.83 mV worst).
+
+The listed misses of the earlier runs remain: the DAC's step and range follow the resistor corner, the project's 53 dBohm and 0.9 uA budgets are missed with fast passives (51.43 dBohm and 0.918 uA at ss_fast_passives), and the comparator's 0.25 mV decision at 0.5 V takes 5.04 ns at ss_fast_passives, where the outputs do not reach 0.5 V.
