@@ -108,7 +108,7 @@ The macro and each drawn leaf have a configuration of their own, of kind analog,
 | signoff/loop.toml | the loop's slow-mode transconductance from out1 - out1r to M5's gate, dark | 10 to 70 uS |
 | signoff/sense.toml | differential step at the comparator's inputs when the crossed gates take over, and the held difference at the first crossed strobe over outn - outp, loaded by the drawn comparator | at most 100 uV, and 0.98 to 1.02 |
 
-The crossings of corner and passives were last run outside CI on the whole macro before the modes (the benches of `make crossings`, with the trim over the 8 fixed-seed samples at each crossing), and were not run again with power-down and the loop. doc/notes/crossings.md has the results of that run. Every specification row held at every crossing then; the listed misses were project budgets and nominal DAC figures at the crossings with fast passives, and one comparator decision at 0.5 V.
+The crossings of corner and passives were run again outside CI on the whole macro with the modes, on commit 10eb136 (the benches of `make crossings`, with the trim over the 8 fixed-seed samples at each crossing). doc/notes/crossings.md has the results. Supply rejection and start-up are missed at crossings as at the sign-off corners. The offset after trim is missed at ff_hot_low (fast transistors, 1.14 V, 85 C): 6.6 to 8.3 mV against 5 mV, because the output moves by about 7 mV when the loop goes slow there. It is listed and not mended. The other listed misses are project budgets and nominal DAC figures with fast passives, and one comparator decision at 0.5 V.
 
 Eight planted faults stand in the configurations, and the run above caught seven of them; the first, below, stands on signoff/pending with its row: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the loop's followers on each other's input (row loop_hold), the two searches summed without their centring half unit (row logic_bench), M1's power-down supply switch with its gate on its own drain (row power_down_current, signoff/frontend.toml), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
 
