@@ -33,10 +33,10 @@ save v(outp) v(outn) v(done) v(xdut.fast) i(vsupply)
 * As in benches/trim_control.spice: ngspice's trtol of 1 for the FSM's XSPICE
 * devices through start-up, and 7 from the reset's release on, as every bench
 * without XSPICE devices runs. Against trtol 1 throughout, the bit errors stayed
-* 0, the wake moved by at most 1.7 ns and the dark offset by 2 uV, and the eye
-* heights read up to 5 % lower, in about 40 % less time. A switch back to trtol
-* 1 before the data lost three quarters of the data's time points and read a
-* bit error at tt (doc/notes/trim-tolerance-timestep.md).
+* 0, the wake moved by at most 1.7 ns and the dark offset by at most 2.4 uV,
+* and the eye heights read up to 5 % lower, in about 40 % less time. A switch
+* back to trtol 1 before the data lost three quarters of the data's time points
+* and read a bit error at tt (doc/notes/trim-tolerance-timestep.md).
 stop when time > $&reset_release
 tran 50p $&stop 0 5n
 set xtrtol=7
