@@ -60,8 +60,9 @@ xdut in outp outn vdd 0 iref clk rst_n pd done receiver
 * The project's reltol of 1e-4 (doc/notes/trim-tolerance-timestep.md): 3e-4
 * stopped the trim at ff_cold sample 8 on timestep too small at a clock edge,
 * and 1e-3 a crossing before it. ngspice cuts trtol from 7 to 1 for the FSM's
-* d_cosim; trim.sp takes it back to 7 after the start-up reading, through
-* search_trtol (benches/trim_control.spice).
+* d_cosim. After the start-up reading, system.sp takes it back to 7 in its own
+* control section, and trim.sp through search_trtol in trim_control.spice,
+* which trim_dc shares with the default of 1.
 
 * START STATES
 * The run starts with the supply at 0 V, where the SR latch, the comparator's
