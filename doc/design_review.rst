@@ -343,10 +343,10 @@ The plan for power-down and the average-photocurrent loop was read once against 
      - pd tied low in benches/trim_dac_block.sp, as in the other block benches.
      - `signoff run signoff/trim_dac.toml`: SIGNOFF PASS, the fault msb_unit_drain_via caught.
    * - R54
-     - At the crossing ff_hot_low (fast transistors, 1.14 V, 85 C, fast passives) the output moves by about 7 mV when the loop goes slow after the trim, so the offset after trim reads 6.6 to 8.3 mV over the 8 samples against 5 mV.
-     - major outside the sign-off corners, open
-     - Not mended. The search itself ends within 0.3 mV; the slow mode then holds out1 - out1r about 3.5 mV from the fast mode's point. Leakage into the integrator against the slow mode's 2 uA currents is the first suspect; it was not confirmed (doc/notes/crossings.md).
-     - `signoff sim crossings/crossings.toml trim --samples 8` on commit 10eb136; sample 1 repeated at trtol 1 throughout read the same 6.92 mV. The sign-off corners hold the row (1.83 mV worst).
+     - Fast transistors at 85 C: slow mode's mirror in deep weak inversion copies 14 % high; offset after trim 6.5 to 8.3 mV
+     - major, open
+     - Not mended (doc/notes/loop-mirror-slow-mode.md)
+     - signoff/ff_hot.toml, on signoff/pending
 
 Margins
 -------

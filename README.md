@@ -90,9 +90,11 @@ The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/r
 
 Two rows are missed, and stand on signoff/pending with their best figures after four recorded attempts each. Start-up is missed at ss_cold, where all 8 samples read the whole 300 ns window against 200 ns: the loop slews M5's gate from vss after the supply ramp and the booster's couplings ring for about 200 ns after it (doc/notes/startup-with-the-loop.md). Supply rejection is -17.0 dB at ss_cold against -20 dB: nb's ripple reaches the replica's M5 but no longer the signal's M5, whose gate is the loop's integrator (doc/notes/supply-rejection-modes.md). The planted fault replica_lowpass_return is aimed at that row, and signoff cannot count it as caught while the row fails without it, so it stands on signoff/pending too. Both rows held before the modes.
 
+The offset after trim is also missed with fast transistors and fast passives at 85 C, a corner of the operating range that the four sign-off corners do not reach. signoff/ff_hot.toml runs the trim over the same 8 fixed-seed samples at ff, 1.26 V, 85 C and holds them to the specification's 5 mV (row offset_trimmed_ff_hot). On the extracted macro they read 6.47 to 8.26 mV, and at the crossing ff_hot_low (1.14 V) 6.61 to 8.25 mV. The search ends within about 0.3 mV. In slow mode the loop's NMOS mirror then runs in deep weak inversion with its input cascode in triode, so it copies 14 % high and out1 - out1r moves about 5 mV when fast falls after the trim. The row stands on signoff/pending. It is not mended: doc/notes/loop-mirror-slow-mode.md gives the cause and five recorded attempts, which fixed the mirror's slow mode but each broke another row (the 2 mV stretch trim row, loop_ringing, or the trim's start-up through a weaker fast loop).
+
 The stretch row of 4 GHz is missed at ss_hot (3.17 GHz). doc/notes/bandwidth-four-gigahertz.md has the four recorded attempts and what limits the three poles at 1.14 V. With the modes the binding bandwidth row keeps 5.8 % margin at its worst corner (3.53 GHz before them) and 3.06 GHz with a 300 fF photodiode: the loop's followers load out1 and out1r, and the macro's wires grew (doc/notes/bandwidth-with-the-modes.md). FOM1 (transimpedance in ohm times bandwidth in GHz over dark supply power in mW, ac bench) is 206 at tt, against 161 for the published 90 nm stage and 226 for this receiver before the modes.
 
-`signoff run signoff/ponrxtia.toml --release` was not run: two rows and a fault stand open on signoff/pending, and a release admits none.
+`signoff run signoff/ponrxtia.toml --release` was not run: two rows and a fault stand open on signoff/pending, with the row of signoff/ff_hot.toml, and a release admits none.
 
 The macro and each drawn leaf have a configuration of their own, of kind analog, with zero DRC errors, an LVS match and their own rows on the block alone at tt, ss_hot and ff_cold. afe's configuration also checks its LEF abstract (build/layout/afe.lef). In the same .ci/run every one ended SIGNOFF PASS.
 
@@ -108,7 +110,7 @@ The macro and each drawn leaf have a configuration of their own, of kind analog,
 | signoff/loop.toml | the loop's slow-mode transconductance from out1 - out1r to M5's gate, dark | 10 to 70 uS |
 | signoff/sense.toml | differential step at the comparator's inputs when the crossed gates take over, and the held difference at the first crossed strobe over outn - outp, loaded by the drawn comparator | at most 100 uV, and 0.98 to 1.02 |
 
-The crossings of corner and passives were run again outside CI on the whole macro with the modes, on commit 10eb136 (the benches of `make crossings`, with the trim over the 8 fixed-seed samples at each crossing). doc/notes/crossings.md has the results. Supply rejection and start-up are missed at crossings as at the sign-off corners. The offset after trim is missed at ff_hot_low (fast transistors, 1.14 V, 85 C): 6.6 to 8.3 mV against 5 mV, because the output moves by about 7 mV when the loop goes slow there. It is listed and not mended. The other listed misses are project budgets and nominal DAC figures with fast passives, and one comparator decision at 0.5 V.
+The crossings of corner and passives were run again outside CI on the whole macro with the modes, on commit 10eb136 (the benches of `make crossings`, with the trim over the 8 fixed-seed samples at each crossing). doc/notes/crossings.md has the results. Supply rejection and start-up are missed at crossings as at the sign-off corners. The offset after trim is missed at ff_hot_low (fast transistors, 1.14 V, 85 C), as with the same transistors at 1.26 V in signoff/ff_hot.toml, for the cause given above. The other listed misses are project budgets and nominal DAC figures with fast passives, and one comparator decision at 0.5 V.
 
 Eight planted faults stand in the configurations, and the run above caught seven of them; the first, below, stands on signoff/pending with its row: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the loop's followers on each other's input (row loop_hold), the two searches summed without their centring half unit (row logic_bench), M1's power-down supply switch with its gate on its own drain (row power_down_current, signoff/frontend.toml), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
 
@@ -129,7 +131,7 @@ The receiver (cells/receiver.spice) has these ports.
 | pd | input | high: powered down. Every current path stops, in is clamped near vss so that light has a path, and the outputs rise together; the FSM holds its setting and done, and after the wake the receiver needs no new trim. iref's current must stop with pd. |
 | done | output | asserted once the trim code is held |
 
-The output common mode is 0.26 to 0.46 V over the corners (row output_common_mode), so the limiting amplifier must have a PMOS input pair. An NMOS pair would be cut off. The benches load each output with such a pair of about 100 fF (benches/la_input.spice). During the trim, with the code at 0, one output falls to about 0.22 V at ss_cold, which only the comparator sees. The comparator resolves over 0.25 to 0.45 V at 1.14 V and 0.25 to 0.5 V at 1.2 and 1.26 V.
+The output common mode is 0.26 to 0.46 V at the four sign-off corners (row output_common_mode). It sits higher with fast transistors at 85 C, which the row does not cover. The limiting amplifier must therefore have a PMOS input pair. An NMOS pair would be cut off. The benches load each output with such a pair of about 100 fF (benches/la_input.spice). During the trim, with the code at 0, one output falls to about 0.22 V at ss_cold, which only the comparator sees. The comparator resolves over 0.25 to 0.45 V at 1.14 V and 0.25 to 0.5 V at 1.2 and 1.26 V.
 
 ## Use
 
@@ -161,7 +163,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` is i
 | flow/ | the FSM's configuration, constraints and timing script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one a figure group, and the bench models of the photodiode source and the limiting amplifier's input pair |
 | measure/ | Tcl measurement code for the eye, bit decisions, start-up and offsets, the model's fit, the logic bench's and the flow's reports, and the datasheet's readings |
-| signoff/ | the receiver's configuration, the locked limits, one configuration a drawn block, and the pending list |
+| signoff/ | the receiver's configuration, the locked limits, one configuration a drawn block, the trim at fast transistors and 85 C (ff_hot.toml), and the pending list |
 | sweeps/ | the configuration of the datasheet's amplitude sweep, run by `make datasheet` outside CI |
 | crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
 | scripts/ | set-up, the FSM build, the PRBS7 source, the logic and flow benches, the layout pictures (`make pictures`) and the datasheet's generator and plots (`make datasheet`) |

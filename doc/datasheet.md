@@ -13,7 +13,7 @@ Every leaf of the receiver is drawn in Magic from the PDK's device generators an
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | in | input | 420 to 608 mV, set by the IP | photodiode anode. The photocurrent flows into the pin, so outp rises against outn with light |
-| outp, outn | output | common mode 263 to 458 mV | differential output, DC coupled to the limiting amplifier, whose input pair must be PMOS |
+| outp, outn | output | common mode 263 to 458 mV at the sign-off corners, higher with fast transistors at 85 C | differential output, DC coupled to the limiting amplifier, whose input pair must be PMOS |
 | vdd, vss | supply | 1.14 to 1.26 V | from the on-chip regulator |
 | iref | input | 100 uA into the pin | reference current for every mirror |
 | clk | input | 0 to vdd, 100 MHz, high for at least 5 ns | trim clock. The comparator is strobed from it only during the trim, and decides within the high phase |
@@ -53,6 +53,8 @@ The figures are held at the following corners. Mismatch rows take 8 fixed-seed s
 The supply ramps to vdd and the receiver must settle within 200 ns (row startup), the couplings of the booster gates and the replica filter included. rst_n must stay low until then, and the benches release it 300 ns after the end of a 100 ns ramp. rst_n clears the FSM at once, but its release passes two flops on clk, so the FSM leaves reset on the third rising edge after it. The FSM then closes the sense gates and searches the six bits from the MSB, with the half unit on the side that raises outp minus outn. It searches a second time with the comparator's inputs crossed, so that the comparator's offset enters with the opposite sign. It keeps the sum of the two codes plus one as a setting in half units, opens the gates, holds the setting and asserts done. At 100 MHz this takes about 276 ns from the release (two cycles of synchroniser and 26 of search, system bench at tt). The comparator's offset cancels, so the residual offset is within half a step (one DAC unit) plus the effect of noise and of the DAC's mismatch.
 
 One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt.
+
+With fast transistors at 85 C the trim misses its 5 mV. The search still ends within about 0.3 mV, but the loop's slow mode then holds out1 - out1r about 5 mV from where its fast mode held it, so the offset after trim reads 6.47 to 8.26 mV over the 8 samples at 1.26 V (signoff/ff_hot.toml, on signoff/pending) and 6.61 to 8.25 mV at 1.14 V (a crossing run outside CI), both on the whole extracted receiver (note "Loop mirror in slow mode").
 
 ## Average-photocurrent loop
 

@@ -143,6 +143,6 @@ The output common mode stays within 349 to 421 mV. Against the run before the mo
 
 - Supply rejection at every crossing (-15.9 dB worst, at ff_slow_passives), as at the sign-off corners (R44, on signoff/pending).
 - Start-up at ss_cold_high, where all 8 samples read the whole window, as at ss_cold (R50, on signoff/pending).
-- Offset after trim at ff_hot_low: 6.61 to 8.25 mV over the 8 samples, against 5 mV. The search ends within 0.3 mV (sample 1: -0.26 mV 50 ns after done), and the output then moves by about 7 mV once the loop goes slow at 756 ns, and holds there to 4.1 us. The same sample with trtol 1 throughout read 6.92 mV as well, so it is not the tolerance. The loop in its slow mode holds out1 - out1r about 3.5 mV from where it held it fast at this crossing (fast silicon, 1.14 V, 85 C). Its cause was not found in this run: leakage into the 15 pF integrator against the slow mode's 2 uA currents is the first suspect. It is listed here, not mended; the sign-off corners hold the row (1.83 mV worst).
+- Offset after trim at ff_hot_low: 6.61 to 8.25 mV over the 8 samples, against 5 mV. The search ends within 0.3 mV (sample 1: -0.26 mV 50 ns after done), and the output then moves by about 7 mV once the loop goes slow. Sample 1 with trtol 1 throughout read 6.92 mV as well, so it is not the tolerance. The loop's NMOS mirror runs in deep weak inversion in slow mode there, with its input cascode in triode, and copies 14 % high (note "Loop mirror in slow mode"). The same transistors at 1.26 V read 6.47 to 8.26 mV, and signoff/ff_hot.toml holds that corner to 5 mV in CI (on signoff/pending). The trim at ff_hot_low alone was run again on commit cbfebdc (`signoff sim crossings/crossings.toml trim --corner ff_hot_low --samples 8`) and read the same 6.61 to 8.25 mV. The sign-off corners hold the row (1.83 mV worst).
 
 The listed misses of the earlier runs remain: the DAC's step and range follow the resistor corner, the project's 53 dBohm and 0.9 uA budgets are missed with fast passives (51.43 dBohm and 0.918 uA at ss_fast_passives), and the comparator's 0.25 mV decision at 0.5 V takes 5.04 ns at ss_fast_passives, where the outputs do not reach 0.5 V.

@@ -1,0 +1,33 @@
+# Loop mirror in slow mode
+
+With fast transistors and fast passives at 85 C the output moves by about 7 mV when the average-photocurrent loop goes slow after the trim. The offset after trim then reads 6.47 to 8.26 mV over the 8 fixed-seed samples at 1.26 V (signoff/ff_hot.toml, row offset_trimmed_ff_hot) and 6.61 to 8.25 mV at 1.14 V (the crossing ff_hot_low in crossings/crossings.toml), against the specification's 5 mV. The search itself ends within about 0.3 mV. The row stands on signoff/pending. It is not mended.
+
+## Cause
+
+The loop's transconductor folds into a cascoded NMOS mirror (mirror, drain, mirror_cascode, drain_cascode, biased by ncas). In slow mode each branch carries about 1.2 uA. With fast, hot devices the mirror's gate then sits at 89 mV, which is about 2.9 kT/q at 85 C. The input cascode has to fit between that gate and the mirror's own drain, so it falls into triode. Operating points of the schematic loop with the frontend and bias, dark, at 1.26 V and 85 C:
+
+| Mode | mirror (mV) | mirror_low (mV) | drain_low (mV) | Input branch (uA) | Output branch (uA) | out1 - out1r (mV) |
+|---|---|---|---|---|---|---|
+| slow | 89 | 68 | 107 | 1.215 | 1.384 | 6.79 |
+| fast | 334 | 258 | 293 | 84.9 | 86.3 | 1.85 |
+
+In weak inversion a drain below about 4 kT/q still sets the current, so the output device, 39 mV higher, copies 14 % more. The slow transconductor can only cancel that with millivolts at its input. The change of out1 - out1r between the modes is 0.17 to 0.34 mV at the four sign-off corners and 4.94 (1.26 V) and 4.99 mV (1.14 V) with fast, hot transistors. On the extracted leaves (loop_stability) it is 5.32 and 5.39 mV. The loop's own hold row still passes there (8.2 mV against 10), because it judges the held difference, not its change.
+
+The search runs in fast mode, so the trim removes the fast mode's offset, and the slow mode's arrives afterwards. Any mend must hold out1 - out1r at the same point in both modes. It must also keep the mismatch of the devices that set it common to both modes, since the trim's stretch row (2 mV) is met at the sign-off corners with 0.17 mV to spare (1.83 mV worst).
+
+## Attempts
+
+Figures are from the schematic loop with the frontend and bias at the four sign-off corners and the six others (ff at 85 C at both supplies, and the five crossings), unless a line says otherwise. Random figures are the standard deviation of the change between the modes over 12 seeds at tt, where the built design gives 0.39 mV.
+
+1. **A separate slow mirror, the fast one switched at its drains.** A long, narrow pair (2/8 um) carries the slow current with its gate at 0.33 to 0.42 V, and the 20/1 um pair joins it through drain switches while fast_gate is high. The switched ncas diode (10/1 um) keeps the fast drains near 0.15 V and cascodes of 40/1 um keep their saturation. The change between the modes fell to at most 0.52 mV at every corner, and the new row read 0.03 to 2.32 mV on the drawn, extracted macro. It was not kept:
+   - The two pairs' mismatch no longer cancels between the modes: 0.97 mV random. Over the 8 samples at the sign-off corners the offset after trim reached 3.23 mV (ss_cold), 2.88 mV (ss_hot) and 2.17 mV (tt), so the stretch row of 2 mV, met today, was missed.
+   - The mirror's gate must climb about 80 mV at the handover, and that charge comes from the input branch at a few microamperes. out1 - out1r kicked by 2.2 to 4.5 mV and took about 2 us to settle (7 to 14 mV at the output in the trim bench). The built design kicks by 0.5 to 1.0 mV (note "Loop fast mode: three cuts").
+   - 2 of the 32 trim runs stopped on timestep too small (tt sample 5 and ff_cold sample 7). tt sample 5 stopped also with the fast pairs of attempt 2 (30/3 um). There it ran through with the switched ncas diode taken out or with trtol 1, and stopped at the same instant with the ncas switch or a drain switch made 5 % wider.
+2. **The same with larger or other fast devices.** Fast pairs of 30/3 um brought the random figure to 0.55 mV but the kick to 5.9 to 9.2 mV. Fast pairs of 20/2 um with a fixed ncas diode of 10/1 um held the change within -0.17 to +0.22 mV (random 0.81 mV). Drawn and extracted, eye, overload, overload_output_mean, identical_bits, loop_hold, loop_settling and the phase margin (62 deg) were met at the four corners. loop_ringing was missed at ff_cold (6.74 mV against 3.5). The fast pair's gates, which stay on the mirror in slow mode, are the likely cause.
+3. **Standard cascode in slow mode.** Switches took the bottom gates to their own drain and the cascode gates to the input cascode's drain in slow mode. The slow mode held 2.4 mV at ff, 85 C, 1.8 mV from the fast mode, because the wide cascode's diode in deep weak inversion is itself short of saturation.
+4. **Input cascode bypassed in slow mode, ncas from a stacked replica.** The slow mode's offset moved from -1.05 to +6.33 mV at ff, 85 C as the replicas went from 20 and 10 um to 10 and 5 um wide, too steep a slope to hold over corners and mismatch.
+5. **One mirror for both modes at a lower fast current.** The fast PMOS sources were cut to 0.56 of the fast tail, so the fast branch carries about 9 uA and one 4/8 um pair serves both modes, with the PMOS cascode bias and ncas scaled to it. With cascodes of 10/1 um the slow mode still held 0.23 to 0.80 mV away from the fast mode, from the cascodes' drain-induced shift between their different drain voltages. Cascodes of 30/3 um took the change to 0.04 to 0.27 mV at every corner. The tail and the sources faded at different points of the ramp and kicked out1 - out1r by 6 to 12 mV, and by 1.5 to 4.6 mV once each switch was sized to its sink's current. The random figure was 0.56 to 0.59 mV at tt, ss_hot and ff, 1.26 V, 85 C. Drawn and extracted at the four corners, eye, overload, overload_output_mean (3.17 mV worst), identical_bits, loop_hold (0.38 mV), loop_settling, loop_ringing and the phase margin (52.8 deg) were met. The trim over the 8 samples failed at the four corners and at ff, 1.26 V, 85 C: 35 of the 39 runs that ended took the whole 300 ns start-up window, the offset after trim read 8 to 84 mV, and tt sample 3 stopped on timestep too small. Why was not traced. The first suspect is the fast loop, whose corner in the dark had fallen from 9.9 to 4.0 MHz at tt (2.9 to 5.7 MHz over the four corners), with a 9 uA branch that the sources' and the tail's mismatch can nearly empty.
+
+## Next step
+
+Attempt 5 keeps the mismatch common to both modes and needs no switch in the mirror, and its long cascodes remove the slow mode's residue. It fails in its fast mode. The next cut would keep the fast branch well above the mismatch of the sources and the tail (about 30 uA), with a mirror whose gate still fits between 0.25 V at 1 uA (ff, 85 C) and about 0.5 V at 30 uA (ss, -40 C), and would take the fast source and tail currents from one switched node, so that their ratio holds through the ramp and the kick stays near the built design's 0.5 to 1.0 mV.
