@@ -114,7 +114,7 @@ The crossings of corner and passives were run again outside CI on the whole macr
 
 Eight planted faults stand in the configurations, and the run above caught seven of them; the first, below, stands on signoff/pending with its row: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the loop's followers on each other's input (row loop_hold), the two searches summed without their centring half unit (row logic_bench), M1's power-down supply switch with its gate on its own drain (row power_down_current, signoff/frontend.toml), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
 
-That .ci/run, pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else running on the machine, printed `ci time: real 2997 s, user 5670 s, sys 62 s`: 49 min 57 s and 94.5 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2478 s and its fault runs 260 s of the real time; every other configuration ended SIGNOFF PASS. The same .ci/run on a fresh clone of commit b21d467, whose benches differ from 10eb136 only in a comment and which also changes the datasheet's generator and documents, gave the same table and verdicts and printed `ci time: real 2998 s, user 5679 s, sys 63 s` (94.7 CPU-minutes). A third run, on a fresh clone of commit c4278d6 (a comment changed), with the same verdicts, printed `ci time: real 3267 s, user 6167 s, sys 69 s`: 102.8 CPU-minutes, over the budget. The benches were the same, and where the extra time went was not found, so the budget's margin is small. doc/notes/signoff-cpu-cost.md gives each bench's cost, and doc/notes/trim-tolerance-timestep.md how the trim and system benches run their search at ngspice's usual trtol after the start-up reading.
+That .ci/run, pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else running on the machine, printed `ci time: real 2997 s, user 5670 s, sys 62 s`: 49 min 57 s and 94.5 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2478 s and its fault runs 260 s of the real time; every other configuration ended SIGNOFF PASS. The same .ci/run on a fresh clone of commit b21d467, whose benches differ from 10eb136 only in a comment and which also changes the datasheet's generator and documents, gave the same table and verdicts and printed `ci time: real 2998 s, user 5679 s, sys 63 s` (94.7 CPU-minutes). A third run, on a fresh clone of commit c4278d6 (a comment changed), with the same verdicts, printed `ci time: real 3267 s, user 6167 s, sys 69 s`: 102.8 CPU-minutes, over the budget. The benches were the same, and where the extra time went was not found, so the budget's margin is small. A fourth .ci/run, on a fresh clone of commit 06b8224, which adds signoff/ff_hot.toml and changes no circuit or bench, gave the same receiver table and verdicts, ended SIGNOFF OPEN for signoff/ff_hot.toml with its row on signoff/pending, and printed `ci time: real 6016 s, user 11426 s, sys 97 s` (190.4 CPU-minutes). That machine ran every bench about 1.84 times slower than the runs above (the receiver's spec check took 4555 s against 2478 s, a trim run at tt 157 s against 69 to 78 s), so the figure does not compare directly. signoff/ff_hot.toml's trim took 506 s of its real time on the two cores, about 9 CPU-minutes at the earlier machine's speed, which takes the sign-off over its budget of 100 CPU-minutes. doc/notes/signoff-cpu-cost.md gives each bench's cost, and doc/notes/trim-tolerance-timestep.md how the trim and system benches run their search at ngspice's usual trtol after the start-up reading.
 
 ## Interface
 

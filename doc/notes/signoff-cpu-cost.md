@@ -106,3 +106,8 @@ The .ci/run of commit 10eb136, pinned to two cores with nothing else running, to
 | booster | 4 corners | 1 | 3 |
 
 The model, logic and flow figures are the spans of their folders' file times, which hold set-up and reading as well. The receiver's fault runs took 260 s of real time and the receiver's spec check 2478 s; the other nine configurations, the measurement tests and the layouts took the rest.
+
+## Trim at fast transistors and 85 C
+
+signoff/ff_hot.toml runs the trim over the 8 samples at one more corner (ff, 1.26 V, 85 C). In the .ci/run of commit 06b8224, pinned to two cores, its spec check took 506 s of real time, so about 1000 CPU-seconds. Every bench ran about 1.84 times slower on that machine than in the run of commit 10eb136 (the receiver's spec check 4555 s against 2478 s), and the whole run printed 11426 s of user time. At the earlier speed the configuration costs about 9 CPU-minutes, which takes the sign-off to an estimated 104 to 112 CPU-minutes against the budget of 100. No cut elsewhere offsets it yet.
+
