@@ -345,7 +345,7 @@ The plan for power-down and the average-photocurrent loop was read once against 
    * - R54
      - Fast transistors at 85 C: slow mode's mirror in deep weak inversion copies 14 % high; offset after trim 6.5 to 8.3 mV
      - major, open
-     - Not mended (doc/notes/loop-mirror-slow-mode.md)
+     - Not mended; six attempts (doc/notes/loop-mirror-slow-mode.md)
      - signoff/ff_hot.toml, on signoff/pending
 
 Margins

@@ -90,7 +90,7 @@ The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/r
 
 Two rows are missed, and stand on signoff/pending with their best figures after four recorded attempts each. Start-up is missed at ss_cold, where all 8 samples read the whole 300 ns window against 200 ns: the loop slews M5's gate from vss after the supply ramp and the booster's couplings ring for about 200 ns after it (doc/notes/startup-with-the-loop.md). Supply rejection is -17.0 dB at ss_cold against -20 dB: nb's ripple reaches the replica's M5 but no longer the signal's M5, whose gate is the loop's integrator (doc/notes/supply-rejection-modes.md). The planted fault replica_lowpass_return is aimed at that row, and signoff cannot count it as caught while the row fails without it, so it stands on signoff/pending too. Both rows held before the modes.
 
-The offset after trim is also missed with fast transistors and fast passives at 85 C, a corner of the operating range that the four sign-off corners do not reach. signoff/ff_hot.toml runs the trim over the same 8 fixed-seed samples at ff, 1.26 V, 85 C and holds them to the specification's 5 mV (row offset_trimmed_ff_hot). On the extracted macro they read 6.47 to 8.26 mV, and at the crossing ff_hot_low (1.14 V) 6.61 to 8.25 mV. The search ends within about 0.3 mV. In slow mode the loop's NMOS mirror then runs in deep weak inversion with its input cascode in triode, so it copies 14 % high and out1 - out1r moves about 5 mV when fast falls after the trim. The row stands on signoff/pending. It is not mended: doc/notes/loop-mirror-slow-mode.md gives the cause and five recorded attempts, which fixed the mirror's slow mode but each broke another row (the 2 mV stretch trim row, loop_ringing, or the trim's start-up through a weaker fast loop).
+The offset after trim is also missed with fast transistors and fast passives at 85 C, a corner of the operating range that the four sign-off corners do not reach. signoff/ff_hot.toml runs the trim over the same 8 fixed-seed samples at ff, 1.26 V, 85 C and holds them to the specification's 5 mV (row offset_trimmed_ff_hot). On the extracted macro they read 6.47 to 8.26 mV, and at the crossing ff_hot_low (1.14 V) 6.61 to 8.25 mV. The search ends within about 0.3 mV. In slow mode the loop's NMOS mirror then runs in deep weak inversion with its input cascode in triode, so it copies 14 % high and out1 - out1r moves about 5 mV when fast falls after the trim. The row stands on signoff/pending. It is not mended: doc/notes/loop-mirror-slow-mode.md gives the cause and six recorded attempts, which fixed the mirror's slow mode but each broke another row (the 2 mV stretch trim row, loop_ringing, or the trim's start-up through a weaker fast loop) or, the sixth, stopped trim runs of the extracted sign-off on timestep too small.
 
 The stretch row of 4 GHz is missed at ss_hot (3.17 GHz). doc/notes/bandwidth-four-gigahertz.md has the four recorded attempts and what limits the three poles at 1.14 V. With the modes the binding bandwidth row keeps 5.8 % margin at its worst corner (3.53 GHz before them) and 3.06 GHz with a 300 fF photodiode: the loop's followers load out1 and out1r, and the macro's wires grew (doc/notes/bandwidth-with-the-modes.md). FOM1 (transimpedance in ohm times bandwidth in GHz over dark supply power in mW, ac bench) is 206 at tt, against 161 for the published 90 nm stage and 226 for this receiver before the modes.
 

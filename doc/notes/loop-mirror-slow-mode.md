@@ -17,7 +17,7 @@ The search runs in fast mode, so the trim removes the fast mode's offset, and th
 
 ## Attempts
 
-Figures are from the schematic loop with the frontend and bias at the four sign-off corners and the six others (ff at 85 C at both supplies, and the five crossings), unless a line says otherwise. Random figures are the standard deviation of the change between the modes over 12 seeds at tt, where the built design gives 0.39 mV.
+Figures are from the schematic loop with the frontend and bias at the four sign-off corners and the six others (ff at 85 C at both supplies, and the five crossings), unless a line says otherwise. Random figures are the standard deviation of the change between the modes over 12 seeds at tt, where the built design gives 0.39 mV (0.54 mV over 36 seeds).
 
 1. **A separate slow mirror, the fast one switched at its drains.** A long, narrow pair (2/8 um) carries the slow current with its gate at 0.33 to 0.42 V, and the 20/1 um pair joins it through drain switches while fast_gate is high. The switched ncas diode (10/1 um) keeps the fast drains near 0.15 V and cascodes of 40/1 um keep their saturation. The change between the modes fell to at most 0.52 mV at every corner, and the new row read 0.03 to 2.32 mV on the drawn, extracted macro. It was not kept:
    - The two pairs' mismatch no longer cancels between the modes: 0.97 mV random. Over the 8 samples at the sign-off corners the offset after trim reached 3.23 mV (ss_cold), 2.88 mV (ss_hot) and 2.17 mV (tt), so the stretch row of 2 mV, met today, was missed.
@@ -28,6 +28,13 @@ Figures are from the schematic loop with the frontend and bias at the four sign-
 4. **Input cascode bypassed in slow mode, ncas from a stacked replica.** The slow mode's offset moved from -1.05 to +6.33 mV at ff, 85 C as the replicas went from 20 and 10 um to 10 and 5 um wide, too steep a slope to hold over corners and mismatch.
 5. **One mirror for both modes at a lower fast current.** The fast PMOS sources were cut to 0.56 of the fast tail, so the fast branch carries about 9 uA and one 4/8 um pair serves both modes, with the PMOS cascode bias and ncas scaled to it. With cascodes of 10/1 um the slow mode still held 0.23 to 0.80 mV away from the fast mode, from the cascodes' drain-induced shift between their different drain voltages. Cascodes of 30/3 um took the change to 0.04 to 0.27 mV at every corner. The tail and the sources faded at different points of the ramp and kicked out1 - out1r by 6 to 12 mV, and by 1.5 to 4.6 mV once each switch was sized to its sink's current. The random figure was 0.56 to 0.59 mV at tt, ss_hot and ff, 1.26 V, 85 C. Drawn and extracted at the four corners, eye, overload, overload_output_mean (3.17 mV worst), identical_bits, loop_hold (0.38 mV), loop_settling, loop_ringing and the phase margin (52.8 deg) were met. The trim over the 8 samples failed at the four corners and at ff, 1.26 V, 85 C: 35 of the 39 runs that ended took the whole 300 ns start-up window, the offset after trim read 8 to 84 mV, and tt sample 3 stopped on timestep too small. Why was not traced. The first suspect is the fast loop, whose corner in the dark had fallen from 9.9 to 4.0 MHz at tt (2.9 to 5.7 MHz over the four corners), with a 9 uA branch that the sources' and the tail's mismatch can nearly empty.
 
+6. **Standard cascode in slow mode, changed at a fraction of the fast current.** Kept on the branch loop-mirror-change (cells/loop.spice and layout/loop.tcl there), not merged. Attempt 3's topology with the residue taken out of both modes. The same bottom pair (20/1 um, 4 fingers) carries the mirror in both modes, so its mismatch stays common to them. Fast, the mirror is wide-swing as now, with ncas's diode doubled while fast_gate is high (2.5 um plus 2.5 um behind a switch), so that the input cascode keeps its V_DS at 75 uA; that removes the fast mode's own 1.2 to 1.8 mV, which the slow mode now shares. Slow, switches on the gate lines take the bottom gates to the input device's drain and the cascode gates (10/0.5 um, 2 fingers) to the input cascode's drain, so both bottom devices see the same V_DS by symmetry. The switches carry no current, so they add no drop. A replica of the tail's switch and sink at a fifteenth of its size (20 uA, on a standing 2 uA) meets a 9 uA sink from nb: its output, detect, drives the fast switches, and an inverter that trips high on it drives the slow ones.
+   - Schematic loop with the frontend and bias, dark: the change of out1 - out1r between the modes is -0.17 mV at tt, -0.21 at ss_hot, -0.38 at ss_cold, -0.19 at ff_cold, +0.02 and -0.02 mV with fast transistors at 85 C (1.26 and 1.14 V), and -0.35 to -0.19 mV at the other crossings. Its random part over 24 seeds is 0.48 mV at tt, 0.49 at ss_hot and 0.42 at ff, 1.26 V, 85 C.
+   - Extracted: the offset after trim at ff, 1.26 V, 85 C read 0.05 to 1.70 mV over the 8 samples (signoff/ff_hot.toml, an earlier cut with the same mirror). In the whole sign-off run of the last cut it read 0.02 to 2.08 mV over the 30 trim runs at the four corners that ended, so the 2 mV stretch row was missed at ss_cold sample 2 (2.08 mV); function, eye, identical_bits, overload_output_mean (4.54 mV worst), the loop's rows and powerdown_current were met, with the wake at 103 to 235 ns.
+   - The change of topology has to fall inside a window of the fast current. The standard cascode needs the room of two V_GS on the input side, which the fast currents do not leave at ss, -40 C: changed with the tail's fast current still at 90 of its 150 uA, out1 - out1r dipped by 24 mV there. The wide-swing mirror fails the other way: changed at the end of the ramp, the output rose by 3.6 mV at ff, 85 C. With an ideal switch driven by the tail switch's current, a change at 40 to 70 uA kept the dip at ss_cold under 5 mV. 2 us after fast falls the output is within 0.16 mV of its final value at tt, 0.45 at ss_hot, 0.09 at ss_cold, 0.01 at ff_cold and 0.15 at ff, 85 C (now: 0.12, 0.31, 0.10, 0.00 and 0.18).
+   - The fast switch from the mirror node to the bottom gates, at 1 um, rang with the mirror node near 600 MHz (7 to 8 dB above the node's low-frequency impedance at tt and ff_cold); at 8 um the peak is gone. Without the standing 2 uA, the replica's PMOS diode floated in slow mode and the model bench's operating point with every DAC bit high failed at ss_cold.
+   - It is not merged because the extracted sign-off does not run through. In the whole sign-off run of its last cut, 2 of the 32 trim runs stopped on timestep too small at a rising clock edge in the search (ff_cold samples 1 and 7), as single runs had on each earlier cut (tt sample 2; ss_cold sample 5 and the system bench at ff_cold). On the deck of ff_cold sample 1, tying detect to vdd or the slow switches' gate line to vss with an ideal source let it run through, and so did trtol 1 or a step limit of 0.5 ns through the search; capacitors of 100 fF on either node did not. A breakpoint every 2.5 ns through the search let samples 1 and 7 run through and stopped sample 5 instead. The model bench's fast-mode operating point failed at ss_cold unless the replica's node, or detect and the slow switches' gate line, were given a nodeset, and its wake fit at ss_hot read a step of 7 uV, because the output at mid scale now sits at its power-down level (the branch reads the wake one DAC unit above mid scale, run at ss_hot and ss_cold only). trim_dc's second known case moved to 0.002 of a code (the branch moves shift2 to 32 uA, which was not run through).
+
 ## Next step
 
-Attempt 5 keeps the mismatch common to both modes and needs no switch in the mirror, and its long cascodes remove the slow mode's residue. It fails in its fast mode. The next cut would keep the fast branch well above the mismatch of the sources and the tail (about 30 uA), with a mirror whose gate still fits between 0.25 V at 1 uA (ff, 85 C) and about 0.5 V at 30 uA (ss, -40 C), and would take the fast source and tail currents from one switched node, so that their ratio holds through the ramp and the kick stays near the built design's 0.5 to 1.0 mV.
+Attempt 6 meets the row on the schematic and on the extracted trim at ff, 85 C. What stops it is the simulator's convergence around its new switching logic, and a stretch trim reading 0.08 mV over 2 mV at ss_cold. The next cut would take the mirror's change out of the analog solve's hard cases: a detector without a high-gain node in fast mode (for example, the switches' gates taken from fast_gate and a delayed copy of it, with the replica setting only the delay), checked first on the decks of the failed runs, then by the whole trim at the four corners before the rest of the sign-off.
