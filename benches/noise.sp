@@ -44,6 +44,9 @@ btemperature temperature 0 v=temper
 * Open for every run but the last, which holds M5's gate on 1 F so that the loop
 * adds nothing; it changes no DC level.
 cshunt xdut.sink 0 1e-18
+* The loop is slow here, so its mirror's mode inverters start in their slow
+* state. Without this start the operating point failed at ss_cold.
+.nodeset v(xdut.xloop.mode_n)={vdd} v(xdut.xloop.slow_sw)={vdd} v(xdut.xloop.fast_sw)=0
 
 * START STATES
 .include afe_start.spice

@@ -4,6 +4,7 @@
 * after the ramp.
 .param ramp_end=100n clock_start=385n reset_release=400n rearm=10u rearm_release=11u rearm2=12u rearm2_release=13u
 + trim_stop=4.1u trim_step=20n pd_rise=1 pd_fall=2 clock_stop=772n clock_restart=1 clock_stop2=2 search_trtol=1
++ search_end=740n
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 1
 ireference vdd iref pwl(0 0 {ramp_end} 100u {pd_rise} 100u {pd_rise+1n} 0 {pd_fall} 0 {pd_fall+1n} 100u)
@@ -71,6 +72,7 @@ xdut in outp outn vdd 0 iref clk rst_n pd done receiver
 .nodeset v(xdut.xafe.xcomp.qb)=0 v(xdut.decision)=0 v(xdut.xafe.xcomp.tail)=0 v(xdut.xafe.cmp_p)=0 v(xdut.xafe.cmp_n)=0
 .csparam ramp_end={ramp_end}
 .csparam reset_release={reset_release}
+.csparam search_end={search_end}
 .csparam search_trtol={search_trtol}
 .csparam rearm={rearm}
 .csparam rearm_release={rearm_release}

@@ -36,9 +36,19 @@ save v(outp) v(outn) v(done) v(xdut.fast) i(vsupply)
 * 0, the wake moved by at most 1.7 ns and the dark offset by at most 2.4 uV,
 * and the eye heights read up to 5 % lower, in about 40 % less time. A switch
 * back to trtol 1 before the data lost three quarters of the data's time points
-* and read a bit error at tt (doc/notes/trim-tolerance-timestep.md).
+* and read a bit error at tt (doc/notes/trim-tolerance-timestep.md). From
+* search_end, before the loop goes slow and its mirror changes topology, to
+* trimmed_from, trtol is 1, as in the trim.
 stop when time > $&reset_release
 tran 50p $&stop 0 5n
+set xtrtol=7
+delete all
+stop when time > $&search_end
+resume
+set xtrtol=1
+delete all
+stop when time > $&trimmed_from
+resume
 set xtrtol=7
 delete all
 resume

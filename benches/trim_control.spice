@@ -4,16 +4,24 @@ save v(outp) v(outn) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(x
 * ngspice sets trtol to 1 for the FSM's XSPICE devices. Start-up, read from the
 * ramp's end to the reset's release, keeps it: its 0.5 mV band is crossed at
 * about 0.14 mV a ns, so trtol 7 moved the reading by up to 38 ns. A deck that
-* sets search_trtol to 7 runs the search and the held setting at trtol 7 from
-* the release on, as every bench without XSPICE devices runs: in the trim, the
-* codes and offsets stayed within 0.01 uV over the 32 samples for about 40 %
-* fewer time points (doc/notes/trim-tolerance-timestep.md).
+* sets search_trtol to 7 runs the search at trtol 7 from the release on, as
+* every bench without XSPICE devices runs: in the trim, the codes and offsets
+* stayed within 0.01 uV over the 32 samples for about 40 % fewer time points
+* (doc/notes/trim-tolerance-timestep.md). trtol is back at 1 from search_end, a
+* clock cycle and a half before the loop goes slow: at trtol 7, runs stopped on
+* timestep too small on that edge and where the loop's mirror changes its
+* topology later in the ramp. After the clock stops, the 20 ns step limit sets
+* most steps, so this costs under 1 % more time points.
 if search_trtol > 1.5
   stop when time > $&reset_release
 end
 tran 50p $&trim_stop 0 $&trim_step
 if search_trtol > 1.5
   set xtrtol=7
+  delete all
+  stop when time > $&search_end
+  resume
+  set xtrtol=1
   delete all
   resume
 end

@@ -38,6 +38,8 @@ xpcas_fast pcas_fast nb vss vss sg13_lv_nmos w=15u l=0.5u ng=3
 xpcas_switch pcas fast_gate pcas_fast vss sg13_lv_nmos w=4u l=0.13u
 xncas_source ncas pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=8  ; copies the PMOS sources' current
 xncas ncas ncas vss vss sg13_lv_nmos w=2.5u l=1u  ; a quarter of the mirror's width at twice its current
+xncas_fast ncas_wide ncas vss vss sg13_lv_nmos w=2.5u l=1u  ; doubles the diode while fast, so the input cascode keeps its V_DS at 75 uA
+xncas_switch ncas fast_sw ncas_wide vss sg13_lv_nmos w=1u l=0.13u
 
 * PAIR
 xpair fold shift tail vss sg13_lv_nmos w=40u l=1u ng=8  ; large for offset
@@ -54,10 +56,36 @@ xcascode mirror pcas fold vdd sg13_lv_pmos w=80u l=1u ng=8
 xcascode_r sink pcas fold_r vdd sg13_lv_pmos w=80u l=1u ng=8
 
 * CASCODED MIRROR
-xmirror_cascode mirror ncas mirror_low vss sg13_lv_nmos w=10u l=1u ng=2
-xmirror mirror_low mirror vss vss sg13_lv_nmos w=20u l=1u ng=4
-xdrain_cascode sink ncas drain_low vss sg13_lv_nmos w=10u l=1u ng=2
-xdrain drain_low mirror vss vss sg13_lv_nmos w=20u l=1u ng=4
+* The same bottom pair carries the mirror in both modes, so its mismatch is
+* common to them and the trim, made fast, still holds slow. Fast, the mirror is
+* wide-swing, with the cascodes on ncas. Slow, each branch carries about 1 uA
+* and the bottom gate sits near 3 kT/q, where a wide-swing input cascode falls
+* into triode and the output copies 15 % high: there the switches make it a
+* standard cascode, bottom gates on the input device's drain and cascode gates on
+* the input cascode's drain, so both bottom devices see the same V_DS. The
+* switches carry no current, so they add no drop.
+xmirror_cascode mirror cas_gate mirror_low vss sg13_lv_nmos w=10u l=0.5u ng=2  ; short for a low V_GS: the standard cascode stacks two
+xmirror mirror_low bottom_gate vss vss sg13_lv_nmos w=20u l=1u ng=4
+xdrain_cascode sink cas_gate drain_low vss sg13_lv_nmos w=10u l=0.5u ng=2
+xdrain drain_low bottom_gate vss vss sg13_lv_nmos w=20u l=1u ng=4
+xbottom_fast bottom_gate fast_sw mirror vss sg13_lv_nmos w=8u l=0.13u ng=2  ; wide, so the mirror node does not ring near 600 MHz
+xcascode_fast cas_gate fast_sw ncas vss sg13_lv_nmos w=1u l=0.13u
+xbottom_slow bottom_gate slow_sw mirror_low vss sg13_lv_nmos w=1u l=0.13u
+xcascode_slow cas_gate slow_sw mirror vss sg13_lv_nmos w=1u l=0.13u
+
+* MIRROR MODE
+* The standard cascode needs two V_GS on its input side, which the fast currents
+* leave only near the ramp's end at ss, -40 C. mode_n reads fast_gate with an
+* inverter whose NMOS outweighs its PMOS, so it trips at 0.36 to 0.49 V over the
+* corners, near an NMOS threshold as the tail switch's own cut-off is: the change
+* comes with 0.5 to 20 uA left of the tail's fast current. Every gate here sits
+* at a rail while fast is high, so the search sees no node in between.
+xmode_p mode_n fast_gate vdd vdd sg13_lv_pmos w=0.4u l=1u  ; weak and long: a few uA through the trip
+xmode_n mode_n fast_gate vss vss sg13_lv_nmos w=0.5u l=0.5u
+xfast_sw_p fast_sw mode_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfast_sw_n fast_sw mode_n vss vss sg13_lv_nmos w=1u l=0.13u
+xslow_sw_p slow_sw fast_sw vdd vdd sg13_lv_pmos w=1u l=0.13u
+xslow_sw_n slow_sw fast_sw vss vss sg13_lv_nmos w=1u l=0.13u
 
 * INTEGRATOR
 * sink is M5's gate itself, so no switch adds its noise there.

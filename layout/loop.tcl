@@ -153,14 +153,27 @@ set nmos [concat {
     pbias_switch 4 0.13 pbias_fast fast_gate pbias
 } [fingers pcas_fast 3 5 0.5 vss nb pcas_fast] {
     pcas_switch 4 0.13 pcas_fast fast_gate pcas
+    mode_n 0.5 0.5 vss fast_gate mode_n
+    fast_sw_n 1 0.13 vss mode_n fast_sw
+    slow_sw_n 1 0.13 vss fast_sw slow_sw
     ncas 2.5 1 vss ncas ncas
+    ncas_fast 2.5 1 vss ncas ncas_wide
+    ncas_switch 1 0.13 ncas_wide fast_sw ncas
+    cascode_fast 1 0.13 ncas fast_sw cas_gate
+    cascode_slow 1 0.13 mirror slow_sw cas_gate
 } [abba [fingers pair 8 5 1 tail shift fold] [fingers pair_r 8 5 1 tail shift_r fold_r]] \
-  [abba [fingers mirror_cascode 2 5 1 mirror_low ncas mirror] [fingers drain_cascode 2 5 1 drain_low ncas sink]] \
-  [abba [fingers mirror 4 5 1 vss mirror mirror_low] [fingers drain 4 5 1 vss mirror drain_low]]]
+  [abba [fingers mirror_cascode 2 5 0.5 mirror_low cas_gate mirror] [fingers drain_cascode 2 5 0.5 drain_low cas_gate sink]] \
+  [abba [fingers mirror 4 5 1 vss bottom_gate mirror_low] [fingers drain 4 5 1 vss bottom_gate drain_low]] \
+  [fingers bottom_fast 2 4 0.13 mirror fast_sw bottom_gate] {
+    bottom_slow 1 0.13 mirror_low slow_sw bottom_gate
+}]
 
 set pmos [concat {
     ramp_up 2 0.13 vdd fast_n fast_gate
     fast_inv_p 1 0.13 vdd fast fast_n
+    mode_p 0.4 1 vdd fast_gate mode_n
+    fast_sw_p 1 0.13 vdd mode_n fast_sw
+    slow_sw_p 1 0.13 vdd fast_sw slow_sw
 } [fingers pcas_diode 2 10 1 vdd pcas pcas] \
   [fingers ncas_source 8 10 1 vdd pbias ncas] \
   [fingers pdiode_left 4 10 1 vdd pbias pbias] \

@@ -13,6 +13,19 @@ proc setting {name} {
 
 set folder [post::folder]
 set vdd [setting SIGNOFF_VDD]
+
+# The loop's inner nodes as the netlist names them: flat inside the extracted
+# macro, one level down in the schematic
+set channel [open [setting SIGNOFF_NETLIST]]
+set netlist_text [read $channel]
+close $channel
+if {[regexp {\mxloop_slow_sw\M} $netlist_text]} {
+    set loop_nodes xdut.xloop_
+} elseif {[regexp {(?n)^\.subckt loop .*$} $netlist_text] && [regexp {\mslow_sw\M} $netlist_text]} {
+    set loop_nodes xdut.xloop.
+} else {
+    error "no node slow_sw of the loop in [setting SIGNOFF_NETLIST]"
+}
 set seed 1
 if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
     set seed $::env(SIGNOFF_SEED)
@@ -73,8 +86,12 @@ set includes {.include @HEADER@
 .include @ROOT@/benches/la_input.spice
 }
 set deck [string map [list @HEADER@ [setting SIGNOFF_HEADER] @NETLIST@ [setting SIGNOFF_NETLIST] \
-    @ROOT@ $root @VDD@ $vdd] "ponrxtia model: block runs that set the real-number model's parameters
+    @ROOT@ $root @VDD@ $vdd @LOOP@ $loop_nodes] "ponrxtia model: block runs that set the real-number model's parameters
 $includes$surroundings
+* The loop stays slow in this deck, so its mirror's mode inverters start in
+* their slow state. Without this start the solves after the first failed at
+* ss_cold; a start on fast_gate alone (vss) did not carry the first.
+.nodeset v(@LOOP@mode_n)={vdd} v(@LOOP@slow_sw)={vdd} v(@LOOP@fast_sw)=0
 [string trimleft {
 .control
 set wr_singlescale
@@ -156,7 +173,12 @@ let diff = v(outp) - v(outn)
 wrdata loop_range.txt diff
 
 * WAKE
+* Four DAC steps above mid scale, so that the output returns over about 8 mV
+* whatever the design's own offset at mid scale (at ss_hot that offset sits
+* within 0.1 mV of the power-down level). The DAC is off in power-down, so the
+* idle level does not depend on the code.
 alter vfast dc = 0
+alter vbit2 dc = @VDD@
 alter @vpd[pwl] = [ 0 0 200n 0 200.1n @VDD@ 300n @VDD@ 300.1n 0 ]
 tran 0.1n 3.3u 0 1n
 * At some corners the front end returns within a few ns, so the record is
