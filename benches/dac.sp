@@ -43,6 +43,11 @@ rfast strobe_source fast 100
 .include ../cells/afe.spice
 .include la_input.spice
 xafe in outp outn vdd 0 iref b0 b1 b2 b3 b4 b5 half sense_on swap strobe decision pd fast afe
+* The loop is slow here, so its mirror's mode inverters start in their slow
+* state. Without this start most operating points at the crossings ss_hot_high
+* and ss_cold_high failed gmin and source stepping and took ngspice's transient
+* fallback; with it a few still do, and the step and range are the same.
+.nodeset v(xafe.xloop.mode_n)={vdd} v(xafe.xloop.slow_sw)={vdd} v(xafe.xloop.fast_sw)=0
 
 * LIMITING AMPLIFIER INPUTS
 vlimiter limiter_supply 0 {vdd}

@@ -343,10 +343,10 @@ The plan for power-down and the average-photocurrent loop was read once against 
      - pd tied low in benches/trim_dac_block.sp, as in the other block benches.
      - `signoff run signoff/trim_dac.toml`: SIGNOFF PASS, the fault msb_unit_drain_via caught.
    * - R54
-     - Fast transistors at 85 C: slow mode's mirror in deep weak inversion copies 14 % high; offset after trim 6.5 to 8.3 mV
-     - major, open
-     - Not mended; six attempts (doc/notes/loop-mirror-slow-mode.md)
-     - signoff/ff_hot.toml, on signoff/pending
+     - Fast transistors, 85 C: slow-mode mirror copied 14 % high; offset after trim 6.5 to 8.3 mV
+     - major
+     - Standard cascode in slow mode, changed late in the ramp (doc/notes/loop-mirror-slow-mode.md)
+     - signoff/ff_hot.toml on 0ad3732: 0.08 to 1.37 mV
 
 Margins
 -------

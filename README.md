@@ -25,78 +25,78 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md): pins and levels, operatin
 
 ## Results
 
-The table is build/signoff/ponrxtia/spec/table.md of the sign-off run that .ci/run made on 2026-12-24 in a fresh clone of commit 10eb136, with an empty HOME, pinned to two cores (signoff 1.6c, `signoff run signoff/ponrxtia.toml`, ending SIGNOFF OPEN: what failed is what stands on signoff/pending, described below the table). The analog front end is drawn whole as one macro (layout/afe.tcl, `make layout`), which places the drawn leaves (frontend, postamp, trim_dac, buffer, bias, comparator, sense and loop) and the kit's bit and gate drivers and draws the wires between them. Every bench that holds afe simulates the whole extracted macro (capacitance only), so no wire load is estimated; the comparator's bench simulates the extracted comparator. Status "on the schematic" marks benches that also hold kit standard cells outside the macro (the benches' clock buffer and the strobe's latch clock gate). The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each, the comparator's offset rows 20. The last rows are the project's own, on the design figures that the specification's rows rest on.
+The table is build/signoff/ponrxtia/spec/table.md of the sign-off run `signoff run signoff/ponrxtia.toml` made on 2026-12-25 on commit 0ad3732, not pinned, on eight cores (signoff 1.6c), which ended SIGNOFF OPEN: what failed is what stands on signoff/pending, described below the table. The analog front end is drawn whole as one macro (layout/afe.tcl, `make layout`), which places the drawn leaves (frontend, postamp, trim_dac, buffer, bias, comparator, sense and loop) and the kit's bit and gate drivers and draws the wires between them. Every bench that holds afe simulates the whole extracted macro (capacitance only), so no wire load is estimated; the comparator's bench simulates the extracted comparator. Status "on the schematic" marks benches that also hold kit standard cells outside the macro (the benches' clock buffer and the strobe's latch clock gate). The model rows come from the real-number model, fitted at each corner from that corner's transistor runs in the same bench, and the logic rows from sar_fsm in Icarus and through the stock OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the trim rows take 8 fixed-seed mismatch samples at each, the comparator's offset rows 20. The last rows are the project's own, on the design figures that the specification's rows rest on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance, midband | at least 50 | 53.214 | dBohm | ff_cold | 53.214 | 55.553 | met |
-| Differential -3 dB bandwidth | at least 3 | 3.1749 | GHz | ss_hot | 3.1749 | 3.9085 | met |
-| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.322 | dB | ff_cold | 0.18283 | 0.322 | met |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.82536 | uA | ss_hot | 0.66197 | 0.82536 | met |
-| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 21.996 | mV | ff_cold | 21.996 | 28.722 | met |
-| Supply power while receiving | at most 18 | 8.3395 | mW | tt | 8.3395 | 8.3395 | met |
+| Differential transimpedance, midband | at least 50 | 53.214 | dBohm | ff_cold | 53.214 | 55.551 | met |
+| Differential -3 dB bandwidth | at least 3 | 3.1821 | GHz | ss_hot | 3.1821 | 3.9116 | met |
+| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.32333 | dB | ss_cold | 0.17093 | 0.32333 | met |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.82572 | uA | ss_hot | 0.66235 | 0.82572 | met |
+| Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 22.006 | mV | ff_cold | 22.006 | 28.749 | met |
+| Supply power while receiving | at most 18 | 8.3419 | mW | tt | 8.3419 | 8.3419 | met |
 | Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Settling after the supply ramp, before reset is released | at most 200 | 300 | ns | ss_cold sample 1 | 105.92 | 300 | missed on the schematic |
-| Differential output offset after trim, magnitude | at most 5 | 1.8257 | mV | ss_hot sample 5 | 0.07666 | 1.8257 | met on the schematic |
-| Differential output offset before trim, signed | no limit | 20.762 | mV | tt sample 1 | -3.6992 | 22.227 | measured on the schematic (stretch) |
+| Settling after the supply ramp, before reset is released | at most 200 | 300 | ns | ss_cold sample 1 | 103.18 | 300 | missed on the schematic |
+| Differential output offset after trim, magnitude | at most 5 | 0.99544 | mV | ff_cold sample 4 | 0.013534 | 0.99544 | met on the schematic |
+| Differential output offset before trim, signed | no limit | 13.524 | mV | tt sample 1 | -16.812 | 17.233 | measured on the schematic (stretch) |
 | Comparator input-referred offset, sigma | at most 1.3 | 0.95384 | mV | ff_cold, sigma of 20 samples | 0.77574 | 0.95384 | met on the schematic |
-| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.0354 | mV | tt | 2.0354 | 2.0354 | met |
-| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.116 | mV | tt | 64.116 | 64.116 | met |
-| Model bandwidth against the transistors, magnitude of the error | at most 10 | 5.2236 | % | ss_cold | 3.9263 | 5.2236 | met on the schematic |
+| Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.0356 | mV | tt | 2.0356 | 2.0356 | met |
+| Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.121 | mV | tt | 64.121 | 64.121 | met |
+| Model bandwidth against the transistors, magnitude of the error | at most 10 | 5.2125 | % | ss_cold | 3.8891 | 5.2125 | met on the schematic |
 | Failed checks of the FSM's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown FSM outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.7661 | ns | tt | 2.7661 | 2.7661 | met |
 | Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | 0.08 | met |
 | Routing and DRC violations of the routed FSM | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.8257 | mV | ss_hot sample 5 | 0.07666 | 1.8257 | met on the schematic (stretch) |
-| Differential -3 dB bandwidth (stretch) | at least 4 | 3.1749 | GHz | ss_hot | 3.1749 | 3.9085 | missed (stretch) |
-| Model eye height, 10 uA pp PRBS7 | no limit | 3.0792 | mV | tt | 2.8984 | 4.0888 | measured on the schematic (stretch) |
-| Model eye height, 100 uA pp PRBS7 | no limit | 46.952 | mV | tt | 43.714 | 57.773 | measured on the schematic (stretch) |
-| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.0574 | GHz | ss_hot photodiode=300f | 3.0574 | 3.782 | met |
-| Differential transimpedance, midband, with margin for the bandwidth trades | at least 53 | 53.214 | dBohm | ff_cold | 53.214 | 55.553 | met |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.82536 | uA | ss_hot | 0.66197 | 0.82536 | met |
-| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.015417 | dB | ss_hot | 0 | 0.015417 | met |
-| Supply power while receiving, budget for the bandwidth and the modes | at most 12 | 8.3395 | mW | tt | 8.3395 | 8.3395 | met |
-| Transimpedance in ohm times bandwidth in GHz over dark supply power in mW | at least 199 | 205.92 |  | tt | 205.92 | 205.92 | met |
+| Differential output offset after trim, magnitude (stretch) | at most 2 | 0.99544 | mV | ff_cold sample 4 | 0.013534 | 0.99544 | met on the schematic (stretch) |
+| Differential -3 dB bandwidth (stretch) | at least 4 | 3.1821 | GHz | ss_hot | 3.1821 | 3.9116 | missed (stretch) |
+| Model eye height, 10 uA pp PRBS7 | no limit | 3.0774 | mV | tt | 2.8988 | 4.0866 | measured on the schematic (stretch) |
+| Model eye height, 100 uA pp PRBS7 | no limit | 46.934 | mV | tt | 43.718 | 57.752 | measured on the schematic (stretch) |
+| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.0652 | GHz | ss_hot photodiode=300f | 3.0652 | 3.7854 | met |
+| Differential transimpedance, midband, with margin for the bandwidth trades | at least 53 | 53.214 | dBohm | ff_cold | 53.214 | 55.551 | met |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.82572 | uA | ss_hot | 0.66235 | 0.82572 | met |
+| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.014635 | dB | ss_hot | 0 | 0.014635 | met |
+| Supply power while receiving, budget for the bandwidth and the modes | at most 12 | 8.3419 | mW | tt | 8.3419 | 8.3419 | met |
+| Transimpedance in ohm times bandwidth in GHz over dark supply power in mW | at least 199 | 206.11 |  | tt | 206.11 | 206.11 | met |
 | Q of the input pair set by the booster loop | at most 1.3 | 0.98758 |  | ss_cold | 0.89463 | 0.98758 | met |
-| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -16.974 | dB | ss_cold | -18.645 | -16.974 | missed |
-| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 262.23 | mV | ss_cold | 262.23 | 458.43 | met |
-| M1 drain-source voltage above saturation, from power-up | at least 0 | 333.06 | mV | tt | 333.06 | 417.18 | met |
-| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 243.18 | mV | ss_hot | 243.18 | 451.5 | met |
-| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 83.863 | mV | ss_hot | 83.863 | 300.18 | met |
-| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 93.426 | mV | ss_hot | 93.426 | 301.78 | met |
+| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -17.373 | dB | ss_cold | -18.662 | -17.373 | missed |
+| Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 262.23 | mV | ss_cold | 262.23 | 458.01 | met |
+| M1 drain-source voltage above saturation, from power-up | at least 0 | 332.29 | mV | tt | 332.29 | 417.62 | met |
+| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 241.66 | mV | ss_hot | 241.66 | 450.8 | met |
+| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 83.45 | mV | ss_hot | 83.45 | 299.94 | met |
+| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 92.726 | mV | ss_hot | 92.726 | 301.36 | met |
 | Bit errors in a PRBS7 period at 600 uA pp, the light's average taken by the loop in its fast window, trim code fixed at mid scale (the loop keeps M1 at 0.35 mA on average, so a one takes M1 to 0.05 mA) | at most 0 | 0 |  | tt amplitude=600u | 0 | 0 | met |
-| Output mean during PRBS7 at 600 uA pp against the dark level before the light, with the loop slow | at most 5 | 4.864 | mV | ff_cold amplitude=600u | 0.013743 | 4.864 | met |
+| Output mean during PRBS7 at 600 uA pp against the dark level before the light, with the loop slow | at most 5 | 4.45 | mV | ff_cold amplitude=600u | 0.63474 | 4.45 | met |
 | Bit errors in a PRBS7 period at 10 uA pp after start-up and trim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Closure of the 50 uA pp eye by runs of 72 ones and 72 zeros against the PRBS7 eye before them, with the loop slow | at most 10 | 0.34761 | % | ff_cold | 0 | 0.34761 | met |
-| Input-referred noise added by the loop, against the same receiver with M5's gate held on 1 F | at most 5 | 1.0675 | % | ff_cold | 0.16693 | 1.0675 | met |
-| Least phase margin of the photocurrent loop over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast | at least 45 | 68.475 | deg | ff_cold | 68.475 | 81.958 | met |
-| Largest out1 - out1r that the loop holds over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast; a loop that feeds back the wrong way rails instead | at most 10 | 4.6711 | mV | ss_hot | 0.80906 | 4.6711 | met |
-| Settling of out1 - out1r to within 3.5 mV (5 mV at the output) after a step of average light from 1 mA to dark and back, loop slow | at most 10 | 3.9191 | us | ss_hot | 1.3041 | 3.9191 | met |
-| Overshoot of out1 - out1r past its final value after those steps, within the settling band | at most 3.5 | 2.3e-05 | mV | ss_hot | 0 | 2.3e-05 | met |
-| Supply current in power-down with 1 mA of light, from a transient | at most 10 | 2.6209 | uA | tt | 2.6209 | 2.6209 | met |
-| From pd falling to a dark output within 1 mV of its trimmed level, with no new trim | at most 500 | 249.54 | ns | ss_cold | 125.6 | 249.54 | met on the schematic |
-| Differential output offset held by the trim, dark, just before the data, after a power-down and its wake | at most 5 | 1.8706 | mV | ss_cold | 0.17763 | 1.8706 | met on the schematic |
+| Closure of the 50 uA pp eye by runs of 72 ones and 72 zeros against the PRBS7 eye before them, with the loop slow | at most 10 | 0.15355 | % | ff_cold | 0 | 0.15355 | met |
+| Input-referred noise added by the loop, against the same receiver with M5's gate held on 1 F | at most 5 | 1.0327 | % | ff_cold | 0.16028 | 1.0327 | met |
+| Least phase margin of the photocurrent loop over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast | at least 45 | 68.538 | deg | ff_cold | 68.538 | 82.019 | met |
+| Largest out1 - out1r that the loop holds over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast; a loop that feeds back the wrong way rails instead | at most 10 | 1.8412 | mV | ss_hot | 0.5133 | 1.8412 | met |
+| Settling of out1 - out1r to within 3.5 mV (5 mV at the output) after a step of average light from 1 mA to dark and back, loop slow | at most 10 | 4.023 | us | ss_hot | 1.3311 | 4.023 | met |
+| Overshoot of out1 - out1r past its final value after those steps, within the settling band | at most 3.5 | 2.67e-05 | mV | ss_hot | 2e-07 | 2.67e-05 | met |
+| Supply current in power-down with 1 mA of light, from a transient | at most 10 | 2.6254 | uA | tt | 2.6254 | 2.6254 | met |
+| From pd falling to a dark output within 1 mV of its trimmed level, with no new trim | at most 500 | 234.54 | ns | ss_cold | 98.313 | 234.54 | met on the schematic |
+| Differential output offset held by the trim, dark, just before the data, after a power-down and its wake | at most 5 | 0.8468 | mV | ss_hot | 0.34651 | 0.8468 | met on the schematic |
 | Kept DAC setting against the null predicted from dark readings, half units beyond one, two known currents drawn from outn, one of them three quarters between codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.117 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.6935 | 1.117 | met on the schematic |
 | Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.0526 | ns | ss_hot common_mode=0.25 timing=1 | 3.4748 | 4.0526 | met on the schematic |
 | Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; a decision left on the wrong side voids the run | at most 5 | 4.6276 | ns | ss_hot common_mode=0.25 timing=1 | 3.8961 | 4.6276 | met on the schematic |
 | Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 2.9657 | ns | tt common_mode=0.25 timing=1 | 2.0847 | 2.9657 | met on the schematic |
 | Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.3218 | ns | tt common_mode=0.25 timing=1 | 2.3286 | 3.3218 | met on the schematic |
-| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.20117 | mV | ss_hot | 0.19298 | 0.20117 | met |
+| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.20227 | mV | ss_hot | 0.19364 | 0.20227 | met |
 | Noise density of a bench rppd in .noise against sqrt(4kTR) at its own resistance and temperature, 10 to 20 MHz | at least 0.8 | 1 |  | ss_hot | 1 | 1 | met |
-| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.79674 |  | ss_hot | 0.79674 | 0.8079 | met on the schematic |
+| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.79548 |  | ss_hot | 0.79548 | 0.80699 | met on the schematic |
 
 Two rows are missed, and stand on signoff/pending with their best figures after four recorded attempts each. Start-up is missed at ss_cold, where all 8 samples read the whole 300 ns window against 200 ns: the loop slews M5's gate from vss after the supply ramp and the booster's couplings ring for about 200 ns after it (doc/notes/startup-with-the-loop.md). Supply rejection is -17.0 dB at ss_cold against -20 dB: nb's ripple reaches the replica's M5 but no longer the signal's M5, whose gate is the loop's integrator (doc/notes/supply-rejection-modes.md). The planted fault replica_lowpass_return is aimed at that row, and signoff cannot count it as caught while the row fails without it, so it stands on signoff/pending too. Both rows held before the modes.
 
-The offset after trim is also missed with fast transistors and fast passives at 85 C, a corner of the operating range that the four sign-off corners do not reach. signoff/ff_hot.toml runs the trim over the same 8 fixed-seed samples at ff, 1.26 V, 85 C and holds them to the specification's 5 mV (row offset_trimmed_ff_hot). On the extracted macro they read 6.47 to 8.26 mV, and at the crossing ff_hot_low (1.14 V) 6.61 to 8.25 mV. The search ends within about 0.3 mV. In slow mode the loop's NMOS mirror then runs in deep weak inversion with its input cascode in triode, so it copies 14 % high and out1 - out1r moves about 5 mV when fast falls after the trim. The row stands on signoff/pending. It is not mended: doc/notes/loop-mirror-slow-mode.md gives the cause and six recorded attempts, which fixed the mirror's slow mode but each broke another row (the 2 mV stretch trim row, loop_ringing, or the trim's start-up through a weaker fast loop) or, the sixth, stopped trim runs of the extracted sign-off on timestep too small.
+The offset after trim holds its 5 mV at every corner where it was run, on the whole extracted receiver over the same 8 fixed-seed samples a corner: 0.01 to 1.00 mV at the four sign-off corners (the table), 0.08 to 1.37 mV with fast transistors and fast passives at 1.26 V and 85 C, and 0.01 to 2.18 mV at the five crossings (0.10 to 1.10 mV at ff_hot_low, the same transistors at 1.14 V; 2.18 mV at ss_hot_high sample 1, the only reading over the stretch row's 2 mV, which is judged at the sign-off corners). The corner ff, 1.26 V, 85 C lies outside the four sign-off corners, so signoff/ff_hot.toml holds the trim there to the specification's 5 mV (row offset_trimmed_ff_hot); `signoff run signoff/ff_hot.toml` on commit 0ad3732 ended SIGNOFF PASS. The loop's NMOS mirror is wide-swing while fast and a standard cascode while slow, changed by an inverter on the ramp late in its fall, so that the slow mode holds out1 - out1r where the fast mode, in which the search runs, held it (doc/notes/loop-mirror-slow-mode.md).
 
-The stretch row of 4 GHz is missed at ss_hot (3.17 GHz). doc/notes/bandwidth-four-gigahertz.md has the four recorded attempts and what limits the three poles at 1.14 V. With the modes the binding bandwidth row keeps 5.8 % margin at its worst corner (3.53 GHz before them) and 3.06 GHz with a 300 fF photodiode: the loop's followers load out1 and out1r, and the macro's wires grew (doc/notes/bandwidth-with-the-modes.md). FOM1 (transimpedance in ohm times bandwidth in GHz over dark supply power in mW, ac bench) is 206 at tt, against 161 for the published 90 nm stage and 226 for this receiver before the modes.
+The stretch row of 4 GHz is missed at ss_hot (3.18 GHz). doc/notes/bandwidth-four-gigahertz.md has the four recorded attempts and what limits the three poles at 1.14 V. With the modes the binding bandwidth row keeps 6.1 % margin at its worst corner (3.53 GHz before them) and 3.07 GHz with a 300 fF photodiode: the loop's followers load out1 and out1r, and the macro's wires grew (doc/notes/bandwidth-with-the-modes.md). FOM1 (transimpedance in ohm times bandwidth in GHz over dark supply power in mW, ac bench) is 206 at tt, against 161 for the published 90 nm stage and 226 for this receiver before the modes.
 
-`signoff run signoff/ponrxtia.toml --release` was not run: two rows and a fault stand open on signoff/pending, with the row of signoff/ff_hot.toml, and a release admits none.
+`signoff run signoff/ponrxtia.toml --release` was not run: two rows and a fault stand open on signoff/pending, and a release admits none.
 
-The macro and each drawn leaf have a configuration of their own, of kind analog, with zero DRC errors, an LVS match and their own rows on the block alone at tt, ss_hot and ff_cold. afe's configuration also checks its LEF abstract (build/layout/afe.lef). In the same .ci/run every one ended SIGNOFF PASS.
+The macro and each drawn leaf have a configuration of their own, of kind analog, with zero DRC errors, an LVS match and their own rows on the block alone at tt, ss_hot and ff_cold. afe's configuration also checks its LEF abstract (build/layout/afe.lef). In the .ci/run of commit 10eb136 every one ended SIGNOFF PASS, and signoff/loop.toml and signoff/afe.toml, whose layouts the mirror's change redrew, ended SIGNOFF PASS again on commit 0ad3732.
 
 | Configuration | Rows on the block alone | Limit |
 |---|---|---|
@@ -110,11 +110,11 @@ The macro and each drawn leaf have a configuration of their own, of kind analog,
 | signoff/loop.toml | the loop's slow-mode transconductance from out1 - out1r to M5's gate, dark | 10 to 70 uS |
 | signoff/sense.toml | differential step at the comparator's inputs when the crossed gates take over, and the held difference at the first crossed strobe over outn - outp, loaded by the drawn comparator | at most 100 uV, and 0.98 to 1.02 |
 
-The crossings of corner and passives were run again outside CI on the whole macro with the modes, on commit 10eb136 (the benches of `make crossings`, with the trim over the 8 fixed-seed samples at each crossing). doc/notes/crossings.md has the results. Supply rejection and start-up are missed at crossings as at the sign-off corners. The offset after trim is missed at ff_hot_low (fast transistors, 1.14 V, 85 C), as with the same transistors at 1.26 V in signoff/ff_hot.toml, for the cause given above. The other listed misses are project budgets and nominal DAC figures with fast passives, and one comparator decision at 0.5 V.
+The crossings of corner and passives were run again outside CI on the whole macro with the loop's mirror as built, on commit 0ad3732 (the benches of `make crossings`, with the trim over the 8 fixed-seed samples at each crossing). doc/notes/crossings.md has the results. Supply rejection and start-up are missed at crossings as at the sign-off corners. The other listed misses are project budgets and nominal DAC figures with fast passives, and one comparator decision at 0.5 V.
 
-Eight planted faults stand in the configurations, and the run above caught seven of them; the first, below, stands on signoff/pending with its row: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the loop's followers on each other's input (row loop_hold), the two searches summed without their centring half unit (row logic_bench), M1's power-down supply switch with its gate on its own drain (row power_down_current, signoff/frontend.toml), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
+Eight planted faults stand in the configurations. The receiver's sign-off run above caught three of its four, and the .ci/run of commit 10eb136 the four of the block configurations; the first, below, stands on signoff/pending with its row: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the loop's followers on each other's input (row loop_hold), the two searches summed without their centring half unit (row logic_bench), M1's power-down supply switch with its gate on its own drain (row power_down_current, signoff/frontend.toml), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
 
-That .ci/run, pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else running on the machine, printed `ci time: real 2997 s, user 5670 s, sys 62 s`: 49 min 57 s and 94.5 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2478 s and its fault runs 260 s of the real time; every other configuration ended SIGNOFF PASS. The same .ci/run on a fresh clone of commit b21d467, whose benches differ from 10eb136 only in a comment and which also changes the datasheet's generator and documents, gave the same table and verdicts and printed `ci time: real 2998 s, user 5679 s, sys 63 s` (94.7 CPU-minutes). A third run, on a fresh clone of commit c4278d6 (a comment changed), with the same verdicts, printed `ci time: real 3267 s, user 6167 s, sys 69 s`: 102.8 CPU-minutes, over the budget. The benches were the same, and where the extra time went was not found, so the budget's margin is small. A fourth .ci/run, on a fresh clone of commit 06b8224, which adds signoff/ff_hot.toml and changes no circuit or bench, gave the same receiver table and verdicts, ended SIGNOFF OPEN for signoff/ff_hot.toml with its row on signoff/pending, and printed `ci time: real 6016 s, user 11426 s, sys 97 s` (190.4 CPU-minutes). That machine ran every bench about 1.84 times slower than the runs above (the receiver's spec check took 4555 s against 2478 s, a trim run at tt 157 s against 69 to 78 s), so the figure does not compare directly. signoff/ff_hot.toml's trim took 506 s of its real time on the two cores, about 9 CPU-minutes at the earlier machine's speed, which takes the sign-off over its budget of 100 CPU-minutes. doc/notes/signoff-cpu-cost.md gives each bench's cost, and doc/notes/trim-tolerance-timestep.md how the trim and system benches run their search at ngspice's usual trtol after the start-up reading.
+The .ci/run of commit 10eb136, pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else running on the machine, printed `ci time: real 2997 s, user 5670 s, sys 62 s`: 49 min 57 s and 94.5 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2478 s and its fault runs 260 s of the real time; every other configuration ended SIGNOFF PASS. The same .ci/run on a fresh clone of commit b21d467, whose benches differ from 10eb136 only in a comment and which also changes the datasheet's generator and documents, gave the same table and verdicts and printed `ci time: real 2998 s, user 5679 s, sys 63 s` (94.7 CPU-minutes). A third run, on a fresh clone of commit c4278d6 (a comment changed), with the same verdicts, printed `ci time: real 3267 s, user 6167 s, sys 69 s`: 102.8 CPU-minutes, over the budget. The benches were the same, and where the extra time went was not found, so the budget's margin is small. A fourth .ci/run, on a fresh clone of commit 06b8224, which adds signoff/ff_hot.toml and changes no circuit or bench, gave the same receiver table and verdicts, ended SIGNOFF OPEN for signoff/ff_hot.toml with its row on signoff/pending, and printed `ci time: real 6016 s, user 11426 s, sys 97 s` (190.4 CPU-minutes). That machine ran every bench about 1.84 times slower than the runs above (the receiver's spec check took 4555 s against 2478 s, a trim run at tt 157 s against 69 to 78 s), so the figure does not compare directly. signoff/ff_hot.toml's trim took 506 s of its real time on the two cores, about 9 CPU-minutes at the earlier machine's speed, which takes the sign-off over its budget of 100 CPU-minutes. doc/notes/signoff-cpu-cost.md gives each bench's cost, and doc/notes/trim-tolerance-timestep.md how the trim and system benches run their search at ngspice's usual trtol after the start-up reading.
 
 ## Interface
 

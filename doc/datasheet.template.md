@@ -49,13 +49,13 @@ The supply ramps to vdd and the receiver must settle within 200 ns (row startup)
 
 One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt.
 
-With fast transistors at 85 C the trim misses its 5 mV. The search still ends within about 0.3 mV, but the loop's slow mode then holds out1 - out1r about 5 mV from where its fast mode held it, so the offset after trim reads 6.47 to 8.26 mV over the 8 samples at 1.26 V (signoff/ff_hot.toml, on signoff/pending) and 6.61 to 8.25 mV at 1.14 V (a crossing run outside CI), both on the whole extracted receiver (note "Loop mirror in slow mode").
+With fast transistors and fast passives at 85 C, beyond the four sign-off corners, the trim over the same 8 fixed-seed samples reads 0.08 to 1.37 mV at 1.26 V (`signoff run signoff/ff_hot.toml` on commit 0ad3732) and 0.10 to 1.10 mV at 1.14 V (the crossing ff_hot_low, the trim of `make crossings` on commit 0ad3732), both on the whole extracted receiver.
 
 ## Average-photocurrent loop
 
 A loop takes the average photocurrent out of in, so that M1 keeps its 0.35 mA on average at any optical power and the output stays centred. Two NMOS followers sense out1 and out1r, a folded-cascode transconductor integrates their difference on 15 pF, and the integrator drives the gate of the input sink M5 directly. The replica's sink stays on nb, so the loop holds out1 on out1r in the dark too, and the trim removes what the loop leaves.
 
-The loop is fast while rst_n is low, through the trim and for eight clock cycles after done, so that start-up stays within 200 ns and light present after the trim is taken within 80 ns. It is slow while data flow. The currents of the transconductor change with the mode, and they leave over about 1 us when fast falls, so that the loop follows its own change of offset rather than taking a step. Its output then settles within about 2 us, which the benches wait out before they read the trimmed offset or send data.
+The loop is fast while rst_n is low, through the trim and for eight clock cycles after done, so that start-up stays within 200 ns and light present after the trim is taken within 80 ns. It is slow while data flow. The currents of the transconductor change with the mode, and they leave over about 1 us when fast falls, so that the loop follows its own change of offset rather than taking a step. The transconductor's NMOS mirror is wide-swing while fast and a standard cascode while slow, so that the slow mode holds out1 - out1r where the fast mode, in which the search runs, held it; an inverter on the ramp changes it late in the fall, once the fast currents have nearly gone. Its output then settles within about 2 us, which the benches wait out before they read the trimmed offset or send data.
 
 | Figure | Value | Row |
 |---|---|---|

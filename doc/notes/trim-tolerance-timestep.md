@@ -64,3 +64,7 @@ Two switches did not serve:
 
 - trim_dc with the switch stopped at tt with "Timestep too small" at 576 ns, in its first search, so it keeps trtol 1 throughout.
 - system with a switch to 7 at the release and back to 1 at 4.0 us, before its dark reading, data, power-down and wake: from 14 ns into the 10 uA pp data the run had a quarter of the time points of the plain run, and tt read 1 bit error and a closed eye (-1.93 mV against 4.62 mV). The cause was not found; a small deck resumed twice kept its PWL source's breakpoints.
+
+## trtol 1 again before the loop goes slow
+
+With the loop's mirror changing its topology late in the ramp after fast falls (note "Loop mirror in slow mode", attempt 7), the whole sign-off run of that design stopped the trim at ff_cold sample 8 with "Timestep too small" at 755 ns, the clock edge on which the loop goes slow, at trtol 7. Schematic trim runs of the same design at trtol 7 stopped where the mirror changes topology, at 1.29 to 2.17 us (`signoff sim signoff/ponrxtia.toml trim --schematic --samples 8`, at ff_cold, ss_cold and ss_hot). The trim and system benches now go back to trtol 1 at search_end (740 ns, a clock cycle and a half before the loop goes slow); the system bench returns to 7 at trimmed_from, before its data, as before. Repeated with ngspice alone, the ff_cold deck ran through with the switch at 740 ns and at 700 ns, and the five schematic decks that had stopped at the topology change ran through with a switch at 780 ns. On those five decks, with the loop as it was, a run at trtol 7 to the end had 4,996 to 5,403 time points and one with trtol 1 from 780 ns 5,000 to 5,429, under 1 % more: after the clock stops the 20 ns step limit sets most steps.
