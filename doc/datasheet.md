@@ -12,7 +12,7 @@ Every leaf of the receiver is drawn in Magic from the PDK's device generators an
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| in | input | 420 to 608 mV, set by the IP | photodiode anode. The photocurrent flows into the pin, so outp rises against outn with light |
+| in | input | 420 to 607 mV, set by the IP | photodiode anode. The photocurrent flows into the pin, so outp rises against outn with light |
 | outp, outn | output | common mode 263 to 458 mV at the sign-off corners, higher with fast transistors at 85 C | differential output, DC coupled to the limiting amplifier, whose input pair must be PMOS |
 | vdd, vss | supply | 1.14 to 1.26 V | from the on-chip regulator |
 | iref | input | 100 uA into the pin | reference current for every mirror |
@@ -25,7 +25,7 @@ The FSM drives the afe macro's fast pin, which sets the average-photocurrent loo
 
 The pins of the afe macro lie on metal at its edge: in, b0 to b5 and half on Metal5 at the top edge, outp, outn, iref, sense, swap, strobe, decision, pd and fast on Metal4 at the bottom edge, vdd on a TopMetal2 rail along the top edge and vss on one along the bottom edge. build/layout/afe.lef is its abstract.
 
-The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-24, signoff 1.6c, commit 10eb136; whole afe macro extracted).
+The levels of in and of the outputs are from the levels bench, 300 ns after a 100 ns supply ramp, over the four corners of the curve runs (signoff sim signoff/ponrxtia.toml levels, 2026-12-25, signoff 1.6c, commit bc00673; whole afe macro extracted).
 
 ## Operating conditions
 
@@ -54,26 +54,26 @@ The supply ramps to vdd and the receiver must settle within 200 ns (row startup)
 
 One DAC unit moves the differential output by about 1 mV, so the step is about 2 mV and the range about plus and minus 64 mV at tt.
 
-With fast transistors at 85 C the trim misses its 5 mV. The search still ends within about 0.3 mV, but the loop's slow mode then holds out1 - out1r about 5 mV from where its fast mode held it, so the offset after trim reads 6.47 to 8.26 mV over the 8 samples at 1.26 V (signoff/ff_hot.toml, on signoff/pending) and 6.61 to 8.25 mV at 1.14 V (a crossing run outside CI), both on the whole extracted receiver (note "Loop mirror in slow mode").
+With fast transistors and fast passives at 85 C, beyond the four sign-off corners, the trim over the same 8 fixed-seed samples reads 0.08 to 1.37 mV at 1.26 V (`signoff run signoff/ff_hot.toml` on commit 0ad3732) and 0.10 to 1.10 mV at 1.14 V (the crossing ff_hot_low, the trim of `make crossings` on commit 0ad3732), both on the whole extracted receiver.
 
 ## Average-photocurrent loop
 
 A loop takes the average photocurrent out of in, so that M1 keeps its 0.35 mA on average at any optical power and the output stays centred. Two NMOS followers sense out1 and out1r, a folded-cascode transconductor integrates their difference on 15 pF, and the integrator drives the gate of the input sink M5 directly. The replica's sink stays on nb, so the loop holds out1 on out1r in the dark too, and the trim removes what the loop leaves.
 
-The loop is fast while rst_n is low, through the trim and for eight clock cycles after done, so that start-up stays within 200 ns and light present after the trim is taken within 80 ns. It is slow while data flow. The currents of the transconductor change with the mode, and they leave over about 1 us when fast falls, so that the loop follows its own change of offset rather than taking a step. Its output then settles within about 2 us, which the benches wait out before they read the trimmed offset or send data.
+The loop is fast while rst_n is low, through the trim and for eight clock cycles after done, so that start-up stays within 200 ns and light present after the trim is taken within 80 ns. It is slow while data flow. The currents of the transconductor change with the mode, and they leave over about 1 us when fast falls, so that the loop follows its own change of offset rather than taking a step. The transconductor's NMOS mirror is wide-swing while fast and a standard cascode while slow, so that the slow mode holds out1 - out1r where the fast mode, in which the search runs, held it; an inverter on the ramp changes it late in the fall, once the fast currents have nearly gone. Its output then settles within about 2 us, which the benches wait out before they read the trimmed offset or send data.
 
 | Figure | Value | Row |
 |---|---|---|
 | Phase margin over 0 to 1 mA of average light, both modes | 68.5 to 82 deg | loop_phase_margin |
-| Settling after a step from 1 mA to dark and back, to 5 mV at the output | 1.3 to 3.92 us | loop_settling |
-| Closure of the 50 uA pp eye by 72 identical bits | 0 to 0.348 % | identical_bits |
-| Noise that the loop adds to the input-referred noise | 0.167 to 1.07 % | loop_noise |
-| Output mean at 600 uA pp against the dark level | 0.0137 to 4.86 mV | overload_output_mean |
-| Slow corner, 0 to 1 mA of average light | 192 to 1228 kHz | printed by loop_stability |
-| Fast corner in the dark | 6.1 to 16.8 MHz | printed by loop_stability |
-| Average light that the loop takes, fast, with the output within 5 mV of dark, tt | 3.1 mA | printed by the model bench |
+| Settling after a step from 1 mA to dark and back, to 5 mV at the output | 1.33 to 4.02 us | loop_settling |
+| Closure of the 50 uA pp eye by 72 identical bits | 0 to 0.154 % | identical_bits |
+| Noise that the loop adds to the input-referred noise | 0.16 to 1.03 % | loop_noise |
+| Output mean at 600 uA pp against the dark level | 0.635 to 4.45 mV | overload_output_mean |
+| Slow corner, 0 to 1 mA of average light | 190 to 1209 kHz | printed by loop_stability |
+| Fast corner in the dark | 6.2 to 17.1 MHz | printed by loop_stability |
+| Average light that the loop takes, fast, with the output within 5 mV of dark, tt | 3.4 mA | printed by the model bench |
 
-The loop re-centres the input and no more, so a one still takes half the peak-to-peak photocurrent from M1, and above about twice M1's current in peak-to-peak (about 0.7 mA pp) M1 cuts off on the ones and out1 clips. The eye stays open, because a clipped one is still a one, but the output's mean moves away from the dark level: the row overload_output_mean holds it within 5 mV at 600 uA pp, and at the sweep's largest amplitude it moved by 8.33 to 13.5 mV over the corners. The largest amplitude received with no bit error is 1000 uA pp or more (the sweep's end) at every corner (curve below).
+The loop re-centres the input and no more, so a one still takes half the peak-to-peak photocurrent from M1, and above about twice M1's current in peak-to-peak (about 0.7 mA pp) M1 cuts off on the ones and out1 clips. The eye stays open, because a clipped one is still a one, but the output's mean moves away from the dark level: the row overload_output_mean holds it within 5 mV at 600 uA pp, and at the sweep's largest amplitude it moved by 7.49 to 12.8 mV over the corners. The largest amplitude received with no bit error is 1000 uA pp or more (the sweep's end) at every corner (curve below).
 
 ## Power-down
 
@@ -83,76 +83,76 @@ The FSM takes pd through a two-flop synchroniser. While pd is high it holds and 
 
 | Figure | Value | Row |
 |---|---|---|
-| Supply current in power-down with 1 mA of light, tt | 2.62 uA | powerdown_current |
-| Wake, pd falling to a dark output within 1 mV of its trimmed level | 126 to 250 ns | wake |
-| Dark offset after the wake, no new trim | 0.178 to 1.87 mV | function_dark_offset |
+| Supply current in power-down with 1 mA of light, tt | 2.63 uA | powerdown_current |
+| Wake, pd falling to a dark output within 1 mV of its trimmed level | 98.3 to 235 ns | wake |
+| Dark offset after the wake, no new trim | 0.347 to 0.847 mV | function_dark_offset |
 
 ## Results
 
-The figures below are those of the run ".ci/run pinned to two cores, fresh clone of commit 10eb136, empty HOME (signoff run signoff/ponrxtia.toml)" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-24, signoff 1.6c). Its verdict was SIGNOFF OPEN.
+The figures below are those of the run "signoff run signoff/ponrxtia.toml on commit 0ad3732, not pinned, eight cores" (configuration signoff/ponrxtia.toml, values.csv of 2026-12-25, signoff 1.6c). Its verdict was SIGNOFF OPEN.
 
 In the last column, "whole extracted receiver" means that the bench simulates the extracted afe macro with every leaf and wire in it, "model" the real-number model fitted from that corner's transistor runs, and "RTL in Icarus" and "routed FSM" the logic. A row that the run did not measure is listed without a figure. Stretch rows are printed and gate nothing. The rows from the booster's Q onward are the project's own, on design figures that the specification's rows rest on.
 
 | Figure | Limit | Worst | Unit | Where | Range over the run | Status | Simulated from |
 |---|---|---|---|---|---|---|---|
 | Differential transimpedance, midband | at least 50 | 53.2 | dBohm | ff_cold | 53.2 to 55.6 | met | whole extracted receiver |
-| Differential -3 dB bandwidth | at least 3 | 3.17 | GHz | ss_hot | 3.17 to 3.91 | met | whole extracted receiver |
-| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.322 | dB | ff_cold | 0.183 to 0.322 | met | whole extracted receiver |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.825 | uA | ss_hot | 0.662 to 0.825 | met | whole extracted receiver |
+| Differential -3 dB bandwidth | at least 3 | 3.18 | GHz | ss_hot | 3.18 to 3.91 | met | whole extracted receiver |
+| Peaking above the midband transimpedance (booster loop stability) | at most 3 | 0.323 | dB | ss_cold | 0.171 to 0.323 | met | whole extracted receiver |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise | at most 1.5 | 0.826 | uA | ss_hot | 0.662 to 0.826 | met | whole extracted receiver |
 | Vertical differential eye, 50 uA pp PRBS7 at 5 Gb/s | at least 9 | 22 | mV | ff_cold | 22 to 28.7 | met | whole extracted receiver |
 | Supply power while receiving | at most 18 | 8.34 | mW | tt | 8.34 | met | whole extracted receiver |
 | Bit errors in a PRBS7 period after start-up and trim, typical | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
 | Bit errors in a PRBS7 period after start-up and trim | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
-| Settling after the supply ramp, before reset is released | at most 200 | 300 | ns | ss_cold sample 1 | 106 to 300 | missed | whole extracted receiver |
-| Differential output offset after trim, magnitude | at most 5 | 1.83 | mV | ss_hot sample 5 | 0.0767 to 1.83 | met | whole extracted receiver |
-| Differential output offset before trim, signed | no limit | 22.2 | mV | ss_cold sample 1 | -3.7 to 22.2 | measured (stretch) | whole extracted receiver |
+| Settling after the supply ramp, before reset is released | at most 200 | 300 | ns | ss_cold sample 1 | 103 to 300 | missed | whole extracted receiver |
+| Differential output offset after trim, magnitude | at most 5 | 0.995 | mV | ff_cold sample 4 | 0.0135 to 0.995 | met | whole extracted receiver |
+| Differential output offset before trim, signed | no limit | 17.2 | mV | ss_cold sample 8 | -16.8 to 17.2 | measured (stretch) | whole extracted receiver |
 | Comparator input-referred offset, sigma | at most 1.3 | 0.954 | mV | ff_cold, sigma of 20 samples | 0.776 to 0.954 | met | extracted leaves |
 | Trim DAC step at the output, mean of 63 | at least 1.9, at most 2.1 | 2.04 | mV | tt | 2.04 | met | whole extracted receiver |
 | Trim DAC range at the output, half the span of codes 0 to 63 | at least 63 | 64.1 | mV | tt | 64.1 | met | whole extracted receiver |
-| Model bandwidth against the transistors, magnitude of the error | at most 10 | 5.22 | % | ss_cold | 3.93 to 5.22 | met | model |
+| Model bandwidth against the transistors, magnitude of the error | at most 10 | 5.21 | % | ss_cold | 3.89 to 5.21 | met | model |
 | Failed checks of the FSM's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
 | Unknown FSM outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | met | RTL in Icarus |
 | Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 2.77 | ns | tt | 2.77 | met | routed FSM |
 | Worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | met | routed FSM |
 | Routing and DRC violations of the routed FSM | at most 0 | 0 |  | tt | 0 | met | routed FSM |
-| Differential output offset after trim, magnitude (stretch) | at most 2 | 1.83 | mV | ss_hot sample 5 | 0.0767 to 1.83 | met (stretch) | whole extracted receiver |
-| Differential -3 dB bandwidth (stretch) | at least 4 | 3.17 | GHz | ss_hot | 3.17 to 3.91 | missed (stretch) | whole extracted receiver |
+| Differential output offset after trim, magnitude (stretch) | at most 2 | 0.995 | mV | ff_cold sample 4 | 0.0135 to 0.995 | met (stretch) | whole extracted receiver |
+| Differential -3 dB bandwidth (stretch) | at least 4 | 3.18 | GHz | ss_hot | 3.18 to 3.91 | missed (stretch) | whole extracted receiver |
 | Model eye height, 10 uA pp PRBS7 | no limit | 4.09 | mV | ss_cold | 2.9 to 4.09 | measured (stretch) | model |
 | Model eye height, 100 uA pp PRBS7 | no limit | 57.8 | mV | ss_cold | 43.7 to 57.8 | measured (stretch) | model |
-| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.06 | GHz | ss_hot photodiode=300f | 3.06 to 3.78 | met | whole extracted receiver |
+| Differential -3 dB bandwidth with a 300 fF photodiode, 20 % above nominal | at least 3 | 3.07 | GHz | ss_hot photodiode=300f | 3.07 to 3.79 | met | whole extracted receiver |
 | Differential transimpedance, midband, with margin for the bandwidth trades | at least 53 | 53.2 | dBohm | ff_cold | 53.2 to 55.6 | met | whole extracted receiver |
-| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.825 | uA | ss_hot | 0.662 to 0.825 | met | whole extracted receiver |
-| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.0154 | dB | ss_hot | 0 to 0.0154 | met | whole extracted receiver |
+| Input-referred noise current, 1 MHz to 3 GHz, from .noise, with margin | at most 0.9 | 0.826 | uA | ss_hot | 0.662 to 0.826 | met | whole extracted receiver |
+| Highest point of the transimpedance above 200 MHz against the midband | at most 1 | 0.0146 | dB | ss_hot | 0 to 0.0146 | met | whole extracted receiver |
 | Supply power while receiving, budget for the bandwidth and the modes | at most 12 | 8.34 | mW | tt | 8.34 | met | whole extracted receiver |
 | Transimpedance in ohm times bandwidth in GHz over dark supply power in mW | at least 199 | 206 |  | tt | 206 | met | whole extracted receiver |
 | Q of the input pair set by the booster loop | at most 1.3 | 0.988 |  | ss_cold | 0.895 to 0.988 | met | whole extracted receiver |
-| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -17 | dB | ss_cold | -18.6 to -17 | missed | whole extracted receiver |
+| Worst differential output per volt of supply ripple, 1 MHz to 1 GHz, photodiode dark | at most -20 | -17.4 | dB | ss_cold | -18.7 to -17.4 | missed | whole extracted receiver |
 | Output common mode from power-up, for the limiting amplifier's PMOS input pair | at least 250, at most 500 | 262 | mV | ss_cold | 262 to 458 | met | whole extracted receiver |
-| M1 drain-source voltage above saturation, from power-up | at least 0 | 333 | mV | tt | 333 to 417 | met | whole extracted receiver |
-| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 243 | mV | ss_hot | 243 to 452 | met | whole extracted receiver |
-| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 83.9 | mV | ss_hot | 83.9 to 300 | met | whole extracted receiver |
-| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 93.4 | mV | ss_hot | 93.4 to 302 | met | whole extracted receiver |
+| M1 drain-source voltage above saturation, from power-up | at least 0 | 332 | mV | tt | 332 to 418 | met | whole extracted receiver |
+| Input sink M5 drain-source voltage above saturation, from power-up | at least 0 | 242 | mV | ss_hot | 242 to 451 | met | whole extracted receiver |
+| Post-amplifier tail drain-source voltage above saturation, from power-up | at least 50 | 83.4 | mV | ss_hot | 83.4 to 300 | met | whole extracted receiver |
+| Follower sink drain-source voltage above saturation, from power-up | at least 0 | 92.7 | mV | ss_hot | 92.7 to 301 | met | whole extracted receiver |
 | Bit errors in a PRBS7 period at 600 uA pp, the light's average taken by the loop in its fast window, trim code fixed at mid scale (the loop keeps M1 at 0.35 mA on average, so a one takes M1 to 0.05 mA) | at most 0 | 0 |  | tt amplitude=600u | 0 | met | whole extracted receiver |
-| Output mean during PRBS7 at 600 uA pp against the dark level before the light, with the loop slow | at most 5 | 4.86 | mV | ff_cold amplitude=600u | 0.0137 to 4.86 | met | whole extracted receiver |
+| Output mean during PRBS7 at 600 uA pp against the dark level before the light, with the loop slow | at most 5 | 4.45 | mV | ff_cold amplitude=600u | 0.635 to 4.45 | met | whole extracted receiver |
 | Bit errors in a PRBS7 period at 10 uA pp after start-up and trim | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
-| Closure of the 50 uA pp eye by runs of 72 ones and 72 zeros against the PRBS7 eye before them, with the loop slow | at most 10 | 0.348 | % | ff_cold | 0 to 0.348 | met | whole extracted receiver |
-| Input-referred noise added by the loop, against the same receiver with M5's gate held on 1 F | at most 5 | 1.07 | % | ff_cold | 0.167 to 1.07 | met | whole extracted receiver |
+| Closure of the 50 uA pp eye by runs of 72 ones and 72 zeros against the PRBS7 eye before them, with the loop slow | at most 10 | 0.154 | % | ff_cold | 0 to 0.154 | met | whole extracted receiver |
+| Input-referred noise added by the loop, against the same receiver with M5's gate held on 1 F | at most 5 | 1.03 | % | ff_cold | 0.16 to 1.03 | met | whole extracted receiver |
 | Least phase margin of the photocurrent loop over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast | at least 45 | 68.5 | deg | ff_cold | 68.5 to 82 | met | extracted leaves |
-| Largest out1 - out1r that the loop holds over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast; a loop that feeds back the wrong way rails instead | at most 10 | 4.67 | mV | ss_hot | 0.809 to 4.67 | met | extracted leaves |
-| Settling of out1 - out1r to within 3.5 mV (5 mV at the output) after a step of average light from 1 mA to dark and back, loop slow | at most 10 | 3.92 | us | ss_hot | 1.3 to 3.92 | met | extracted leaves |
-| Overshoot of out1 - out1r past its final value after those steps, within the settling band | at most 3.5 | 0.000023 | mV | ss_hot | 0 to 0.000023 | met | extracted leaves |
-| Supply current in power-down with 1 mA of light, from a transient | at most 10 | 2.62 | uA | tt | 2.62 | met | whole extracted receiver |
-| From pd falling to a dark output within 1 mV of its trimmed level, with no new trim | at most 500 | 250 | ns | ss_cold | 126 to 250 | met | whole extracted receiver |
-| Differential output offset held by the trim, dark, just before the data, after a power-down and its wake | at most 5 | 1.87 | mV | ss_cold | 0.178 to 1.87 | met | whole extracted receiver |
+| Largest out1 - out1r that the loop holds over 0, 25 uA, 250 uA and 1 mA of average light, slow and fast; a loop that feeds back the wrong way rails instead | at most 10 | 1.84 | mV | ss_hot | 0.513 to 1.84 | met | extracted leaves |
+| Settling of out1 - out1r to within 3.5 mV (5 mV at the output) after a step of average light from 1 mA to dark and back, loop slow | at most 10 | 4.02 | us | ss_hot | 1.33 to 4.02 | met | extracted leaves |
+| Overshoot of out1 - out1r past its final value after those steps, within the settling band | at most 3.5 | 0.0000267 | mV | ss_hot | 0.0000002 to 0.0000267 | met | extracted leaves |
+| Supply current in power-down with 1 mA of light, from a transient | at most 10 | 2.63 | uA | tt | 2.63 | met | whole extracted receiver |
+| From pd falling to a dark output within 1 mV of its trimmed level, with no new trim | at most 500 | 235 | ns | ss_cold | 98.3 to 235 | met | whole extracted receiver |
+| Differential output offset held by the trim, dark, just before the data, after a power-down and its wake | at most 5 | 0.847 | mV | ss_hot | 0.347 to 0.847 | met | whole extracted receiver |
 | Kept DAC setting against the null predicted from dark readings, half units beyond one, two known currents drawn from outn, one of them three quarters between codes | at most 0 | 0 |  | tt | 0 | met | whole extracted receiver |
 | Comparator input-referred offset, sigma, at the ends of the output common mode | at most 1.3 | 1.12 | mV | ff_cold common_mode=0.25, sigma of 20 samples | 0.694 to 1.12 | met | extracted leaves |
 | Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; it must end within the strobe's 5 ns high phase | at most 5 | 4.05 | ns | ss_hot common_mode=0.25 timing=1 | 3.47 to 4.05 | met | extracted leaves |
 | Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, over the output common mode at 1.14 V; a decision left on the wrong side voids the run | at most 5 | 4.63 | ns | ss_hot common_mode=0.25 timing=1 | 3.9 to 4.63 | met | extracted leaves |
 | Comparator decision time on q for 1 mV (half a DAC step) either side of its trip point, the later of rise and fall, at the ends of the output common mode; it must end within the strobe's 5 ns high phase | at most 5 | 2.97 | ns | tt common_mode=0.25 timing=1 | 2.08 to 2.97 | met | extracted leaves |
 | Comparator decision time on q for 0.25 mV either side of its trip point, the later of rise and fall, at the ends of the output common mode; a decision left on the wrong side voids the run | at most 5 | 3.32 | ns | tt common_mode=0.25 timing=1 | 2.33 to 3.32 | met | extracted leaves |
-| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.201 | mV | ss_hot | 0.193 to 0.201 | met | whole extracted receiver |
+| Noise at the comparator's inputs with the sense gates closed, 1 MHz to 10 GHz, from .noise (an estimate: the transient is noiseless) | at most 0.5 | 0.202 | mV | ss_hot | 0.194 to 0.202 | met | whole extracted receiver |
 | Noise density of a bench rppd in .noise against sqrt(4kTR) at its own resistance and temperature, 10 to 20 MHz | at least 0.8 | 1 |  | ss_hot | 1 | met | whole extracted receiver |
-| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.797 |  | ss_hot | 0.797 to 0.808 | met | model |
+| Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.795 |  | ss_hot | 0.795 to 0.807 | met | model |
 
 ## Curves
 
@@ -162,13 +162,13 @@ The curves come from bench runs that `make datasheet` starts afresh, at the corn
 
 ![transimpedance](transimpedance.png)
 
-Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml ac, 2026-12-24, signoff 1.6c, commit 10eb136).
+Differential transimpedance at each corner, with each corner's -3 dB bandwidth in the key (ac bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml ac, 2026-12-25, signoff 1.6c, commit bc00673).
 
 ### Input-referred noise
 
 ![input_noise](input_noise.png)
 
-Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml noise, 2026-12-24, signoff 1.6c, commit 10eb136).
+Input-referred noise current density from .noise at each corner, with the total from 1 MHz to 3 GHz in the key (noise bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml noise, 2026-12-25, signoff 1.6c, commit bc00673).
 
 The noise is from .noise. ngspice's devices are silent in a transient, so the eyes below carry no noise.
 
@@ -176,73 +176,73 @@ The noise is from .noise. ngspice's devices are silent in a transient, so the ey
 
 ![eye_tt](eye_tt.png)
 
-Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.4 mV (eye bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml eye, 2026-12-24, signoff 1.6c, commit 10eb136).
+Eye at tt for 50 uA pp PRBS7 at 5 Gb/s, the second pattern period folded about the eye bench's sampling phase, height 23.4 mV (eye bench, whole afe macro extracted; signoff sim signoff/ponrxtia.toml eye, 2026-12-25, signoff 1.6c, commit bc00673).
 
 ### Eyes from the model
 
 ![eye_model_10ua](eye_model_10ua.png)
 
-Eye of the real-number model at tt for 10 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, eye height 3.08 mV from the model bench (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-24, signoff 1.6c, commit 10eb136).
+Eye of the real-number model at tt for 10 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, eye height 3.08 mV from the model bench (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-25, signoff 1.6c, commit bc00673).
 
 ![eye_model_100ua](eye_model_100ua.png)
 
-Eye of the real-number model at tt for 100 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, eye height 46.95 mV from the model bench (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-24, signoff 1.6c, commit 10eb136).
+Eye of the real-number model at tt for 100 uA pp PRBS7 at 5 Gb/s, the last 127 bits of the record, eye height 46.93 mV from the model bench (model bench; signoff sim signoff/ponrxtia.toml model, 2026-12-25, signoff 1.6c, commit bc00673).
 
 ### Eye against input amplitude
 
 ![eye_amplitude](eye_amplitude.png)
 
-Vertical eye against the PRBS7 amplitude at each corner, the light's average taken by the loop in its fast window and the trim code at mid scale; filled points had no bit error, open points had errors (signoff sim sweeps/amplitudes.toml eye, 2026-12-24, signoff 1.6c, commit 10eb136; eye bench, whole afe macro extracted).
+Vertical eye against the PRBS7 amplitude at each corner, the light's average taken by the loop in its fast window and the trim code at mid scale; filled points had no bit error, open points had errors (signoff sim sweeps/amplitudes.toml eye, 2026-12-25, signoff 1.6c, commit bc00673; eye bench, whole afe macro extracted).
 
 ### Offset over the mismatch samples
 
 ![offsets](offsets.png)
 
-Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, whole afe macro extracted; .ci/run pinned to two cores, fresh clone of commit 10eb136, empty HOME (signoff run signoff/ponrxtia.toml)).
+Differential output offset of each mismatch sample before trim (signed) and after the FSM's trim (magnitude), over the corners that the run holds (trim bench, whole afe macro extracted; signoff run signoff/ponrxtia.toml on commit 0ad3732, not pinned, eight cores).
 
 ### Layout
 
 ![afe_layout](afe_layout.png)
 
-Drawn layout of afe (layout/afe.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+Drawn layout of afe (layout/afe.tcl in Magic, make layout and make pictures, 2026-12-25, commit bc00673).
 
 ![frontend_layout](frontend_layout.png)
 
-Drawn layout of frontend (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+Drawn layout of frontend (layout/frontend.tcl in Magic, make layout and make pictures, 2026-12-25, commit bc00673).
 
 ![postamp_layout](postamp_layout.png)
 
-Drawn layout of postamp (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+Drawn layout of postamp (layout/postamp.tcl in Magic, make layout and make pictures, 2026-12-25, commit bc00673).
 
 ![trim_dac_layout](trim_dac_layout.png)
 
-Drawn layout of trim_dac (layout/trim_dac.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+Drawn layout of trim_dac (layout/trim_dac.tcl in Magic, make layout and make pictures, 2026-12-25, commit bc00673).
 
 ![buffer_layout](buffer_layout.png)
 
-Drawn layout of buffer (layout/buffer.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+Drawn layout of buffer (layout/buffer.tcl in Magic, make layout and make pictures, 2026-12-25, commit bc00673).
 
 ![bias_layout](bias_layout.png)
 
-Drawn layout of bias (layout/bias.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+Drawn layout of bias (layout/bias.tcl in Magic, make layout and make pictures, 2026-12-25, commit bc00673).
 
 ![comparator_layout](comparator_layout.png)
 
-Drawn layout of comparator (layout/comparator.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+Drawn layout of comparator (layout/comparator.tcl in Magic, make layout and make pictures, 2026-12-25, commit bc00673).
 
 ![sense_layout](sense_layout.png)
 
-Drawn layout of sense (layout/sense.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+Drawn layout of sense (layout/sense.tcl in Magic, make layout and make pictures, 2026-12-25, commit bc00673).
 
 ![loop_layout](loop_layout.png)
 
-Drawn layout of loop (layout/loop.tcl in Magic, make layout and make pictures, 2026-12-24, commit 10eb136).
+Drawn layout of loop (layout/loop.tcl in Magic, make layout and make pictures, 2026-12-25, commit bc00673).
 
 ## What changed from the published 90 nm design, and why
 
 The input stage follows M. Dolatshahi, S. M. Mirsanei, M. Amirkhan Dehkordi and S. Zohoori, "Investigation of the Effect of Adding an Active Feedforward Network with an Inductive Behavior to a Common-Gate Topology as a Transimpedance Amplifier for Wide-Band and Low-Power Communication Applications", Journal of Nonlinear Systems in Electrical Engineering, vol. 6, no. 2, 2019 (the paper's own English title; its body is in Persian, and its section titles are given here in translation). Section 2, "Proposed circuit", derives the booster's inductance L = (Cgs1/gm1)[(ro2||ro4) - 1/gm1], where ro2||ro4 is the booster's load R_B. Section 3, "Simulation results", gives the 90 nm figures quoted below.
 
-The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-24, signoff 1.6c, commit 10eb136; whole afe macro extracted).
+The published design is a single common-gate stage with a transistor load, which the paper uses alone as the transimpedance amplifier. ponrxtia adds the replica, post-amplifier, followers and trim, so its gain, bandwidth and power belong to the whole receiver. This design's transimpedance, bandwidth, power, noise and peaking are from the run named under Results, and a range is over the corners of that run. Its input resistance and input pair are from the booster bench in the curve runs at the four corners (signoff sim signoff/ponrxtia.toml booster, 2026-12-25, signoff 1.6c, commit bc00673; whole afe macro extracted).
 
 | Figure | Published, 90 nm (Section 3) | ponrxtia |
 |---|---|---|
@@ -250,11 +250,11 @@ The published design is a single common-gate stage with a transistor load, which
 | Supply | 1 V | 1.14 to 1.26 V (1.2 V at tt) |
 | Photodiode | 250 fF | 250 fF |
 | Transimpedance | 41 dBohm, one stage | 53.8 dBohm differential at tt |
-| Bandwidth | 8.75 GHz | 3.17 to 3.91 GHz |
+| Bandwidth | 8.75 GHz | 3.18 to 3.91 GHz |
 | Power | 5.8 mW | 8.34 mW at tt, whole receiver |
-| Input-referred noise | 1.44 uA rms up to 10 GHz | 0.778 uA rms from 1 MHz to 3 GHz at tt |
+| Input-referred noise | 1.44 uA rms up to 10 GHz | 0.779 uA rms from 1 MHz to 3 GHz at tt |
 | Input resistance | 39.8 ohm | 46.9 to 61.5 ohm at 100 MHz |
-| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.183 to 0.322 dB, above 200 MHz 0 to 0.0154 dB (see below) |
+| Peaking | a peak near 3.5 GHz, from the booster's inductance | 0.171 to 0.323 dB, above 200 MHz 0 to 0.0146 dB (see below) |
 | FOM1, transimpedance in ohm times bandwidth in GHz over power in mW | 161 | 206 at tt, whole receiver, dark power |
 | Complex pole pair with the booster | 4.637 ± j6.727 GHz, which is Q of about 0.88 | input pair at Q of 0.895 to 0.988, f0 of 4.39 to 5.29 GHz |
 
@@ -278,7 +278,7 @@ The Q of the published pair is our reading of those poles (the magnitude over tw
 
 ### Bandwidth
 
-The out1 node sets the bandwidth, since it carries the post-amplifier pair's gate on R_D. M1 was narrowed from 25 to 15 um, which takes its drain capacitance off out1 and costs nothing in gain, and the whole macro replaced the 30 fF wire estimate on out1 by 2.5 fF of drawn wire. Together these took the bandwidth at ss_hot from 3.08 to 3.53 GHz before the modes. The loop's followers on out1 and out1r and the wires of the larger macro then took it to 3.17 GHz (note "Bandwidth with the modes"). The 4 GHz stretch row is still missed at ss_hot: the note "Bandwidth toward 4 GHz at every corner" gives the four attempts and why the three poles of input stage, post-amplifier and followers cannot all move up at 1.14 V within the transimpedance, output level and power rows. With a 300 fF photodiode the bandwidth is at least 3.06 GHz (row bandwidth_300ff).
+The out1 node sets the bandwidth, since it carries the post-amplifier pair's gate on R_D. M1 was narrowed from 25 to 15 um, which takes its drain capacitance off out1 and costs nothing in gain, and the whole macro replaced the 30 fF wire estimate on out1 by 2.5 fF of drawn wire. Together these took the bandwidth at ss_hot from 3.08 to 3.53 GHz before the modes. The loop's followers on out1 and out1r and the wires of the larger macro then took it to 3.18 GHz (note "Bandwidth with the modes"). The 4 GHz stretch row is still missed at ss_hot: the note "Bandwidth toward 4 GHz at every corner" gives the four attempts and why the three poles of input stage, post-amplifier and followers cannot all move up at 1.14 V within the transimpedance, output level and power rows. With a 300 fF photodiode the bandwidth is at least 3.07 GHz (row bandwidth_300ff).
 
 ### Supply
 
@@ -288,4 +288,4 @@ The published stage runs from 1 V. ponrxtia takes 1.14 to 1.26 V from the chip's
 
 In the published design R_B is ro2||ro4 of two saturated transistors. The design review worked out that in this kit such a load makes R_B several kilohms, the pair's Q 2 to 5 and the peaking 5 to 10 dB (design review, R1). Here R_B is a 2.8 kohm rppd and M2 carries 0.27 mA, so the booster's gain A is 4.95 to 5.96 and the input pair sits at 4.39 to 5.29 GHz with Q of 0.895 to 0.988. The booster bench reads the pair de-embedded from the out1 pole, as the note "Booster Q below its target" describes. The pair's rise holds the response up near the out1 pole (design review, R11), rather than extending a single stage to 8.75 GHz.
 
-The peaking row reads 0.183 to 0.322 dB. Below 200 MHz the response has a shelf near 14.5 to 20 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz it rises 0 to 0.0154 dB above midband (row peaking_high_frequency), and at most 0.0154 dB in the curve runs, so the booster loop is well damped with the photodiode and the post-amplifier's load.
+The peaking row reads 0.171 to 0.323 dB. Below 200 MHz the response has a shelf near 10.5 to 19.1 MHz from signal on nb and the replica filter's feedthrough (note "Low-frequency shelf in the peaking figure"). Above 200 MHz it rises 0 to 0.0146 dB above midband (row peaking_high_frequency), and at most 0.0146 dB in the curve runs, so the booster loop is well damped with the photodiode and the post-amplifier's load.
