@@ -88,7 +88,7 @@ The table is build/signoff/ponrxtia/spec/table.md of the sign-off run `signoff r
 | Noise density of a bench rppd in .noise against sqrt(4kTR) at its own resistance and temperature, 10 to 20 MHz | at least 0.8 | 1 |  | ss_hot | 1 | 1 | met |
 | Q of the pole pair that the model fits to the transimpedance, which shows the booster's peaking (Q 1.2 peaks 2.4 dB) | at least 0.65, at most 1.2 | 0.79548 |  | ss_hot | 0.79548 | 0.80699 | met on the schematic |
 
-Two rows are missed, and stand on signoff/pending with their best figures after four recorded attempts each. Start-up is missed at ss_cold, where all 8 samples read the whole 300 ns window against 200 ns: the loop slews M5's gate from vss after the supply ramp and the booster's couplings ring for about 200 ns after it (doc/notes/startup-with-the-loop.md). Supply rejection is -17.0 dB at ss_cold against -20 dB: nb's ripple reaches the replica's M5 but no longer the signal's M5, whose gate is the loop's integrator (doc/notes/supply-rejection-modes.md). The planted fault replica_lowpass_return is aimed at that row, and signoff cannot count it as caught while the row fails without it, so it stands on signoff/pending too. Both rows held before the modes.
+Two rows are missed, and stand on signoff/pending with their best figures after four recorded attempts each. Start-up is missed at ss_cold, where all 8 samples read the whole 300 ns window against 200 ns: the loop slews M5's gate from vss after the supply ramp and the booster's couplings ring for about 200 ns after it (doc/notes/startup-with-the-loop.md). Supply rejection is -17.4 dB at ss_cold against -20 dB in the run above: nb's ripple reaches the replica's M5 but no longer the signal's M5, whose gate is the loop's integrator (doc/notes/supply-rejection-modes.md). The planted fault replica_lowpass_return is aimed at that row, and signoff cannot count it as caught while the row fails without it, so it stands on signoff/pending too. Both rows held before the modes.
 
 The offset after trim holds its 5 mV at every corner where it was run, on the whole extracted receiver over the same 8 fixed-seed samples a corner: 0.01 to 1.00 mV at the four sign-off corners (the table), 0.08 to 1.37 mV with fast transistors and fast passives at 1.26 V and 85 C, and 0.01 to 2.18 mV at the five crossings (0.10 to 1.10 mV at ff_hot_low, the same transistors at 1.14 V; 2.18 mV at ss_hot_high sample 1, the only reading over the stretch row's 2 mV, which is judged at the sign-off corners). The corner ff, 1.26 V, 85 C lies outside the four sign-off corners, so signoff/ff_hot.toml holds the trim there to the specification's 5 mV (row offset_trimmed_ff_hot); `signoff run signoff/ff_hot.toml` on commit 0ad3732 ended SIGNOFF PASS. The loop's NMOS mirror is wide-swing while fast and a standard cascode while slow, changed by an inverter on the ramp late in its fall, so that the slow mode holds out1 - out1r where the fast mode, in which the search runs, held it (doc/notes/loop-mirror-slow-mode.md).
 
@@ -96,7 +96,7 @@ The stretch row of 4 GHz is missed at ss_hot (3.18 GHz). doc/notes/bandwidth-fou
 
 `signoff run signoff/ponrxtia.toml --release` was not run: two rows and a fault stand open on signoff/pending, and a release admits none.
 
-The macro and each drawn leaf have a configuration of their own, of kind analog, with zero DRC errors, an LVS match and their own rows on the block alone at tt, ss_hot and ff_cold. afe's configuration also checks its LEF abstract (build/layout/afe.lef). In the .ci/run of commit 10eb136 every one ended SIGNOFF PASS, and signoff/loop.toml and signoff/afe.toml, whose layouts the mirror's change redrew, ended SIGNOFF PASS again on commit 0ad3732.
+The macro and each drawn leaf have a configuration of their own, of kind analog, with zero DRC errors, an LVS match and their own rows on the block alone at tt, ss_hot and ff_cold. afe's configuration also checks its LEF abstract (build/layout/afe.lef). In the .ci/run of commit 10eb136 every one ended SIGNOFF PASS, and so did every one in a .ci/run on a fresh clone of commit 87266f1 (empty HOME, not pinned, which also ended SIGNOFF PASS for signoff/ff_hot.toml and SIGNOFF OPEN for the receiver, with only the rows on signoff/pending open).
 
 | Configuration | Rows on the block alone | Limit |
 |---|---|---|
@@ -112,7 +112,7 @@ The macro and each drawn leaf have a configuration of their own, of kind analog,
 
 The crossings of corner and passives were run again outside CI on the whole macro with the loop's mirror as built, on commit 0ad3732 (the benches of `make crossings`, with the trim over the 8 fixed-seed samples at each crossing). doc/notes/crossings.md has the results. Supply rejection and start-up are missed at crossings as at the sign-off corners. The other listed misses are project budgets and nominal DAC figures with fast passives, and one comparator decision at 0.5 V.
 
-Eight planted faults stand in the configurations. The receiver's sign-off run above caught three of its four, and the .ci/run of commit 10eb136 the four of the block configurations; the first, below, stands on signoff/pending with its row: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the loop's followers on each other's input (row loop_hold), the two searches summed without their centring half unit (row logic_bench), M1's power-down supply switch with its gate on its own drain (row power_down_current, signoff/frontend.toml), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
+Eight planted faults stand in the configurations. The receiver's sign-off run above caught three of its four, and the .ci/run of commit 87266f1 the four of the block configurations; the first, below, stands on signoff/pending with its row: the replica low-pass returned to vss (row supply_rejection), the booster load ten times too long (row model_pair_q, on the model's fitted Q), the loop's followers on each other's input (row loop_hold), the two searches summed without their centring half unit (row logic_bench), M1's power-down supply switch with its gate on its own drain (row power_down_current, signoff/frontend.toml), a missing strap via in the post-amplifier (lvs, signoff/postamp.toml), one unit of the DAC's MSB left without its drain via (row dac_dnl, signoff/trim_dac.toml), and the sense cell's crossed pass gates wired straight in the schematic and the layout alike (row sense_held_crossed, signoff/sense.toml).
 
 The .ci/run of commit 10eb136, pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else running on the machine, printed `ci time: real 2997 s, user 5670 s, sys 62 s`: 49 min 57 s and 94.5 CPU-minutes of user time, against the budget of 100. The receiver's spec check took 2478 s and its fault runs 260 s of the real time; every other configuration ended SIGNOFF PASS. The same .ci/run on a fresh clone of commit b21d467, whose benches differ from 10eb136 only in a comment and which also changes the datasheet's generator and documents, gave the same table and verdicts and printed `ci time: real 2998 s, user 5679 s, sys 63 s` (94.7 CPU-minutes). A third run, on a fresh clone of commit c4278d6 (a comment changed), with the same verdicts, printed `ci time: real 3267 s, user 6167 s, sys 69 s`: 102.8 CPU-minutes, over the budget. The benches were the same, and where the extra time went was not found, so the budget's margin is small. A fourth .ci/run, on a fresh clone of commit 06b8224, which adds signoff/ff_hot.toml and changes no circuit or bench, gave the same receiver table and verdicts, ended SIGNOFF OPEN for signoff/ff_hot.toml with its row on signoff/pending, and printed `ci time: real 6016 s, user 11426 s, sys 97 s` (190.4 CPU-minutes). That machine ran every bench about 1.84 times slower than the runs above (the receiver's spec check took 4555 s against 2478 s, a trim run at tt 157 s against 69 to 78 s), so the figure does not compare directly. signoff/ff_hot.toml's trim took 506 s of its real time on the two cores, about 9 CPU-minutes at the earlier machine's speed, which takes the sign-off over its budget of 100 CPU-minutes. doc/notes/signoff-cpu-cost.md gives each bench's cost, and doc/notes/trim-tolerance-timestep.md how the trim and system benches run their search at ngspice's usual trtol after the start-up reading.
 
